@@ -1,0 +1,51 @@
+# every view, the typical runs and their plots
+BLOCKS := bias pfd cp_prop cp_int filter gm ring window div outbuf
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+SIM_OUT := build/signoff
+
+
+.PHONY: all views netlists behav plots behav-loop test check clean
+
+all: views plots
+
+views: netlists behav
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+behav: build/behav/ring_osc.osdi
+
+build/behav/ring_osc.osdi: behav/ring_osc.va
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+# the typical ring and loop runs; their plots are committed
+plots: netlists
+	signoff sim signoff/clockgen.toml ring --corner tt
+	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_-40/tuning_tt_-40.png plots/tuning_tt_cold.png
+	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_125/tuning_tt_125.png plots/tuning_tt_hot.png
+	signoff sim signoff/clockgen.toml loop --corner tt
+	cp $(SIM_OUT)/clockgen.sim.loop/spec/loop/tt/lock_tt.png plots/lock_tt.png
+
+# the behavioural loop at tt, closed first
+behav-loop: netlists behav
+	tclsh benches/behav_loop.tcl
+
+test:
+	python3 -m pytest -q tests
+
+check: views test
+	@for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,419 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/bench.tcl ring|loop
+# Run from the project's root by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
+# SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP. Figures go to stdout as "name = number".
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "bench: $name is not set"
+        exit 2
+    }
+    return $::env($name)
+}
+
+set header [need SIGNOFF_HEADER]
+set netlist [need SIGNOFF_NETLIST]
+set dir [need SIGNOFF_DIR]
+set corner [need SIGNOFF_CORNER]
+set vdd [need SIGNOFF_VDD]
+foreach file [list $header $netlist] {
+    if {![file readable $file]} {
+        puts stderr "bench: cannot read $file"
+        exit 2
+    }
+}
+set header [file normalize $header]
+set netlist [file normalize $netlist]
+set dir [file normalize $dir]
+cd $dir
+
+# reference and band stepping
+set f_ref 50e6
+set t_ref [expr {1.0 / $f_ref}]
+set bands 64
+set band_time 8e-9
+set band_skip 3e-9
+set divide 16
+set target_hz 800e6
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc bits {value width} {
+    set levels {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend levels [expr {($value >> $bit) & 1}]
+    }
+    return $levels
+}
+
+# a static bus from the bench: one source a pin
+proc bus_sources {prefix value width} {
+    set lines {}
+    foreach level [bits $value $width] bit [lrange {0 1 2 3 4 5 6 7} 0 [expr {$width - 1}]] {
+        lappend lines "v$prefix$bit $prefix$bit 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# band code k held from k*band_time; 1 ns edges, because sharper ones stall ngspice's step control
+proc band_sources {} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set points "0 0"
+        set last 0
+        for {set code 0} {$code < $::bands} {incr code} {
+            set level [expr {($code >> $bit) & 1}]
+            if {$level != $last} {
+                set edge [expr {$code * $::band_time}]
+                append points [format " %.7g %s %.7g %s" $edge [expr {$last ? "{vdd}" : 0}] \
+                    [expr {$edge + 1e-9}] [expr {$level ? "{vdd}" : 0}]]
+                set last $level
+            }
+        }
+        lappend lines "vband$bit band$bit 0 pwl($points)"
+    }
+    return [join $lines \n]
+}
+
+proc run_ngspice {name deck} {
+    set path [file join $::dir $name.sp]
+    set log [file join $::dir $name.log]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    if {[catch {exec ngspice -b $path >& $log} message]} {
+        # ngspice exits non-zero on some warnings too; the log decides below
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{(?m)^\s*Error\M} {(?m)^\s*error:} {Timestep too small} {simulation\(s\) aborted} {(?m)^Fatal}} {
+        if {[regexp -- $pattern $text line]} {
+            puts stderr "bench: ngspice failed in $name: see $log"
+            exit 1
+        }
+    }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        puts stderr "bench: $name printed no CPU time: see $log"
+        exit 1
+    }
+    return $seconds
+}
+
+# figures of the measurement code; with partial, a run that printed some figures is kept
+proc measure {args} {
+    set partial 0
+    if {[lindex $args 0] eq "-partial"} {
+        set partial 1
+        set args [lrange $args 1 end]
+    }
+    set failed [catch {exec env PYTHONPATH=[file join $::root python] python3 -m clockgen.measure {*}$args 2>@ stderr} output]
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set found $name $value
+        } elseif {[string trim $line] ne "" && $line ne "child process exited abnormally"} {
+            puts stderr "bench: unparsed measurement line: $line"
+            exit 1
+        }
+    }
+    if {$failed && !($partial && [dict size $found])} {
+        puts stderr "bench: measurement failed: $output"
+        exit 1
+    }
+    return $found
+}
+
+# the bench's own load cell, taken from the kit at run time
+proc kit_cell {name} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase "\n(\\.subckt $name .*?\n\\.ends\[^\n\]*)" $text -> body]} {
+        puts stderr "bench: $name is not in $path"
+        exit 2
+    }
+    set file [file join $::dir $name.spice]
+    set handle [open $file w]
+    puts $handle $body
+    close $handle
+    return $file
+}
+
+proc deck_head {title} {
+    return "* $title\n.include $::header\n.include $::netlist\n.include [kit_cell sky130_fd_sc_hd__clkbuf_4]\n"
+}
+
+# open-loop oscillator: bias, gm, ring, both outbufs and the divider as loads
+proc oscillator {vint_node vprop_node} {
+    return [string map [list @VINT $vint_node @VPROP $vprop_node] {
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
+xgm vdd 0 @VINT vmid ibn2 ictl gm
+xring vdd 0 itail vsw ictl @VPROP vcm band0 band1 band2 band3 band4 band5 en p0 p1 p2 p3 q0 q1 q2 q3 ring
+xbuf_div vdd 0 p3 q3 fclk outbuf
+xbuf_out vdd 0 p3 q3 clk_out outbuf
+xdiv vdd 0 fclk n0 n1 n2 n3 n4 div_out div
+vload vdd_load 0 {vdd}
+xload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4
+cload clk_load 0 20f
+.ic v(p0)={vdd} v(q0)={vdd-0.4}
+}]
+}
+
+# one transient through every band code at a fixed vint
+proc band_sweep {name vint_node} {
+    set deck [deck_head "band sweep, vint at $vint_node"]
+    append deck [oscillator $vint_node vcm]
+    append deck [band_sources]\n
+    append deck [bus_sources n $::divide 5]\n
+    set stop [expr {$::bands * $::band_time}]
+    append deck ".tran 20p $stop 0 20p\n.save v(clk_out)\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat v(clk_out)\nrusage\n.endc\n.end\n"
+    set seconds [run_ngspice $name $deck]
+    set found [measure bands [file join $::dir $name.dat] --node v(clk_out) --band-start 0 \
+        --band-step $::band_time --count $::bands --skip $::band_skip]
+    set curve {}
+    for {set code 0} {$code < $::bands} {incr code} {
+        if {![dict exists $found band${code}_mhz]} {
+            puts stderr "bench: band $code has no frequency in $name"
+            exit 1
+        }
+        lappend curve [dict get $found band${code}_mhz]
+    }
+    return [list $curve $seconds]
+}
+
+proc nearest_band {curve hz} {
+    set best -1
+    set error 1e99
+    set code 0
+    foreach mhz $curve {
+        set miss [expr {abs($mhz * 1e6 - $hz)}]
+        if {$miss < $error} {
+            set error $miss
+            set best $code
+        }
+        incr code
+    }
+    return $best
+}
+
+proc write_curve {path names curves} {
+    set handle [open $path w]
+    puts $handle "band [join $names]"
+    for {set code 0} {$code < $::bands} {incr code} {
+        set row [list $code]
+        foreach curve $curves {
+            lappend row [lindex $curve $code]
+        }
+        puts $handle [join $row]
+    }
+    close $handle
+}
+
+# small steps of vint and vprop at one band, 100 ns each
+proc gains {band} {
+    set deck [deck_head "tuning gains at band $band"]
+    append deck [oscillator vint vprop]
+    append deck [bus_sources band $band 6]\n
+    append deck [bus_sources n $::divide 5]\n
+    append deck "vint vint vmid pwl(0 -25m 100n -25m 101n 25m 200n 25m 201n 0)\n"
+    append deck "vprop vprop vcm pwl(0 0 200n 0 201n -50m 300n -50m 301n 50m 400n 50m)\n"
+    append deck ".tran 20p 400n 0 20p\n.save v(clk_out)\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata gains.dat v(clk_out)\nrusage\n.endc\n.end\n"
+    set seconds [run_ngspice gains $deck]
+    set found [measure bands [file join $::dir gains.dat] --node v(clk_out) --band-start 0 \
+        --band-step 100e-9 --count 4 --skip 40e-9]
+    foreach key {band0_mhz band1_mhz band2_mhz band3_mhz} {
+        if {![dict exists $found $key]} {
+            puts stderr "bench: the gain run gave no $key"
+            exit 1
+        }
+    }
+    set low [dict get $found band0_mhz]
+    set high [dict get $found band1_mhz]
+    set kv_hi [expr {($high - $low) / 0.05}]
+    set kv_lo [expr {([dict get $found band3_mhz] - [dict get $found band2_mhz]) / 0.1}]
+    return [list $kv_hi $kv_lo [expr {($low + $high) / 2}] $seconds]
+}
+
+proc ring_bench {} {
+    set cpu 0
+    lassign [band_sweep sweep_lo vth_lo] low seconds
+    set cpu [expr {$cpu + $seconds}]
+    lassign [band_sweep sweep_hi vth_hi] high seconds
+    set cpu [expr {$cpu + $seconds}]
+
+    # f is linear in the tail current, so mid-window is the mean of the ends to well under a band step
+    set mid {}
+    foreach slow $low fast $high {
+        lappend mid [expr {($slow + $fast) / 2}]
+    }
+    write_curve [file join $::dir tuning.txt] {vth_lo vmid vth_hi} [list $low $mid $high]
+
+    # band k runs faster than band k+1
+    set overlap 1e99
+    for {set code 0} {$code < $::bands - 1} {incr code} {
+        set margin [expr {[lindex $high [expr {$code + 1}]] - [lindex $low $code]}]
+        if {$margin < $overlap} {
+            set overlap $margin
+        }
+    }
+    set band [nearest_band $mid $::target_hz]
+    lassign [gains $band] kv_hi kv_lo f_band seconds
+    set cpu [expr {$cpu + $seconds}]
+
+    figure f_low_mhz [tcl::mathfunc::min {*}$low]
+    figure f_high_mhz [tcl::mathfunc::max {*}$high]
+    figure band_overlap_mhz $overlap
+    figure band_800 $band
+    figure f_band_800_mhz $f_band
+    figure kv_hi_mhz_per_v $kv_hi
+    figure kv_lo_mhz_per_v $kv_lo
+    figure cpu_s $cpu
+    plot tuning [file join $::dir tuning.txt] [file join $::dir tuning_${::corner}_[expr {round($::env(SIGNOFF_TEMP))}].png] \
+        "ring bench, schematic, $::corner at $::env(SIGNOFF_TEMP) C"
+}
+
+proc plot {kind data png title} {
+    set command [list python3 -m clockgen.plots $kind $data $png --title $title --vdd $::vdd]
+    if {[catch {exec env PYTHONPATH=[file join $::root python] {*}$command 2>@ stderr} message]} {
+        puts stderr "bench: plot failed: $message"
+        exit 1
+    }
+}
+
+# reference through 50 ohm with 0.5 ns edges, delayed by step_size from step_at on
+proc reference {stop step_at step_size} {
+    set points "0 0"
+    set edge 0.5e-9
+    for {set cycle 0} {$cycle * $::t_ref < $stop} {incr cycle} {
+        set start [expr {$cycle * $::t_ref + 2e-9}]
+        if {$start >= $step_at} {
+            set start [expr {$start + $step_size}]
+        }
+        set fall [expr {$start + $::t_ref / 2}]
+        append points [format " %.5g 0 %.5g {vdd} %.5g {vdd} %.5g 0" \
+            $start [expr {$start + $edge}] $fall [expr {$fall + $edge}]]
+    }
+    return "vref ref_src 0 pwl($points)\nrref ref_src ref_in 50\ncref ref_in 0 1p\n"
+}
+
+# a few band codes at vmid; 1/f is linear in the band capacitance, so the codes between are interpolated
+proc coarse_band {hz} {
+    set codes {0 16 32 48 63}
+    set step 10e-9
+    set deck [deck_head "coarse band search at vmid"]
+    append deck [oscillator vmid vcm]
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set points "0 0"
+        set last 0
+        set index 0
+        foreach code $codes {
+            set level [expr {($code >> $bit) & 1}]
+            if {$level != $last} {
+                set edge [expr {$index * $step}]
+                append points [format " %.7g %s %.7g %s" $edge [expr {$last ? "{vdd}" : 0}] \
+                    [expr {$edge + 1e-9}] [expr {$level ? "{vdd}" : 0}]]
+                set last $level
+            }
+            incr index
+        }
+        lappend lines "vband$bit band$bit 0 pwl($points)"
+    }
+    append deck [join $lines \n]\n
+    append deck [bus_sources n $::divide 5]\n
+    append deck ".tran 20p [expr {[llength $codes] * $step}] 0 20p\n.save v(clk_out)\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata coarse.dat v(clk_out)\nrusage\n.endc\n.end\n"
+    set seconds [run_ngspice coarse $deck]
+    set found [measure bands [file join $::dir coarse.dat] --node v(clk_out) --band-start 0 \
+        --band-step $step --count [llength $codes] --skip 4e-9]
+    set periods {}
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        if {![dict exists $found band${index}_mhz]} {
+            puts stderr "bench: the coarse band search gave no frequency for code [lindex $codes $index]"
+            exit 1
+        }
+        lappend periods [expr {1.0 / [dict get $found band${index}_mhz]}]
+    }
+    set target [expr {1e6 / $hz}]
+    set best 0
+    set error 1e99
+    for {set code 0} {$code < $::bands} {incr code} {
+        for {set index 1} {[lindex $codes $index] < $code && $index < [llength $codes] - 1} {incr index} {}
+        set below [lindex $codes [expr {$index - 1}]]
+        set above [lindex $codes $index]
+        set share [expr {double($code - $below) / ($above - $below)}]
+        set period [expr {[lindex $periods [expr {$index - 1}]] * (1 - $share) + [lindex $periods $index] * $share}]
+        if {abs($period - $target) < $error} {
+            set error [expr {abs($period - $target)}]
+            set best $code
+        }
+    }
+    return [list $best $seconds]
+}
+
+# preset and rst released at 100 ns; a 1 ns reference step once settled
+proc loop_bench {} {
+    lassign [coarse_band $::target_hz] band seconds
+    set release 100e-9
+    set step_at 2.2e-6
+    set stop 3.2e-6
+
+    set deck [deck_head "closed loop, N = $::divide, band $band"]
+    append deck ".include $::root/spice/clockgen.spice\n"
+    append deck "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+    append deck "vpreset preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
+    append deck "vrst rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
+    append deck [bus_sources band $band 6]\n
+    append deck [bus_sources n $::divide 5]\n
+    append deck [bus_sources prop $::divide 5]\n
+    append deck [bus_sources int $::divide 5]\n
+    append deck [reference $stop $step_at 1e-9]
+    append deck "xdut vdd 0 ref_in en rst preset band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4\n"
+    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi clockgen\n"
+    append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
+    append deck "cload clk_load 0 20f\n"
+    append deck ".ic v(xdut.p0)={vdd} v(xdut.q0)={vdd-0.4}\n"
+    # 50 ps steps at most: 25 a cycle, with ngspice's error control adding steps at every edge
+    append deck ".tran 50p $stop 0 50p\n"
+    set vectors "v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)"
+    append deck ".save $vectors\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata loop.dat $vectors\nrusage\n.endc\n.end\n"
+    set seconds [expr {$seconds + [run_ngspice loop $deck]}]
+
+    set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
+        --out v(clk_out) --supply i(vdd) --vdd $::vdd --settle-from [expr {$step_at - 0.5e-6}] \
+        --settle-to [expr {$step_at - 20e-9}] --relock-from [expr {$stop - 0.4e-6}] --end $stop]
+    # an unlocked loop has no static phase error or spur; those rows then read as unmeasured
+    if {![dict exists $found locked]} {
+        puts stderr "bench: the loop measurement gave no lock figure"
+        exit 1
+    }
+    foreach name {locked static_phase_error_ps static_phase_error_signed_ps ref_spur_dbc power_mw slips} {
+        if {[dict exists $found $name]} {
+            figure $name [dict get $found $name]
+        }
+    }
+    figure band $band
+    figure cpu_s $seconds
+    plot lock [file join $::dir loop.dat] [file join $::dir lock_$::corner.png] \
+        "loop bench, transistor loop (schematic), $::corner, N = $::divide, band $band"
+}
+
+switch -- [lindex $argv 0] {
+    ring { ring_bench }
+    loop { loop_bench }
+    default {
+        puts stderr "usage: tclsh benches/bench.tcl ring|loop"
+        exit 2
+    }
+}

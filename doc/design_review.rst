@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reviewers who had no part in it and were given only the
+specification and the plan. Each finding below is a case that they worked by hand and that broke the plan as
+first written. Nothing was simulated in the review. The plan was then changed, and no requirement of the
+specification was eased.
+
+The last column names the test or run that covers the finding. Where that test belongs to a part that is not
+built yet, the entry says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A constant-gm tail current rises about 2.2 times from -40 to 125 °C, so a band chosen cold runs out of
+       window within 24 K, and the slow cold top band falls to 0.55 of typical.
+     - serious
+     - Ring tail and pump units are Vsw/R currents from the voltage that sets the replica swing, with R a
+       res_high_po and res_xhigh_po mix whose tc1 cancel. gm is a degenerated pair referenced to vmid.
+     - ``ring`` bench rows range_low, range_high, band_overlap at both temperature ends. The drift rows come
+       with the ``drift`` bench, not built yet.
+   * - 2
+     - Sixteen binary-weighted bands give 14% steps at the top and only 3.1:1, against 3.7:1 needed over
+       resistor, MIM and extraction spread.
+     - serious
+     - Six band bits with a 4% top step, 3.5:1 from the bands and 4.9:1 with the window.
+     - ``ring`` bench rows range_low, range_high and band_overlap at every corner and temperature end.
+   * - 3
+     - A 20 µA bias branch mirrored to the ring's tail gives about 19 ps rms of jitter by itself.
+     - serious
+     - The tail bias gate is low-passed to about 4 kHz inside ``bias``. Device noise is taken with the bias
+       block in the netlist.
+     - The jitter row and its phase-noise plot, with the ``jitter`` bench (not built yet).
+   * - 4
+     - With the detector live during the band search, the proportional path pulls neighbouring bands into lock
+       and the integral pump moves vint, so neighbours count alike and cal_fail never fires.
+     - serious
+     - ``pfd`` has ``rst``, held together with ``preset``, and ``preset`` ties vprop to vcm as well as vint to
+       vmid.
+     - ``loop`` bench, which holds rst and preset until release. The logic-bench case of a pulled neighbour
+       band comes with the logic, not built yet.
+   * - 5
+     - The first bench plan needed about 1,220 CPU-minutes, with single runs past sign-off's time-out.
+     - serious
+     - Benches split by purpose, band codes stepped in one transient, ISF kicks on the ring cell alone, faults
+       aimed at short benches.
+     - CPU time printed by each bench (``cpu_s``) and recorded in the README.
+   * - 6
+     - A band chosen at one temperature end sees the whole drift span, which left 8 mV for comparator offset and
+       hysteresis.
+     - serious
+     - Budget written as a full span with a 4% top step and 128-cycle counts for the last decision, about
+       60 mV left. The model uses the measured trip points.
+     - drift_margin, with the ``drift`` bench (not built yet).
+   * - 7
+     - At ss, -40 °C, 1.71 V the lower comparator, the integral pump's dummy buffer and standard preset switches
+       have no headroom near mid-supply.
+     - serious
+     - pfet_01v8_lvt inputs for the lower comparator, nfet_01v8_lvt preset switches, a buffer input stage
+       that works over the window at that crossing.
+     - Block runs at the crossings (listed in ``signoff/pending`` until recorded) and the static phase error
+       rows.
+   * - 8
+     - A ±1 count lock window over 32 cycles passes a loop 2.5% off frequency, and the mean phase of a
+       wrapping loop reads near zero.
+     - serious
+     - Lock and static phase error are computed cycle by cycle at the detector's clock pins, and any slip
+       fails the lock. The logic's detector judges 128 cycles and sets lost_lock at 2.
+     - ``tests/test_measure.py`` (a loop 2% off reads unlocked) and the ``loop`` bench. The logic-bench case
+       comes with the logic.
+   * - 9
+     - Starting at vmid in the searched band leaves up to 5.6% frequency error and vprop past the pump's
+       compliance, which swamps the response to a phase step.
+     - serious
+     - The ``loop`` bench applies its 1 ns reference step at 3 µs, after settling, and compares only the
+       response to it.
+     - ``loop`` bench. model_agreement needs the model (not built yet).
+   * - 10
+     - A 5 MHz replica loop costs 29° of phase at the fastest crossover, and a DC tuning sweep cannot see it.
+     - serious
+     - Replica loop bandwidth at least 30 MHz. The ``ring`` bench steps vint and vprop and reports Kv_hi and
+       Kv_lo.
+     - ``ring`` bench (``kv_hi_mhz_per_v``, ``kv_lo_mhz_per_v``). phase_margin needs the model.
+   * - 11
+     - A slow reference edge against a sharp feedback edge skews a kit buffer by 68 to 224 ps.
+     - minor
+     - A squaring stage on ref and a matched stage on fb inside ``pfd``. Static phase error is measured at the
+       flip-flops' clock pins.
+     - ``loop`` bench, with the reference through 50 Ω, 0.5 ns edges and a 1 pF pin load.
+   * - 12
+     - The extracted top band needs 0.7 to 0.75 mA a stage, above the first power budget.
+     - minor
+     - Budget raised to 6.5 mW for the ring and 11.5 mW in all.
+     - power row, ``loop`` bench at tt.
+   * - 13
+     - With the first values the bandwidth reached 4.03 MHz at the fast corner, because ωz is fixed while ωc
+       grows with N.
+     - minor
+     - Rp 13.6 kΩ and Cint 37 pF.
+     - bandwidth rows, with the ``model`` bench (not built yet).
+   * - 14
+     - A refused N left no flag and the pump codes still followed it.
+     - minor
+     - Sticky bad_n, old N kept, checked by the bring-up code.
+     - Logic bench and bring-up code (not built yet).
+   * - 15
+     - cal_fail at one band step fires on a lockable miss at the slow end and passes an unholdable one at the
+       fast end, and auto_recal can loop.
+     - minor
+     - cal_fail judged in counts against the usable half-window; auto_recal stops when a search returns the
+       same band.
+     - Logic bench (not built yet).
+   * - 16
+     - One run a corner characterises only its own temperature, so the drift rows had no data.
+     - minor
+     - The ``drift`` bench characterises at -40, 27 and 125 °C by its own .temp.
+     - Drift rows and a model test (not built yet).
+   * - 17
+     - Mismatch moves the free-running frequency 3 to 6%, so a mismatch run does not start in lock.
+     - minor
+     - 3.5 µs a sample, static phase error over the last 0.5 µs.
+     - static_phase_error_mismatch, with the ``lock_mismatch`` bench (not built yet).
+   * - 18
+     - Cint charges from 0 V through vth_lo at power-up and sets drift every time.
+     - minor
+     - Drift is armed only while locked.
+     - Logic bench power-up case (not built yet).
+   * - 19
+     - The ring had no bias ports.
+     - minor
+     - ``ring`` has itail and vsw ports.
+     - ``ring`` and ``loop`` benches.
+   * - 20
+     - A behavioural divider with a fixed delay does not follow its bench.
+     - minor
+     - The behavioural divider's delay is a parameter, fitted at each corner.
+     - Behavioural loop (``make behav-loop``) at tt; the fit at the other corners comes with the model.

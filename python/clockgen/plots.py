@@ -1,0 +1,75 @@
+import argparse
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import measure
+
+
+def tuning(data, png, title):
+    table = np.loadtxt(data, skiprows=1)
+    with open(data) as file:
+        names = file.readline().split()[1:]
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for column, name in enumerate(names, 1):
+        axes.plot(table[:, 0], table[:, column], marker=".", linewidth=0.8, label=f"vint = {name}")
+    for mhz in (400, 800):
+        axes.axhline(mhz, color="grey", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("band code")
+    axes.set_ylabel("output frequency (MHz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def lock(data, png, title, ref, fb, vdd):
+    waves = measure.read_wrdata(data, [ref, fb, "v(xdut.vint)", "v(xdut.vprop)"])
+    time = waves["time"]
+    ref_edges = measure.edges(time, waves[ref], vdd / 2)
+    fb_edges = measure.edges(time, waves[fb], vdd / 2)
+    phase = measure.phase_errors(ref_edges, fb_edges)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    top.plot(time * 1e6, waves["v(xdut.vint)"], linewidth=0.8, label="vint")
+    top.plot(time * 1e6, waves["v(xdut.vprop)"], linewidth=0.5, label="vprop")
+    top.set_ylabel("V")
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+    top.set_title(title, fontsize=9)
+    bottom.plot(phase.times * 1e6, phase.errors * 1e9, marker=".", markersize=2, linewidth=0.6)
+    slipped = phase.slips
+    if len(slipped):
+        bottom.plot(phase.times[slipped] * 1e6, phase.errors[slipped] * 1e9, "rx", label="slip")
+        bottom.legend(fontsize=8)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("fb - ref at the detector (ns)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="clockgen.plots")
+    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("data")
+    parser.add_argument("png")
+    parser.add_argument("--title", default="")
+    parser.add_argument("--ref", default="v(xdut.xpfd.refclk)")
+    parser.add_argument("--fb", default="v(xdut.xpfd.fbclk)")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args(argv)
+    if args.kind == "tuning":
+        tuning(args.data, args.png, args.title)
+    else:
+        lock(args.data, args.png, args.title, args.ref, args.fb, args.vdd)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* clockgen: the dual-path loop, blocks only
+
+.subckt clockgen vdd vss ref_in en rst preset
++ band0 band1 band2 band3 band4 band5
++ n0 n1 n2 n3 n4
++ prop0 prop1 prop2 prop3 prop4
++ int0 int1 int2 int3 int4
++ clk_out div_out lo hi
+
+* bias and references
+xbias vdd vss en ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
+
+* detector and pumps
+xpfd vdd vss ref_in div_out rst up upb dn dnb pfd
+xcpp vdd vss ibn0 up upb dn dnb prop0 prop1 prop2 prop3 prop4 vprop cp_prop
+xcpi vdd vss ibn1 up upb dn dnb int0 int1 int2 int3 int4 vint cp_int
+xfilter vdd vss vint vprop vcm vmid preset filter
+
+* integral path to the ring's high-gain input
+xgm vdd vss vint vmid ibn2 ictl gm
+xwindow vdd vss vint ibn3 vth_lo vth_hi lo hi window
+
+* oscillator
+xring vdd vss itail vsw ictl vprop vcm band0 band1 band2 band3 band4 band5 en
++ p0 p1 p2 p3 q0 q1 q2 q3 ring
+
+* equal loads on the last stage
+xbuf_div vdd vss p3 q3 fclk outbuf
+xbuf_out vdd vss p3 q3 clk_out outbuf
+
+* feedback
+xdiv vdd vss fclk n0 n1 n2 n3 n4 div_out div
+.ends clockgen
