@@ -31,11 +31,20 @@ plots: netlists
 	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_-40/tuning_tt_-40.png plots/tuning_tt_cold.png
 	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_125/tuning_tt_125.png plots/tuning_tt_hot.png
 	signoff sim signoff/clockgen.toml loop --corner tt
-	cp $(SIM_OUT)/clockgen.sim.loop/spec/loop/tt/lock_tt.png plots/lock_tt.png
+	cp $(SIM_OUT)/clockgen.sim.loop/spec/loop/tt/lock_transistor_tt.png plots/lock_tt.png
 
-# the behavioural loop at tt, closed first
+# the behavioural loop at tt, closed first; outside signoff, so it carries its own header and start-up file
+BEHAV := build/behav
 behav-loop: netlists behav
-	tclsh benches/behav_loop.tcl
+	@mkdir -p $(BEHAV)/tt
+	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' > $(BEHAV)/header.spice
+	printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $(BEHAV)/cells.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $(NETLISTS) >> $(BEHAV)/cells.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BEHAV)/.spiceinit
+	cd $(BEHAV)/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HEADER=../header.spice SIGNOFF_NETLIST=../cells.spice \
+	    SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 CLOCKGEN_OSDI=$(CURDIR)/build/behav/ring_osc.osdi \
+	    tclsh $(CURDIR)/benches/bench.tcl behav | tee figures.txt
+	cp $(BEHAV)/tt/lock_behavioural_tt.png plots/lock_behavioural_tt.png
 
 test:
 	python3 -m pytest -q tests

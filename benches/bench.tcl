@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/bench.tcl ring|loop
+# usage: tclsh benches/bench.tcl ring|loop|behav
 # Run from the project's root by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 # SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP. Figures go to stdout as "name = number".
 
@@ -149,7 +149,8 @@ proc deck_head {title} {
     return "* $title\n.include $::header\n.include $::netlist\n.include [kit_cell sky130_fd_sc_hd__clkbuf_4]\n"
 }
 
-# open-loop oscillator: bias, gm, ring, both outbufs and the divider as loads
+# open-loop oscillator: bias, gm, ring, both outbufs and the divider as loads.
+# The ring is exactly symmetric, so an initial condition on its first stage starts it.
 proc oscillator {vint_node vprop_node} {
     return [string map [list @VINT $vint_node @VPROP $vprop_node] {
 vdd vdd 0 {vdd}
@@ -163,7 +164,7 @@ xdiv vdd 0 fclk n0 n1 n2 n3 n4 div_out div
 vload vdd_load 0 {vdd}
 xload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4
 cload clk_load 0 20f
-.ic v(p0)={vdd} v(q0)={vdd-0.4}
+.ic v(p0)={vdd-0.05} v(q0)={vdd-0.25}
 }]
 }
 
@@ -256,7 +257,7 @@ proc ring_bench {} {
     foreach slow $low fast $high {
         lappend mid [expr {($slow + $fast) / 2}]
     }
-    write_curve [file join $::dir tuning.txt] {vth_lo vmid vth_hi} [list $low $mid $high]
+    write_curve [file join $::dir tuning.txt] {vth_lo midpoint vth_hi} [list $low $mid $high]
 
     # band k runs faster than band k+1
     set overlap 1e99
@@ -290,12 +291,12 @@ proc plot {kind data png title} {
     }
 }
 
-# reference through 50 ohm with 0.5 ns edges, delayed by step_size from step_at on
-proc reference {stop step_at step_size} {
+# reference through 50 ohm with 0.5 ns edges, rising at 2 ns + shift + k T, delayed by step_size from step_at on
+proc reference {stop shift step_at step_size} {
     set points "0 0"
     set edge 0.5e-9
     for {set cycle 0} {$cycle * $::t_ref < $stop} {incr cycle} {
-        set start [expr {$cycle * $::t_ref + 2e-9}]
+        set start [expr {$cycle * $::t_ref + 2e-9 + $shift}]
         if {$start >= $step_at} {
             set start [expr {$start + $step_size}]
         }
@@ -361,15 +362,21 @@ proc coarse_band {hz} {
     return [list $best $seconds]
 }
 
-# preset and rst released at 100 ns; a 1 ns reference step once settled
-proc loop_bench {} {
-    lassign [coarse_band $::target_hz] band seconds
+# the loop at N = 16 with preset and rst released at 100 ns.
+# view transistor: every block on transistors; behavioural: ring and divider fitted at tt
+proc loop_deck {view band shift stop step_at name} {
     set release 100e-9
-    set step_at 2.2e-6
-    set stop 3.2e-6
-
-    set deck [deck_head "closed loop, N = $::divide, band $band"]
-    append deck ".include $::root/spice/clockgen.spice\n"
+    set deck [deck_head "closed loop ($view), N = $::divide, band $band"]
+    if {$view eq "transistor"} {
+        set top clockgen
+        append deck ".include $::root/spice/clockgen.spice\n"
+        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n"
+        set control ""
+    } else {
+        set top clockgen_behav
+        append deck ".include $::root/spice/clockgen_behav.spice\n.include $::root/behav/div_behav.spice\n"
+        set control "pre_osdi [need CLOCKGEN_OSDI]\n"
+    }
     append deck "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
     append deck "vpreset preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
     append deck "vrst rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
@@ -377,21 +384,59 @@ proc loop_bench {} {
     append deck [bus_sources n $::divide 5]\n
     append deck [bus_sources prop $::divide 5]\n
     append deck [bus_sources int $::divide 5]\n
-    append deck [reference $stop $step_at 1e-9]
+    append deck [reference $stop $shift $step_at 1e-9]
     append deck "xdut vdd 0 ref_in en rst preset band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4\n"
-    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi clockgen\n"
+    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
-    append deck ".ic v(xdut.p0)={vdd} v(xdut.q0)={vdd-0.4}\n"
     # 50 ps steps at most: 25 a cycle, with ngspice's error control adding steps at every edge
     append deck ".tran 50p $stop 0 50p\n"
     set vectors "v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)"
     append deck ".save $vectors\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata loop.dat $vectors\nrusage\n.endc\n.end\n"
-    set seconds [expr {$seconds + [run_ngspice loop $deck]}]
+    append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat $vectors\nrusage\n.endc\n.end\n"
+    return [run_ngspice $name $deck]
+}
 
+proc edge_times {file node from to} {
+    set found [measure edges $file --node $node --vdd $::vdd --from $from --to $to]
+    set times {}
+    for {set k 0} {$k < [dict get $found edge_count]} {incr k} {
+        lappend times [dict get $found edge${k}_s]
+    }
+    return $times
+}
+
+# The divider has no reset, so the feedback phase at release is whatever the free-running ring left.
+# A first run up to release finds it, and the reference is then placed so that fb lags by 2 ns.
+proc loop_bench {view} {
+    lassign [coarse_band $::target_hz] band seconds
+    set release 100e-9
+    set lag 2e-9
+    set step_at 2.2e-6
+    set stop 3.2e-6
+
+    set seconds [expr {$seconds + [loop_deck $view $band 0 $release $step_at start]}]
+    set fb [edge_times start.dat v(xdut.xpfd.fbclk) 40e-9 $release]
+    set ref [edge_times start.dat v(xdut.xpfd.refclk) 0 $release]
+    if {[llength $fb] < 2} {
+        puts stderr "bench: the divider gave fewer than two edges before release"
+        exit 1
+    }
+    set period [expr {[lindex $fb end] - [lindex $fb end-1]}]
+    set next [lindex $fb end]
+    while {$next < $release + $lag + 3e-9} {
+        set next [expr {$next + $period}]
+    }
+    # the reference pin's delay to the detector, taken from its first edge at 2 ns
+    set delay [expr {[lindex $ref 0] - 2e-9}]
+    set shift [expr {fmod($next - $lag - $delay - 2e-9, $::t_ref)}]
+    if {$shift < 0} {
+        set shift [expr {$shift + $::t_ref}]
+    }
+
+    set seconds [expr {$seconds + [loop_deck $view $band $shift $stop $step_at loop]}]
     set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
-        --out v(clk_out) --supply i(vdd) --vdd $::vdd --settle-from [expr {$step_at - 0.5e-6}] \
+        --out v(clk_out) --supply i(vdd) --vdd $::vdd --settle-from [expr {$step_at - 0.4e-6}] \
         --settle-to [expr {$step_at - 20e-9}] --relock-from [expr {$stop - 0.4e-6}] --end $stop]
     # an unlocked loop has no static phase error or spur; those rows then read as unmeasured
     if {![dict exists $found locked]} {
@@ -405,15 +450,16 @@ proc loop_bench {} {
     }
     figure band $band
     figure cpu_s $seconds
-    plot lock [file join $::dir loop.dat] [file join $::dir lock_$::corner.png] \
-        "loop bench, transistor loop (schematic), $::corner, N = $::divide, band $band"
+    plot lock [file join $::dir loop.dat] [file join $::dir lock_${view}_$::corner.png] \
+        "$view loop (schematic), $::corner, N = $::divide, band $band"
 }
 
 switch -- [lindex $argv 0] {
     ring { ring_bench }
-    loop { loop_bench }
+    loop { loop_bench transistor }
+    behav { loop_bench behavioural }
     default {
-        puts stderr "usage: tclsh benches/bench.tcl ring|loop"
+        puts stderr "usage: tclsh benches/bench.tcl ring|loop|behav"
         exit 2
     }
 }

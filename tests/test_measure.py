@@ -286,3 +286,13 @@ def test_cli_bands(tmp_path, capsys):
     out = figures(capsys.readouterr().out)
     assert out == {"band0_mhz": pytest.approx(400, rel=1e-4), "band1_mhz": pytest.approx(500, rel=1e-4),
                    "band2_mhz": pytest.approx(650, rel=1e-4)}
+
+
+def test_cli_edges(tmp_path, capsys):
+    t = times(100e-9, 20 * PS)
+    path = write_wrdata(tmp_path / "clock.txt", {"time": t, "v(fb)": clock(t, 50e6, delay=3e-9)})
+    assert measure.main(["edges", str(path), "--node", "v(fb)", "--vdd", "1.8", "--from", "10e-9", "--to", "90e-9"]) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["edge_count"] == 4
+    assert [out[f"edge{k}_s"] for k in range(4)] == pytest.approx([23e-9, 43e-9, 63e-9, 83e-9], abs=1 * PS)
+    assert measure.main(["edges", str(path), "--node", "v(fb)", "--vdd", "1.8", "--from", "0", "--to", "2e-9"]) != 0

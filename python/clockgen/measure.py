@@ -255,6 +255,18 @@ def _bands(args):
     return 1 if failures else 0
 
 
+def _edges(args):
+    data = read_wrdata(args.file, ["time", args.node])
+    found = edges(data["time"], data[args.node], args.vdd / 2, margin=0.1 * args.vdd)
+    found = found[(found >= args.t_from) & (found <= args.t_to)]
+    if not len(found):
+        raise ValueError(f"no rising edge of {args.node} between {args.t_from:g} and {args.t_to:g} s")
+    print(f"edge_count = {len(found)}")
+    for k, time in enumerate(found):
+        print(f"edge{k}_s = {time:.9g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m clockgen.measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -285,6 +297,13 @@ def main(argv=None):
     bands.add_argument("--count", type=int, required=True)
     bands.add_argument("--skip", type=float, help="settling skipped in each step, s (half the step)")
     bands.set_defaults(run=_bands)
+    rising = commands.add_parser("edges", help="rising edges of a clock at vdd/2")
+    rising.add_argument("file")
+    rising.add_argument("--node", required=True)
+    rising.add_argument("--vdd", type=float, required=True)
+    rising.add_argument("--from", dest="t_from", type=float, required=True)
+    rising.add_argument("--to", dest="t_to", type=float, required=True)
+    rising.set_defaults(run=_edges)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
