@@ -4,6 +4,8 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIM_OUT := build/signoff
+# four ngspice runs at once: eight share memory bandwidth so badly that a loop corner nears its 30 minutes
+SIGNOFF_JOBS := 4
 
 
 .PHONY: all views netlists behav plots behav-loop test check clean
@@ -53,7 +55,7 @@ check: views test
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 clean:

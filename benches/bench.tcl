@@ -33,7 +33,7 @@ cd $dir
 set f_ref 50e6
 set t_ref [expr {1.0 / $f_ref}]
 set bands 64
-set band_time 8e-9
+set band_time 12e-9
 set band_skip 3e-9
 set divide 16
 set target_hz 800e6
@@ -310,7 +310,7 @@ proc reference {stop shift step_at step_size} {
 # a few band codes at vmid; 1/f is linear in the band capacitance, so the codes between are interpolated
 proc coarse_band {hz} {
     set codes {0 16 32 48 63}
-    set step 10e-9
+    set step 16e-9
     set deck [deck_head "coarse band search at vmid"]
     append deck [oscillator vmid vcm]
     set lines {}
@@ -345,21 +345,29 @@ proc coarse_band {hz} {
         }
         lappend periods [expr {1.0 / [dict get $found band${index}_mhz]}]
     }
-    set target [expr {1e6 / $hz}]
-    set best 0
-    set error 1e99
+    set curve {}
     for {set code 0} {$code < $::bands} {incr code} {
         for {set index 1} {[lindex $codes $index] < $code && $index < [llength $codes] - 1} {incr index} {}
         set below [lindex $codes [expr {$index - 1}]]
         set above [lindex $codes $index]
         set share [expr {double($code - $below) / ($above - $below)}]
-        set period [expr {[lindex $periods [expr {$index - 1}]] * (1 - $share) + [lindex $periods $index] * $share}]
-        if {abs($period - $target) < $error} {
-            set error [expr {abs($period - $target)}]
+        lappend curve [expr {1e-6 * ([lindex $periods [expr {$index - 1}]] * (1 - $share) + [lindex $periods $index] * $share)}]
+    }
+    return [list [nearest_period $curve [expr {1.0 / $hz}]] $curve $seconds]
+}
+
+proc nearest_period {curve period} {
+    set best 0
+    set error 1e99
+    set code 0
+    foreach value $curve {
+        if {abs($value - $period) < $error} {
+            set error [expr {abs($value - $period)}]
             set best $code
         }
+        incr code
     }
-    return [list $best $seconds]
+    return $best
 }
 
 # the loop at N = 16 with preset and rst released at 100 ns.
@@ -370,7 +378,8 @@ proc loop_deck {view band shift stop step_at name} {
     if {$view eq "transistor"} {
         set top clockgen
         append deck ".include $::root/spice/clockgen.spice\n"
-        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n"
+        # with the start-up kick, direct Newton at ss sends a resistor expression out of range; gmin stepping does not
+        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option noopiter\n"
         set control ""
     } else {
         set top clockgen_behav
@@ -408,19 +417,33 @@ proc edge_times {file node from to} {
 
 # The divider has no reset, so the feedback phase at release is whatever the free-running ring left.
 # A first run up to release finds it, and the reference is then placed so that fb lags by 2 ns.
+# That run also measures the preset frequency; where the coarse curve was off by more than half a band,
+# the curve is scaled by the miss, the band chosen again and the first run repeated once.
 proc loop_bench {view} {
-    lassign [coarse_band $::target_hz] band seconds
+    lassign [coarse_band $::target_hz] band curve seconds
     set release 100e-9
     set lag 2e-9
-    set step_at 2.2e-6
-    set stop 3.2e-6
+    set step_at 2.0e-6
+    set stop 2.8e-6
 
-    set seconds [expr {$seconds + [loop_deck $view $band 0 $release $step_at start]}]
-    set fb [edge_times start.dat v(xdut.xpfd.fbclk) 40e-9 $release]
-    set ref [edge_times start.dat v(xdut.xpfd.refclk) 0 $release]
-    if {[llength $fb] < 2} {
-        puts stderr "bench: the divider gave fewer than two edges before release"
-        exit 1
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set seconds [expr {$seconds + [loop_deck $view $band 0 $release $step_at start]}]
+        set fb [edge_times start.dat v(xdut.xpfd.fbclk) 30e-9 $release]
+        if {[llength $fb] < 3} {
+            puts stderr "bench: the divider gave fewer than three edges before release"
+            exit 1
+        }
+        set measured [expr {([lindex $fb end] - [lindex $fb 0]) / ([llength $fb] - 1) / $::divide}]
+        set scale [expr {$measured / [lindex $curve $band]}]
+        set scaled {}
+        foreach value $curve {
+            lappend scaled [expr {$value * $scale}]
+        }
+        set better [nearest_period $scaled [expr {1.0 / $::target_hz}]]
+        if {$better == $band || $pass == 1} {
+            break
+        }
+        set band $better
     }
     set period [expr {[lindex $fb end] - [lindex $fb end-1]}]
     set next [lindex $fb end]
@@ -437,7 +460,7 @@ proc loop_bench {view} {
     set seconds [expr {$seconds + [loop_deck $view $band $shift $stop $step_at loop]}]
     set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
         --out v(clk_out) --supply i(vdd) --vdd $::vdd --settle-from [expr {$step_at - 0.4e-6}] \
-        --settle-to [expr {$step_at - 20e-9}] --relock-from [expr {$stop - 0.4e-6}] --end $stop]
+        --settle-to [expr {$step_at - 20e-9}] --relock-from [expr {$stop - 0.35e-6}] --end $stop]
     # an unlocked loop has no static phase error or spur; those rows then read as unmeasured
     if {![dict exists $found locked]} {
         puts stderr "bench: the loop measurement gave no lock figure"
@@ -450,8 +473,8 @@ proc loop_bench {view} {
     }
     figure band $band
     figure cpu_s $seconds
-    plot lock [file join $::dir loop.dat] [file join $::dir lock_${view}_$::corner.png] \
-        "$view loop (schematic), $::corner, N = $::divide, band $band"
+    set title [expr {$view eq "transistor" ? "transistor loop (schematic)" : "behavioural ring and divider, other blocks schematic"}]
+    plot lock [file join $::dir loop.dat] [file join $::dir lock_${view}_$::corner.png] "$title, $::corner, N = $::divide, band $band"
 }
 
 switch -- [lindex $argv 0] {

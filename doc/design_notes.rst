@@ -99,8 +99,29 @@ Benches
   steps now have 1 ns edges. Tightening chgtol also cleared it but doubled the run time.
 - A maximum step of 20 ps made the transistor loop take about 70 CPU-minutes for 4.5 µs. The divider and the
   detector with its pumps each cost about as much as the ring. The loop now runs with a 50 ps maximum step,
-  releases at 100 ns, steps the reference at 2.2 µs and stops at 3.2 µs. With a 50 ps step the ring alone runs
-  up to 2 % slow at 1.5 GHz, which the loop absorbs in vint. The band benches keep 20 ps.
+  releases at 100 ns, steps the reference at 2.0 µs and stops at 2.8 µs. At 3.2 µs it took 24 CPU-minutes at
+  tt, and ss runs about 1.4 times slower, which left no margin to the 30-minute limit of a corner. A 50 ps step moves the ring's frequency by up to 2 % at 1.5 GHz, which the loop absorbs in vint. The
+  band benches keep 20 ps.
+- The first loop run was released with whatever phase the free-running divider had left, about 9 ns. The loop
+  slipped a cycle while acquiring, swung to -3.3 ns, and the integral path's slow tail (about 0.5 µs) still left
+  254 ps of mean error in the window before the step. The divider has no reset, so the bench now runs up to
+  release once, finds the feedback phase, and places the reference so that feedback lags by 2 ns at release.
+  The same run then settles to about 25 ps by 2 µs.
+- With the start-up kick, the operating point at ss sent a resistor expression out of range in ngspice's
+  first Newton iterations ("out of range for ^"). The run recovered, but an error line voids a run. The loop
+  deck skips direct Newton (``noopiter``) and finds the operating point by gmin stepping.
+- In the loop, band 29 runs about 2 % above the coarse band search's estimate, so vint settles about 50 mV
+  below vmid. The band search interpolates 1/f between five codes, and the loop's 50 ps step and loads differ
+  from the search's.
+
+Open in the loop
+----------------
+
+- When preset falls, the charge of the vint preset switch lands on vmid, a ladder tap of about 67 kΩ. vmid dips
+  110 to 160 mV and recovers in about 15 ns, and vcm follows through its buffer, which kicks the phase by about
+  0.3 ns (seen in the behavioural loop). A MIM capacitor on vmid or a smaller, compensated switch would remove it.
+- vcm moves about 30 mV on each 96 µA proportional pulse while the loop acquires, and holds within ±3 mV in
+  lock.
 
 div
 ---
@@ -111,3 +132,44 @@ div
   Cells 2 and 3 are now static kit flip-flops. Cells 0 and 1 hold for one or two input periods and stay TSPC.
 - The same leakage still limits the divider to inputs above about 250 MHz at ff, 125 °C, 1.71 V. The loop runs
   it at 400 MHz and above. A keeper on the second-stage node would remove the limit.
+
+Crossings
+---------
+
+Each block's own test deck was run once at the crossings that the specification's ranges allow: slow
+transistors at -40 °C and 1.71 V, and fast transistors at 125 °C and 1.71 V. These are block decks, not the
+project's benches, so the crossings stay listed in ``signoff/pending`` until a bench records them as rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ss, -40 °C, 1.71 V
+     - ff, 125 °C, 1.71 V
+   * - bias
+     - works: ibn 8.36 µA, itail 50.1 µA, vcm 99 Ω at 1 MHz
+     - works: ibn 10.85 µA, itail 65.1 µA
+   * - pfd
+     - works: up/upb skew 14.4 ps, least pulse 562 ps
+     - works: skew 7.3 ps, least pulse 390 ps
+   * - cp_prop, cp_int
+     - works: prop up/dn -4.1 % at 0.9 V, int offset -22 ps at 0.9 V
+     - works: prop 96.5/96.0 µA, int 20.1/20.1 µA at 0.9 V
+   * - filter
+     - works: vint preset 57 ns from vdd (stiff vmid)
+     - works: 16 ns
+   * - gm
+     - miss: Gm rises to 62 µA/V at vth_lo (90 µA/V at 0.52 V), the tail leaves saturation
+     - works: 52.5 to 58.3 µA/V
+   * - window
+     - works: hysteresis 9.0 and 10.3 mV
+     - works: hysteresis 6.6 and 15.3 mV
+   * - ring
+     - covers 304 to 1606 MHz (ss corner at -40 °C, 1.71 V)
+     - not run at 1.71 V; at 1.89 V and 125 °C the slowest band is 508 MHz
+   * - div
+     - divides right for N = 8 to 31 at 800 MHz
+     - divides right at 800 MHz; fails below about 250 MHz
+   * - outbuf
+     - not run
+     - not run

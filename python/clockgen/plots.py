@@ -16,7 +16,8 @@ def tuning(data, png, title):
         names = file.readline().split()[1:]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for column, name in enumerate(names, 1):
-        axes.plot(table[:, 0], table[:, column], marker=".", linewidth=0.8, label=f"vint = {name}")
+        label = "mean of the two ends" if name == "midpoint" else f"vint = {name}"
+        axes.plot(table[:, 0], table[:, column], marker=".", linewidth=0.8, label=label)
     for mhz in (400, 800):
         axes.axhline(mhz, color="grey", linewidth=0.6, linestyle="--")
     axes.set_xlabel("band code")

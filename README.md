@@ -22,20 +22,33 @@ and the datasheet are not built yet. `signoff/pending` lists each of them, and e
 ## Results
 
 Every figure comes from the schematic (transistors with junction areas and estimated wire loads, no layout
-yet), at N = 16 and 800 MHz unless stated. The runs are the project's own benches, `ring` and `loop`, run by
+yet). The runs are the project's own benches, `ring` and `loop`, run by
 `signoff sim signoff/clockgen.toml BENCH --corner tt`, the same benches that `signoff run` judges in CI.
 
-| Figure | Value | Limit | Bench and run | Source |
-|---|---|---|---|---|
-| Lock | @LOCK@ | locked | `loop`, tt | schematic |
-| Static phase error | @SPE@ ps | ≤ 150 ps | `loop`, tt, over 0.4 µs before the reference step | schematic |
-| Reference spur | @SPUR@ dBc | ≤ −32 dBc | `loop`, tt, same window | schematic |
-| Power of the analog core | @POWER@ mW | ≤ 16 mW | `loop`, tt, same window | schematic |
-| Lowest frequency, band 63 at vth_lo | @FLOW@ MHz | ≤ 400 MHz | `ring`, tt at −40 and 125 °C | schematic |
-| Highest frequency, band 0 at vth_hi | @FHIGH@ MHz | ≥ 800 MHz | `ring`, tt at −40 and 125 °C | schematic |
-| Least band overlap | @OVERLAP@ MHz | ≥ 0 | `ring`, tt at −40 and 125 °C | schematic |
-| Kv_hi, Kv_lo at the 800 MHz band | @KV@ MHz/V | | `ring`, tt at −40 and 125 °C | schematic |
-| CPU time of the loop run | @CPU@ s | 30 min a corner | `loop`, tt | ngspice |
+The transistor loop, `loop` bench at tt (N = 16, reference stepped by 1 ns at 2 µs, run to 2.8 µs):
+
+| Figure | Value | Limit | Window |
+|---|---|---|---|
+| Lock | @LOCK@ | locked | 1.6 to 2.0 µs and 2.45 to 2.8 µs, no slip from 1.6 µs |
+| Static phase error | @SPE@ ps | ≤ 150 ps | 1.6 to 1.98 µs |
+| Reference spur | @SPUR@ dBc | ≤ −32 dBc | 1.6 to 1.98 µs |
+| Power of the analog core | @POWER@ mW | ≤ 16 mW | 1.6 to 1.98 µs |
+| CPU time of the bench | @CPU@ s | 30 min a corner | |
+
+The ring, `ring` bench at tt, with bias, gm, both outbufs and the divider as loads:
+
+| Figure | −40 °C | 125 °C | Limit |
+|---|---|---|---|
+| Lowest frequency (band 63 at vth_lo) | 389.1 MHz | 356.2 MHz | ≤ 400 MHz |
+| Highest frequency (band 0 at vth_hi) | 1950 MHz | 1637 MHz | ≥ 800 MHz |
+| Least band overlap | 132.3 MHz | 114.0 MHz | ≥ 0 |
+| Band nearest 800 MHz at vmid | 31 | 27 | |
+| Kv_hi, Kv_lo at that band | 361, 99 MHz/V | 345, 106 MHz/V | |
+| CPU time of the bench | 773 s | 726 s | |
+
+The behavioural loop (`make behav-loop`, tt), with the Verilog-A ring and the XSPICE divider fitted at tt and
+every other block on transistors, locked with a static phase error of 18.9 ps (fb lagging) in a run to 3.2 µs
+with its step at 2.2 µs, before the schedule above was shortened.
 
 The slow and fast corners are run by CI and their figures are in `build/signoff/clockgen/report.json` after
 `make check`. Rows that miss there are listed in `signoff/pending` with their reason.
