@@ -426,7 +426,9 @@ proc loop_bench {view} {
     set step_at 2.0e-6
     set stop 2.8e-6
 
-    for {set pass 0} {$pass < 2} {incr pass} {
+    # the behavioural ring's bands are a fit around one code, so only the transistor ring is searched again
+    set passes [expr {$view eq "transistor" ? 2 : 1}]
+    for {set pass 0} {$pass < $passes} {incr pass} {
         set seconds [expr {$seconds + [loop_deck $view $band 0 $release $step_at start]}]
         set fb [edge_times start.dat v(xdut.xpfd.fbclk) 30e-9 $release]
         if {[llength $fb] < 3} {
@@ -440,11 +442,12 @@ proc loop_bench {view} {
             lappend scaled [expr {$value * $scale}]
         }
         set better [nearest_period $scaled [expr {1.0 / $::target_hz}]]
-        if {$better == $band || $pass == 1} {
+        if {$better == $band || $pass == $passes - 1} {
             break
         }
         set band $better
     }
+    set ref [edge_times start.dat v(xdut.xpfd.refclk) 0 $release]
     set period [expr {[lindex $fb end] - [lindex $fb end-1]}]
     set next [lindex $fb end]
     while {$next < $release + $lag + 3e-9} {

@@ -110,9 +110,14 @@ Benches
 - With the start-up kick, the operating point at ss sent a resistor expression out of range in ngspice's
   first Newton iterations ("out of range for ^"). The run recovered, but an error line voids a run. The loop
   deck skips direct Newton (``noopiter``) and finds the operating point by gmin stepping.
-- In the loop, band 29 runs about 2 % above the coarse band search's estimate, so vint settles about 50 mV
-  below vmid. The band search interpolates 1/f between five codes, and the loop's 50 ps step and loads differ
-  from the search's.
+- At ss the loop was still 0.6 ns off at 2 µs, with no slip, because the preset frequency of the coarse band was
+  about 3 % off and the integral path moved vint by 60 mV on its slow tail. The run up to release now also
+  measures the preset frequency; where the coarse curve misses by more than half a band, the curve is scaled by
+  the miss and the band chosen again, as the band search of the logic will do by counting.
+  With the band chosen again (20 in place of 19) ss still swings to -1.2 ns and is at -0.2 ns at 2 µs, so its
+  mean in the window before the step is 236 ps. The tail is the zero at about 250 kHz. It is listed as unmet.
+- At ff the transistor loop needs about 0.7 CPU-seconds a simulated nanosecond with four runs at once, twice
+  tt, and runs past the 30-minute limit of a corner. The run in place of it is the two-run form, not built yet.
 
 Open in the loop
 ----------------

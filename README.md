@@ -29,11 +29,11 @@ The transistor loop, `loop` bench at tt (N = 16, reference stepped by 1 ns at 2 
 
 | Figure | Value | Limit | Window |
 |---|---|---|---|
-| Lock | @LOCK@ | locked | 1.6 to 2.0 µs and 2.45 to 2.8 µs, no slip from 1.6 µs |
-| Static phase error | @SPE@ ps | ≤ 150 ps | 1.6 to 1.98 µs |
-| Reference spur | @SPUR@ dBc | ≤ −32 dBc | 1.6 to 1.98 µs |
-| Power of the analog core | @POWER@ mW | ≤ 16 mW | 1.6 to 1.98 µs |
-| CPU time of the bench | @CPU@ s | 30 min a corner | |
+| Lock | locked, no slip | locked | 1.6 to 2.0 µs and 2.45 to 2.8 µs, no slip from 1.6 µs |
+| Static phase error | 18.6 (fb leads) ps | ≤ 150 ps | 1.6 to 1.98 µs |
+| Reference spur | −54.6 dBc | ≤ −32 dBc | 1.6 to 1.98 µs |
+| Power of the analog core | 8.34 mW | ≤ 16 mW | 1.6 to 1.98 µs |
+| CPU time of the bench | 1037 (band search, two runs to release, the loop) s | 30 min a corner | |
 
 The ring, `ring` bench at tt, with bias, gm, both outbufs and the divider as loads:
 
@@ -50,8 +50,10 @@ The behavioural loop (`make behav-loop`, tt), with the Verilog-A ring and the XS
 every other block on transistors, locked with a static phase error of 18.9 ps (fb lagging) in a run to 3.2 µs
 with its step at 2.2 µs, before the schedule above was shortened.
 
-The slow and fast corners are run by CI and their figures are in `build/signoff/clockgen/report.json` after
-`make check`. Rows that miss there are listed in `signoff/pending` with their reason.
+The same bench at ss (1.71 V, 125 °C) locks with no slip, but it is still on the integral path's slow tail
+before the step, so its static phase error reads 236 ps; its spur is −57.3 dBc. At ff (1.89 V, −40 °C) the
+transistor loop runs past the 30-minute limit of a corner. Both are listed in `signoff/pending`. CI runs every
+corner, and its figures are in `build/signoff/clockgen/report.json` after `make check`.
 
 Plots, made by `make` at tt: tuning curves of the ring bench at both temperature ends
 (`plots/tuning_tt_cold.png`, `plots/tuning_tt_hot.png`), the lock transient of the transistor loop
