@@ -116,8 +116,9 @@ Benches
   the miss and the band chosen again, as the band search of the logic will do by counting.
   With the band chosen again (20 in place of 19) ss still swings to -1.2 ns and is at -0.2 ns at 2 µs, so its
   mean in the window before the step is 236 ps. The tail is the zero at about 250 kHz. It is listed as unmet.
-- At ff the transistor loop needs about 0.7 CPU-seconds a simulated nanosecond with four runs at once, twice
-  tt, and runs past the 30-minute limit of a corner. The run in place of it is the two-run form, not built yet.
+- At ff the transistor loop costs up to 0.7 CPU-seconds a simulated nanosecond while eight runs share the
+  machine, twice tt, and ran past 30 minutes. With four runs at once it takes about 23 CPU-minutes (1392 s in
+  CI) and locks, so the bench's time-out is 40 minutes and ``make check`` runs four benches at once.
 
 Open in the loop
 ----------------

@@ -46,14 +46,15 @@ The ring, `ring` bench at tt, with bias, gm, both outbufs and the divider as loa
 | Kv_hi, Kv_lo at that band | 361, 99 MHz/V | 345, 106 MHz/V | |
 | CPU time of the bench | 773 s | 726 s | |
 
-The behavioural loop (`make behav-loop`, tt), with the Verilog-A ring and the XSPICE divider fitted at tt and
-every other block on transistors, locked with a static phase error of 18.9 ps (fb lagging) in a run to 3.2 µs
-with its step at 2.2 µs, before the schedule above was shortened.
+The behavioural loop (`make behav-loop`, tt) runs the same schedule with the Verilog-A ring and the XSPICE
+divider fitted at tt and every other block on transistors. It locked with no slip at band 29, with a static
+phase error of 1.4 ps (fb lagging), a spur of −58.9 dBc and 7.28 mW, in 741 CPU-seconds.
 
-The same bench at ss (1.71 V, 125 °C) locks with no slip, but it is still on the integral path's slow tail
-before the step, so its static phase error reads 236 ps; its spur is −57.3 dBc. At ff (1.89 V, −40 °C) the
-transistor loop runs past the 30-minute limit of a corner. Both are listed in `signoff/pending`. CI runs every
-corner, and its figures are in `build/signoff/clockgen/report.json` after `make check`.
+The same bench locks with no slip at every corner in CI. At ff (1.89 V, −40 °C) the static phase error is
+25.3 ps and the spur −56.8 dBc, in 1392 CPU-seconds. At ss (1.71 V, 125 °C) the spur is −57.3 dBc, but the loop
+is still on the integral path's slow tail before the step, so its static phase error reads 236 ps; that row is
+listed in `signoff/pending`. All corners' figures are in `build/signoff/clockgen/report.json` after
+`make check`.
 
 Plots, made by `make` at tt: tuning curves of the ring bench at both temperature ends
 (`plots/tuning_tt_cold.png`, `plots/tuning_tt_hot.png`), the lock transient of the transistor loop
