@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/bench.tcl ring|loop|behav
+# usage: tclsh benches/bench.tcl BENCH, where benches/BENCH.tcl defines BENCH_bench
 # Run from the project's root by signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 # SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP. Figures go to stdout as "name = number".
 
@@ -13,21 +13,25 @@ proc need {name} {
     return $::env($name)
 }
 
-set header [need SIGNOFF_HEADER]
-set netlist [need SIGNOFF_NETLIST]
-set dir [need SIGNOFF_DIR]
-set corner [need SIGNOFF_CORNER]
-set vdd [need SIGNOFF_VDD]
-foreach file [list $header $netlist] {
-    if {![file readable $file]} {
-        puts stderr "bench: cannot read $file"
-        exit 2
+# analog benches: the corner's header and netlist, and a run folder
+proc analog_setup {} {
+    set ::header [need SIGNOFF_HEADER]
+    set ::netlist [need SIGNOFF_NETLIST]
+    set ::dir [need SIGNOFF_DIR]
+    set ::corner [need SIGNOFF_CORNER]
+    set ::vdd [need SIGNOFF_VDD]
+    foreach file [list $::header $::netlist] {
+        if {![file readable $file]} {
+            puts stderr "bench: cannot read $file"
+            exit 2
+        }
     }
+    set ::header [file normalize $::header]
+    set ::netlist [file normalize $::netlist]
+    set ::dir [file normalize $::dir]
+    cd $::dir
 }
-set header [file normalize $header]
-set netlist [file normalize $netlist]
-set dir [file normalize $dir]
-cd $dir
+
 
 # reference and band stepping
 set f_ref 50e6
@@ -245,43 +249,6 @@ proc gains {band} {
     return [list $kv_hi $kv_lo [expr {($low + $high) / 2}] $seconds]
 }
 
-proc ring_bench {} {
-    set cpu 0
-    lassign [band_sweep sweep_lo vth_lo] low seconds
-    set cpu [expr {$cpu + $seconds}]
-    lassign [band_sweep sweep_hi vth_hi] high seconds
-    set cpu [expr {$cpu + $seconds}]
-
-    # f is linear in the tail current, so mid-window is the mean of the ends to well under a band step
-    set mid {}
-    foreach slow $low fast $high {
-        lappend mid [expr {($slow + $fast) / 2}]
-    }
-    write_curve [file join $::dir tuning.txt] {vth_lo midpoint vth_hi} [list $low $mid $high]
-
-    # band k runs faster than band k+1
-    set overlap 1e99
-    for {set code 0} {$code < $::bands - 1} {incr code} {
-        set margin [expr {[lindex $high [expr {$code + 1}]] - [lindex $low $code]}]
-        if {$margin < $overlap} {
-            set overlap $margin
-        }
-    }
-    set band [nearest_band $mid $::target_hz]
-    lassign [gains $band] kv_hi kv_lo f_band seconds
-    set cpu [expr {$cpu + $seconds}]
-
-    figure f_low_mhz [tcl::mathfunc::min {*}$low]
-    figure f_high_mhz [tcl::mathfunc::max {*}$high]
-    figure band_overlap_mhz $overlap
-    figure band_800 $band
-    figure f_band_800_mhz $f_band
-    figure kv_hi_mhz_per_v $kv_hi
-    figure kv_lo_mhz_per_v $kv_lo
-    figure cpu_s $cpu
-    plot tuning [file join $::dir tuning.txt] [file join $::dir tuning_${::corner}_[expr {round($::env(SIGNOFF_TEMP))}].png] \
-        "ring bench, schematic, $::corner at $::env(SIGNOFF_TEMP) C"
-}
 
 proc plot {kind data png title} {
     set command [list python3 -m clockgen.plots $kind $data $png --title $title --vdd $::vdd]
@@ -370,41 +337,6 @@ proc nearest_period {curve period} {
     return $best
 }
 
-# the loop at N = 16 with preset and rst released at 100 ns.
-# view transistor: every block on transistors; behavioural: ring and divider fitted at tt
-proc loop_deck {view band shift stop step_at name} {
-    set release 100e-9
-    set deck [deck_head "closed loop ($view), N = $::divide, band $band"]
-    if {$view eq "transistor"} {
-        set top clockgen
-        append deck ".include $::root/spice/clockgen.spice\n"
-        # with the start-up kick, direct Newton at ss sends a resistor expression out of range; gmin stepping does not
-        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option noopiter\n"
-        set control ""
-    } else {
-        set top clockgen_behav
-        append deck ".include $::root/spice/clockgen_behav.spice\n.include $::root/behav/div_behav.spice\n"
-        set control "pre_osdi [need CLOCKGEN_OSDI]\n"
-    }
-    append deck "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
-    append deck "vpreset preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
-    append deck "vrst rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
-    append deck [bus_sources band $band 6]\n
-    append deck [bus_sources n $::divide 5]\n
-    append deck [bus_sources prop $::divide 5]\n
-    append deck [bus_sources int $::divide 5]\n
-    append deck [reference $stop $shift $step_at 1e-9]
-    append deck "xdut vdd 0 ref_in en rst preset band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4\n"
-    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
-    append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
-    append deck "cload clk_load 0 20f\n"
-    # 50 ps steps at most: 25 a cycle, with ngspice's error control adding steps at every edge
-    append deck ".tran 50p $stop 0 50p\n"
-    set vectors "v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)"
-    append deck ".save $vectors\n"
-    append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat $vectors\nrusage\n.endc\n.end\n"
-    return [run_ngspice $name $deck]
-}
 
 proc edge_times {file node from to} {
     set found [measure edges $file --node $node --vdd $::vdd --from $from --to $to]
@@ -415,77 +347,42 @@ proc edge_times {file node from to} {
     return $times
 }
 
-# The divider has no reset, so the feedback phase at release is whatever the free-running ring left.
-# A first run up to release finds it, and the reference is then placed so that fb lags by 2 ns.
-# That run also measures the preset frequency; where the coarse curve was off by more than half a band,
-# the curve is scaled by the miss, the band chosen again and the first run repeated once.
-proc loop_bench {view} {
-    lassign [coarse_band $::target_hz] band curve seconds
-    set release 100e-9
-    set lag 2e-9
-    set step_at 2.0e-6
-    set stop 2.8e-6
-
-    # the behavioural ring's bands are a fit around one code, so only the transistor ring is searched again
-    set passes [expr {$view eq "transistor" ? 2 : 1}]
-    for {set pass 0} {$pass < $passes} {incr pass} {
-        set seconds [expr {$seconds + [loop_deck $view $band 0 $release $step_at start]}]
-        set fb [edge_times start.dat v(xdut.xpfd.fbclk) 30e-9 $release]
-        if {[llength $fb] < 3} {
-            puts stderr "bench: the divider gave fewer than three edges before release"
-            exit 1
-        }
-        set measured [expr {([lindex $fb end] - [lindex $fb 0]) / ([llength $fb] - 1) / $::divide}]
-        set scale [expr {$measured / [lindex $curve $band]}]
-        set scaled {}
-        foreach value $curve {
-            lappend scaled [expr {$value * $scale}]
-        }
-        set better [nearest_period $scaled [expr {1.0 / $::target_hz}]]
-        if {$better == $band || $pass == $passes - 1} {
-            break
-        }
-        set band $better
-    }
-    set ref [edge_times start.dat v(xdut.xpfd.refclk) 0 $release]
-    set period [expr {[lindex $fb end] - [lindex $fb end-1]}]
-    set next [lindex $fb end]
-    while {$next < $release + $lag + 3e-9} {
-        set next [expr {$next + $period}]
-    }
-    # the reference pin's delay to the detector, taken from its first edge at 2 ns
-    set delay [expr {[lindex $ref 0] - 2e-9}]
-    set shift [expr {fmod($next - $lag - $delay - 2e-9, $::t_ref)}]
-    if {$shift < 0} {
-        set shift [expr {$shift + $::t_ref}]
-    }
-
-    set seconds [expr {$seconds + [loop_deck $view $band $shift $stop $step_at loop]}]
-    set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
-        --out v(clk_out) --supply i(vdd) --vdd $::vdd --settle-from [expr {$step_at - 0.4e-6}] \
-        --settle-to [expr {$step_at - 20e-9}] --relock-from [expr {$stop - 0.35e-6}] --end $stop]
-    # an unlocked loop has no static phase error or spur; those rows then read as unmeasured
-    if {![dict exists $found locked]} {
-        puts stderr "bench: the loop measurement gave no lock figure"
-        exit 1
-    }
-    foreach name {locked static_phase_error_ps static_phase_error_signed_ps ref_spur_dbc power_mw slips} {
-        if {[dict exists $found $name]} {
-            figure $name [dict get $found $name]
-        }
-    }
-    figure band $band
-    figure cpu_s $seconds
-    set title [expr {$view eq "transistor" ? "transistor loop (schematic)" : "behavioural ring and divider, other blocks schematic"}]
-    plot lock [file join $::dir loop.dat] [file join $::dir lock_${view}_$::corner.png] "$title, $::corner, N = $::divide, band $band"
-}
-
-switch -- [lindex $argv 0] {
-    ring { ring_bench }
-    loop { loop_bench transistor }
-    behav { loop_bench behavioural }
-    default {
-        puts stderr "usage: tclsh benches/bench.tcl ring|loop|behav"
+# the logic's counts, read from its source by name
+proc logic_counts {} {
+    set path [file join $::root rtl clockgen_ctrl.sv]
+    if {[catch {open $path} handle]} {
+        puts stderr "bench: cannot read $path"
         exit 2
     }
+    set text [read $handle]
+    close $handle
+    set counts [dict create]
+    foreach name {BIAS_CYCLES SEARCH_STEPS COUNT_CYCLES NEIGHBOUR_CYCLES LOCK_CYCLES GUARD_CYCLES ACCEPT_COUNTS} {
+        if {![regexp "localparam\\s+(?:int\\s+(?:unsigned\\s+)?)?$name\\s*=\\s*(\\d+)" $text -> value]} {
+            puts stderr "bench: $path has no localparam $name"
+            exit 2
+        }
+        dict set counts [string tolower $name] $value
+    }
+    return $counts
+}
+
+# residual of the band's frequency at vmid that the search accepts, from the neighbour count
+proc accepted_residual {} {
+    set counts [logic_counts]
+    return [expr {double([dict get $counts accept_counts]) / [dict get $counts neighbour_cycles]}]
+}
+
+
+set name [lindex $argv 0]
+set file [file join $root benches $name.tcl]
+if {$name eq "" || $name eq "bench" || ![file readable $file]} {
+    puts stderr "usage: tclsh benches/bench.tcl BENCH (a file benches/BENCH.tcl)"
+    exit 2
+}
+source $file
+switch -- $name {
+    logic { logic_bench }
+    behav { analog_setup; loop_bench behavioural }
+    default { analog_setup; ${name}_bench }
 }

@@ -1,6 +1,6 @@
 * clockgen: the dual-path loop, blocks only
 
-.subckt clockgen vdd vss ref_in en rst preset
+.subckt clockgen vdd vss ref_in en rst preset bypass
 + band0 band1 band2 band3 band4 band5
 + n0 n1 n2 n3 n4
 + prop0 prop1 prop2 prop3 prop4

@@ -1,7 +1,7 @@
 * clockgen_behav: the loop of clockgen with the ring and divider behavioural
 * (behav/ring_osc.va through OpenVAF, behav/div_behav.spice in XSPICE)
 
-.subckt clockgen_behav vdd vss ref_in en rst preset
+.subckt clockgen_behav vdd vss ref_in en rst preset bypass
 + band0 band1 band2 band3 band4 band5
 + n0 n1 n2 n3 n4
 + prop0 prop1 prop2 prop3 prop4
