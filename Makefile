@@ -4,8 +4,8 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIM_OUT := build/signoff
-# four ngspice runs at once: eight share memory bandwidth so badly that a loop corner nears its 30 minutes
-SIGNOFF_JOBS := 4
+# one ngspice run a core, four at most: eight at once share memory bandwidth so badly that a loop corner nears its time-out
+SIGNOFF_JOBS := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 
 .PHONY: all views netlists behav plots behav-loop test check clean
@@ -60,3 +60,25 @@ check: views test
 
 clean:
 	rm -rf build
+
+# logic (begin)
+LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
+LOGIC_BENCH := tb/clockgen_ctrl_tb.sv tb/analog_model.sv
+LOGIC_OUT := build/logic
+
+.PHONY: logic lint
+
+# the self-checking bench around the loop model, then the reset test
+logic: $(LOGIC_RTL) $(LOGIC_BENCH) tb/analog_model.svh tb/reset_test.sv
+	@mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -Wall -Wno-timescale -I tb -o $(LOGIC_OUT)/bench.vvp $(LOGIC_BENCH) $(LOGIC_RTL)
+	vvp -n $(LOGIC_OUT)/bench.vvp | tee $(LOGIC_OUT)/bench.log
+	iverilog -g2012 -Wall -Wno-timescale -o $(LOGIC_OUT)/reset.vvp tb/reset_test.sv $(LOGIC_RTL)
+	vvp -n $(LOGIC_OUT)/reset.vvp | tee $(LOGIC_OUT)/reset.log
+	grep -qx 'failures = 0' $(LOGIC_OUT)/bench.log
+	grep -qx 'reset_unknowns = 0' $(LOGIC_OUT)/reset.log
+
+lint:
+	verilator --lint-only -Wall --top-module clockgen_ctrl $(LOGIC_RTL)
+	yosys -q -p 'read_slang $(LOGIC_RTL); synth -top clockgen_ctrl; check -assert'
+# logic (end)

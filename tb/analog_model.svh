@@ -1,0 +1,41 @@
+// The loop model's typical-corner parameters, from the loop table of the architecture.
+// Kv follows the band's frequency, so both gains are given at 800 MHz.
+
+localparam real REFERENCE_HZ = 50.0e6;
+localparam real REFERENCE_PERIOD = 1.0 / REFERENCE_HZ;
+
+// bands at vmid, f = f0 / (1 + k x)
+localparam int  BANDS = 64;
+localparam real BAND_FIRST_HZ = 1.9e9;
+localparam real BAND_LAST_HZ = 390.0e6;
+localparam real BAND_SLOPE = (BAND_FIRST_HZ / BAND_LAST_HZ - 1.0) / (BANDS - 1);
+
+function automatic real band_hz(input int code);
+  return BAND_FIRST_HZ / (1.0 + code * BAND_SLOPE);
+endfunction
+
+// tuning
+localparam real KV_REFERENCE_HZ = 800.0e6;
+localparam real KV_HIGH = 430.0e6;
+localparam real KV_LOW = 110.0e6;
+
+// pumps and filter
+localparam real PROPORTIONAL_UNIT = 6.25e-6;
+localparam real INTEGRAL_UNIT = 1.25e-6;
+localparam real RP = 13.6e3;
+localparam real CINT = 37.0e-12;
+
+// supply, vmid and window comparators
+localparam real VDD = 1.8;
+localparam real VMID = 0.9;
+localparam real WINDOW = 0.3;
+
+// settling
+localparam real PRESET_TAU = 0.2e-6;
+localparam real BIAS_TAU_SHORTED = 0.4e-6;
+localparam real BIAS_TAU_FILTERED = 40.0e-6;
+localparam real BAND_TAU = 20.0e-9;
+
+// divider output to the logic, and comparator output delay, in ns
+localparam real DIVIDER_DELAY_NS = 0.6;
+localparam real WINDOW_DELAY_NS = 3.0;

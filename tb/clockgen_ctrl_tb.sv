@@ -1,0 +1,677 @@
+`timescale 1ns / 1ps
+
+module clockgen_ctrl_tb;
+
+  `include "analog_model.svh"
+
+  // the specification's lock time, from start
+  localparam int BUDGET_CYCLES = 1500;
+  // one count of the neighbour check
+  localparam real COUNT_RESOLUTION = 1.0 / 128.0;
+  localparam int LOCK_CYCLES = 128;
+  localparam int BIAS_CYCLES = 150;
+
+  localparam logic [4:0] CTRL = 5'h00;
+  localparam logic [4:0] DIV = 5'h04;
+  localparam logic [4:0] PUMP = 5'h08;
+  localparam logic [4:0] BAND = 5'h0C;
+  localparam logic [4:0] STATUS = 5'h10;
+
+  localparam int LOCKED = 0;
+  localparam int LOST_LOCK = 1;
+  localparam int DRIFT = 2;
+  localparam int CAL_DONE = 3;
+  localparam int CAL_FAIL = 4;
+  localparam int BAD_N = 5;
+
+  logic        tick = 1'b0;
+  logic        drop = 1'b0;
+  logic        ref_clk;
+  logic        rst_n = 1'b1;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [4:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  wire  [31:0] prdata;
+  wire         pready;
+  wire         pslverr;
+  wire         en;
+  wire         bypass;
+  wire         preset;
+  wire         pd_rst;
+  wire  [5:0]  band;
+  wire  [4:0]  n;
+  wire  [4:0]  prop_code;
+  wire  [4:0]  int_code;
+  wire         div_clk;
+  wire         lo;
+  wire         hi;
+
+  always #(REFERENCE_PERIOD * 0.5e9) tick = ~tick;
+
+  // dropped reference pulses reach the detector and the logic alike
+  assign ref_clk = tick & ~drop;
+
+  clockgen_ctrl dut (
+    .ref_clk  (ref_clk),
+    .rst_n    (rst_n),
+    .div_clk  (div_clk),
+    .lo       (lo),
+    .hi       (hi),
+    .psel     (psel),
+    .penable  (penable),
+    .pwrite   (pwrite),
+    .paddr    (paddr),
+    .pwdata   (pwdata),
+    .prdata   (prdata),
+    .pready   (pready),
+    .pslverr  (pslverr),
+    .en       (en),
+    .bypass   (bypass),
+    .preset   (preset),
+    .pd_rst   (pd_rst),
+    .band     (band),
+    .n        (n),
+    .prop_code(prop_code),
+    .int_code (int_code)
+  );
+
+  analog_model model (
+    .tick             (tick),
+    .reference_present(~drop),
+    .en               (en),
+    .bypass           (bypass),
+    .preset           (preset),
+    .pd_rst           (pd_rst),
+    .band             (band),
+    .n                (n),
+    .prop_code        (prop_code),
+    .int_code         (int_code),
+    .div_clk          (div_clk),
+    .lo               (lo),
+    .hi               (hi)
+  );
+
+  int  failures = 0;
+  int  cases = 0;
+  int  case_failures;
+  int  searches;
+  real start_ns;
+
+  always @(posedge preset)
+    searches++;
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      case_failures++;
+      $display("    FAIL: %s", what);
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    cases++;
+    case_failures = 0;
+    $display("case %0d: %s", cases, name);
+  endtask
+
+  task automatic end_case;
+    if (case_failures == 0)
+      $display("  case %0d passed", cases);
+    else
+      $display("  case %0d failed %0d checks", cases, case_failures);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge tick);
+  endtask
+
+  // bus
+  task automatic bus_write(input logic [4:0] address, input logic [31:0] data);
+    @(negedge tick);
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(negedge tick);
+    penable = 1'b1;
+    @(negedge tick);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic bus_read(input logic [4:0] address, output logic [31:0] data);
+    @(negedge tick);
+    psel = 1'b1;
+    pwrite = 1'b0;
+    paddr = address;
+    @(negedge tick);
+    penable = 1'b1;
+    #1 data = prdata;
+    @(negedge tick);
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  task automatic drop_pulses(input int count);
+    @(negedge tick);
+    drop = 1'b1;
+    repeat (count) @(negedge tick);
+    drop = 1'b0;
+  endtask
+
+  // bands
+  function automatic real band_miss(input int code, input real target_hz, input real temperature);
+    real value;
+    value = band_hz(code) * (1.0 + temperature / 100.0) / target_hz - 1.0;
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic int nearest_band(input real target_hz, input real temperature);
+    int best;
+    best = 0;
+    for (int code = 1; code < BANDS; code++)
+      if (band_miss(code, target_hz, temperature) < band_miss(best, target_hz, temperature))
+        best = code;
+    return best;
+  endfunction
+
+  // the band chosen is the nearest, or no further from the target than one count of the neighbour check
+  task automatic check_band(input real target_hz, input real temperature);
+    int best;
+    best = nearest_band(target_hz, temperature);
+    $display("  band %0d (%.2f %% off), nearest %0d (%.2f %% off)", band, 100.0 * band_miss(band, target_hz, temperature),
+             best, 100.0 * band_miss(best, target_hz, temperature));
+    check(band_miss(band, target_hz, temperature) <= band_miss(best, target_hz, temperature) + COUNT_RESOLUTION,
+          "the band chosen is the one nearest the target");
+  endtask
+
+  // sequences
+  task automatic reset_loop;
+    drop = 1'b0;
+    rst_n = 1'b0;
+    model.power_up();
+    cycles(4);
+    @(negedge tick);
+    rst_n = 1'b1;
+    cycles(4);
+  endtask
+
+  task automatic start_loop(input int divide, input bit auto_recal, input bit force_on, input int forced);
+    bus_write(DIV, 32'(divide));
+    bus_write(PUMP, 32'(divide) | (32'(divide) << 8));
+    bus_write(BAND, (32'(force_on) << 8) | (32'(forced) << 16));
+    bus_write(CTRL, 32'h3 | (32'(auto_recal) << 2));
+    start_ns = $realtime;
+    cycles(2);
+  endtask
+
+  // until cal_done, noting whether preset and pd_rst held and whether lo was seen
+  task automatic wait_calibration(input int limit, output bit held, output bit lo_seen);
+    int waited;
+    held = 1'b1;
+    lo_seen = 1'b0;
+    waited = 0;
+    while (!dut.cal_done && waited < limit) begin
+      @(posedge tick);
+      waited++;
+      if (!(preset && pd_rst))
+        held = 1'b0;
+      if (lo)
+        lo_seen = 1'b1;
+    end
+  endtask
+
+  task automatic wait_locked(input int limit, output int waited);
+    waited = 0;
+    while (!dut.locked && waited < limit) begin
+      @(posedge tick);
+      waited++;
+    end
+  endtask
+
+  // locked must hold for the given cycles
+  task automatic hold_locked(input int count, output bit held);
+    held = 1'b1;
+    repeat (count) begin
+      @(posedge tick);
+      if (!dut.locked)
+        held = 1'b0;
+    end
+  endtask
+
+  task automatic lock_at(input int divide, input bit auto_recal, output bit ok);
+    bit held;
+    bit lo_seen;
+    int waited;
+    reset_loop();
+    start_loop(divide, auto_recal, 1'b0, 0);
+    wait_calibration(BUDGET_CYCLES, held, lo_seen);
+    wait_locked(BUDGET_CYCLES, waited);
+    ok = dut.locked && !dut.cal_fail && held;
+    check(ok, $sformatf("the loop locks at N = %0d", divide));
+  endtask
+
+  // cases
+  task automatic lock_case(input int divide);
+    logic [31:0] value;
+    bit   held;
+    bit   lo_seen;
+    int   waited;
+    real  lock_us;
+    real  target_hz;
+    begin_case($sformatf("lock at N = %0d", divide));
+    target_hz = divide * REFERENCE_HZ;
+    reset_loop();
+    start_loop(divide, 1'b0, 1'b0, 0);
+    wait_calibration(BUDGET_CYCLES, held, lo_seen);
+    bus_read(STATUS, value);
+    check(value[CAL_DONE] && !value[CAL_FAIL], "cal_done and no cal_fail");
+    check(held, "preset and pd_rst held through the search");
+    check(lo_seen, "lo asserted at power-up, before the search");
+    check_band(target_hz, 0.0);
+    wait_locked(BUDGET_CYCLES, waited);
+    lock_us = ($realtime - start_ns) / 1000.0;
+    $display("  locked %0d, %.2f us after start", dut.locked, lock_us);
+    check(dut.locked && lock_us <= BUDGET_CYCLES * REFERENCE_PERIOD * 1.0e6, "locked within the budget");
+    check(n == divide && prop_code == divide && int_code == divide, "N and the pump codes reach the outputs");
+    bus_read(DIV, value);
+    check(value == divide, "DIV reads back N");
+    bus_read(PUMP, value);
+    check(value == (divide | divide << 8), "PUMP reads back the codes");
+    bus_read(BAND, value);
+    check(value[5:0] == band, "BAND reads back the band");
+    hold_locked(500, held);
+    check(held, "lock holds for 500 cycles");
+    bus_read(STATUS, value);
+    check(value[LOCKED] && !value[LOST_LOCK] && !value[DRIFT] && !value[BAD_N],
+          "STATUS reads locked, no lost_lock, drift or bad_n");
+    end_case();
+  endtask
+
+  task automatic failing_case;
+    logic [31:0] value;
+    bit   held;
+    bit   lo_seen;
+    int   never_locked;
+    begin_case("a calibration that cannot succeed (N = 8, every band 30 % fast)");
+    reset_loop();
+    model.temperature_pct = 30.0;
+    start_loop(8, 1'b0, 1'b0, 0);
+    wait_calibration(BUDGET_CYCLES, held, lo_seen);
+    bus_read(STATUS, value);
+    check(value[CAL_DONE] && value[CAL_FAIL], "cal_done and cal_fail set");
+    $display("  band %0d, %.1f %% fast at vmid: cal_done %0d, cal_fail %0d", band, 100.0 * band_miss(band, 8 * REFERENCE_HZ, 30.0),
+             value[CAL_DONE], value[CAL_FAIL]);
+    check(band == 6'd63, "the slowest band is the best");
+    never_locked = 1;
+    held = 1'b1;
+    repeat (1000) begin
+      @(posedge tick);
+      if (!(preset && pd_rst))
+        held = 1'b0;
+      if (dut.locked)
+        never_locked = 0;
+    end
+    check(held, "preset and pd_rst held after cal_fail");
+    check(never_locked == 1, "never locked");
+    check(model.pump_cycles == 0, "the pumps never fired");
+    end_case();
+  endtask
+
+  task automatic illegal_n_case;
+    logic [31:0] value;
+    begin_case("an illegal N (7 and 17)");
+    reset_loop();
+    bus_write(DIV, 32'd12);
+    bus_write(PUMP, 32'h0a0b);
+    bus_read(STATUS, value);
+    check(n == 5'd12 && !value[BAD_N], "N = 12 accepted");
+    bus_write(DIV, 32'd7);
+    bus_read(DIV, value);
+    check(value == 32'd12 && n == 5'd12, "N = 7 refused, N = 12 kept");
+    bus_read(STATUS, value);
+    check(value[BAD_N], "bad_n set by N = 7");
+    bus_write(STATUS, 32'h20);
+    bus_read(STATUS, value);
+    check(!value[BAD_N], "bad_n clears on a write of 1");
+    bus_write(DIV, 32'd17);
+    bus_read(DIV, value);
+    check(value == 32'd12 && n == 5'd12, "N = 17 refused, N = 12 kept");
+    bus_read(STATUS, value);
+    check(value[BAD_N], "bad_n set by N = 17");
+    bus_write(DIV, 32'd8);
+    check(n == 5'd8, "N = 8 accepted");
+    bus_write(DIV, 32'd16);
+    check(n == 5'd16, "N = 16 accepted");
+    bus_read(STATUS, value);
+    check(value[BAD_N], "bad_n stays set until cleared");
+    check(prop_code == 5'd11 && int_code == 5'd10, "the pump codes do not follow a refused N");
+    end_case();
+  endtask
+
+  task automatic slip_case;
+    logic [31:0] value;
+    bit   ok;
+    bit   fell;
+    int   previous;
+    int   waited;
+    real  resume_ns;
+    real  recovered_ns;
+    begin_case("a slip of three reference pulses and its recovery (N = 16)");
+    lock_at(16, 1'b0, ok);
+    hold_locked(200, ok);
+    previous = searches;
+    drop_pulses(3);
+    resume_ns = $realtime;
+    fell = 1'b0;
+    repeat (8) begin
+      @(posedge tick);
+      if (!dut.locked)
+        fell = 1'b1;
+    end
+    check(fell, "locked falls after the slip");
+    wait_locked(2000, waited);
+    recovered_ns = model.last_large_error_ns;
+    $display("  locked again %.0f cycles after the reference returned, %.0f after the loop recovered",
+             ($realtime - resume_ns) / (REFERENCE_PERIOD * 1.0e9), ($realtime - recovered_ns) / (REFERENCE_PERIOD * 1.0e9));
+    check(dut.locked, "locked returns");
+    check(($realtime - recovered_ns) <= (LOCK_CYCLES + 16) * REFERENCE_PERIOD * 1.0e9,
+          "locked returns within about 128 cycles of recovery");
+    check(searches == previous, "no search without auto_recal");
+    bus_read(STATUS, value);
+    check(value[LOST_LOCK] && value[LOCKED], "lost_lock sticky after relock");
+    bus_write(STATUS, 32'h2);
+    bus_read(STATUS, value);
+    check(!value[LOST_LOCK], "lost_lock clears on a write of 1");
+    end_case();
+  endtask
+
+  task automatic drift_case;
+    logic [31:0] value;
+    bit   ok;
+    real  crossed_ns;
+    real  drift_ns;
+    real  ramp_ns;
+    int   steps;
+    begin_case("drift under a temperature ramp (N = 16)");
+    lock_at(16, 1'b0, ok);
+    bus_read(STATUS, value);
+    check(!value[DRIFT], "no drift after power-up, though lo was asserted then");
+    crossed_ns = -1.0;
+    drift_ns = -1.0;
+    steps = 0;
+    ramp_ns = $realtime;
+    while (drift_ns < 0.0 && steps < 4000) begin
+      @(posedge tick);
+      steps++;
+      if (model.temperature_pct < 25.0)
+        model.temperature_pct = model.temperature_pct + 0.01;
+      if (crossed_ns < 0.0 && (model.vint < VMID - WINDOW || model.vint > VMID + WINDOW))
+        crossed_ns = $realtime;
+      if (dut.drift)
+        drift_ns = $realtime;
+    end
+    $display("  vint left the window %.2f us into the ramp, drift set %.2f us in, bands %.1f %% fast",
+             (crossed_ns - ramp_ns) / 1000.0, (drift_ns - ramp_ns) / 1000.0, model.temperature_pct);
+    check(crossed_ns > 0.0 && drift_ns >= crossed_ns, "drift not set before vint leaves the window");
+    check(drift_ns > 0.0 && drift_ns - crossed_ns <= 8 * REFERENCE_PERIOD * 1.0e9,
+          "drift set within 8 cycles of vint leaving the window");
+    check(dut.locked, "the loop is still locked when drift sets");
+    bus_read(STATUS, value);
+    check(value[DRIFT], "STATUS reads drift");
+    end_case();
+  endtask
+
+  task automatic forced_case;
+    logic [31:0] value;
+    bit   steady;
+    int   forced;
+    int   waited;
+    int   release_cycles;
+    begin_case("a forced band (N = 12)");
+    forced = nearest_band(12 * REFERENCE_HZ, 0.0);
+    reset_loop();
+    start_loop(12, 1'b0, 1'b1, forced);
+    steady = 1'b1;
+    release_cycles = 2;
+    while (preset && release_cycles < BUDGET_CYCLES) begin
+      @(posedge tick);
+      release_cycles++;
+      if (band != forced)
+        steady = 1'b0;
+    end
+    $display("  released %0d cycles after start on band %0d", release_cycles, band);
+    check(steady && band == forced, "force_band used throughout");
+    check(release_cycles <= BIAS_CYCLES + 8, "the search is skipped");
+    bus_read(BAND, value);
+    check(value[5:0] == forced && value[8] && value[21:16] == forced, "BAND reads back force and force_band");
+    wait_locked(BUDGET_CYCLES, waited);
+    check(dut.locked, "locks on the forced band");
+    bus_read(STATUS, value);
+    check(value[CAL_DONE] && !value[CAL_FAIL], "cal_done and no cal_fail");
+    end_case();
+  endtask
+
+  task automatic auto_recal_case;
+    logic [31:0] value;
+    bit   ok;
+    int   first;
+    int   moved;
+    int   previous;
+    int   waited;
+    begin_case("auto_recal stops on the same band (N = 16)");
+    lock_at(16, 1'b1, ok);
+    first = band;
+    previous = searches;
+
+    // bands 8 steps faster, centred on first + 8
+    model.temperature_pct = 100.0 * (16 * REFERENCE_HZ / band_hz(first + 8) - 1.0);
+    waited = 0;
+    while (searches == previous && waited < 200) begin
+      @(posedge tick);
+      waited++;
+    end
+    check(searches == previous + 1, "a temperature step starts a new search");
+    wait_calibration(BUDGET_CYCLES, ok, ok);
+    wait_locked(BUDGET_CYCLES, waited);
+    moved = band;
+    bus_read(CTRL, value);
+    $display("  band %0d, then %0d after %.1f %%", first, moved, model.temperature_pct);
+    check(dut.locked && moved == first + 8, "relocks on the new band");
+    check(value[2], "auto_recal still set after a band change");
+
+    // a slip: the search returns the same band, and auto_recal stops
+    previous = searches;
+    drop_pulses(3);
+    cycles(20);
+    check(searches == previous + 1, "a slip starts a new search");
+    wait_calibration(BUDGET_CYCLES, ok, ok);
+    wait_locked(BUDGET_CYCLES, waited);
+    bus_read(CTRL, value);
+    check(dut.locked && band == moved, "relocks on the same band");
+    check(!value[2], "auto_recal stops when the search returns the same band");
+
+    // another slip: no search
+    previous = searches;
+    drop_pulses(3);
+    wait_locked(BUDGET_CYCLES, waited);
+    cycles(200);
+    bus_read(STATUS, value);
+    check(value[LOST_LOCK], "lost_lock set by the second slip");
+    check(searches == previous, "no further search");
+    check(dut.locked, "relocks without a search");
+    end_case();
+  endtask
+
+  task automatic neighbour_case;
+    logic [31:0] value;
+    bit   held;
+    bit   lo_seen;
+    int   best;
+    int   waited;
+    real  temperature;
+    real  vint_low;
+    real  vint_high;
+    begin_case("a neighbour band that live pumps would pull into lock (N = 16)");
+    best = nearest_band(16 * REFERENCE_HZ, 0.0);
+    // the best band 0.5 % fast, its slower neighbour about 2 % slow
+    temperature = 100.0 * (1.005 * 16 * REFERENCE_HZ / band_hz(best) - 1.0);
+    reset_loop();
+    model.temperature_pct = temperature;
+    start_loop(16, 1'b0, 1'b0, 0);
+    vint_low = VDD;
+    vint_high = 0.0;
+    held = 1'b1;
+    cycles(BIAS_CYCLES);
+    while (!dut.cal_done) begin
+      @(posedge tick);
+      if (model.vint < vint_low)
+        vint_low = model.vint;
+      if (model.vint > vint_high)
+        vint_high = model.vint;
+      if (!(preset && pd_rst))
+        held = 1'b0;
+    end
+    check(held, "preset and pd_rst held through the search");
+    check(model.pump_cycles == 0, "neither pump fired during the search");
+    check(vint_high - vint_low < 1.0e-3, "vint held at vmid through the search");
+    check_band(16 * REFERENCE_HZ, temperature);
+    check(band == best, "the best band is chosen, not its neighbours");
+    wait_locked(BUDGET_CYCLES, waited);
+    check(dut.locked, "locks on the best band");
+
+    // the hazard itself: with the pumps live, a band two steps away locks and counts alike
+    bus_write(BAND, 32'h100 | (32'(best + 2) << 16));
+    bus_write(CTRL, 32'h3);
+    cycles(2);
+    wait_calibration(BUDGET_CYCLES, held, lo_seen);
+    wait_locked(BUDGET_CYCLES, waited);
+    $display("  band %0d, %.1f %% slow at vmid, locked %0d with vint %.0f mV above vmid", band,
+             100.0 * band_miss(best + 2, 16 * REFERENCE_HZ, temperature), dut.locked, 1000.0 * (model.vint - VMID));
+    check(dut.locked, "the model pulls a neighbour band into lock once the pumps are live");
+    end_case();
+  endtask
+
+  task automatic off_frequency_case;
+    bit   held;
+    int   best;
+    int   waited;
+    int   lock_seen;
+    real  offsets[2];
+    begin_case("a loop 2 % off frequency never reads locked (N = 16)");
+    best = nearest_band(16 * REFERENCE_HZ, 0.0);
+    offsets[0] = 0.02;
+    offsets[1] = -0.02;
+    foreach (offsets[k]) begin
+      reset_loop();
+      model.pumps_live = 1'b0;
+      model.temperature_pct = 100.0 * ((1.0 + offsets[k]) * 16 * REFERENCE_HZ / band_hz(best) - 1.0);
+      start_loop(16, 1'b0, 1'b1, best);
+      lock_seen = 0;
+      repeat (BIAS_CYCLES + 3000) begin
+        @(posedge tick);
+        if (dut.locked)
+          lock_seen = 1;
+      end
+      $display("  %.0f %% off: released %0d, locked seen %0d over 3000 cycles", 100.0 * offsets[k], !preset, lock_seen);
+      check(!preset && lock_seen == 0, $sformatf("%.0f %% off: never locked", 100.0 * offsets[k]));
+    end
+
+    // the same open loop on frequency does lock, so the detector is not merely deaf
+    reset_loop();
+    model.pumps_live = 1'b0;
+    model.temperature_pct = 100.0 * (16 * REFERENCE_HZ / band_hz(best) - 1.0);
+    start_loop(16, 1'b0, 1'b1, best);
+    cycles(BIAS_CYCLES);
+    wait_locked(500, waited);
+    check(dut.locked, "on frequency: locked");
+    hold_locked(1, held);
+    end_case();
+  endtask
+
+  // at the fast end, where a step is 6 %: the search lands on band 0, 3.9 % fast, and band 1 is 2 % slow
+  task automatic pair_case;
+    logic [31:0] value;
+    bit   held;
+    bit   lo_seen;
+    int   waited;
+    real  temperature;
+    begin_case("the neighbour check keeps the closer band of the pair (N = 16)");
+    temperature = 100.0 * (0.98 * 16 * REFERENCE_HZ / band_hz(1) - 1.0);
+    reset_loop();
+    model.temperature_pct = temperature;
+    start_loop(16, 1'b0, 1'b0, 0);
+    wait_calibration(BUDGET_CYCLES, held, lo_seen);
+    bus_read(STATUS, value);
+    check(value[CAL_DONE] && !value[CAL_FAIL], "cal_done and no cal_fail");
+    check_band(16 * REFERENCE_HZ, temperature);
+    check(band == 6'd1, "band 1 is kept over band 0");
+    wait_locked(BUDGET_CYCLES, waited);
+    check(dut.locked, "locks on band 1");
+    end_case();
+  endtask
+
+  // cal_fail is judged in counts at either end of the bands
+  task automatic band_end_case(input string name, input real miss, input bit expect_fail);
+    logic [31:0] value;
+    bit   held;
+    bit   lo_seen;
+    int   waited;
+    int   divide;
+    int   code;
+    int   never_locked;
+    int   index;
+    begin_case(name);
+    for (index = 0; index < 2; index++) begin
+      divide = index == 0 ? 8 : 16;
+      code = index == 0 ? 63 : 0;
+      reset_loop();
+      // the slowest band fast at N = 8, the fastest band slow at N = 16
+      model.temperature_pct = 100.0 * ((index == 0 ? 1.0 + miss : 1.0 - miss) * divide * REFERENCE_HZ / band_hz(code) - 1.0);
+      start_loop(divide, 1'b0, 1'b0, 0);
+      wait_calibration(BUDGET_CYCLES, held, lo_seen);
+      bus_read(STATUS, value);
+      $display("  N = %0d, band %0d %.1f %% off: cal_done %0d, cal_fail %0d", divide, band,
+               100.0 * band_miss(band, divide * REFERENCE_HZ, model.temperature_pct), value[CAL_DONE], value[CAL_FAIL]);
+      check(value[CAL_DONE] && band == code, $sformatf("N = %0d: the end band %0d is chosen", divide, code));
+      check(value[CAL_FAIL] == expect_fail, $sformatf("N = %0d: cal_fail %s", divide, expect_fail ? "set" : "clear"));
+      if (expect_fail) begin
+        never_locked = 1;
+        repeat (500) begin
+          @(posedge tick);
+          if (!(preset && pd_rst) || dut.locked)
+            never_locked = 0;
+        end
+        check(never_locked == 1, $sformatf("N = %0d: preset and pd_rst held, never locked", divide));
+      end else begin
+        wait_locked(BUDGET_CYCLES, waited);
+        check(dut.locked, $sformatf("N = %0d: locks", divide));
+      end
+    end
+    end_case();
+  endtask
+
+  initial begin
+    lock_case(8);
+    lock_case(12);
+    lock_case(16);
+    failing_case();
+    illegal_n_case();
+    slip_case();
+    drift_case();
+    forced_case();
+    auto_recal_case();
+    neighbour_case();
+    off_frequency_case();
+    band_end_case("band ends, a 4 % miss is accepted", 0.04, 1'b0);
+    band_end_case("band ends, a 7 % miss is refused", 0.07, 1'b1);
+    pair_case();
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule
