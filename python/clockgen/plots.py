@@ -55,9 +55,40 @@ def lock(data, png, title, ref, fb, vdd):
     figure.savefig(png)
 
 
+def phase_noise(offsets, curves, png, title):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, level in curves.items():
+        if name == "total":
+            axes.semilogx(offsets, level, color="black", linewidth=1.4, label="total")
+        else:
+            axes.semilogx(offsets, level, linewidth=0.8, label=name)
+    axes.set_xlim(1e4, 1e8)
+    total = np.asarray(curves["total"]) if "total" in curves else np.max(list(curves.values()), axis=0)
+    axes.set_ylim(np.floor(total.min() / 10) * 10 - 40, np.ceil(total.max() / 10) * 10 + 10)
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+def noise(data, png, title):
+    with open(data) as file:
+        names = file.readline().split()
+    if not names or names[0] != "offset_hz" or len(names) < 2:
+        raise ValueError(f"{data}: the header must be offset_hz and one column a block")
+    table = np.loadtxt(data, skiprows=1, ndmin=2)
+    if table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{data}: rows do not match the header or hold a value that is not finite")
+    phase_noise(table[:, 0], {name: table[:, column] for column, name in enumerate(names[1:], 1)}, png, title)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="clockgen.plots")
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "noise"])
     parser.add_argument("data")
     parser.add_argument("png")
     parser.add_argument("--title", default="")
@@ -67,6 +98,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.kind == "tuning":
         tuning(args.data, args.png, args.title)
+    elif args.kind == "noise":
+        noise(args.data, args.png, args.title)
     else:
         lock(args.data, args.png, args.title, args.ref, args.fb, args.vdd)
     return 0
