@@ -82,3 +82,13 @@ lint:
 	verilator --lint-only -Wall --top-module clockgen_ctrl $(LOGIC_RTL)
 	yosys -q -p 'read_slang $(LOGIC_RTL); synth -top clockgen_ctrl; check -assert'
 # logic (end)
+
+# crossings (begin)
+# each block's short deck at the crossings, outside CI; jobs follow nproc, at most four
+CROSSINGS_JOBS ?= 0
+
+.PHONY: crossings
+
+crossings: netlists
+	tclsh benches/crossings.tcl -jobs $(CROSSINGS_JOBS)
+# crossings (end)
