@@ -1,18 +1,18 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// behavioural stand-in for the ring, same ports as xschem/ring.sch
+// behavioural stand-in for the ring, same ports as xschem/ring.sch (bypass unused: no tail filter here)
 // f = (f0 + kv_hi (I(ictl) - i0 + I(itail) - itail0) + kv_lo (V(vprop) - V(vcm))) * band scaling
 // phase is an integrator state; outputs are smooth functions of it (continuous time only)
 
 module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
-                band0, band1, band2, band3, band4, band5, en,
+                band0, band1, band2, band3, band4, band5, en, bypass,
                 p0, p1, p2, p3, n0, n1, n2, n3);
   inout vdd, vss, itail, vsw, ictl, vprop, vcm;
-  inout band0, band1, band2, band3, band4, band5, en;
+  inout band0, band1, band2, band3, band4, band5, en, bypass;
   inout p0, p1, p2, p3, n0, n1, n2, n3;
   electrical vdd, vss, itail, vsw, ictl, vprop, vcm;
-  electrical band0, band1, band2, band3, band4, band5, en;
+  electrical band0, band1, band2, band3, band4, band5, en, bypass;
   electrical p0, p1, p2, p3, n0, n1, n2, n3;
   electrical phase;
 

@@ -155,13 +155,17 @@ proc deck_head {title} {
 
 # open-loop oscillator: bias, gm, ring, both outbufs and the divider as loads.
 # The ring is exactly symmetric, so an initial condition on its first stage starts it.
-proc oscillator {vint_node vprop_node} {
-    return [string map [list @VINT $vint_node @VPROP $vprop_node] {
+# bypass low: the tail filter is in and the vmid precharge off; a power-up run passes its own bypass source.
+# Plain Newton from zero can drive a poly resistor's expression out of range (an error line), so the
+# operating point starts with gmin stepping.
+proc oscillator {vint_node vprop_node {bypass "vbypass bypass 0 0"}} {
+    return [string map [list @VINT $vint_node @VPROP $vprop_node @BYPASS $bypass] {
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
+@BYPASS
+xbias vdd 0 en bypass ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
 xgm vdd 0 @VINT vmid ibn2 ictl gm
-xring vdd 0 itail vsw ictl @VPROP vcm band0 band1 band2 band3 band4 band5 en p0 p1 p2 p3 q0 q1 q2 q3 ring
+xring vdd 0 itail vsw ictl @VPROP vcm band0 band1 band2 band3 band4 band5 en bypass p0 p1 p2 p3 q0 q1 q2 q3 ring
 xbuf_div vdd 0 p3 q3 fclk outbuf
 xbuf_out vdd 0 p3 q3 clk_out outbuf
 xdiv vdd 0 fclk n0 n1 n2 n3 n4 div_out div
@@ -169,6 +173,7 @@ vload vdd_load 0 {vdd}
 xload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4
 cload clk_load 0 20f
 .ic v(p0)={vdd-0.05} v(q0)={vdd-0.25}
+.option noopiter
 }]
 }
 

@@ -8,7 +8,7 @@
 + clk_out div_out lo hi
 
 * bias and references
-xbias vdd vss en ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
+xbias vdd vss en bypass ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
 
 * detector and pumps
 xpfd vdd vss ref_in div_out rst up upb dn dnb pfd
@@ -21,7 +21,7 @@ xgm vdd vss vint vmid ibn2 ictl gm
 xwindow vdd vss vint ibn3 vth_lo vth_hi lo hi window
 
 * oscillator
-xring vdd vss itail vsw ictl vprop vcm band0 band1 band2 band3 band4 band5 en
+xring vdd vss itail vsw ictl vprop vcm band0 band1 band2 band3 band4 band5 en bypass
 + p0 p1 p2 p3 q0 q1 q2 q3 ring
 
 * equal loads on the last stage

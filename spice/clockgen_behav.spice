@@ -10,7 +10,7 @@
 + f0=802.5e6 i0=30e-6 itail0=60e-6 kv_hi=7.79e12 kv_lo=102.8e6 band_fit=29 tdiv=190p
 
 * bias and references
-xbias vdd vss en ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
+xbias vdd vss en bypass ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
 
 * detector and pumps
 xpfd vdd vss ref_in div_out rst up upb dn dnb pfd
@@ -23,7 +23,7 @@ xgm vdd vss vint vmid ibn2 ictl gm
 xwindow vdd vss vint ibn3 vth_lo vth_hi lo hi window
 
 * oscillator, fitted to the ring bench
-nring vdd vss itail vsw ictl vprop vcm band0 band1 band2 band3 band4 band5 en
+nring vdd vss itail vsw ictl vprop vcm band0 band1 band2 band3 band4 band5 en bypass
 + p0 p1 p2 p3 q0 q1 q2 q3 ring_va
 .model ring_va ring_osc(f0={f0} i0={i0} itail0={itail0} kv_hi={kv_hi} kv_lo={kv_lo} band={band_fit})
 

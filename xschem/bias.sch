@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=en}
+C {ipin.sym} -300 80 0 0 {name=p14 lab=bypass}
 C {opin.sym} -200 120 0 0 {name=p4 lab=ibn0}
 C {opin.sym} -200 160 0 0 {name=p5 lab=ibn1}
 C {opin.sym} -200 200 0 0 {name=p6 lab=ibn2}
@@ -46,12 +47,6 @@ C {devices/lab_pin.sym} 1220 230 0 0 {name=l21 lab=pbias}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l22 lab=en}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l24 lab=vdd}
-T {off: bypasses filter; long l, no leak} 1360 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=M17 L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l25 lab=pbias_f}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l26 lab=en}
-C {devices/lab_pin.sym} 1420 170 0 0 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l28 lab=vdd}
 T {off: buffer tail} 1560 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M35 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l29 lab=nb}
@@ -135,27 +130,12 @@ C {devices/lab_pin.sym} 1420 830 0 0 {name=l87 lab=ibn3}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l88 lab=pbias}
 C {devices/lab_pin.sym} 1420 770 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l90 lab=vdd}
-T {six units, 60 ua} 1560 730 0 0 0.2 0.2 {}
+T {six units, 60 ua; the ring filters the tail after its diode} 1560 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=M22 L=2 W=8 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 830 0 0 {name=l91 lab=itail}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l92 lab=pbias_f}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l92 lab=pbias}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1620 800 0 0 {name=l94 lab=vdd}
-T {filter r, 2 x 2.4 meg} 160 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 1100 0 0 {name=RF1 L=320 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1070 0 0 {name=l95 lab=pbias}
-C {devices/lab_pin.sym} 200 1130 0 0 {name=l96 lab=rf}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 400 1100 0 0 {name=RF2 L=320 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l98 lab=rf}
-C {devices/lab_pin.sym} 400 1130 0 0 {name=l99 lab=pbias_f}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l100 lab=vss}
-T {gate cap 10 pf, 4 khz} 560 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M23 L=20 W=20 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1130 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 580 1100 0 0 {name=l102 lab=pbias_f}
-C {devices/lab_pin.sym} 620 1070 0 0 {name=l103 lab=vdd}
-C {devices/lab_pin.sym} 620 1100 0 0 {name=l104 lab=vdd}
 T {2 pf, ladder noise} 760 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1100 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1070 0 0 {name=l105 lab=vsw}
@@ -365,37 +345,6 @@ C {sky130_fd_pr/res_xhigh_po_0p69.sym} 800 2900 0 0 {name=RX14 L=1.22 model=res_
 C {devices/lab_pin.sym} 800 2870 0 0 {name=l242 lab=m14}
 C {devices/lab_pin.sym} 800 2930 0 0 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 780 2900 0 0 {name=l244 lab=vss}
-T {fast start: bypass the filter for about 7 us after en rises} 160 3120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3200 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 3170 0 0 {name=l250 lab=pbias}
-C {devices/lab_pin.sym} 180 3200 0 0 {name=l251 lab=en}
-C {devices/lab_pin.sym} 220 3230 0 0 {name=l252 lab=bm}
-C {devices/lab_pin.sym} 220 3200 0 0 {name=l253 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3200 0 0 {name=M37 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3170 0 0 {name=l254 lab=bm}
-C {devices/lab_pin.sym} 380 3200 0 0 {name=l255 lab=edb}
-C {devices/lab_pin.sym} 420 3230 0 0 {name=l256 lab=pbias_f}
-C {devices/lab_pin.sym} 420 3200 0 0 {name=l257 lab=vss}
-T {delayed en inverter} 560 3120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 3200 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 3230 0 0 {name=l258 lab=edb}
-C {devices/lab_pin.sym} 580 3200 0 0 {name=l259 lab=ed}
-C {devices/lab_pin.sym} 620 3170 0 0 {name=l260 lab=vdd}
-C {devices/lab_pin.sym} 620 3200 0 0 {name=l261 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3200 0 0 {name=M39 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3170 0 0 {name=l262 lab=edb}
-C {devices/lab_pin.sym} 780 3200 0 0 {name=l263 lab=ed}
-C {devices/lab_pin.sym} 820 3230 0 0 {name=l264 lab=vss}
-C {devices/lab_pin.sym} 820 3200 0 0 {name=l265 lab=vss}
-T {delay r, 3 meg} 960 3120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1000 3200 0 0 {name=RD L=400 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 3170 0 0 {name=l266 lab=en}
-C {devices/lab_pin.sym} 1000 3230 0 0 {name=l267 lab=ed}
-C {devices/lab_pin.sym} 980 3200 0 0 {name=l268 lab=vss}
-T {delay c, 3.2 pf: about 7 us} 1160 3120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3200 0 0 {name=C5 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 3170 0 0 {name=l269 lab=ed}
-C {devices/lab_pin.sym} 1200 3230 0 0 {name=l270 lab=vss}
 T {off: opens the load mirror (no reverse path)} 1360 3120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 3200 0 0 {name=M40 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 3170 0 0 {name=l271 lab=sa}
@@ -412,6 +361,69 @@ T {half of m26} 360 1470 0 0 0.2 0.2 {}
 T {matched to m27} 960 1470 0 0 0.2 0.2 {}
 T {matched to m29} 1360 1470 0 0 0.2 0.2 {}
 T {unit of m34} 360 1770 0 0 0.2 0.2 {}
-T {series switch, min l} 360 3270 0 0 0.2 0.2 {}
-T {min size, slow input once} 760 3270 0 0 0.2 0.2 {}
-T {same as rf1} 360 1170 0 0 0.2 0.2 {}
+T {vmid 19 pf, 11 units of 29.6 um: holds gm's reference against the preset switch and supply ripple} 160 3120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3200 0 0 {name=C5 model=cap_mim_m3_1 W=29.6 L=29.6 MF=11 spiceprefix=X}
+C {devices/lab_pin.sym} 200 3170 0 0 {name=l250 lab=vmid}
+C {devices/lab_pin.sym} 200 3230 0 0 {name=l251 lab=vss}
+T {vmid precharge while bypass is high: the ladder tap alone takes 68 k x (19 pf + cint), about 4 us} 160 3320 0 0 0.2 0.2 {}
+T {bypass inverter, min size} 160 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3450 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 3480 0 0 {name=l252 lab=bypassb}
+C {devices/lab_pin.sym} 180 3450 0 0 {name=l253 lab=bypass}
+C {devices/lab_pin.sym} 220 3420 0 0 {name=l254 lab=vdd}
+C {devices/lab_pin.sym} 220 3450 0 0 {name=l255 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3450 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3420 0 0 {name=l256 lab=bypassb}
+C {devices/lab_pin.sym} 380 3450 0 0 {name=l257 lab=bypass}
+C {devices/lab_pin.sym} 420 3480 0 0 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 420 3450 0 0 {name=l259 lab=vss}
+T {divider on, about 160 ua while bypass; switches at both ends with equal ron, about 45 ohm} 560 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3450 0 0 {name=M38 L=0.15 W=48 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 3480 0 0 {name=l260 lab=ptop}
+C {devices/lab_pin.sym} 580 3450 0 0 {name=l261 lab=bypassb}
+C {devices/lab_pin.sym} 620 3420 0 0 {name=l262 lab=vdd}
+C {devices/lab_pin.sym} 620 3450 0 0 {name=l263 lab=vdd}
+T {each leg two half units of the ladder's mix in parallel, 5.7 k} 760 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 3450 0 0 {name=RP1 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 3420 0 0 {name=l264 lab=ptop}
+C {devices/lab_pin.sym} 800 3480 0 0 {name=l265 lab=pm1}
+C {devices/lab_pin.sym} 780 3450 0 0 {name=l266 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 3450 0 0 {name=RPX1 L=0.61 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 3420 0 0 {name=l267 lab=pm1}
+C {devices/lab_pin.sym} 1000 3480 0 0 {name=l268 lab=pmid}
+C {devices/lab_pin.sym} 980 3450 0 0 {name=l269 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 3450 0 0 {name=RP2 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 3420 0 0 {name=l270 lab=pmid}
+C {devices/lab_pin.sym} 1200 3480 0 0 {name=l271 lab=pm2}
+C {devices/lab_pin.sym} 1180 3450 0 0 {name=l272 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1400 3450 0 0 {name=RPX2 L=0.61 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 3420 0 0 {name=l273 lab=pm2}
+C {devices/lab_pin.sym} 1400 3480 0 0 {name=l274 lab=pbot}
+C {devices/lab_pin.sym} 1380 3450 0 0 {name=l275 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 3650 0 0 {name=RP3 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 3620 0 0 {name=l284 lab=ptop}
+C {devices/lab_pin.sym} 800 3680 0 0 {name=l285 lab=pm3}
+C {devices/lab_pin.sym} 780 3650 0 0 {name=l286 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 3650 0 0 {name=RPX3 L=0.61 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 3620 0 0 {name=l287 lab=pm3}
+C {devices/lab_pin.sym} 1000 3680 0 0 {name=l288 lab=pmid}
+C {devices/lab_pin.sym} 980 3650 0 0 {name=l289 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 3850 0 0 {name=RP4 L=19 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 3820 0 0 {name=l290 lab=pmid}
+C {devices/lab_pin.sym} 800 3880 0 0 {name=l291 lab=pm4}
+C {devices/lab_pin.sym} 780 3850 0 0 {name=l292 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1000 3850 0 0 {name=RPX4 L=0.61 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 3820 0 0 {name=l293 lab=pm4}
+C {devices/lab_pin.sym} 1000 3880 0 0 {name=l294 lab=pbot}
+C {devices/lab_pin.sym} 980 3850 0 0 {name=l295 lab=vss}
+T {transfer switch, l 0.5 against leakage into the 68 k tap} 1560 3370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3450 0 0 {name=M39 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3420 0 0 {name=l276 lab=vmid}
+C {devices/lab_pin.sym} 1580 3450 0 0 {name=l277 lab=bypass}
+C {devices/lab_pin.sym} 1620 3480 0 0 {name=l278 lab=pmid}
+C {devices/lab_pin.sym} 1620 3450 0 0 {name=l279 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3650 0 0 {name=M41 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3620 0 0 {name=l280 lab=pbot}
+C {devices/lab_pin.sym} 1180 3650 0 0 {name=l281 lab=bypass}
+C {devices/lab_pin.sym} 1220 3680 0 0 {name=l282 lab=vss}
+C {devices/lab_pin.sym} 1220 3650 0 0 {name=l283 lab=vss}
