@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first-cut blocks and closing the first loop, with its cause
-and the fix taken. Block figures come from each block's own test decks at the schematic level, run with plain
+Each entry is a failure met while designing the blocks, closing the loop and building its model and logic,
+with its cause and the fix taken. Block figures come from each block's own test decks at the schematic level, run with plain
 ngspice in single-thread mode. Those decks are not part of the project's benches.
 
 Resistor mix
@@ -123,9 +123,10 @@ Benches
 Open in the loop
 ----------------
 
-- When preset falls, the charge of the vint preset switch lands on vmid, a ladder tap of about 67 kΩ. vmid dips
-  110 to 160 mV and recovers in about 15 ns, and vcm follows through its buffer, which kicks the phase by about
-  0.3 ns (seen in the behavioural loop). A MIM capacitor on vmid or a smaller, compensated switch would remove it.
+- When preset fell, the charge of the vint preset switch landed on vmid, a ladder tap of about 67 kΩ. vmid
+  dipped 110 to 160 mV and recovered in about 15 ns, and vcm followed through its buffer, which kicked the phase
+  by about 0.3 ns (seen in the behavioural loop). A 19 pF MIM capacitor on vmid now holds the kick to 2.1 mV
+  (see the second pass on the ring and bias below).
 - vcm moves about 30 mV on each 96 µA proportional pulse while the loop acquires, and holds within ±3 mV in
   lock.
 
@@ -138,6 +139,144 @@ div
   Cells 2 and 3 are now static kit flip-flops. Cells 0 and 1 hold for one or two input periods and stay TSPC.
 - The same leakage still limits the divider to inputs above about 250 MHz at ff, 125 °C, 1.71 V. The loop runs
   it at 400 MHz and above. A keeper on the second-stage node would remove the limit.
+
+ring and bias, second pass
+--------------------------
+
+- The ring alone, fed fixed tail currents, slowed 6.3 % from -40 to 125 °C at band 29, on top of the 6 % that
+  the simulator's resistor mix adds. The replica sets the triode loads' large-signal resistance at the full
+  swing, but the ring runs at about 0.28 V, where the load's small-signal resistance also follows the carrier
+  mobility. A res_high_po_0p69 of L 1.5 (about 1.2 kΩ) beside each load, and four in series beside the
+  replica's quarter load, carry about 40 % of the load current and make the load nearly linear.
+- Equal Ron·C with one W 0.42 switch finger per unit capacitor halved the switch resistance, and the ring's own
+  drift rose to 8.2 %: the switches' on-resistance, which rises with temperature, had hidden part of the
+  switched capacitance when hot. One W 0.5 finger per two unit capacitors, with bit 0 as two fingers in
+  series, gives every bit the same Ron·C (about 30 ps) and keeps that compensation. The steps are monotonic at
+  every corner and temperature end (1.07 to 4.48 %), and the drift span at the band nearest 800 MHz is 2.5 %
+  at tt, 1.7 % at ss (rising with temperature) and 3.1 % at ff.
+- Half-width loads (W 8) beside the resistors ran the replica out of range at 125 °C: vbp fell to 0.2 to
+  0.3 V and vrep sat 50 to 63 mV below vsw with vint at vth_hi, so Kv_hi and Kv_lo read 206 and 33 MHz/V at
+  tt, 125 °C. Loads of W 12 keep vbp at 0.41 V at ss, 125 °C, 1.71 V with vint at vth_hi, and vrep within
+  2 mV of vsw.
+- With the range counted over the residual that the search accepts (6/128), the slowest band at tt, -40 °C
+  was 458 MHz, 437 MHz accepted. The band LSB grew from 2.2 to 2.4 µm square: 394 MHz, 375 MHz accepted.
+- The first Newton step of the operating point drove a bias resistor's expression out of range ("out of
+  range for ^") at tt, -40 °C, an error line that voids the run. The bench oscillator now starts with gmin
+  stepping (``.option noopiter``), as the loop deck does.
+- The 19 pF MIM capacitor on vmid, with Cint on it through the preset switch, gave the 68 kΩ ladder tap a time
+  constant of about 4 µs and held the whole ladder back: at 3 µs vsw was 1.13 V of 1.35 V and the ring ran at
+  45 % of its final frequency. While bypass is high, a divider of the ladder's mix now precharges vmid, and
+  Cint through preset, by an L 0.5 switch. bias therefore has a ``bypass`` port as well as the ring.
+- With one switch at the divider's top, the precharge landed 15 mV below the ladder (the pfet's 300 Ω against
+  11.4 kΩ legs), and the ring drifted 0.5 % in the 1.5 µs after bypass fell. Switches at both ends with equal
+  on resistance land within 0.3 mV.
+- At ss, 125 °C, 1.71 V that precharge (11.4 kΩ legs) and a W 0.42 filter bypass switch were still settling
+  at 3 µs: the tail gate trailed the diode by 0.5 mV when bypass fell, a 0.43 % step that the 38 µs filter
+  removes only slowly. Legs of 5.7 kΩ (about 160 µA while bypass is high) and a W 2 switch: from en the ring
+  is within 1 % of its final frequency after 1.1 µs at tt, 1.6 µs at ss and 0.8 µs at ff, and the step when
+  bypass falls is -0.13 to -0.17 %, the switch's own charge.
+- The Kv steps read 8 ns after each step gave Kv_lo 33 to 69 MHz/V at 125 °C. At 125 °C the ring's frequency
+  follows a tail step with a time constant of about 8 ns, and at -40 °C it overshoots by about a third within
+  3 ns and settles in about 20 ns, so each step is now read 40 ns after it.
+- The tail filter's bypass switches join the diode and the filtered gate line, which sit at one DC level, so
+  their channels carry nothing. At ff, 125 °C the filter drops 130 µV (28 pA of junction leakage), and the
+  ring's current moves 0.07 %.
+- The ring bench cost 7 to 12.5 CPU-minutes with two 64-band sweeps at a fixed 20 ps step. It now sweeps once
+  at vmid, in four transients of 16 codes, each at 50 steps a cycle of its fastest band, with a cycle of
+  settling after each 1 ns band edge and three cycles of the group's slowest band; a short run of the two end
+  bands sets the steps. It agrees with the fixed 20 ps sweep within 0.1 % and costs 163 to 185 CPU-seconds a
+  run.
+
+gm, second pass
+---------------
+
+- At ss, -40 °C, 1.71 V the lvt pair's source sat at 0.05 V with vint 0.35 V below vmid, so the tail left
+  saturation and Gm rose 31 % (64 µA/V). No thin-oxide pair fits there, because the window, the tail's headroom
+  and the 0.85 V drop of the L 1 load diode need more than 1.71 V. The pair is now nfet_05v0_nvt in weak
+  inversion (Vgs 0.2 to 0.3 V at ss, -40 °C), and the loads are pfet_01v8_lvt at L 0.5 and 128 µm (0.66 V),
+  so d1 stays 0.17 V above the source at vmid + 0.35 V.
+- The L 0.5 loads have little output resistance. With the output device at 1 V and the diode at 0.4 V the
+  mirror gave 1.5 times its input. Cascodes hold both devices near the same Vsd, biased by a diode on 0.13 V
+  of res_xhigh_po.
+- The native pair's slope factor (about 2.5 at 125 °C) doubles 1/gm, and with 28 µA tails the starved side
+  fell to 10 µA at the window's ends, so Gm fell 13 % at ff, 125 °C. The tails are now 50 µA and a 24 µA sink
+  on ictl keeps ictl at 31 µA at vmid, so each side keeps over 30 µA. Gm stays within -7.3 and +2.3 % of its
+  value at vmid from vmid - 0.35 V to vmid + 0.35 V at tt, ss, ff and every crossing.
+- The larger tails raised the output noise. Source resistors of 0.1 V on every NMOS mirror cut it: the output
+  current noise from 10 kHz to 100 MHz is 55 nA rms against 67 nA for the first gm (tt, with the bias block
+  and the ring's ictl devices), and 23 against 54 pA/√Hz at 10 kHz.
+- The kit's resistor subcircuits ignore mult and m in ngspice, so each source resistor is sized by its length.
+- The cascode bias leaves the load and output devices only 70 to 100 mV of Vsd, so the mirror still gives
+  1.11 times its input at tt and 1.20 at ff, 125 °C. The degeneration (17.1 kΩ) is sized for Gm with that
+  gain, and ictl at vmid at ff, 125 °C, 1.71 V is 38.5 µA, 13 % above the first gm. L 2 cascodes bring the
+  gain to 1.02 and 1.06, but the operating point at ff, 125 °C then converged to a non-physical solution in
+  ngspice. This is open.
+- DC sweeps of vint through the bias block needed gmin stepping at every point and landed on non-physical
+  solutions at a few. Gm is taken from a 0.1 V/µs transient ramp instead.
+
+clockgen_ctrl
+-------------
+
+- The bench's first lock case read an unknown band. Its rst_n started low at time zero, so the asynchronous
+  reset saw no falling edge and every flop stayed unknown. The bench now starts with rst_n high and asserts
+  it, and the reset test does the same.
+- A search that always paired its result with the next slower band missed the nearest band whenever a
+  64-cycle count error left the result one band slow. The second band is now taken on the other side of the
+  target from the first band's 128-cycle count.
+- Where the band step is 2.5 %, the 64-cycle search alone already lands on the nearest band, so no case there
+  shows what the neighbour pair adds. One case runs at the fast end, where a step is 6 %. There the search
+  lands on band 0, 3.9 % fast, and the pair keeps band 1, 2 % slow.
+- lost_lock set during pull-in would start auto_recal at every start-up. It is set only after locked has
+  been asserted, and the counts still restart whenever the difference reaches 2.
+- Verilator's timing mode builds the bench but ignores the divider's edge delays, which are computed
+  while it runs, so the model's divided clock is lost. The bench runs under Icarus.
+
+Loop model
+----------
+
+- With the ring frequency held in hertz, the state matrix's rates spanned 1e8 to 1e17 per second and the
+  matrix exponential needed about 30 squarings. The frequency state is now in units of f_ref, so every rate
+  lies near 1/t_ref.
+- Batched 4 x 4 solves for the frequency response took 11 s of wall time and 46 s of CPU on four BLAS
+  threads for the 48 cases of the dynamics command. The state matrix is lower triangular, so the response
+  is now found by forward substitution, in 0.7 s on one core and exactly near z = 1.
+- The acquisition first divided each step's input matrix by the step a second time, and the loop never
+  settled. A test now holds the acquisition of a 0.4 ns error to the linear step response within 2 % of
+  the error.
+- pytest.approx and numpy.allclose carry absolute tolerances (1e-12 and 1e-8) far above the model's PSDs
+  (about 1e-30 s^2/Hz), so several known-answer tests passed with any value. A planted mutation showed it,
+  and the model's tests now use no absolute tolerance.
+- The acquisition is linear. While the detector's pulses last most of a cycle it drives vprop 1.1 to 1.3 V
+  from vcm, past the pump's compliance, so the settling part of the lock time is optimistic. The command
+  prints the peak vprop and vint excursions with it.
+- Integral-pump noise in band moves the feedback edge by q/Ii, but the output's mean delay differs from it
+  by about 1 %, the ripple that the held error leaves on vprop within the reference cycle. The test checks
+  the feedback edge.
+
+jitter bench
+------------
+
+- An edge that fell inside a kick's own 8 ps pulse, just before its centre, took part of the kick and left
+  2 ps of error in one step (fit residual 0.08 ps). Edges from 20 ps before a kick to 1.2 cycles after it
+  are left out of the fit, which leaves 0.004 ps at tt.
+- The ring's amplitude and common mode settle from the start-up kick in a damped swing of about 15 ns.
+  Kicks start at 28 ns, and the fit of edge times carries a drift term with knots 10 ns apart.
+- With every ring node held, the sum of the nodes' currents nets a tail current step against the
+  replica's answer in the loads, so it cannot carry the shared bias noise. Probe copies of a stage's tail
+  devices and of a load read the tail lines and the load line instead, each referred to frequency by a
+  sensitivity that the transient measures.
+- The replica loop rings for about 30 ns after a step of current into its load line. The ring follows the
+  line within a cycle, so the line's sensitivity is the slope of cycle frequency against the line's level
+  over the ringing (-0.77 GHz/V at tt). With it the tail-line sources give the same frequency noise through
+  either probe, to about 5 %.
+- Steps of vint and ictl answer with a delay and two poles, and a first-order fit did not converge in
+  13 ns. The change is the mean over the last third of the window, and the settling is the time to 63 %.
+- ngspice numbered the plots of successive analyses unpredictably, so a deck that named its noise plots
+  wrote the wrong one. Each noise analysis is followed by setplot previous.
+- A 2000-point DC sweep for a stage's trip point took 480 s on the divider, with gmin stepping at every
+  point. A coarse and a fine sweep of 20 points each take about 5 s.
+- The divider's frozen DC state jumps with its clock, so its output inverter is held at its trip point
+  through a source on its input node.
 
 Crossings
 ---------
