@@ -133,12 +133,35 @@ Open in the loop
 div
 ---
 
-- With all four 2/3 cells in TSPC, cells 2 and 3 lost their state at ff, 125 °C, 1.71 V (N = 16 counted 8 and
-  16 by turns). While the clock is high the flop's new output turns off its own first-stage pull-down, the
-  floating node leaks up, and the second stage bleeds at about 0.2 V/ns, within the 5 ns that cell 3 holds.
-  Cells 2 and 3 are now static kit flip-flops. Cells 0 and 1 hold for one or two input periods and stay TSPC.
-- The same leakage still limits the divider to inputs above about 250 MHz at ff, 125 °C, 1.71 V. The loop runs
-  it at 400 MHz and above. A keeper on the second-stage node would remove the limit.
+- With all four 2/3 cells in TSPC, cells 2 and 3 of the first divider lost their state at ff, 125 °C, 1.71 V
+  (N = 16 counted 8 and 16 by turns). While the clock is high the flop's new output turns off its own
+  first-stage pull-down, the floating node leaks up, and the second stage bleeds at about 0.2 V/ns, within the
+  5 ns that cell 3 holds. Cells 2 and 3 became static kit flip-flops for the first loop, and the divider still
+  failed below about 250 MHz there.
+- All four cells are TSPC again and count right for N = 8, 9, 12, 16 and 31 from 100 MHz to 1 GHz at every
+  corner and crossing, and N = 16 at 1.6 GHz (the divider's own decks, outside the benches).
+- Leakage runs one way. At ff, 125 °C an off pfet_01v8 of 0.84 µm leaks 92 nA and an off nfet 0.13 nA, so only
+  nodes that float low drift. x and y of each flop float low only while the clock is high, behind a clocked
+  pull-up, which is now pfet_01v8_hvt (0.6 nA). q floats low for the whole low phase behind its svt pull-up and
+  has a pull-down keeper: a minimum nfet gated by not q, in series with a 0.42/4 nfet limiter (10 to 24 µA).
+  Without the keepers cell 3's a reached 0.75 V in its low phase at 100 MHz, ff, 125 °C (5 mV with them).
+  With the keepers but svt pull-ups, N = 8 counted 4 there.
+- A first set of keepers on x, y and q, through 0.42/1 limiters, stopped the divider. When the clock rose, the
+  x keeper (about 45 µA) emptied x, a 2 fF node with no pull-up in that phase, before y had fallen, so cell 3
+  never changed state. The hvt pull-ups replaced the keepers on x and y.
+- With p = 0 the a flop's series pull-down, m above p, kept its middle node charged from an earlier cycle. When
+  m rose with the clock high, that charge reached x, which rose to 0.26 to 0.45 V at ff, 125 °C and bled y.
+  The program bit now sits next to x, so with p = 0 the middle node never reaches x.
+- A keeper on the output flop's r_q added 31 ps to the divider's delay (268 ps in place of 237 ps at tt): the
+  limiter's channel hangs on r_q while it rises. r_q floats for half an input period at most and reaches
+  0.19 V at 100 MHz, ff, 125 °C, so the output flop has no keeper.
+- At 100 MHz, ngspice's default truncation control (trtol 7) with a 200 ps maximum step took 140 ps steps
+  across 40 ps internal edges. At ff, 125 °C the divider then gave no output edge at all, in the simulation
+  alone: it counts right with trtol 1 and reltol 2e-4, with reltol 1e-4 and a 20 ps step, and with the default
+  tolerances and a 100 ps step. Decks that run the divider at 100 MHz keep the maximum step at 100 ps or less.
+- Each clock edge inside the output pulse pulls r_q down to 0.60 to 0.67 V for about 30 ps: the precharged y
+  works against a held 1, as in the first divider (0.56 V at tt). out stays within 3 mV of vdd.
+- Delay from clk to out at 800 MHz, N = 16: 237 ps at tt, 303 ps at ss, 195 ps at ff. Power 94.6 µW at tt.
 
 ring and bias, second pass
 --------------------------
