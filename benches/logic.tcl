@@ -68,4 +68,8 @@ proc logic_bench {} {
     figure cases $cases
     figure reset_unknowns $unknowns
     figure lint_warnings $warnings
+    # no row reads the lint, so a warning fails the bench itself
+    if {$warnings} {
+        logic_fail "verilator reported $warnings lint warnings: see [file join $dir lint.log]"
+    }
 }

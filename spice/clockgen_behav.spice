@@ -7,7 +7,7 @@
 + prop0 prop1 prop2 prop3 prop4
 + int0 int1 int2 int3 int4
 + clk_out div_out lo hi
-+ f0=802.5e6 i0=30e-6 itail0=60e-6 kv_hi=7.79e12 kv_lo=102.8e6 band_fit=29 tdiv=190p
++ f0=802.5e6 i0=30e-6 itail0=60e-6 kv_hi=7.79e12 kv_lo=102.8e6 band_fit=29 tdiv=237p
 
 * bias and references
 xbias vdd vss en bypass ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias

@@ -267,11 +267,24 @@ def test_dynamics_worst_does_not_depend_on_order():
     assert model.dynamics(reversed_tree) == forward
 
 
-def test_dynamics_fails_when_an_n_has_no_band(tmp_path):
+def test_dynamics_counts_an_n_with_no_band(tmp_path):
     tree = params()
-    tree["ring"]["bands"] = [band for band in tree["ring"]["bands"] if band["f_hz"] > 700e6]
+    kept = [band for band in tree["ring"]["bands"] if band["f_hz"] > 700e6]
+    tree["ring"]["bands"] = kept
     code, stdout, stderr = run("dynamics", write_params(tmp_path, tree))
-    assert code != 0 and stdout == "" and "no band" in stderr
+    assert code == 0, stderr
+    result = figures(stdout)
+    missing = [n for n in range(8, 17) if not model.usable_bands(tree, n)]
+    assert missing and result["n_without_band"] == len(missing) and "no band" in stderr
+    assert result["bandwidth_min_n"] not in missing and result["bandwidth_max_n"] not in missing
+    assert figures(run("dynamics", PARAMS)[1])["n_without_band"] == 0
+
+
+def test_dynamics_fails_when_no_n_has_a_band(tmp_path):
+    tree = params()
+    tree["ring"]["bands"] = [band for band in tree["ring"]["bands"] if band["f_hz"] > 845e6]
+    code, stdout, stderr = run("dynamics", write_params(tmp_path, tree))
+    assert code != 0 and stdout == "" and "no N has a band" in stderr
 
 
 def test_lock_time():

@@ -109,6 +109,17 @@ def usable_bands(params, n):
                   if f * (1 - residual) <= target <= f * (1 + residual))
 
 
+def ratios_with_bands(params, ratios):
+    # an N with no usable band is left out of the loop figures and counted, so the range gap stays visible
+    kept = [n for n in ratios if usable_bands(params, n)]
+    missing = [n for n in ratios if n not in kept]
+    if missing:
+        print(f"model: no band within the accepted residual for N = {', '.join(map(str, missing))}", file=sys.stderr)
+    if not kept:
+        raise ModelError("no N has a band within the accepted residual")
+    return kept, len(missing)
+
+
 def pump_code(params, key, n):
     code = round(positive(params, f"codes.{key}") * n)
     if not 1 <= code <= LARGEST_CODE:
@@ -339,11 +350,9 @@ def stable(loop):
 
 def dynamics(params, ratios=DIVIDE_RATIOS):
     cases = []
+    ratios, missing = ratios_with_bands(params, ratios)
     for n in ratios:
-        bands = usable_bands(params, n)
-        if not bands:
-            raise ModelError(f"N = {n}: no band within the accepted residual of {n} f_ref")
-        for band in bands:
+        for band in usable_bands(params, n):
             loop = loop_at(params, n, band)
             cases.append((n, band, bandwidth(loop), phase_margin(loop), stable(loop)))
     low = min(cases, key=lambda case: (case[2], case[0], case[1]))
@@ -353,7 +362,7 @@ def dynamics(params, ratios=DIVIDE_RATIOS):
         "bandwidth_min_mhz": low[2] / 1e6, "bandwidth_min_n": low[0], "bandwidth_min_band": low[1],
         "bandwidth_max_mhz": high[2] / 1e6, "bandwidth_max_n": high[0], "bandwidth_max_band": high[1],
         "phase_margin_min_deg": margin[3], "phase_margin_min_n": margin[0], "phase_margin_min_band": margin[1],
-        "cases": len(cases), "unstable_cases": sum(not case[4] for case in cases),
+        "cases": len(cases), "unstable_cases": sum(not case[4] for case in cases), "n_without_band": missing,
     }
 
 
@@ -526,11 +535,9 @@ def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12):
 
     # every band the search accepts, from every divider phase
     loops, phases, labels = [], [], []
+    ratios, missing = ratios_with_bands(params, ratios)
     for n in ratios:
-        bands = usable_bands(params, n)
-        if not bands:
-            raise ModelError(f"N = {n}: no band within the accepted residual of {n} f_ref")
-        for band in bands:
+        for band in usable_bands(params, n):
             loop = loop_at(params, n, band)
             for k in range(phase_count):
                 loops.append(loop)
@@ -546,6 +553,7 @@ def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12):
         "lock_time_n": labels[worst][0], "lock_time_band": labels[worst][1], "lock_time_phase": phases[worst],
         # the model is linear, so these show how far it drives the pump outputs while settling
         "lock_vprop_peak_mv": float(peak[:, 0].max()) * 1e3, "lock_vint_peak_mv": float(peak[:, 1].max()) * 1e3,
+        "lock_n_without_band": missing,
     }
 
 
@@ -578,14 +586,16 @@ def drift(params, ratios=DIVIDE_RATIOS, ends=(-40.0, 125.0), step_c=1.0):
     def at(curve, t):
         return np.interp(t, temps, curve)
 
-    worst, held = None, True
+    worst, held, missing = None, True, set()
     for n in ratios:
         target = n * f_ref
         for end in ends:
             # the search picks the band nearest N f_ref at vmid at the starting end
             band = min(band_curves, key=lambda k: (abs(at(band_curves[k], end) - target), k))
             if abs(at(band_curves[band], end) - target) > residual * target:
-                raise ModelError(f"N = {n}: no band within the accepted residual at {end:g} C")
+                print(f"model drift: N = {n} has no band within the accepted residual at {end:g} C", file=sys.stderr)
+                missing.add(n)
+                continue
             kv = loop_at(params, n, band).kv_hi * at(curves["kv_hi_hz_per_v"], ramp) / kv_corner
             vint = at(curves["vmid_v"], ramp) + (target - at(band_curves[band], ramp)) / kv
             margin = np.minimum(vint - at(curves["vth_lo_v"], ramp), at(curves["vth_hi_v"], ramp) - vint) \
@@ -594,7 +604,10 @@ def drift(params, ratios=DIVIDE_RATIOS, ends=(-40.0, 125.0), step_c=1.0):
             k = int(np.argmin(margin))
             if worst is None or margin[k] < worst[0]:
                 worst = (float(margin[k]), n, end, band, float(ramp[k]))
+    if worst is None:
+        raise ModelError("no N has a band within the accepted residual at either end")
     return {
+        "n_without_band": len(missing),
         "margin_mv": worst[0] * 1e3, "lock_held": int(held), "margin_n": worst[1], "margin_end_c": worst[2],
         "margin_band": worst[3], "margin_temp_c": worst[4],
     }
