@@ -1,13 +1,20 @@
-# the loop at N = 16 with preset and rst released at 100 ns.
-# view transistor: every block on transistors; behavioural: ring and divider fitted at tt
-proc loop_deck {view band shift stop step_at name} {
-    set release 100e-9
+# the loop at N = 16, every block on transistors (view transistor) or with the ring and divider
+# behavioural and fitted at tt (view behavioural)
+source [file join $::root benches characterise.tcl]
+
+# settings: name, stop, release, shift, step_at; vint and vprop start the loop there with preset low,
+# hold keeps rst high
+proc loop_deck {view band settings} {
+    set settings [dict merge {shift 0 step_at 1 release 100e-9 vint {} vprop {} hold 0 saves {}} $settings]
+    dict with settings {}
     set deck [deck_head "closed loop ($view), N = $::divide, band $band"]
     if {$view eq "transistor"} {
         set top clockgen
         append deck ".include $::root/spice/clockgen.spice\n"
-        # with the start-up kick, direct Newton at ss sends a resistor expression out of range; gmin stepping does not
-        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option noopiter\n"
+        # The ring starts from a kick. At ff neither direct Newton nor gmin stepping finds the operating point
+        # without sending a resistor expression out of range; 1 Tohm from every node lets true gmin stepping
+        # finish. It draws under 2 pA from vint, a femtosecond of static phase error.
+        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12\n"
         set control ""
     } else {
         set top clockgen_behav
@@ -15,8 +22,19 @@ proc loop_deck {view band shift stop step_at name} {
         set control "pre_osdi [need CLOCKGEN_OSDI]\n"
     }
     append deck "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
-    append deck "vpreset preset 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
-    append deck "vrst rst 0 pwl(0 {vdd} $release {vdd} [expr {$release + 1e-9}] 0)\n"
+    set fall [expr {$release + 1e-9}]
+    if {$vint eq ""} {
+        append deck "vpreset preset 0 pwl(0 {vdd} $release {vdd} $fall 0)\n"
+    } else {
+        # Started in lock: vint and vprop from the operating point, preset never asserted. Without vprop's
+        # value the operating point finds a false root of Rp's resistor expression, above the supply.
+        append deck "vpreset preset 0 0\n.ic v(xdut.vint)=$vint v(xdut.vprop)=$vprop\n"
+    }
+    if {$hold} {
+        append deck "vrst rst 0 {vdd}\n"
+    } else {
+        append deck "vrst rst 0 pwl(0 {vdd} $release {vdd} $fall 0)\n"
+    }
     # the tail filter is in from the start: the loop starts from the operating point, settled
     append deck "vbypass bypass 0 0\n"
     append deck [bus_sources band $band 6]\n
@@ -30,27 +48,95 @@ proc loop_deck {view band shift stop step_at name} {
     append deck "cload clk_load 0 20f\n"
     # 50 ps steps at most: 25 a cycle, with ngspice's error control adding steps at every edge
     append deck ".tran 50p $stop 0 50p\n"
-    set vectors "v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)"
+    set vectors [concat {v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)} $saves]
     append deck ".save $vectors\n"
     append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat $vectors\nrusage\n.endc\n.end\n"
     return [run_ngspice $name $deck]
 }
 
-# The divider has no reset, so the feedback phase at release is whatever the free-running ring left.
-# A first run up to release finds it, and the reference is then placed so that fb lags by 2 ns.
-# That run also measures the preset frequency; where the coarse curve was off by more than half a band,
-# the curve is scaled by the miss, the band chosen again and the first run repeated once.
+# reference shift that puts fb edge `edge` at lag behind the reference at the detector's pins;
+# the reference pin's delay to the detector is taken from its first edge at 2 ns
+proc reference_shift {file edge lag} {
+    set ref [edge_times $file v(xdut.xpfd.refclk) 0 10e-9]
+    set delay [expr {[lindex $ref 0] - 2e-9}]
+    set shift [expr {fmod($edge - $lag - $delay - 2e-9, $::t_ref)}]
+    if {$shift < 0} {
+        set shift [expr {$shift + $::t_ref}]
+    }
+    return $shift
+}
+
+# pumps, filter and tuning gains from this run's own benches; the pumps' run includes the filter's
+proc loop_parameters {band} {
+    set pumps [pump_figures $::divide $::divide]
+    set filter [dict replace [filter_values] cpu_s 0]
+    set gains [band_gains $band]
+    return [list $pumps $filter $gains]
+}
+
+# the model's parameters from this run's own benches, as JSON
+proc loop_model_parameters {path band curve pumps filter gains} {
+    set bands {}
+    for {set code 0} {$code < $::bands} {incr code} {
+        lappend bands [format {{"band": %d, "f_hz": %.6e}} $code [expr {1.0 / [lindex $curve $code]}]]
+    }
+    set pump_keys {ip_unit_a ii_unit_a prop_charge_gain int_charge_gain up_down_mismatch reset_delay_s}
+    set pump_items {}
+    foreach key $pump_keys {
+        lappend pump_items [format {"%s": %.6e} $key [dict get $pumps $key]]
+    }
+    set filter_items {}
+    foreach key {rp_ohm cp_f cint_f} {
+        lappend filter_items [format {"%s": %.6e} $key [dict get $filter $key]]
+    }
+    set gain [format {{"band": %d, "f_hz": %.6e, "kv_hi_hz_per_v": %.6e, "kv_lo_hz_per_v": %.6e}} $band \
+        [dict get $gains f_hz] [dict get $gains kv_hi_hz_per_v] [dict get $gains kv_lo_hz_per_v]]
+    set text "\{\n"
+    append text [format {  "corner": "%s", "vdd_v": %s, "temp_c": %s, "f_ref_hz": %.6e,} $::corner $::vdd \
+        [need SIGNOFF_TEMP] $::f_ref]\n
+    append text "  \"pumps\": \{[join $pump_items {, }]\},\n"
+    append text "  \"filter\": \{[join $filter_items {, }]\},\n"
+    append text [format {  "ring": {"settle_s": %.6e, "bands": [%s], "gains": [%s]},} [dict get $gains settle_s] \
+        [join $bands {, }] $gain]\n
+    append text "  \"codes\": \{\"prop_per_n\": 1, \"int_per_n\": 1\}\n\}\n"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# the model's figures; any error or unparsed line fails the bench
+proc model_figures {command path arguments} {
+    set line [list python3 -m clockgen.model $command $path {*}$arguments]
+    if {[catch {exec env PYTHONPATH=[file join $::root python] {*}$line 2>@ stderr} output]} {
+        puts stderr "bench: the model failed: $output"
+        exit 1
+    }
+    set found [dict create]
+    foreach row [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $row -> name value]} {
+            dict set found $name $value
+        } elseif {[string trim $row] ne ""} {
+            puts stderr "bench: unparsed model line: $row"
+            exit 1
+        }
+    }
+    return $found
+}
+
 proc loop_bench {{view transistor}} {
     lassign [coarse_band $::target_hz] band curve seconds
     set release 100e-9
-    set lag 2e-9
-    set step_at 2.0e-6
-    set stop 2.8e-6
+    set settle_from 2.30e-6
+    set step_near 2.97e-6
+    set step_cycles 22
 
-    # the behavioural ring's bands are a fit around one code, so only the transistor ring is searched again
+    # The divider has no reset, so the feedback phase at release is whatever the free-running ring left.
+    # A first run up to release finds it and measures the preset frequency; where the coarse curve was off by
+    # more than half a band, the curve is scaled by the miss, the band chosen again and the first run repeated once.
+    # The behavioural ring's bands are a fit around one code, so only the transistor ring is searched again.
     set passes [expr {$view eq "transistor" ? 2 : 1}]
     for {set pass 0} {$pass < $passes} {incr pass} {
-        set seconds [expr {$seconds + [loop_deck $view $band 0 $release $step_at start]}]
+        set seconds [expr {$seconds + [loop_deck $view $band [dict create name start stop $release release $release]]}]
         set fb [edge_times start.dat v(xdut.xpfd.fbclk) 30e-9 $release]
         if {[llength $fb] < 3} {
             puts stderr "bench: the divider gave fewer than three edges before release"
@@ -68,34 +154,78 @@ proc loop_bench {{view transistor}} {
         }
         set band $better
     }
-    set ref [edge_times start.dat v(xdut.xpfd.refclk) 0 $release]
-    set period [expr {[lindex $fb end] - [lindex $fb end-1]}]
-    set next [lindex $fb end]
-    while {$next < $release + $lag + 3e-9} {
-        set next [expr {$next + $period}]
-    }
-    # the reference pin's delay to the detector, taken from its first edge at 2 ns
-    set delay [expr {[lindex $ref 0] - 2e-9}]
-    set shift [expr {fmod($next - $lag - $delay - 2e-9, $::t_ref)}]
-    if {$shift < 0} {
-        set shift [expr {$shift + $::t_ref}]
+    set curve $scaled
+    lassign [loop_parameters $band] pumps filter gains
+    foreach part [list $pumps $filter $gains] {
+        set seconds [expr {$seconds + [dict get $part cpu_s]}]
     }
 
-    set seconds [expr {$seconds + [loop_deck $view $band $shift $stop $step_at loop]}]
+    # The preset frequency error x leaves a slow mode of the loop, decaying with the zero, unless the phase error
+    # at release is x*lambda/Ki, with lambda the fast root of s^2 + Kp s + Ki (Kp, Ki of the relative frequency per
+    # second of phase error). The feedback is placed there, within 1.5 ns: a longer pulse drives vprop out of the
+    # pump's compliance, where the loop slows down.
+    set error [expr {1.0 / ($measured * $::target_hz) - 1}]
+    set ii [expr {$::divide * [dict get $pumps ii_unit_a] * [dict get $pumps int_charge_gain]}]
+    set ip [expr {$::divide * [dict get $pumps ip_unit_a] * [dict get $pumps prop_charge_gain]}]
+    set per_cycle [expr {$::target_hz * $::t_ref}]
+    set kp [expr {$ip * [dict get $filter rp_ohm] * [dict get $gains kv_lo_hz_per_v] / $per_cycle}]
+    set ki [expr {$ii * [dict get $gains kv_hi_hz_per_v] / ([dict get $filter cint_f] * $per_cycle)}]
+    set root [expr {-($kp + sqrt(max(0.0, $kp * $kp - 4 * $ki))) / 2}]
+    set lag [expr {max(-1.5e-9, min(1.5e-9, $error * $root / $ki))}]
+    figure preset_error_pct [expr {100 * $error}]
+    figure release_lag_ps [expr {$lag * 1e12}]
+
+    # Release falls 3 ns before the first pair of edges, so that the detector never starts on a reference edge
+    # whose feedback edge came before release. The free-running ring is the same up to any later release.
+    set period [expr {[lindex $fb end] - [lindex $fb end-1]}]
+    set next [lindex $fb end]
+    while {min($next, $next - $lag) < $release + 3e-9} {
+        set next [expr {$next + $period}]
+    }
+    set release [expr {min($next, $next - $lag) - 3e-9}]
+    set shift [reference_shift start.dat $next $lag]
+
+    # the step falls midway between reference edges, so each edge is clearly before or after it
+    set step_at [expr {2e-9 + $shift + $::t_ref * (round(($step_near - 2e-9 - $shift) / $::t_ref) - 0.5)}]
+    set stop [expr {$step_at + ($step_cycles + 1.5) * $::t_ref}]
+
+    set seconds [expr {$seconds + [loop_deck $view $band [dict create name loop stop $stop release $release \
+        shift $shift step_at $step_at]]}]
     set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
-        --out v(clk_out) --supply i(vdd) --vdd $::vdd --settle-from [expr {$step_at - 0.4e-6}] \
-        --settle-to [expr {$step_at - 20e-9}] --relock-from [expr {$stop - 0.35e-6}] --end $stop]
-    # an unlocked loop has no static phase error or spur; those rows then read as unmeasured
+        --vint v(xdut.vint) --out v(clk_out) --supply i(vdd) --vdd $::vdd --release $release \
+        --settle-from $settle_from --settle-to [expr {$step_at - 1e-9}] --end [expr {$stop - 0.5e-9}] \
+        --cint [dict get $filter cint_f] --ii $ii --balance-tolerance 100e-12 --step-at $step_at \
+        --step-cycles $step_cycles --step-out [file join $::dir step.txt]]
+    # An unlocked loop has no static phase error or spur; those rows then read as unmeasured. The balance
+    # point is read to a few percent of the charge-balance correction, so a correction of up to 100 ps is read.
     if {![dict exists $found locked]} {
         puts stderr "bench: the loop measurement gave no lock figure"
         exit 1
     }
-    foreach name {locked static_phase_error_ps static_phase_error_signed_ps ref_spur_dbc power_mw slips} {
+    foreach name {locked slips window_cycles window_worst_ps phase_drift_ps phase_error_mean_ps charge_balance_ps
+            balance_drift_ps static_phase_error_ps static_phase_error_signed_ps ref_spur_dbc power_mw} {
         if {[dict exists $found $name]} {
             figure $name [dict get $found $name]
         }
     }
     figure band $band
+
+    # the model's response to the same step, with this run's parameters
+    if {![dict exists $found step_cycles]} {
+        puts stderr "bench: no step response was measured"
+        exit 1
+    }
+    set params [file join $::dir params.json]
+    loop_model_parameters $params $band $curve $pumps $filter $gains
+    set compared [model_figures compare $params [list --n $::divide --band $band --step-s 1e-9 \
+        --measured [file join $::dir step.txt]]]
+    foreach name {step_agreement_pct step_rms_measured_ps step_rms_model_ps} {
+        if {![dict exists $compared $name]} {
+            puts stderr "bench: the model's comparison gave no $name"
+            exit 1
+        }
+        figure $name [dict get $compared $name]
+    }
     figure cpu_s $seconds
     set title [expr {$view eq "transistor" ? "transistor loop (schematic)" : "behavioural ring and divider, other blocks schematic"}]
     plot lock [file join $::dir loop.dat] [file join $::dir lock_${view}_$::corner.png] "$title, $::corner, N = $::divide, band $band"

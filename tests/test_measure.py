@@ -114,30 +114,195 @@ def test_clean_pair_locks():
     ref = np.arange(200) * T_REF
     jitter = np.random.default_rng(2).normal(0, 3 * PS, 200)
     for offset in (0.0, 50 * PS):  # zero offset puts fb edges on both sides of the reference edges
-        held = measure.lock(ref, ref + offset + jitter, 1e-6, 3e-6, 500 * PS)
+        held = measure.lock(ref, ref + offset + jitter, 1e-6, 3e-6, 100 * PS, 20 * PS)
         assert held.locked == 1 and held.slips == 0 and held.cycles == 101
 
 
 @pytest.mark.parametrize("ratio", [1.02, 1 / 1.02])
 def test_two_percent_off_reads_unlocked(ratio):
     ref = np.arange(200) * T_REF
-    held = measure.lock(ref, np.arange(220) * T_REF / ratio, 0.5e-6, 3.5e-6, 500 * PS)
+    held = measure.lock(ref, np.arange(220) * T_REF / ratio, 0.5e-6, 3.5e-6, 100 * PS, 20 * PS)
     assert held.locked == 0 and held.slips >= 2
 
 
 def test_extra_fb_edge_is_a_slip():
     ref = np.arange(200) * T_REF
     fb = np.sort(np.append(ref + 50 * PS, 2e-6 + T_REF / 2 - PS))
-    held = measure.lock(ref, fb, 1e-6, 3e-6, 500 * PS)
+    held = measure.lock(ref, fb, 1e-6, 3e-6, 100 * PS, 20 * PS)
     assert held.locked == 0 and held.slips == 1 and held.worst == pytest.approx(50 * PS)
 
 
 def test_drift_within_tolerance_still_unlocks():
+    # 30 ps of drift, every cycle well inside 100 ps
     ref = np.arange(200) * T_REF
-    ramp = np.interp(ref, [1e-6, 3e-6], [-400 * PS, 400 * PS])
-    held = measure.lock(ref, ref + ramp, 1e-6, 3e-6, 500 * PS)
-    assert held.locked == 0 and held.worst < 500 * PS and held.drift == pytest.approx(800 * PS, rel=1e-6)
-    assert measure.lock(ref, ref + ramp, 1e-6, 3e-6, 1e-9).locked == 1
+    ramp = np.interp(ref, [1e-6, 3e-6], [-15 * PS, 15 * PS])
+    held = measure.lock(ref, ref + ramp, 1e-6, 3e-6, 100 * PS, 20 * PS)
+    assert held.locked == 0 and abs(held.worst) < 100 * PS and held.drift == pytest.approx(30 * PS, rel=1e-6)
+    assert measure.lock(ref, ref + ramp, 1e-6, 3e-6, 100 * PS, 40 * PS).locked == 1
+
+
+def test_one_cycle_past_the_tolerance_unlocks():
+    ref = np.arange(200) * T_REF
+    fb = ref + 20 * PS
+    fb[120] += 90 * PS
+    held = measure.lock(ref, fb, 1e-6, 3e-6, 100 * PS, 20 * PS)
+    assert held.locked == 0 and held.worst == pytest.approx(110 * PS)
+
+
+@pytest.mark.parametrize("first, second", [(-130 * PS, 80 * PS), (80 * PS, -130 * PS)])
+def test_lock_worst_is_the_largest_magnitude_in_either_order(first, second):
+    ref = np.arange(200) * T_REF
+    fb = ref.copy()
+    fb[70], fb[130] = fb[70] + first, fb[130] + second
+    assert measure.lock(ref, fb, 1e-6, 3e-6, 100 * PS, 20 * PS).worst == pytest.approx(-130 * PS)
+
+
+def test_short_lock_window_raises():
+    ref = np.arange(200) * T_REF
+    with pytest.raises(ValueError, match="32 or more"):
+        measure.lock(ref, ref, 1e-6, 1.6e-6, 100 * PS, 20 * PS)
+    assert measure.lock(ref, ref, 1e-6, 1.66e-6, 100 * PS, 20 * PS).cycles == 34
+
+
+# charge balance
+
+CINT, II = 37e-12, 20e-6
+
+
+def integral_path(ref, error, balance, step=20 * PS, v0=0.9):
+    # vint of a pump of Ii onto Cint: each cycle moves it by Ii (e - e0) / Cint, over the cycle's pulse
+    t = times(ref[-1] + T_REF, step)
+    jumps = np.concatenate(([0.0], np.cumsum(II * (error - balance) / CINT)))
+    k = np.clip(np.searchsorted(ref, t, side="right") - 1, 0, len(ref) - 1)
+    into = np.clip((t - ref[k]) / 1e-9, 0, 1)  # charge lands over 1 ns after the reference edge
+    vint = v0 + jumps[k] + (jumps[k + 1] - jumps[k]) * into
+    return t, vint
+
+
+def test_charge_balance_of_a_known_ramp():
+    ref = np.arange(200) * T_REF
+    error = np.full(200, 45 * PS)
+    t, vint = integral_path(ref, error, balance=30 * PS)
+    # 15 ps a cycle of net pump time: 8.1 uV a cycle on 37 pF
+    assert measure.charge_balance(t, vint, ref, 1e-6, 3e-6, CINT, II) == pytest.approx(15 * PS, rel=1e-3)
+    assert measure.charge_balance(t, vint, ref, 1e-6, 3e-6, CINT, 2 * II) == pytest.approx(7.5 * PS, rel=1e-3)
+    falling = measure.charge_balance(t, 1.8 - vint, ref, 1e-6, 3e-6, CINT, II)
+    assert falling == pytest.approx(-15 * PS, rel=1e-3)
+
+
+def test_settled_loop_gives_the_balance_point():
+    ref = np.arange(200) * T_REF
+    jitter = np.random.default_rng(3).normal(0, 2 * PS, 200)
+    error = 40 * PS + jitter
+    t, vint = integral_path(ref, error, balance=32 * PS)
+    found = measure.settled(ref, ref + error, t, vint, 1e-6, 3e-6, CINT, II, 100 * PS, 20 * PS, 32)
+    assert found.lock.locked == 1 and found.mean == pytest.approx(40 * PS, abs=0.5 * PS)
+    assert found.balance == pytest.approx(8 * PS, abs=0.2 * PS)
+    assert found.error == pytest.approx(32 * PS, abs=0.5 * PS)
+    assert found.error_drift == pytest.approx(0, abs=0.5 * PS)
+
+
+def slow_tail(ref, e0=30 * PS, amplitude=300 * PS, tau=0.5e-6):
+    # a type-II loop's slow mode: the integral path still charging while the phase error decays
+    return e0 + amplitude * np.exp(-ref / tau)
+
+
+def test_slowly_settling_loop_is_not_settled():
+    # from 2.6 us the tail is 1.6 ps; from 1.0 us it is 41 ps and drifts 35 ps over 1.3 us
+    ref = np.arange(200) * T_REF
+    error = slow_tail(ref)
+    t, vint = integral_path(ref, error, balance=30 * PS)
+    late = measure.settled(ref, ref + error, t, vint, 2.6e-6, 3.9e-6, CINT, II, 100 * PS, 20 * PS, 32)
+    assert late.lock.locked == 1 and late.error == pytest.approx(30 * PS, abs=0.5 * PS)
+    early = measure.settled(ref, ref + error, t, vint, 1.0e-6, 2.3e-6, CINT, II, 100 * PS, 20 * PS, 32)
+    assert early.lock.locked == 0 and early.lock.drift < -20 * PS
+    assert early.balance > 10 * PS  # the integral path is still correcting
+    assert early.error == pytest.approx(30 * PS, abs=0.5 * PS)  # the balance point reads right all the same
+
+
+def test_moving_integral_path_with_flat_phase_is_caught(tmp_path, capsys):
+    # phase flat at 60 ps, but vint still ramps as if 25 ps from balance: not settled
+    ref = np.arange(200) * T_REF
+    error = np.full(200, 60 * PS)
+    t, vint = integral_path(ref, error, balance=35 * PS)
+    path = write_wrdata(tmp_path / "flat.txt", {
+        "time": t, "v(ref)": clock(t, 50e6), "v(fb)": clock(t, 50e6, delay=60 * PS),
+        "v(vint)": np.interp(t, t, vint)})
+    assert measure.main(balance_args(path)) != 0
+    out = figures(capsys.readouterr().out)
+    assert out["phase_drift_ps"] == pytest.approx(0, abs=1)
+    assert out["charge_balance_ps"] == pytest.approx(25, abs=0.5)
+    assert "static_phase_error_ps" not in out
+
+
+def test_balance_point_moving_across_the_window_is_caught(tmp_path, capsys):
+    # vint moved by more than the pump in the window's second half, as a start-up transient would
+    ref = np.arange(200) * T_REF
+    error = np.full(200, 40 * PS)
+    balance = np.where(ref < 2e-6, 30 * PS, 0.0)
+    t, vint = integral_path(ref, error, balance=balance)
+    found = measure.settled(ref, ref + error, t, vint, 1e-6, 3e-6, CINT, II, 100 * PS, 20 * PS, 32)
+    assert found.error_drift == pytest.approx(-30 * PS, abs=1 * PS)
+    path = write_wrdata(tmp_path / "moving.txt", {
+        "time": t, "v(ref)": clock(t, 50e6), "v(fb)": clock(t, 50e6, delay=40 * PS), "v(vint)": vint})
+    assert measure.main(balance_args(path) + ["--balance-tolerance", "50e-12"]) != 0
+    out = figures(capsys.readouterr().out)
+    assert out["balance_drift_ps"] == pytest.approx(-30, abs=1)
+    assert "static_phase_error_ps" not in out
+
+
+def balance_args(path, settle=("1.0e-6", "3.0e-6")):
+    return ["balance", str(path), "--ref", "v(ref)", "--fb", "v(fb)", "--vint", "v(vint)", "--vdd", "1.8",
+            "--release", "0.1e-6", "--settle-from", settle[0], "--settle-to", settle[1], "--end", "3.9e-6",
+            "--cint", str(CINT), "--ii", str(II)]
+
+
+@pytest.mark.parametrize("offset", [35 * PS, -35 * PS])
+def test_cli_balance_signs(tmp_path, capsys, offset):
+    t = times(4e-6, 25 * PS)
+    ref_edges = np.arange(201) * T_REF
+    t_int, vint = integral_path(ref_edges, np.full(201, offset), balance=offset)
+    path = write_wrdata(tmp_path / "balance.txt", {
+        "time": t, "v(ref)": clock(t, 50e6), "v(fb)": clock(t, 50e6, delay=offset),
+        "v(vint)": np.interp(t, t_int, vint)})
+    assert measure.main(balance_args(path)) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["slips"] == 0 and out["charge_balance_ps"] == pytest.approx(0, abs=0.2)
+    assert out["static_phase_error_signed_ps"] == pytest.approx(offset / PS, abs=0.5)
+    assert out["static_phase_error_ps"] == pytest.approx(35, abs=0.5)
+
+
+def test_cli_balance_of_a_slipping_loop_fails(tmp_path, capsys):
+    t = times(4e-6, 25 * PS)
+    path = write_wrdata(tmp_path / "slip.txt", {
+        "time": t, "v(ref)": clock(t, 50e6), "v(fb)": clock(t, 51e6), "v(vint)": 0.9 + 0 * t})
+    assert measure.main(balance_args(path)) != 0
+    out = figures(capsys.readouterr().out)
+    assert out["slips"] >= 2 and "static_phase_error_ps" not in out
+
+
+def test_cli_balance_missing_vint(tmp_path, capsys):
+    assert measure.main(balance_args(CASES / "rc_wrdata.txt")) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "no column" in captured.err
+
+
+# step response
+
+def test_step_response_sign_and_shape():
+    # ref delayed 1 ns from cycle 100; fb follows with a 5-cycle time constant from 40 ps of offset
+    ref = np.arange(200) * T_REF
+    delay = np.where(np.arange(200) >= 100, 1e-9, 0.0)
+    follow = np.where(np.arange(200) >= 100, 1e-9 * (1 - np.exp(-(np.arange(200) - 100) / 5)), 0.0)
+    response = measure.step_response(ref + delay, ref + 40 * PS + follow, ref[100] - PS, 1e-6, 20)
+    expected = 1e-9 * np.exp(-np.arange(20) / 5)
+    assert response == pytest.approx(expected, abs=1e-3 * PS)
+
+
+def test_step_response_too_few_cycles_raises():
+    ref = np.arange(200) * T_REF
+    with pytest.raises(ValueError, match="after the step"):
+        measure.step_response(ref, ref, 3.5e-6, 1e-6, 40)
 
 
 # spur
@@ -204,32 +369,47 @@ def test_frequency_of_a_dead_node_raises():
 
 # command line
 
-def loop_file(path, fb_ratio=1.0):
-    t = times(2e-6, 15 * PS)
+def loop_file(path, fb_ratio=1.0, offset=60 * PS):
+    t = times(4e-6, 15 * PS)
+    ref_edges = 1e-9 + np.arange(201) * T_REF
+    t_int, vint = integral_path(ref_edges, np.full(201, offset), balance=offset - 5 * PS)
     return write_wrdata(path, {
         "time": t,
         "v(xdut.xpfd.refclk)": clock(t, 50e6, delay=1e-9),
-        "v(xdut.xpfd.fbclk)": clock(t, 50e6 * fb_ratio, delay=1e-9 + 120 * PS),
+        "v(xdut.xpfd.fbclk)": clock(t, 50e6 * fb_ratio, delay=1e-9 + offset),
+        "v(xdut.vint)": np.interp(t, t_int, vint),
         "v(clk_out)": clock(t, 800e6, beta=0.02),
         "i(vdd)": -5e-3 * (1 + 0.5 * np.sin(2 * np.pi * 800e6 * t)),
     })
 
 
 def loop_args(path):
-    return ["loop", str(path), "--ref", "v(xdut.xpfd.refclk)", "--fb", "v(xdut.xpfd.fbclk)", "--out", "v(clk_out)",
-            "--supply", "i(vdd)", "--vdd", "1.8", "--settle-from", "0.4e-6", "--settle-to", "1.6e-6", "--end", "2e-6"]
+    return ["loop", str(path), "--ref", "v(xdut.xpfd.refclk)", "--fb", "v(xdut.xpfd.fbclk)", "--vint", "v(xdut.vint)",
+            "--out", "v(clk_out)", "--supply", "i(vdd)", "--vdd", "1.8", "--release", "0.1e-6",
+            "--settle-from", "2.0e-6", "--settle-to", "3.0e-6", "--end", "4e-6", "--cint", str(CINT), "--ii", str(II)]
 
 
 def test_cli_loop_locked(tmp_path, capsys):
     assert measure.main(loop_args(loop_file(tmp_path / "loop.txt"))) == 0
     out = figures(capsys.readouterr().out)
-    assert list(out) == ["locked", "static_phase_error_ps", "static_phase_error_signed_ps", "ref_spur_dbc",
-                         "power_mw", "slips"]
-    assert out["locked"] == 1 and out["slips"] == 0
-    assert out["static_phase_error_ps"] == pytest.approx(120, abs=0.5)
-    assert out["static_phase_error_signed_ps"] == pytest.approx(120, abs=0.5)
+    assert list(out) == ["slips", "window_cycles", "window_worst_ps", "phase_drift_ps", "phase_error_mean_ps",
+                         "charge_balance_ps", "balance_drift_ps", "locked", "static_phase_error_ps", "static_phase_error_signed_ps",
+                         "ref_spur_dbc", "power_mw"]
+    assert out["locked"] == 1 and out["slips"] == 0 and out["window_cycles"] == 50
+    assert out["phase_error_mean_ps"] == pytest.approx(60, abs=0.5)
+    assert out["charge_balance_ps"] == pytest.approx(5, abs=0.2)
+    assert out["balance_drift_ps"] == pytest.approx(0, abs=0.2)
+    assert out["static_phase_error_ps"] == pytest.approx(55, abs=0.5)
+    assert out["static_phase_error_signed_ps"] == pytest.approx(55, abs=0.5)
     assert out["ref_spur_dbc"] == pytest.approx(-40, abs=0.5)
     assert out["power_mw"] == pytest.approx(9, rel=1e-3)
+
+
+def test_cli_loop_leading_feedback(tmp_path, capsys):
+    assert measure.main(loop_args(loop_file(tmp_path / "loop.txt", offset=-60 * PS))) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["static_phase_error_signed_ps"] == pytest.approx(-65, abs=0.5)
+    assert out["static_phase_error_ps"] == pytest.approx(65, abs=0.5)
 
 
 def test_cli_loop_two_percent_off(tmp_path, capsys):
@@ -237,21 +417,37 @@ def test_cli_loop_two_percent_off(tmp_path, capsys):
     captured = capsys.readouterr()
     out = figures(captured.out)
     assert out["locked"] == 0 and out["slips"] >= 1
-    assert "static_phase_error_ps" not in out and "slip" in captured.err
+    for name in ("static_phase_error_ps", "ref_spur_dbc", "power_mw"):
+        assert name not in out
+    assert "slip" in captured.err
 
 
-def test_cli_loop_unlocked_after_a_step(tmp_path, capsys):
-    # locked in the settle window, then fb runs 2% fast from 1.7 us: the second window must fail
-    t = times(2e-6, 15 * PS)
-    fb = np.where(t < 1.7e-6, clock(t, 50e6, delay=1e-9), clock(t, 51e6, delay=1e-9 - 1.7e-6 * 0.02))
+def test_cli_loop_slip_after_the_window(tmp_path, capsys):
+    # settled in the window, then fb runs 4% fast from 3.3 us: the slip fails the lock
+    t = times(4e-6, 15 * PS)
+    fb = np.where(t < 3.3e-6, clock(t, 50e6, delay=1e-9), clock(t, 52e6, delay=1e-9 - 3.3e-6 * 0.04))
     path = write_wrdata(tmp_path / "loop.txt", {
         "time": t, "v(xdut.xpfd.refclk)": clock(t, 50e6, delay=1e-9), "v(xdut.xpfd.fbclk)": fb,
-        "v(clk_out)": clock(t, 800e6), "i(vdd)": -5e-3 + 0 * t})
-    measure.main(loop_args(path) + ["--relock-from", "1.7e-6"])
+        "v(xdut.vint)": 0.9 + 0 * t, "v(clk_out)": clock(t, 800e6), "i(vdd)": -5e-3 + 0 * t})
+    measure.main(loop_args(path))
     out = figures(capsys.readouterr().out)
-    assert out["locked"] == 0
-    measure.main(loop_args(loop_file(tmp_path / "clean.txt")) + ["--relock-from", "1.7e-6"])
-    assert figures(capsys.readouterr().out)["locked"] == 1
+    assert out["locked"] == 0 and out["slips"] >= 1
+
+
+def test_cli_loop_step_file(tmp_path, capsys):
+    t = times(4e-6, 15 * PS)
+    ref = clock(t, 50e6, delay=1e-9) 
+    stepped = clock(t, 50e6, delay=2e-9)
+    path = write_wrdata(tmp_path / "loop.txt", {
+        "time": t, "v(xdut.xpfd.refclk)": np.where(t < 3.1e-6, ref, stepped),
+        "v(xdut.xpfd.fbclk)": clock(t, 50e6, delay=1e-9 + 30 * PS),
+        "v(xdut.vint)": 0.9 + 0 * t, "v(clk_out)": clock(t, 800e6, beta=0.02), "i(vdd)": -5e-3 + 0 * t})
+    step = tmp_path / "step.txt"
+    assert measure.main(loop_args(path) + ["--step-at", "3.1e-6", "--step-cycles", "30", "--step-out", str(step)]) == 0
+    assert figures(capsys.readouterr().out)["step_cycles"] == 30
+    rows = np.loadtxt(step, skiprows=1)
+    assert rows[:, 0] == pytest.approx(np.arange(30))
+    assert rows[:, 1] == pytest.approx(np.full(30, 1e-9), abs=0.5 * PS)  # ref late by 1 ns: ref - fb rises
 
 
 def test_cli_loop_missing_column(tmp_path, capsys):

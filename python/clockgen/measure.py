@@ -20,7 +20,7 @@ class Lock(NamedTuple):
     locked: int
     cycles: int
     slips: int
-    worst: float  # largest |phase error|
+    worst: float  # phase error of largest magnitude, signed
     drift: float  # phase error change across the window, from a line fit
 
 
@@ -103,16 +103,82 @@ def _cycles(ref_edges, fb_edges, t_from, t_to):
     return Phase(*(column[inside] for column in phase))
 
 
-def lock(ref_edges, fb_edges, t_from, t_to, tolerance):
+def lock(ref_edges, fb_edges, t_from, t_to, tolerance, drift_tolerance, min_cycles=32):
     phase = _cycles(ref_edges, fb_edges, t_from, t_to)
-    if len(phase.times) < 2:
-        raise ValueError("fewer than 2 reference cycles in the lock window")
+    if len(phase.times) < max(min_cycles, 2):
+        raise ValueError(f"{len(phase.times)} reference cycles in the lock window; {max(min_cycles, 2)} or more needed")
     slips = len(phase.slips)
-    worst = float(np.max(np.abs(phase.errors)))
+    worst = float(phase.errors[np.argmax(np.abs(phase.errors))])
     span = phase.times - phase.times[0]
     drift = float(np.polyfit(span, phase.errors, 1)[0] * span[-1])
-    locked = slips == 0 and worst < tolerance and abs(drift) < tolerance
+    locked = slips == 0 and abs(worst) < tolerance and abs(drift) < drift_tolerance
     return Lock(int(locked), len(phase.times), slips, worst, drift)
+
+
+def charge_balance(t, vint, ref_edges, t_from, t_to, cint_f, ii_a):
+    """Mean phase error less the integral path's balance point, Cint dvint per cycle over Ii.
+
+    The integral pump's net charge in a cycle is Ii (e - e0), so this holds cycle by cycle whether or not the
+    loop has settled. vint is averaged over the middle half of the interval before the window's first
+    reference edge and after its last, away from the pump pulses.
+    """
+    ref = np.asarray(ref_edges, float)
+    cycles = np.flatnonzero((ref >= t_from) & (ref <= t_to))
+    cycles = cycles[(cycles >= 1) & (cycles <= len(ref) - 2)]
+    if len(cycles) < 3:
+        raise ValueError(f"{len(cycles)} reference cycles for the charge balance between {t_from:g} and {t_to:g} s")
+    if not (cint_f > 0 and ii_a > 0):
+        raise ValueError("Cint and Ii must be positive")
+
+    def middle(k):  # mean of vint between reference edges k and k + 1
+        quarter = (ref[k + 1] - ref[k]) / 4
+        span, values = _window(t, vint, ref[k] + quarter, ref[k + 1] - quarter)
+        return np.sum(np.diff(span) * (values[:-1] + values[1:]) / 2) / (span[-1] - span[0])
+
+    per_cycle = (middle(cycles[-1]) - middle(cycles[0] - 1)) / len(cycles)
+    return float(cint_f * per_cycle / ii_a)
+
+
+class Settled(NamedTuple):
+    lock: Lock
+    mean: float  # mean fb - ref over the window
+    balance: float  # charge-balance correction, same sign as the mean
+    error: float  # static phase error, the phase error at which the integral path is balanced
+    error_drift: float  # static phase error read on the window's second half less that on its first
+
+
+def settled(ref_edges, fb_edges, t, vint, t_from, t_to, cint_f, ii_a, tolerance, drift_tolerance, min_cycles):
+    held = lock(ref_edges, fb_edges, t_from, t_to, tolerance, drift_tolerance, min_cycles)
+    if held.slips:
+        raise ValueError(f"{held.slips} cycle slips in the window; a wrapping phase has no mean")
+
+    def balance_point(start, stop):
+        mean = static_phase_error(ref_edges, fb_edges, start, stop)
+        balance = charge_balance(t, vint, ref_edges, start, stop, cint_f, ii_a)
+        return mean, balance, mean - balance
+
+    mean, balance, error = balance_point(t_from, t_to)
+    times = _cycles(ref_edges, fb_edges, t_from, t_to).times
+    half = len(times) // 2
+    if half < 3:
+        raise ValueError(f"{len(times)} reference cycles in the window; 6 or more needed to read the drift of the balance")
+    first = balance_point(times[0], times[half - 1])[2]
+    second = balance_point(times[half], times[-1])[2]
+    return Settled(held, mean, balance, error, second - first)
+
+
+def step_response(ref_edges, fb_edges, step_at, pre_from, cycles):
+    # reference minus feedback, cycle 0 the first reference edge at or after the step, pre-step mean removed
+    phase = phase_errors(ref_edges, fb_edges)
+    before = (phase.times >= pre_from) & (phase.times < step_at)
+    if before.sum() < 2:
+        raise ValueError("fewer than 2 reference cycles before the step")
+    after = np.flatnonzero(phase.times >= step_at)[:cycles]
+    if len(after) < cycles:
+        raise ValueError(f"{len(after)} reference cycles after the step; {cycles} asked")
+    if np.any(phase.counts[after] != 1) or np.any(phase.counts[before] != 1):
+        raise ValueError("cycle slip around the step")
+    return -(phase.errors[after] - phase.errors[before].mean())
 
 
 def static_phase_error(ref_edges, fb_edges, t_from, t_to):
@@ -186,47 +252,155 @@ def _window(t, v, t_from, t_to):
             np.concatenate(([ends[0]], v[inside], [ends[1]])))
 
 
-def _loop(args):
-    data = read_wrdata(args.file, ["time", args.ref, args.fb, args.out, args.supply])
-    t = data["time"]
-    settle = (args.settle_from, args.settle_to)
-    if not args.settle_from < args.settle_to <= args.end <= t[-1]:
-        raise ValueError("settle-from < settle-to <= end <= last time point does not hold")
-    if args.relock_from is not None and not args.settle_to <= args.relock_from < args.end:
-        raise ValueError("settle-to <= relock-from < end does not hold")
-    level, margin = args.vdd / 2, 0.1 * args.vdd
-    ref = edges(t, data[args.ref], level, margin=margin)
-    fb = edges(t, data[args.fb], level, margin=margin)
-    failures = 0
+def _reporter():
+    failures = []
 
     def report(name, compute):
-        nonlocal failures
         try:
             value = compute()
         except ValueError as error:
-            failures += 1
+            failures.append(name)
             print(f"{name}: {error}", file=sys.stderr)
-            return
+            return None
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+        return value
 
-    def locked():
-        # lock judged over the settled window and again after the step; no slip from then to the end
-        held = lock(ref, fb, *settle, args.tolerance).locked
-        if args.relock_from is not None:
-            held = held and lock(ref, fb, args.relock_from, args.end, args.tolerance).locked
-        return int(held and lock(ref, fb, args.settle_from, args.end, np.inf).slips == 0)
+    return report, failures
+
+
+def _settled_figures(args, report, data, ref, fb):
+    # the window's figures are printed only where the loop has settled there
+    t = data["time"]
+    try:
+        found = settled(ref, fb, t, data[args.vint], args.settle_from, args.settle_to, args.cint, args.ii,
+                        args.tolerance, args.drift_tolerance, args.min_cycles)
+    except ValueError as error:
+        problem = str(error)
+        print(f"window: {problem}", file=sys.stderr)
+
+        def failed():
+            raise ValueError(problem)
+        return failed
+    report("window_cycles", lambda: found.lock.cycles)
+    report("window_worst_ps", lambda: found.lock.worst * 1e12)
+    report("phase_drift_ps", lambda: found.lock.drift * 1e12)
+    report("phase_error_mean_ps", lambda: found.mean * 1e12)
+    report("charge_balance_ps", lambda: found.balance * 1e12)
+    report("balance_drift_ps", lambda: found.error_drift * 1e12)
+
+    def check():
+        if not found.lock.locked:
+            raise ValueError(f"not settled: worst {found.lock.worst * 1e12:.3g} ps, drift {found.lock.drift * 1e12:.3g} ps")
+        if abs(found.balance) >= args.balance_tolerance:
+            raise ValueError(f"not settled: the integral path still corrects {found.balance * 1e12:.3g} ps")
+        if abs(found.error_drift) >= args.balance_drift_tolerance:
+            raise ValueError(f"the balance point moved {found.error_drift * 1e12:.3g} ps across the window")
+        return found
+
+    return check
+
+
+def _add_settled_options(command):
+    command.add_argument("file")
+    command.add_argument("--ref", required=True, help="reference clock at the detector")
+    command.add_argument("--fb", required=True, help="feedback clock at the detector")
+    command.add_argument("--vint", required=True, help="integral path's capacitor voltage")
+    command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--release", type=float, required=True, help="release of the detector; no slip from here, s")
+    command.add_argument("--settle-from", type=float, required=True)
+    command.add_argument("--settle-to", type=float, required=True)
+    command.add_argument("--end", type=float, required=True)
+    command.add_argument("--cint", type=float, required=True, help="integral capacitor, F")
+    command.add_argument("--ii", type=float, required=True, help="integral pump current times its charge gain, A")
+    command.add_argument("--tolerance", type=float, default=100e-12, help="largest phase error in the window, s")
+    command.add_argument("--drift-tolerance", type=float, default=20e-12, help="largest drift over the window, s")
+    command.add_argument("--balance-tolerance", type=float, default=20e-12,
+                         help="largest charge-balance correction in the window, s")
+    command.add_argument("--balance-drift-tolerance", type=float, default=20e-12,
+                         help="largest move of the balance point between the window's halves, s")
+    command.add_argument("--min-cycles", type=int, default=32, help="least reference cycles in the window")
+
+
+def _edges_of(args, data):
+    t = data["time"]
+    if not args.release < args.settle_from < args.settle_to <= args.end <= t[-1]:
+        raise ValueError("release < settle-from < settle-to <= end <= last time point does not hold")
+    level, margin = args.vdd / 2, 0.1 * args.vdd
+    return edges(t, data[args.ref], level, margin=margin), edges(t, data[args.fb], level, margin=margin)
+
+
+def _slips(ref, fb, args):
+    return lock(ref, fb, args.release, args.end, np.inf, np.inf, 2).slips
+
+
+def _balance(args):
+    data = read_wrdata(args.file, ["time", args.ref, args.fb, args.vint])
+    ref, fb = _edges_of(args, data)
+    report, failures = _reporter()
+    slips = report("slips", lambda: _slips(ref, fb, args))
+    check = _settled_figures(args, report, data, ref, fb)
+
+    def error(signed):
+        if slips != 0:
+            raise ValueError("the loop slipped")
+        found = check()
+        return (found.error if signed else abs(found.error)) * 1e12
+
+    report("static_phase_error_ps", lambda: error(False))
+    report("static_phase_error_signed_ps", lambda: error(True))
+    return 1 if failures else 0
+
+
+def _loop(args):
+    names = ["time", args.ref, args.fb, args.vint, args.out, args.supply]
+    data = read_wrdata(args.file, names)
+    t = data["time"]
+    ref, fb = _edges_of(args, data)
+    if args.step_at is not None and not args.settle_to <= args.step_at < args.end:
+        raise ValueError("settle-to <= step-at < end does not hold")
+    if (args.step_at is None) != (args.step_out is None):
+        raise ValueError("step-at and step-out go together")
+    report, failures = _reporter()
+    settle = (args.settle_from, args.settle_to)
+    slips = report("slips", lambda: _slips(ref, fb, args))
+    check = _settled_figures(args, report, data, ref, fb)
+
+    def held():
+        # lock: the settled window within the tolerances, and no slip from release to the end
+        if slips is None:
+            raise ValueError("no slip count")
+        return int(lock(ref, fb, *settle, args.tolerance, args.drift_tolerance, args.min_cycles).locked and slips == 0)
+
+    def in_lock(compute):
+        def figure():
+            if not locked:
+                raise ValueError("the loop is not in lock in the window")
+            return compute()
+        return figure
+
+    def error(signed):
+        found = check()
+        return (found.error if signed else abs(found.error)) * 1e12
 
     def spur():
         f_ref = frequency(t, data[args.ref], *settle)
         f_out = frequency(t, data[args.out], *settle)
         return spur_dbc(t, data[args.out], f_ref, *settle, f_out=f_out).dbc
 
-    report("locked", locked)
-    report("static_phase_error_ps", lambda: abs(static_phase_error(ref, fb, *settle)) * 1e12)
-    report("static_phase_error_signed_ps", lambda: static_phase_error(ref, fb, *settle) * 1e12)
-    report("ref_spur_dbc", spur)
-    report("power_mw", lambda: power(t, data[args.supply], args.vdd, *settle) * 1e3)
-    report("slips", lambda: lock(ref, fb, args.settle_from, args.end, np.inf).slips)
+    locked = report("locked", held)
+    report("static_phase_error_ps", in_lock(lambda: error(False)))
+    report("static_phase_error_signed_ps", in_lock(lambda: error(True)))
+    report("ref_spur_dbc", in_lock(spur))
+    report("power_mw", in_lock(lambda: power(t, data[args.supply], args.vdd, *settle) * 1e3))
+    if args.step_at is not None:
+        def step():
+            response = step_response(ref, fb, args.step_at, args.settle_from, args.step_cycles)
+            with open(args.step_out, "w") as file:
+                file.write("cycle error_s\n")
+                for cycle, value in enumerate(response):
+                    file.write(f"{cycle} {value:.6e}\n")
+            return len(response)
+        report("step_cycles", step)
     return 1 if failures else 0
 
 
@@ -270,19 +444,17 @@ def _edges(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m clockgen.measure")
     commands = parser.add_subparsers(dest="command", required=True)
-    loop = commands.add_parser("loop", help="lock, static phase error, spur and power of the closed loop")
-    loop.add_argument("file")
-    loop.add_argument("--ref", required=True, help="reference clock at the detector")
-    loop.add_argument("--fb", required=True, help="feedback clock at the detector")
+    loop = commands.add_parser("loop", help="lock, static phase error, spur, power and step response of the closed loop")
+    _add_settled_options(loop)
     loop.add_argument("--out", required=True, help="output clock")
     loop.add_argument("--supply", required=True, help="current of the supply source")
-    loop.add_argument("--vdd", type=float, required=True)
-    loop.add_argument("--settle-from", type=float, required=True)
-    loop.add_argument("--settle-to", type=float, required=True)
-    loop.add_argument("--end", type=float, required=True)
-    loop.add_argument("--relock-from", type=float, help="start of a second lock window after a disturbance, s")
-    loop.add_argument("--tolerance", type=float, default=500e-12, help="lock phase tolerance, s")
+    loop.add_argument("--step-at", type=float, help="time of the reference phase step, s")
+    loop.add_argument("--step-cycles", type=int, default=40, help="reference cycles of the step response")
+    loop.add_argument("--step-out", help="file for the step response, cycle and ref - fb in s")
     loop.set_defaults(run=_loop)
+    balance = commands.add_parser("balance", help="static phase error of a loop started in lock, by charge balance")
+    _add_settled_options(balance)
+    balance.set_defaults(run=_balance)
     single = commands.add_parser("frequency", help="mean frequency over whole cycles")
     single.add_argument("file")
     single.add_argument("--node", required=True)
