@@ -27,13 +27,15 @@ build/behav/ring_osc.osdi: behav/ring_osc.va
 	@mkdir -p $(@D)
 	openvaf -o $@ $<
 
-# the typical ring and loop runs; their plots are committed
+# the typical ring, loop and jitter runs; their plots are committed
 plots: netlists
 	signoff sim signoff/clockgen.toml ring --corner tt
 	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_-40/tuning_tt_-40.png plots/tuning_tt_cold.png
 	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_125/tuning_tt_125.png plots/tuning_tt_hot.png
 	signoff sim signoff/clockgen.toml loop --corner tt
 	cp $(SIM_OUT)/clockgen.sim.loop/spec/loop/tt/lock_transistor_tt.png plots/lock_tt.png
+	signoff sim signoff/clockgen.toml jitter --corner tt
+	cp $(SIM_OUT)/clockgen.sim.jitter/spec/jitter/tt/phase_noise_tt.png plots/phase_noise_tt.png
 
 # the behavioural loop at tt, closed first; outside signoff, so it carries its own header and start-up file
 BEHAV := build/behav

@@ -301,6 +301,113 @@ jitter bench
 - The divider's frozen DC state jumps with its clock, so its output inverter is held at its trip point
   through a source on its input node.
 
+Model and drift benches
+-----------------------
+
+- The pump deck's operating point put vprop at 2.99 V and the Rp midpoint at -45 V at tt: the short
+  res_xhigh_po body has a second root. Gmin stepping (``noopiter``) found the right one at tt, but at ff it
+  found another with vmid at -1.07 V. Nodesets at mid-supply on vmid, vcm, vint and vprop steer it, and the
+  bench fails when the ladder or the pump halves read off.
+- With free time steps, a squaring stage's output crossed in one 166 ps step, and the detector's pin offsets
+  read up to 90 ps apart from cycle to cycle. A truncation tolerance of 0.3 resolves the edges to about 0.5 ps
+  and leaves the steps free between edges; a 20 ps step limit cost twelve times as much.
+- The divider takes 60 % of an oscillator deck's time and changes no band's frequency (identical to six
+  digits at tt), so the characterisation decks leave it out. The ring keeps both outbufs as its load.
+- A ring at rest on vprop moved the proportional charge by 0.3 % and tripled the pump deck's time, so it is
+  left out of that deck.
+- 8 ns per band code left the slowest band at ss (285 MHz) with fewer than two edges. Each code now has 10 ns.
+- A ring started from its operating point at band 63 ran in another mode: at 875 MHz against 540 MHz at ff
+  with the start-up condition, and at 227 MHz against 387 MHz at tt with a 0.2 µA pull. From power-up the
+  0.2 µA pull starts the right mode, so the bias settling is taken from the power-up run alone.
+- Sampling the ring in short enable windows during power-up failed: after each enable the ring took more
+  than 50 ns to reach its frequency, as its tail line recharged.
+- The proportional charge gain reads 0.72 to 0.75 where the pump's own decks gave 82 to 88 %. The bench
+  counts the charge through Rp over whole cycles against Ip times the change of net on-time at the
+  detector's outputs (±0.5 ns offsets), into the filter with gm and window on vint. The model takes the
+  measured value.
+- At ff the schematic ring has no band for N = 8 to 10, and the model refused the whole corner, so no
+  dynamics figure existed there. The model now leaves such an N out of the loop figures and prints how many
+  it left out (``n_without_band``); the gap itself is range_low's.
+- ngspice's "Total analysis time", which the driver reads as CPU seconds, follows wall time on a loaded
+  machine: one drift run at tt printed 296 s while the process used 195 s of CPU.
+
+Loop bench
+----------
+
+- The first loop bench read its static phase error and lock on a transient that had not settled (at tt the
+  phase error crept from -0.08 to 0 ns inside the window, at ss it read 236 ps while moving), and accepted
+  500 ps of error and 500 ps of drift over 17 to 19 cycles. Lock is now judged cycle by cycle over at least
+  32 reference cycles, within 100 ps and with less than 20 ps of drift, and any slip from release to the end
+  of the run fails it. The static phase error is the integral path's balance point, the window's mean phase
+  error less Cint·Δvint per cycle over Ii·(charge gain). The integral pump's net charge in a cycle is
+  Ii·(e - e0), so this holds cycle by cycle, settled or not. The bench prints the evidence beside it: the
+  phase error's drift over the window, the charge-balance correction and the move of the balance point
+  between the window's halves. The figure is printed only when the drift and that move are under 20 ps and the
+  correction under 100 ps.
+- Read on the first loop's tt run in windows before the loop had settled, the balance point came within
+  20 ps of the settled figure while the correction was 300 to 670 ps, so the reading is good to a few percent
+  of the correction, and a correction under 100 ps leaves it within about 5 ps.
+- The loop bench placed the feedback 2 ns behind the reference at release whatever the preset frequency
+  error. A fast ring then needs vint to fall while the placed lag raises it, and the tail was larger for it.
+  The lag is now set from the measured preset error x and the characterised Kp and Ki, at x·λ/Ki with λ
+  the faster root of s² + Kp·s + Ki, which leaves the slow mode unexcited in the linear loop. Beyond about
+  1.5 ns the proportional pulse drives vprop out of the pump's compliance and the loop slows, so the lag is
+  limited to ±1.5 ns.
+- The detector released between a feedback edge and its reference edge saw a lone reference edge first, and
+  its up output stayed on for about 17 ns (tt: +8.6 ns and a cycle slip). The release now falls 3 ns before
+  the first pair of edges. The free-running ring is the same up to any release, so the run up to 100 ns
+  still gives the feedback phase.
+- A step comparison taken while the loop is still on its tail reads the tail as part of the response (tt:
+  64.7 %, with 122 ps still to go before the step). The 1 ns step is applied only after the lock window.
+- With the repaired bias and ring, direct Newton and then gmin stepping sent a resistor expression of the
+  bias (ff, first netlist) or of the ring (ff, later netlist) out of range ("out of range for ^"), which voids
+  the run. The loop deck sets ``rshunt=1e12``, with which true gmin stepping completes at ff. It draws under
+  2 pA from vint.
+
+lock_mismatch
+-------------
+
+- Each sample's decks must hold the same devices in the same order, because the kit draws each device's
+  mismatch in netlist order from the seed. An extra transistor ahead of a device changed its current by
+  40 %, while an extra voltage source changed nothing. The tuning and lock runs therefore use the same
+  clockgen deck and differ only in sources and initial conditions.
+- With preset low and vint set by an initial condition, the operating point put vprop at 2.81 V, a false
+  root of Rp's resistor expression, and the ring ran at 1.32 GHz. vprop now takes the initial condition of
+  vcm measured in the preset run.
+- In one sample (seed 5) the operating point with preset low and vint 3 mV below vmid put the ring in a slow
+  state (459 MHz at 7 mA against 803 MHz at 4.7 mA with preset high), while vint 3 mV above vmid gave a normal
+  ring. The cause is not found. The bench takes a second tuning point on the other side of vmid before it
+  gives up, and fails when neither gives a ring's gain.
+- A sample released in lock 30 ns after the operating point read a balance point that moved 22 ps between
+  the halves of a 10-cycle window. Per-cycle steps of vint scatter by about 10 µV, 20 ps of phase. The
+  release is at 40 ns and the window takes 15 cycles from 100 to 400 ns.
+
+Jitter: shared bias lines
+-------------------------
+
+The jitter row is missed. Each attempt below is a run of the ``jitter`` bench (estimate from simulated ISFs
+and device noise) at tt on the schematic, in the order tried; the design keeps the last.
+
+- The first estimate was 48.8 ps at tt and 39.2 ps at ss against 15 ps. The shared bias lines set it: the
+  ictl diode's flicker, 32 times in the four tails, the replica's tails, four times in the loads, and gm's
+  and the bias block's white noise on ictl.
+- Attempt 1, tail devices longer at the same W/L (itail line L 2, ictl line L 1, amplifier pair L 2): 27.0 ps,
+  but their drains tripled the tail node's capacitance (800 MHz moved from band 26 to 29), their gates slowed
+  the ictl line from about 70 MHz to 20 MHz, and the bench's 13 ns step then read the ictl sensitivity 30 %
+  low, so the figure was optimistic. With a 110 kHz filter on gm's bias gates, 24.4 ps, with the same fault.
+- Attempt 2, gm doubled and every tail at L 1 W 4, with the replica at half scale: 23.6 ps, but the band
+  nearest 800 MHz then drifted 3.4 to 3.5 % from -40 to 125 °C against 2.6 % (W 8 at L 1 gave 4.8 %), and with
+  the 110 kHz gm filter the ring started at twice its frequency at tt, -40 °C. Not kept.
+- Attempt 3, kept: gm and the ictl diode at twice the current (the diode four units, half the mirror gain),
+  the low-gain path doubled with them, the replica at half scale and its amplifier's pair at L 2 W 8, the
+  stage tails back at L 0.5: 36.4 ps at tt, 33.0 ps at ss, 34.5 ps at ff, with the ring bench rows, the drift
+  span (2.6 %), gm's linearity and the replica loop's bandwidth (66 MHz) unchanged.
+- gm at four times failed the jitter bench itself: the frequency did not follow the replica's load line
+  (r² 0.66). Not pursued.
+- What 15 ps needs: source-degenerated, long mirrors on the bias lines (the bench's stage probe takes only
+  tails whose source is on vss, so it must change first), longer stage tails with their drift understood, and
+  more ring current or a wider loop against the stage's own thermal noise (9.8 ps at tt alone).
+
 Crossings
 ---------
 
