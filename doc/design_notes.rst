@@ -411,40 +411,83 @@ and device noise) at tt on the schematic, in the order tried; the design keeps t
 Crossings
 ---------
 
-Each block's own test deck was run once at the crossings that the specification's ranges allow: slow
-transistors at -40 °C and 1.71 V, and fast transistors at 125 °C and 1.71 V. These are block decks, not the
-project's benches, so the crossings stay listed in ``signoff/pending`` until a bench records them as rows.
+``make crossings`` runs each block's shortest deck (``benches/crossings/``) once at the crossings that the
+specification's ranges allow, in one ngspice thread each and at most four at once, and writes
+``build/crossings/table.rst``. The rule a block works by is given in its deck. The table below is from the run
+of ``make crossings`` on the netlists of this release (schematic, 22 December). Two cases miss: at both
+low-capacitance crossings the schematic ring's slowest band is too fast once the search's residual is
+applied. The ring is centred for its extracted layout, and the cases are listed in ``signoff/pending``.
+The filter deck holds bypass low, so vint there follows the ladder alone; in operation the sequencer holds
+bypass high for 3 µs, which precharges vmid.
+
+- The pfd deck first fed the reference through 50 Ω with a 0.5 ns edge against a 0.1 ns feedback edge, so
+  aligned edges reached the detector 280 ps apart (up 417 ps, dn 696 ps). Both inputs now have equal 200 ps
+  edges.
+- A 45 mV/µs sweep doubled the window's hysteresis (31 against 15 mV at tt), because the comparators take
+  about 185 ns. The deck sweeps at two rates and takes the hysteresis at zero slope.
+- An initial condition on vint was overridden in the operating point. The filter deck starts from power-up,
+  times the preset switch on stiff references (50 ns at ss, -40 °C) and reports vint on the bias's own vmid,
+  which the ladder sets.
+- The divider deck at 5 ps steps took 7.5 minutes, and a count window starting on an output edge read 8.16
+  periods at 100 ps steps. It now runs at 50 ps steps and counts every edge from the start.
+- The bias and ring gained a bypass port during this work. The decks place every instance by port name from
+  its netlist, so a new port goes to a net of its own name and a removed one fails the deck.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - ss, -40 °C, 1.71 V
-     - ff, 125 °C, 1.71 V
+     - ss, -40 °C, 1.71 V, res/cap high
+     - ff, 125 °C, 1.71 V, res/cap low
+     - ss, 27 °C, 1.8 V, res/cap low
+     - ff, 27 °C, 1.8 V, res/cap high
    * - bias
-     - works: ibn 8.36 µA, itail 50.1 µA, vcm 99 Ω at 1 MHz
-     - works: ibn 10.85 µA, itail 65.1 µA
+     - works: ibn0 to 3 8.62, 8.62, 8.62, 8.62 µA, itail 51.7 µA, vcm 0.853 V, vmid 0.853 V, window -284/+285 mV, ibn0 at 90 % 0.03 µs after en
+     - works: ibn0 to 3 10.53, 10.53, 10.53, 10.53 µA, itail 63.1 µA, vcm 0.853 V, vmid 0.853 V, window -284/+284 mV, ibn0 at 90 % 0.03 µs after en
+     - works: ibn0 to 3 11.91, 11.91, 11.91, 11.91 µA, itail 71.4 µA, vcm 0.898 V, vmid 0.898 V, window -299/+299 mV, ibn0 at 90 % 0.03 µs after en
+     - works: ibn0 to 3 8.71, 8.71, 8.71, 8.71 µA, itail 52.2 µA, vcm 0.898 V, vmid 0.899 V, window -300/+300 mV, ibn0 at 90 % 0.02 µs after en
    * - pfd
-     - works: up/upb skew 14.4 ps, least pulse 562 ps
-     - works: skew 7.3 ps, least pulse 390 ps
-   * - cp_prop, cp_int
-     - works: prop up/dn -4.1 % at 0.9 V, int offset -22 ps at 0.9 V
-     - works: prop 96.5/96.0 µA, int 20.1/20.1 µA at 0.9 V
+     - works: least pulse 582 ps (up 582, dn 583), skew 14.6 ps, 200 ps leads give 210 and 205 ps
+     - works: least pulse 408 ps (up 408, dn 408), skew 7.5 ps, 200 ps leads give 207 and 202 ps
+     - works: least pulse 542 ps (up 543, dn 542), skew 7.3 ps, 200 ps leads give 208 and 202 ps
+     - works: least pulse 359 ps (up 359, dn 359), skew 3.0 ps, 200 ps leads give 207 and 202 ps
+   * - cp_prop
+     - works: up 78.77 µA, down 82.17 µA, up - down -4.2 % at 0.9 V, -0.000 µA off
+     - works: up 101.37 µA, down 101.00 µA, up - down +0.4 % at 0.9 V, -0.000 µA off
+     - works: up 111.79 µA, down 113.85 µA, up - down -1.8 % at 0.9 V, -0.000 µA off
+     - works: up 83.32 µA, down 84.68 µA, up - down -1.6 % at 0.9 V, -0.000 µA off
+   * - cp_int
+     - works: up 16.61 µA, down 17.06 µA, up - down -2.7 % at 0.9 V, -0.000 µA off
+     - works: up 21.10 µA, down 21.17 µA, up - down -0.3 % at 0.9 V, -0.000 µA off
+     - works: up 23.42 µA, down 23.65 µA, up - down -1.0 % at 0.9 V, -0.000 µA off
+     - works: up 17.33 µA, down 17.57 µA, up - down -1.4 % at 0.9 V, -0.000 µA off
    * - filter
-     - works: vint preset 57 ns from vdd (stiff vmid)
-     - works: 16 ns
+     - works: preset settles vint to 5 mV in 50 ns, vprop in 8 ns from 0 V or vdd (stiff vmid, vcm), vint on the bias's vmid 18.4 µs after power-up
+     - works: preset settles vint to 5 mV in 12 ns, vprop in 2 ns from 0 V or vdd (stiff vmid, vcm), vint on the bias's vmid 15.1 µs after power-up
+     - works: preset settles vint to 5 mV in 20 ns, vprop in 3 ns from 0 V or vdd (stiff vmid, vcm), vint on the bias's vmid 14.4 µs after power-up
+     - works: preset settles vint to 5 mV in 12 ns, vprop in 2 ns from 0 V or vdd (stiff vmid, vcm), vint on the bias's vmid 18.6 µs after power-up
    * - gm
-     - miss: Gm rises to 62 µA/V at vth_lo (90 µA/V at 0.52 V), the tail leaves saturation
-     - works: 52.5 to 58.3 µA/V
+     - works: Gm 91.9 µA/V at vmid, -2.9 to +2.0 % over ±0.35 V (93.7 µA/V at -0.35 V, 89.2 at +0.35 V), ictl 46.5 µA at vmid
+     - works: Gm 119.8 µA/V at vmid, -7.3 to +1.5 % over ±0.35 V (120.6 µA/V at -0.35 V, 111.0 at +0.35 V), ictl 77.1 µA at vmid
+     - works: Gm 124.0 µA/V at vmid, -3.8 to +0.2 % over ±0.35 V (123.6 µA/V at -0.35 V, 119.3 at +0.35 V), ictl 69.4 µA at vmid
+     - works: Gm 99.2 µA/V at vmid, -3.9 to +0.2 % over ±0.35 V (95.3 µA/V at -0.35 V, 98.2 at +0.35 V), ictl 56.5 µA at vmid
    * - window
-     - works: hysteresis 9.0 and 10.3 mV
-     - works: hysteresis 6.6 and 15.3 mV
+     - works: hi trips +0.0 mV from vth_hi with 12.3 mV hysteresis, lo +0.1 mV from vth_lo with 10.6 mV, delay up to 186 ns
+     - works: hi trips +0.0 mV from vth_hi with 17.1 mV hysteresis, lo +0.2 mV from vth_lo with 9.0 mV, delay up to 193 ns
+     - works: hi trips +0.1 mV from vth_hi with 15.0 mV hysteresis, lo +0.2 mV from vth_lo with 12.6 mV, delay up to 172 ns
+     - works: hi trips +0.0 mV from vth_hi with 14.7 mV hysteresis, lo +0.1 mV from vth_lo with 12.9 mV, delay up to 189 ns
    * - ring
-     - covers 304 to 1606 MHz (ss corner at -40 °C, 1.71 V)
-     - not run at 1.71 V; at 1.89 V and 125 °C the slowest band is 508 MHz
+     - works: band 63 292 MHz, band 0 1489 MHz at vmid (accepted to 279 and 1559 MHz), p3 swing 285 mV below 1.67 V
+     - miss: band 63 500 MHz, band 0 1733 MHz at vmid (accepted to 476 and 1814 MHz), p3 swing 264 mV below 1.65 V
+     - miss: band 63 523 MHz, band 0 1801 MHz at vmid (accepted to 499 and 1885 MHz), p3 swing 290 mV below 1.75 V
+     - works: band 63 299 MHz, band 0 1548 MHz at vmid (accepted to 285 and 1621 MHz), p3 swing 299 mV below 1.76 V
    * - div
-     - divides right for N = 8 to 31 at 800 MHz
-     - divides right at 800 MHz; fails below about 250 MHz
+     - works: N = 8 at 800 MHz: 7 periods of 8.00; N = 8 at 100 MHz: 5 periods of 8.00; N = 16 at 800 MHz: 3 periods of 16.00; N = 16 at 100 MHz: 2 periods of 16.00
+     - works: N = 8 at 800 MHz: 7 periods of 8.00; N = 8 at 100 MHz: 5 periods of 8.00; N = 16 at 800 MHz: 3 periods of 16.00; N = 16 at 100 MHz: 2 periods of 16.00
+     - works: N = 8 at 800 MHz counts 7.99, 8.01, 8.00, 8.00, 8.00, 8.01, 8.00; N = 8 at 100 MHz: 5 periods of 8.00; N = 16 at 800 MHz: 3 periods of 16.00; N = 16 at 100 MHz: 2 periods of 16.00
+     - works: N = 8 at 800 MHz: 7 periods of 8.00; N = 8 at 100 MHz: 6 periods of 8.00; N = 16 at 800 MHz: 3 periods of 16.00; N = 16 at 100 MHz: 2 periods of 16.00
    * - outbuf
-     - not run
-     - not run
+     - works: duty 51.8 %, swing 1.84 V at 800 MHz
+     - works: duty 49.2 %, swing 1.75 V at 800 MHz
+     - works: duty 48.8 %, swing 1.87 V at 800 MHz
+     - works: duty 49.2 %, swing 1.85 V at 800 MHz

@@ -24,8 +24,8 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - serious
      - Ring tail and pump units are Vsw/R currents from the voltage that sets the replica swing, with R a
        res_high_po and res_xhigh_po mix whose tc1 cancel. gm is a degenerated pair referenced to vmid.
-     - ``ring`` bench rows range_low, range_high, band_overlap at both temperature ends. The drift rows come
-       with the ``drift`` bench, not built yet.
+     - ``ring`` bench rows range_low, range_high, band_overlap at both temperature ends, and the ``drift``
+       bench's rows drift_margin and drift_lock.
    * - 2
      - Sixteen binary-weighted bands give 14% steps at the top and only 3.1:1, against 3.7:1 needed over
        resistor, MIM and extraction spread.
@@ -35,17 +35,18 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
    * - 3
      - A 20 µA bias branch mirrored to the ring's tail gives about 19 ps rms of jitter by itself.
      - serious
-     - The tail bias gate is low-passed to about 4 kHz inside ``bias``. Device noise is taken with the bias
-       block in the netlist.
-     - The jitter row and its phase-noise plot, with the ``jitter`` bench (not built yet).
+     - The ring's tail gate line is low-passed to about 4 kHz after its last diode (finding 28). Device noise
+       is taken with the bias block in the netlist.
+     - The jitter row and its phase-noise plot, from the ``jitter`` bench. The row is still missed (listed in
+       ``signoff/pending``).
    * - 4
      - With the detector live during the band search, the proportional path pulls neighbouring bands into lock
        and the integral pump moves vint, so neighbours count alike and cal_fail never fires.
      - serious
      - ``pfd`` has ``rst``, held together with ``preset``, and ``preset`` ties vprop to vcm as well as vint to
        vmid.
-     - ``loop`` bench, which holds rst and preset until release. The logic-bench case of a pulled neighbour
-       band comes with the logic, not built yet.
+     - ``loop`` bench, which holds rst and preset until release, and the logic bench's case of a neighbour
+       band that live pumps would pull into lock.
    * - 5
      - The first bench plan needed about 1,220 CPU-minutes, with single runs past sign-off's time-out.
      - serious
@@ -58,36 +59,37 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - serious
      - Budget written as a full span with a 4% top step and 128-cycle counts for the last decision, about
        60 mV left. The model uses the measured trip points.
-     - drift_margin, with the ``drift`` bench (not built yet).
+     - drift_margin, from the ``drift`` bench with measured trip points and hysteresis.
    * - 7
      - At ss, -40 °C, 1.71 V the lower comparator, the integral pump's dummy buffer and standard preset switches
        have no headroom near mid-supply.
      - serious
      - pfet_01v8_lvt inputs for the lower comparator, nfet_01v8_lvt preset switches, a buffer input stage
        that works over the window at that crossing.
-     - Block runs at the crossings (listed in ``signoff/pending`` until recorded) and the static phase error
-       rows.
+     - ``make crossings`` (each block's deck at slow and cold, fast and hot at low supply, and passives against
+       transistors; table in the design notes) and the static phase error rows.
    * - 8
      - A ±1 count lock window over 32 cycles passes a loop 2.5% off frequency, and the mean phase of a
        wrapping loop reads near zero.
      - serious
      - Lock and static phase error are computed cycle by cycle at the detector's clock pins, and any slip
        fails the lock. The logic's detector judges 128 cycles and sets lost_lock at 2.
-     - ``tests/test_measure.py`` (a loop 2% off reads unlocked) and the ``loop`` bench. The logic-bench case
-       comes with the logic.
+     - ``tests/test_measure.py`` (a loop 2% off reads unlocked), the ``loop`` bench, and the logic bench's
+       case of a loop 2% off that never reads locked.
    * - 9
      - Starting at vmid in the searched band leaves up to 5.6% frequency error and vprop past the pump's
        compliance, which swamps the response to a phase step.
      - serious
      - The ``loop`` bench applies its 1 ns reference step at 3 µs, after settling, and compares only the
        response to it.
-     - ``loop`` bench. model_agreement needs the model (not built yet).
+     - model_agreement in the ``loop`` bench (finding 24 moved the comparison onto the discrete-time model).
    * - 10
      - A 5 MHz replica loop costs 29° of phase at the fastest crossover, and a DC tuning sweep cannot see it.
      - serious
      - Replica loop bandwidth at least 30 MHz. The ``ring`` bench steps vint and vprop and reports Kv_hi and
        Kv_lo.
-     - ``ring`` bench (``kv_hi_mhz_per_v``, ``kv_lo_mhz_per_v``). phase_margin needs the model.
+     - ``ring`` bench (``kv_hi_mhz_per_v``, ``kv_lo_mhz_per_v``) and phase_margin from the ``model`` bench,
+       whose model takes the measured settling of both inputs.
    * - 11
      - A slow reference edge against a sharp feedback edge skews a kit buffer by 68 to 224 ps.
      - minor
@@ -104,34 +106,35 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
        grows with N.
      - minor
      - Rp 13.6 kΩ and Cint 37 pF.
-     - bandwidth rows, with the ``model`` bench (not built yet).
+     - bandwidth rows, from the ``model`` bench.
    * - 14
      - A refused N left no flag and the pump codes still followed it.
      - minor
      - Sticky bad_n, old N kept, checked by the bring-up code.
-     - Logic bench and bring-up code (not built yet).
+     - The logic bench's illegal-N case; the bring-up code is not built yet.
    * - 15
      - cal_fail at one band step fires on a lockable miss at the slow end and passes an unholdable one at the
        fast end, and auto_recal can loop.
      - minor
      - cal_fail judged in counts against the usable half-window; auto_recal stops when a search returns the
        same band.
-     - Logic bench (not built yet).
+     - The logic bench's cases at both band ends and the auto_recal case.
    * - 16
      - One run a corner characterises only its own temperature, so the drift rows had no data.
      - minor
      - The ``drift`` bench characterises at -40, 27 and 125 °C by its own .temp.
-     - Drift rows and a model test (not built yet).
+     - Drift rows, and a model test in which doubling the ring's temperature coefficient moves the margin.
    * - 17
      - Mismatch moves the free-running frequency 3 to 6%, so a mismatch run does not start in lock.
      - minor
      - 3.5 µs a sample, static phase error over the last 0.5 µs.
-     - static_phase_error_mismatch, with the ``lock_mismatch`` bench (not built yet).
+     - static_phase_error_mismatch, from the ``lock_mismatch`` bench, which starts each sample in lock from
+       its own measured tuning and reads the integral path's charge balance.
    * - 18
      - Cint charges from 0 V through vth_lo at power-up and sets drift every time.
      - minor
      - Drift is armed only while locked.
-     - Logic bench power-up case (not built yet).
+     - The logic bench's drift case, which starts with lo high at power-up.
    * - 19
      - The ring had no bias ports.
      - minor
@@ -141,7 +144,8 @@ built yet, the entry says so, and the part stands in ``signoff/pending``.
      - A behavioural divider with a fixed delay does not follow its bench.
      - minor
      - The behavioural divider's delay is a parameter, fitted at each corner.
-     - Behavioural loop (``make behav-loop``) at tt; the fit at the other corners comes with the model.
+     - Behavioural loop (``make behav-loop``) at tt, its divider delay refitted to 237 ps; the fits at ss and
+       ff are not built yet (listed).
 
 Second review of the plan
 -------------------------
@@ -247,5 +251,7 @@ One reviewer read the landed netlists, benches, measurement code and plots, and 
 
 Minor items of that review: waveform files had been committed at the root (removed, and kept out by
 ``.gitignore``); the bias settled in 2.17 µs at ss, -40 °C, beyond the 2 µs allowance (the lock-time model
-takes the measured figure); the divider's cells 2 and 3 were static flip-flops; gm's Gm rose to 62 µA/V at
-ss, -40 °C (``make crossings``).
+takes the measured figure, and the ring's bias now settles in 1.1 to 1.6 µs with the filter shorted); the
+divider's cells 2 and 3 were static flip-flops (all four are TSPC again, with keepers, from 100 MHz at every
+crossing); gm's Gm rose to 62 µA/V at ss, -40 °C (now within -7.3 to +2.3 % over the window at every crossing,
+``make crossings``).
