@@ -4,61 +4,112 @@ A 400 to 800 MHz clock generator for a system on chip in SKY130, at 1.8 V ±5% f
 dual-path charge-pump PLL that multiplies a 50 MHz reference by an integer N from 8 to 16. A proportional pump
 drives the ring's low-gain input through Rp, so phase error moves the frequency at once, and a matching integral
 pump charges a MIM capacitor whose voltage reaches the ring's high-gain input through a source-degenerated
-transconductor. Capacitor bands set the ring's range, so its current is only lightly starved.
+transconductor. Capacitor bands set the ring's range, so its current is only lightly starved. Control logic on
+the reference clock starts the loop, searches the band by counting, and watches lock and drift.
 
 ```
 ref_in ─ square ─┐        ┌─ cp_prop ─ vprop (Rp ∥ Cp to vcm) ─────────┐ low gain
                  ├─ pfd ──┤                                            ring ─ outbuf ─ clk_out
         fb ──────┘   rst  └─ cp_int ── vint (Cint) ─ gm ─ ictl ────────┘ high gain
         │                                └─ window ─ lo, hi              │
-        └──────────────── div (÷N, 2/3 cells) ─ outbuf ──────────────────┘
-bias: Vsw/R currents (ring tail filtered), vcm, vmid, window thresholds
+        └──────────────── div (÷N, TSPC 2/3) ─ outbuf ───────────────────┘
+bias: Vsw/R currents, vcm, vmid (MIM), window thresholds; ring tail filtered on its own gate line (bypass)
+clockgen_ctrl (50 MHz): sequencer, band search, lock and drift, registers
 ```
 
-This release holds the first loop: every analog block as first-cut transistors, closed and locked at the
-typical corner. The register block, the band-search logic, the loop model, the ring layout, the bring-up code
-and the datasheet are not built yet. `signoff/pending` lists each of them, and every row that is not met.
+This release holds every analog block on transistors, the control logic with its self-checking bench, the
+discrete-time cyclostationary loop model, and the benches that feed it at tt, ss and ff. The ring layout, the
+logic's physical flow, the bring-up code and the datasheet are not built yet. `signoff/pending` lists each of
+them, and every row that is not met, with its reason.
 
 ## Results
 
 Every figure comes from the schematic (transistors with junction areas and estimated wire loads, no layout
-yet). The runs are the project's own benches, `ring` and `loop`, run by
-`signoff sim signoff/clockgen.toml BENCH --corner tt`, the same benches that `signoff run` judges in CI.
+yet), and the model figures from the loop model with parameters that the same bench characterised on the
+schematic at that corner. The run is a clean-clone `.ci/run` of this release on 22 December (`signoff run`,
+four benches at once), except where a row names another. Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
+R and C), ff (1.89 V, −40 °C, low R and C).
 
-The transistor loop, `loop` bench at tt (N = 16, reference stepped by 1 ns at 2 µs, run to 2.8 µs):
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| range_low (−40 / 125 °C) | ≤ 400 MHz | 375.4 / 362.7 | 277.9 / 272.8 | 518.9 / 501.0, missed | schematic, `ring` |
+| range_high (−40 / 125 °C) | ≥ 800 MHz | 1836 / 1620 | 1565 / 1383 | 2184 / 1940 | schematic, `ring` |
+| band_overlap (−40 / 125 °C) | ≥ 0 MHz | 31.5 / 30.5 | 23.1 / 22.7 | 44.0 / 42.5 | schematic, `ring` |
+| bandwidth_low | ≥ 0.6 MHz | 0.876 | 0.924 | 1.149 (N = 11 to 16) | model, `model` |
+| bandwidth_high | ≤ 4 MHz | 1.733 | 2.181 | 1.637 (N = 11 to 16) | model, `model` |
+| phase_margin | ≥ 50° | 59.2 | 63.9 | 58.4 (N = 11 to 16) | model, `model` |
+| lock_time | ≤ 30 µs | 22.04 | 22.14 | 22.58 (N = 11 to 16) | model, `model` |
+| drift_margin | ≥ 0 mV | 218.0 | 208.7 | 214.0 (N = 11 to 16) | model, `drift` |
+| drift_lock | held | held | held | held (N = 11 to 16) | model, `drift` |
+| jitter | ≤ 15 ps | 36.4, missed | 33.0, missed | 34.5, missed | model estimate, `jitter` |
+| jitter_stretch | ≤ 12 ps | 36.4 | 33.0 | 34.5 | stretch, gates nothing |
+| lock | locked | locked, no slip | locked, no slip | not measured | schematic, `loop` |
+| ref_spur | ≤ −32 dBc | −62.4 | −58.8 | not measured | schematic, `loop` |
+| static_phase_error | ≤ 150 ps | 13.1 | 10.6 | not measured | schematic, `loop` |
+| power | ≤ 16 mW | 9.01 | (6.94) | (not measured) | schematic, `loop`, bound at tt |
+| model_agreement | ≤ 20 % | 3.55 | 2.95 | not measured | model against schematic, `loop` |
+| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 65.9 ps (seeds 1 to 5: 24.3, 57.0, 45.4, 27.2, 65.9) | | | schematic, `lock_mismatch` |
+| logic_failures | 0 | 0 of 14 cases | | | RTL, `logic` |
+| logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
+| logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
 
-| Figure | Value | Limit | Window |
+At ff the schematic ring's slowest band is too fast for N = 8 to 10 (range_low), so the model rows there
+cover N = 11 to 16 and the model prints `n_without_band = 3`. The ring is centred for its extracted layout,
+which runs at 0.45 to 0.8 of the bare schematic. The jitter is an estimate from simulated impulse sensitivity
+functions and device noise, never the jitter of a noiseless transient. Its contributions at tt are ring
+32.7 ps, gm 11.8 ps, bias 10.7 ps, and under 1 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf.
+The shared bias lines of the ring set it, and three recorded attempts have not closed it (design notes,
+"Jitter: shared bias lines").
+
+The loop bench runs the whole transistor loop at N = 16 from the searched band, preset and released with a
+phase error placed from the measured preset frequency error, and judges lock cycle by cycle over at least 32
+reference cycles (within 100 ps, drift under 20 ps, no slip from release). The static phase error is the
+integral path's balance point over that window, printed with its evidence (phase drift, charge-balance
+correction, drift of the balance point). A 1 ns reference step follows, and its response is compared with the
+discrete-time model at N = 16 with the parameters characterised in the same run.
+
+Evidence of the settled window (2.3 µs on, 33 cycles): at tt the worst cycle is 31.8 ps from the reference,
+the phase drifts 2.0 ps over the window and the charge-balance correction is 23.2 ps; at ss 43.6 ps, 11.6 ps
+and 45.8 ps. At ff the loop bench ran past its 40-minute time-out in the CI run (the loop transient alone
+took over 42 CPU-minutes in a separate `signoff sim` run), so its rows have no ff figure from this release's
+CI. The time-out is now 90 minutes, and the overrun of the specification's 30 minutes a corner is listed; the
+first release's loop locked at ff on a shorter schedule.
+
+The logic bench (Icarus, 1.2 s) runs 14 self-checking cases around a behavioural model of the analog with the
+loop model's typical parameters: lock at N = 8, 12 and 16 (19.0 µs from start to locked), a calibration that
+cannot succeed, an illegal N, a slip of three reference pulses and its recovery, drift under a temperature
+ramp, a forced band, auto_recal stopping on the same band, a neighbour band that live pumps would pull into
+lock, a loop 2% off that never reads locked, and both band ends at 4% and 7% residual. Verilator lint is clean.
+
+Planted faults, each a patch that signoff applies to a copy: `logic_restart` (the lock counts do not restart
+after lost_lock) fails logic_failures; `pump_reference_fingers` (cp_prop's reference diode drawn with twice its
+fingers, so every proportional unit carries about half its current) fails phase_margin (57.6° to 34.0° at tt);
+`window_upper_tap` (the upper comparator's reference tied to vth_lo) fails drift_margin.
+
+Plots of this release, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
+`plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`) and phase noise by block
+(`plots/phase_noise_tt.png`). `plots/lock_behavioural_tt.png` is from the first release's behavioural fit.
+
+### CPU time of the benches
+
+Seconds printed by each bench in the CI run (ngspice's analysis time, which follows wall time when the machine
+is shared, so these read high against process CPU).
+
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| Lock | locked, no slip | locked | 1.6 to 2.0 µs and 2.45 to 2.8 µs, no slip from 1.6 µs |
-| Static phase error | 18.6 (fb leads) ps | ≤ 150 ps | 1.6 to 1.98 µs |
-| Reference spur | −54.6 dBc | ≤ −32 dBc | 1.6 to 1.98 µs |
-| Power of the analog core | 8.34 mW | ≤ 16 mW | 1.6 to 1.98 µs |
-| CPU time of the bench | 1037 (band search, two runs to release, the loop) s | 30 min a corner | |
+| ring (−40 / 125 °C) | 241 / 254 | 231 / 204 | 251 / 237 |
+| model | 213 | 268 | 374 |
+| drift | 180 | 165 | 183 |
+| jitter | 240 | 237 | 249 |
+| loop | 1879 | 1689 | over 2400, timed out |
+| lock_mismatch (5 samples at tt) | 306, 254, 264, 313, 385 | | |
+| logic (no corner) | about 2 | | |
 
-The ring, `ring` bench at tt, with bias, gm, both outbufs and the divider as loads:
-
-| Figure | −40 °C | 125 °C | Limit |
-|---|---|---|---|
-| Lowest frequency (band 63 at vth_lo) | 389.1 MHz | 356.2 MHz | ≤ 400 MHz |
-| Highest frequency (band 0 at vth_hi) | 1950 MHz | 1637 MHz | ≥ 800 MHz |
-| Least band overlap | 132.3 MHz | 114.0 MHz | ≥ 0 |
-| Band nearest 800 MHz at vmid | 31 | 27 | |
-| Kv_hi, Kv_lo at that band | 361, 99 MHz/V | 345, 106 MHz/V | |
-| CPU time of the bench | 773 s | 726 s | |
-
-The behavioural loop (`make behav-loop`, tt) runs the same schedule with the Verilog-A ring and the XSPICE
-divider fitted at tt and every other block on transistors. It locked with no slip at band 29, with a static
-phase error of 1.4 ps (fb lagging), a spur of −58.9 dBc and 7.28 mW, in 741 CPU-seconds.
-
-The same bench locks with no slip at every corner in CI. At ff (1.89 V, −40 °C) the static phase error is
-25.3 ps and the spur −56.8 dBc, in 1392 CPU-seconds. At ss (1.71 V, 125 °C) the spur is −57.3 dBc, but the loop
-is still on the integral path's slow tail before the step, so its static phase error reads 236 ps; that row is
-listed in `signoff/pending`. All corners' figures are in `build/signoff/clockgen/report.json` after
-`make check`.
-
-Plots, made by `make` at tt: tuning curves of the ring bench at both temperature ends
-(`plots/tuning_tt_cold.png`, `plots/tuning_tt_hot.png`), the lock transient of the transistor loop
-(`plots/lock_tt.png`) and of the behavioural loop (`plots/lock_behavioural_tt.png`).
+The faults rerun the model bench (pump_reference_fingers) and the drift bench (window_upper_tap) at every corner,
+about 23 minutes more. With the loop at ff the whole of `signoff run` comes to about 205 printed minutes, over
+the 180 CPU-minutes that let CI finish within 120 minutes on two cores, and the loop at ff takes over the
+specification's 30 minutes a corner. Both are listed in `signoff/pending`. On this machine's eight cores, with
+four benches at once, the CI run took about an hour.
 
 ## Interface
 
@@ -69,6 +120,7 @@ Plots, made by `make` at tt: tuning curves of the ring bench at both temperature
 | en | in | enables the bias and the ring |
 | rst | in | holds the detector reset, so neither pump fires |
 | preset | in | ties vint to vmid and vprop to vcm |
+| bypass | in | shorts the ring's tail filter and precharges vmid, from en until the band search starts |
 | band0 to band5 | in | ring band code, 0 fastest |
 | n0 to n4 | in | divide ratio N |
 | prop0 to prop4 | in | proportional pump code, Ip = code × 6 µA |
@@ -77,8 +129,71 @@ Plots, made by `make` at tt: tuning curves of the ring bench at both temperature
 | div_out | out | divided clock, to the logic |
 | lo, hi | out | vint below vth_lo, above vth_hi |
 
-The register block will drive the codes, rst and preset. Until it exists the benches drive them as static
-levels.
+`clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), the band and the codes. The analog benches
+still drive these pins as sources; the logic joins the transistor loop with the bring-up code.
+
+## Control logic
+
+`clockgen_ctrl` (`rtl/`) runs on the buffered reference. The divided clock drives a Gray counter in its own
+domain, sampled through two flip-flops, and lo and hi are synchronised the same way.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 50 MHz reference, the logic's clock |
+| rst_n | in | 1 | power-on reset, asserted asynchronously, released synchronously |
+| div_clk | in | 1 | divided clock, clocks the Gray counter only |
+| lo, hi | in | 1 each | window comparators, asynchronous |
+| psel, penable, pwrite, paddr[4:0], pwdata[31:0] | in | | APB-style bus on ref_clk |
+| prdata[31:0], pready, pslverr | out | | read data; pready is 1 and pslverr 0 |
+| en, bypass, preset, pd_rst | out | 1 each | to the analog pins of the same names (pd_rst to rst), each from a flip-flop |
+| band[5:0], n[4:0], prop_code[4:0], int_code[4:0] | out | | band and codes |
+
+| Offset | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable | RW, clearing it returns to idle with en low | 0 |
+| | | 1 | start | W, self-clearing, acts only with enable = 1 | 0 |
+| | | 2 | auto_recal | RW, cleared when a new search returns the same band | 0 |
+| 0x04 | DIV | 4:0 | n, 8 to 16 | RW; another value is refused, N is kept and bad_n set | 16 |
+| 0x08 | PUMP | 4:0 | prop_code | RW | 16 |
+| | | 12:8 | int_code | RW | 16 |
+| 0x0C | BAND | 5:0 | band in use | RO | 0 |
+| | | 8 | force | RW | 0 |
+| | | 21:16 | force_band | RW | 0 |
+| 0x10 | STATUS | 0 | locked | RO | 0 |
+| | | 1 | lost_lock | sticky, write 1 to clear | 0 |
+| | | 2 | drift | sticky, write 1 to clear | 0 |
+| | | 3 | cal_done | RO, cleared at each search | 0 |
+| | | 4 | cal_fail | RO, cleared at each search | 0 |
+| | | 5 | bad_n | sticky, write 1 to clear | 0 |
+
+A start holds preset and the detector reset, enables the bias with the tail filter shorted for 150 reference
+cycles, then releases bypass and searches the band. Six binary steps count the divided clock over 64 cycles
+after a guard of 4, and a neighbour check counts the best two bands over 128 cycles each and keeps the closer.
+cal_fail is set when that band's count misses 128 by more than 6 (the usable half-window less the drift budget),
+and preset and rst then stay held. Otherwise both are released together. locked asserts when the divided count
+since release stays within ±1 of the reference count over 128 cycles; lost_lock sets when the difference
+reaches 2, and both counts then restart from the present sample. A synchronised lo or hi sets drift only while
+locked. With auto_recal set, drift or lost_lock starts a new search, and auto_recal clears when a search returns
+the same band. The whole sequence is 950 reference cycles (19.0 µs) to locked in the logic bench.
+
+## Loop model
+
+`python/clockgen/model.py` is a discrete-time, cyclostationary model of the loop, after the paper
+"Discrete-Time, Cyclostationary Phase-Locked Loop Model for Jitter Analysis" (Vamvakos, Stojanović and
+Nikolić). Filter and oscillator are combined by the impulse-invariant transform of each pump's pulse, the
+divider is a down-sampler whose images are summed over k = 0 to N−1, and noise enters through impulse
+sensitivity functions: the ring's for device current and supply, read from the file that the jitter bench
+writes, and the pumps' constant over their on-time. Its parameters come from block simulations that the same
+bench makes at the corner (`benches/characterise.tcl`). A continuous-time form of the same loop serves the
+tests alone.
+
+| Command | Figures |
+|---|---|
+| `dynamics` | least and greatest closed-loop bandwidth and least phase margin over every N and every band that N can use |
+| `lock_time` | bias wait or measured bias settling, search, settle (worst band and divider phase) and detect, in the logic's counts |
+| `drift` | least margin of vint to the window over a −40 to 125 °C ramp and back, band chosen at either end |
+| `step`, `compare` | phase-error response to a reference step at N = 16, and its agreement with the transistor loop's |
+| `jitter` | rms jitter over 10 kHz to 100 MHz and a contribution for every block of the loop |
 
 ## Sources
 
@@ -87,24 +202,28 @@ levels.
 | `xschem/` | one schematic for each analog block: bias, pfd, cp_prop, cp_int, filter, gm, ring, window, div, outbuf |
 | `spice/clockgen.spice` | the loop, which only instantiates blocks |
 | `spice/clockgen_behav.spice`, `behav/` | the behavioural loop: Verilog-A ring (OpenVAF) and XSPICE divider |
-| `benches/bench.tcl` | the bench driver for `ring`, `loop` and the behavioural loop |
-| `python/clockgen/` | measurements (edges, lock, static phase error, spur, power) and plots |
-| `tests/` | tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the specification's limits (an unchanged copy) and the pending list |
-| `doc/design_review.rst` | findings of the plan's design review and what covers each |
-| `doc/design_notes.rst` | design failures met, with cause and fix |
+| `rtl/`, `tb/` | `clockgen_ctrl` and its self-checking bench, with the Icarus reset test |
+| `benches/bench.tcl` | the bench driver; `benches/NAME.tcl` holds each bench, `benches/characterise.tcl` the block characterisation |
+| `benches/crossings.tcl`, `benches/crossings/` | each block's shortest deck at the crossings (`make crossings`) |
+| `python/clockgen/` | measurements, the loop model, the ISF and noise reduction, and plots |
+| `tests/` | tests of the measurement code, the model and the noise reduction, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configuration, the specification's limits (unchanged copies) and the pending list |
+| `doc/design_review.rst` | findings of the plan's reviews and what covers each |
+| `doc/design_notes.rst` | design failures met, with cause and fix, and the crossings table |
 
 ## Building and checking
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and OSDI, xschem, OpenVAF, Tcl,
-Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command installed on this machine. Only
-a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list.
+Icarus Verilog, Verilator, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command
+installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, compiles the Verilog-A ring, runs the ring and loop benches at tt and writes their plots |
-| `make check` | builds the views, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | netlists every schematic, compiles the Verilog-A ring, runs the ring, loop and jitter benches at tt and writes their plots |
+| `make check` | builds the views, runs the tests, then `signoff run` on every configuration in `signoff/`, one job a core and four at most |
+| `make logic`, `make lint` | the logic bench and reset test in Icarus; Verilator lint and Yosys synthesis of `clockgen_ctrl` |
+| `make crossings` | each block's shortest deck at the crossings, with the table in `build/crossings/table.rst` |
 | `make behav-loop` | the behavioural loop at tt (ring and divider behavioural, every other block on transistors) |
 
 `.ci/run` installs what these need and runs `make check`, then prints the pending list.
