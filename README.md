@@ -43,11 +43,11 @@ R and C), ff (1.89 V, −40 °C, low R and C).
 | drift_lock | held | held | held | held (N = 11 to 16) | model, `drift` |
 | jitter | ≤ 15 ps | 36.4, missed | 33.0, missed | 34.5, missed | model estimate, `jitter` |
 | jitter_stretch | ≤ 12 ps | 36.4 | 33.0 | 34.5 | stretch, gates nothing |
-| lock | locked | locked, no slip | locked, no slip | not measured | schematic, `loop` |
-| ref_spur | ≤ −32 dBc | −62.4 | −58.8 | not measured | schematic, `loop` |
-| static_phase_error | ≤ 150 ps | 13.1 | 10.6 | not measured | schematic, `loop` |
-| power | ≤ 16 mW | 9.01 | (6.94) | (not measured) | schematic, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 3.55 | 2.95 | not measured | model against schematic, `loop` |
+| lock | locked | locked, no slip | locked, no slip | locked, no slip ¹ | schematic, `loop` |
+| ref_spur | ≤ −32 dBc | −62.4 | −58.8 | −59.0 ¹ | schematic, `loop` |
+| static_phase_error | ≤ 150 ps | 13.1 | 10.6 | 23.5 ¹ | schematic, `loop` |
+| power | ≤ 16 mW | 9.01 | (6.94) | (11.96 ¹) | schematic, `loop`, bound at tt |
+| model_agreement | ≤ 20 % | 3.55 | 2.95 | 3.37 ¹ | model against schematic, `loop` |
 | static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 65.9 ps (seeds 1 to 5: 24.3, 57.0, 45.4, 27.2, 65.9) | | | schematic, `lock_mismatch` |
 | logic_failures | 0 | 0 of 14 cases | | | RTL, `logic` |
 | logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
@@ -70,10 +70,11 @@ discrete-time model at N = 16 with the parameters characterised in the same run.
 
 Evidence of the settled window (2.3 µs on, 33 cycles): at tt the worst cycle is 31.8 ps from the reference,
 the phase drifts 2.0 ps over the window and the charge-balance correction is 23.2 ps; at ss 43.6 ps, 11.6 ps
-and 45.8 ps. At ff the loop bench ran past its 40-minute time-out in the CI run (the loop transient alone
-took over 42 CPU-minutes in a separate `signoff sim` run), so its rows have no ff figure from this release's
-CI. The time-out is now 90 minutes, and the overrun of the specification's 30 minutes a corner is listed; the
-first release's loop locked at ff on a shorter schedule.
+and 45.8 ps. At ff (¹) the loop bench ran past its 40-minute time-out in the CI run, so its ff figures come from a
+separate run of the same bench on the same netlists (`signoff sim signoff/clockgen.toml loop --corner ff`, 60
+minutes allowed, sharing the machine with the CI run): locked with no slip, worst cycle 26.9 ps, phase drift
+0.4 ps and charge-balance correction 17.2 ps over the window, 3468 s. The time-out is now 90 minutes, and the
+overrun of the specification's 30 minutes a corner is listed.
 
 The logic bench (Icarus, 1.2 s) runs 14 self-checking cases around a behavioural model of the analog with the
 loop model's typical parameters: lock at N = 8, 12 and 16 (19.0 µs from start to locked), a calibration that
@@ -101,7 +102,7 @@ is shared, so these read high against process CPU).
 | model | 213 | 268 | 374 |
 | drift | 180 | 165 | 183 |
 | jitter | 240 | 237 | 249 |
-| loop | 1879 | 1689 | over 2400, timed out |
+| loop | 1879 | 1689 | 3468 ¹ (timed out at 40 minutes in the CI run) |
 | lock_mismatch (5 samples at tt) | 306, 254, 264, 313, 385 | | |
 | logic (no corner) | about 2 | | |
 
