@@ -17,7 +17,8 @@ set kick_width 8e-12
 set supply_step 0.05
 set phase_points 8
 set steps_from 30e-9
-set step_time 14e-9
+# each tuning step's hold: the ictl line, and gm and the low-gain pair through it, answer with a lag of about 6 ns
+set step_time [dict create ictl 40e-9 load 14e-9 vint 40e-9 vprop 40e-9]
 set ictl_step 2e-6
 set load_step 10e-6
 set vint_step 20e-3
@@ -100,15 +101,15 @@ proc pulse_train {times base height} {
 
 # The oscillator at the band, settled by 20 ns, for its period and the node levels through the cycle, then
 # small cumulative steps of the current into ictl, of the current into the ring's load line (the replica's
-# output), of vint and of vprop, each held for step_time. 50 steps a cycle serve for frequency.
+# output), of vint and of vprop, each held for its step_time. 50 steps a cycle serve for frequency.
 proc tuning_run {band load_gate} {
     set steps [dict create]
-    set index 0
+    set at $::steps_from
     foreach kind {ictl load vint vprop} {
-        dict set steps $kind [expr {$::steps_from + $::step_time * $index}]
-        incr index
+        dict set steps $kind $at
+        set at [expr {$at + [dict get $::step_time $kind]}]
     }
-    set stop [expr {$::steps_from + 4 * $::step_time}]
+    set stop $at
     set deck [deck_head "period and tuning steps at band $band"]
     append deck [oscillator vint vprop]
     append deck [bus_sources band $band 6]\n[bus_sources n $::divide 5]\n
@@ -387,11 +388,21 @@ proc jitter_bench {} {
     set arguments {}
     foreach kind {ictl vint vprop} {
         set at [dict get $steps $kind]
-        lappend arguments --step $at:[expr {$at + $::step_time - 1e-9}]
+        lappend arguments --step $at:[expr {$at + [dict get $::step_time $kind] - 1e-9}]
     }
     set tuning [noise_tool steps $tuning_data --node v(clk_out) {*}$arguments]
     set f0 [need_key $tuning step0_before_hz tuning]
     set hz_per_a_ictl [expr {[need_key $tuning step0_change_hz tuning] / $::ictl_step}]
+    # each change is read over its window's last third, so the answer must have settled well before it:
+    # a lag of a fifth of the window leaves about 1 % of the step outstanding there
+    set ictl_lag [need_key $tuning step0_settle_s tuning]
+    foreach {kind index} {ictl 0 vint 1 vprop 2} {
+        set lag [need_key $tuning step${index}_settle_s tuning]
+        if {$lag > ([dict get $::step_time $kind] - 1e-9) / 5} {
+            puts stderr "bench: the $kind step has not settled in its window (lag [format %.3g $lag] s)"
+            exit 1
+        }
+    }
     set kv_hi [expr {[need_key $tuning step1_change_hz tuning] / $::vint_step}]
     set kv_lo [expr {[need_key $tuning step2_change_hz tuning] / $::vprop_step}]
     set settle [expr {max([need_key $tuning step1_settle_s tuning], [need_key $tuning step2_settle_s tuning])}]
@@ -399,7 +410,7 @@ proc jitter_bench {} {
     # within a cycle or two, so the line's sensitivity is the slope of frequency against its level
     set at [dict get $steps load]
     set line [noise_tool sensitivity $tuning_data --node v(clk_out) --against v($load_gate) \
-        --from [expr {$at - 3e-9}] --to [expr {$at + $::step_time - 1e-9}]]
+        --from [expr {$at - 3e-9}] --to [expr {$at + [dict get $::step_time load] - 1e-9}]]
     set hz_per_v_load [need_key $line hz_per_v sensitivity]
 
     # ISF
@@ -528,6 +539,7 @@ proc jitter_bench {} {
     figure hz_per_a_load [need_key $ring load_hz_per_a ring]
     figure hz_per_v_load_line $hz_per_v_load
     figure settle_ns [expr {$settle * 1e9}]
+    figure ictl_step_settle_ns [expr {$ictl_lag * 1e9}]
     figure isf_fit_residual_ps [need_key $shape fit_residual_ps isf]
     foreach node {p0 n0 p1 n1 p2 n2 p3 n3 vdd} {
         figure isf_peak_$node [need_key $shape isf_peak_$node isf]
