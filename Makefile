@@ -12,7 +12,7 @@ SIGNOFF_JOBS := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 all: views plots
 
-views: netlists behav
+views: netlists behav layout
 
 netlists: $(NETLISTS)
 
@@ -94,3 +94,28 @@ CROSSINGS_JOBS ?= 0
 crossings: netlists
 	tclsh benches/crossings.tcl -jobs $(CROSSINGS_JOBS)
 # crossings (end)
+
+# layout (begin)
+# the ring drawn in Magic, and its picture; GDS and .mag stay under build/
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: build/layout/ring.gds build/layout/ring_sim.spice
+
+build/layout/ring.gds: layout/ring.tcl build/xschem/ring.spice
+	$(MAGIC) layout/ring.tcl
+	@test -s $@
+
+# the netlist that the benches simulate: Magic's extraction with parallel devices and long resistor chains
+# merged; signoff extract reads a configuration's extracted key, so it runs on a copy of signoff/ring.toml
+# without it
+build/layout/ring_sim.spice: build/layout/ring.gds build/xschem/ring.spice layout/merge_devices.tcl signoff/ring.toml
+	grep -v '^extracted' signoff/ring.toml > build/layout/ring_magic.toml
+	signoff extract build/layout/ring_magic.toml ring --to build/layout/magic
+	tclsh layout/merge_devices.tcl build/layout/magic/ring.spice $@.part
+	mv $@.part $@
+
+plots/layout_ring.png: build/layout/ring.gds python/clockgen/layout_plot.py
+	$(PYTHON_EXE) python/clockgen/layout_plot.py $< $@
+# layout (end)

@@ -294,6 +294,11 @@ jitter bench
   either probe, to about 5 %.
 - Steps of vint and ictl answer with a delay and two poles, and a first-order fit did not converge in
   13 ns. The change is the mean over the last third of the window, and the settling is the time to 63 %.
+- The 13 ns hold left the answer unsettled: the ictl line, and gm and the low-gain pair through it,
+  answer with a 63 % time of 5.9 ns at tt, so the change read over the last third fell short and
+  under-weighted the tail-line sources. The ictl, vint and vprop steps are held 40 ns, and the bench fails
+  when a step's 63 % time exceeds a fifth of its window (jitter at tt 34.3 ps after the change, with the
+  ring's estimated wire loads removed in the same run).
 - ngspice numbered the plots of successive analyses unpredictably, so a deck that named its noise plots
   wrote the wrong one. Each noise analysis is followed by setplot previous.
 - A 2000-point DC sweep for a stage's trip point took 480 s on the divider, with gmin stepping at every
@@ -491,3 +496,28 @@ bypass high for 3 µs, which precharges vmid.
      - works: duty 49.2 %, swing 1.75 V at 800 MHz
      - works: duty 48.8 %, swing 1.87 V at 800 MHz
      - works: duty 49.2 %, swing 1.85 V at 800 MHz
+
+Ring layout
+-----------
+
+The ring is drawn by ``layout/ring.tcl`` in Magic with the kit's device generators; ``signoff run
+signoff/ring.toml --only drc,lvs,pex,spec`` passed on 22 December: no DRC violation in Magic or the kit's KLayout
+deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_alone_high 979.8 MHz at worst (ss,
+125 °C), all from the extracted layout.
+
+- Magic extracts every finger, array unit and resistor segment as a device, and the loop benches ran 2.4 times
+  slower on it. ``layout/merge_devices.tcl`` writes parallel devices back as one instance with m and joins the
+  tail filter's 50 segments; ring_alone gives the same frequency (1430.4 / 1177.2 MHz at tt) in 4.5 s in place
+  of 21.5 s, and signoff's LVS matches the merged netlist.
+- The first layout drew band bits 2 to 5 as two wide fingers, where the schematic has 0.5 µm fingers. A wide
+  finger drives more per µm, so the large bits switched more capacitance per unit, the carry steps reached 12 %
+  at ss and band_overlap read −15 MHz. Every switch is now drawn finger for finger.
+- On the drawn ring the slowest band at ff was 490 MHz after the search's residual (limit 400). The band unit grew
+  from 2.4 to 2.85 µm and each switch finger from 0.5 to 0.68 µm (Ron·C kept). Ring bench on the drawn ring after
+  the change (signoff sim, 22 December): range_low 282 / 249 tt, 216 / 191 ss, 375 / 334 ff (−40 / 125 °C);
+  range_high at least 1026 MHz; band_overlap at least 10.0 MHz.
+- A plain operating point of bias and gm found a second solution at ss, −40 °C (320 µA into ictl against 46 µA
+  after a power-up transient). ring_alone takes its inputs from a transient's start with the ring's kick, as the
+  other benches do.
+- netgen reduced the replica load's four parallel pairs in series differently by device order; the schematic now
+  draws it as two chains of four, electrically the same.
