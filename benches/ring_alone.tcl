@@ -78,8 +78,8 @@ proc ring_alone_bench {} {
     set step 10e-12
     set lead 8e-9
     set stop [expr {$lead + 20e-9}]
-    set deck "* drawn ring alone at its fastest band\n.include $::header\n.include $::netlist\n.include $blocks\n"
-    append deck [kit_load]
+    set deck [deck_head "drawn ring alone at its fastest band"]
+    append deck ".include $blocks\n"
     append deck [format {
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -116,8 +116,4 @@ cload clk_load 0 20f
     figure vcm_v [dict get $inputs vcm]
     figure f_high_mhz [dict get $found band0_mhz]
     figure cpu_s $seconds
-}
-
-proc kit_load {} {
-    return ".include [kit_cell sky130_fd_sc_hd__clkbuf_4]\n"
 }

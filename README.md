@@ -17,24 +17,28 @@ bias: Vsw/R currents, vcm, vmid (MIM), window thresholds; ring tail filtered on 
 clockgen_ctrl (50 MHz): sequencer, band search, lock and drift, registers
 ```
 
-This release holds every analog block on transistors, the control logic with its self-checking bench, the
-discrete-time cyclostationary loop model, and the benches that feed it at tt, ss and ff. The ring layout, the
-logic's physical flow, the bring-up code and the datasheet are not built yet. `signoff/pending` lists each of
-them, and every row that is not met, with its reason.
+This release holds every analog block on transistors, the ring drawn in Magic and returned to the loop as its
+extracted netlist, the control logic with its self-checking bench, the discrete-time cyclostationary loop model,
+and the benches that feed it at tt, ss and ff. The logic's physical flow, the bring-up code and the datasheet are
+not built yet. `signoff/pending` lists each of them, and every row that is not met, with its reason.
 
 ## Results
 
-Every figure comes from the schematic (transistors with junction areas and estimated wire loads, no layout
-yet), and the model figures from the loop model with parameters that the same bench characterised on the
-schematic at that corner. The run is a clean-clone `.ci/run` of this release on 22 December (`signoff run`,
-four benches at once), except where a row names another. Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high
-R and C), ff (1.89 V, −40 °C, low R and C).
+The range rows come from the drawn ring: its extracted netlist with the other blocks' schematics, each corner a
+separate `signoff sim signoff/clockgen.toml ring` run on 22 December after the bands were re-centred (marked
+extracted). Every other figure comes from the schematic (transistors with junction areas and estimated wire
+loads, before the ring was drawn), and the model figures from the loop model with parameters that the same bench
+characterised on the schematic at that corner, in a clean-clone `.ci/run` of the previous release on 22 December
+(`signoff run`, four benches at once), except where a row names another. Those rows are judged on the drawn ring
+for the first time in the CI run of this release; the pump units, Rp and Cint were not re-set from the drawn
+ring's gains (listed). Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R
+and C).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| range_low (−40 / 125 °C) | ≤ 400 MHz | 375.4 / 362.7 | 277.9 / 272.8 | 518.9 / 501.0, missed | schematic, `ring` |
-| range_high (−40 / 125 °C) | ≥ 800 MHz | 1836 / 1620 | 1565 / 1383 | 2184 / 1940 | schematic, `ring` |
-| band_overlap (−40 / 125 °C) | ≥ 0 MHz | 31.5 / 30.5 | 23.1 / 22.7 | 44.0 / 42.5 | schematic, `ring` |
+| range_low (−40 / 125 °C) | ≤ 400 MHz | 282.2 / 248.9 | 216.5 / 191.3 | 375.1 / 334.1 | extracted, `ring` |
+| range_high (−40 / 125 °C) | ≥ 800 MHz | 1443 / 1186 | 1257 / 1026 | 1680 / 1402 | extracted, `ring` |
+| band_overlap (−40 / 125 °C) | ≥ 0 MHz | 16.6 / 15.3 | 11.3 / 10.0 | 23.9 / 21.6 | extracted, `ring` |
 | bandwidth_low | ≥ 0.6 MHz | 0.876 | 0.924 | 1.149 (N = 11 to 16) | model, `model` |
 | bandwidth_high | ≤ 4 MHz | 1.733 | 2.181 | 1.637 (N = 11 to 16) | model, `model` |
 | phase_margin | ≥ 50° | 59.2 | 63.9 | 58.4 (N = 11 to 16) | model, `model` |
@@ -53,9 +57,10 @@ R and C), ff (1.89 V, −40 °C, low R and C).
 | logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
 
-At ff the schematic ring's slowest band is too fast for N = 8 to 10 (range_low), so the model rows there
-cover N = 11 to 16 and the model prints `n_without_band = 3`. The ring is centred for its extracted layout,
-which runs at 0.45 to 0.8 of the bare schematic. The jitter is an estimate from simulated impulse sensitivity
+In the previous release the schematic ring's slowest band at ff was too fast for N = 8 to 10, so the model rows
+there cover N = 11 to 16 and the model printed `n_without_band = 3`; on the drawn ring, with the larger band
+unit, range_low at ff is met. The jitter bench now holds its tuning steps until they settle: at tt on the
+schematic it read 34.3 ps (a single `signoff sim` run on 22 December). The jitter is an estimate from simulated impulse sensitivity
 functions and device noise, never the jitter of a noiseless transient. Its contributions at tt are ring
 32.7 ps, gm 11.8 ps, bias 10.7 ps, and under 1 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf.
 The shared bias lines of the ring set it, and three recorded attempts have not closed it (design notes,
@@ -90,6 +95,24 @@ fingers, so every proportional unit carries about half its current) fails phase_
 Plots of this release, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`) and phase noise by block
 (`plots/phase_noise_tt.png`). `plots/lock_behavioural_tt.png` is from the first release's behavioural fit.
+
+### Ring layout
+
+`layout/ring.tcl` draws the ring in Magic (`make layout`; `make plots/layout_ring.png` renders it, not made for
+this release). `signoff run signoff/ring.toml --only drc,lvs,pex,spec` on 22 December, on the extracted layout:
+
+| Check or row | Result |
+|---|---|
+| drc | no violation in Magic's full rules or the kit's KLayout deck |
+| lvs | 184 devices and 23 ports match |
+| ring.area_um2 | 41 888 µm² (210.6 × 198.9 µm) |
+| ring.wiring_fF | 2 999 fF; 126.6 to 127.9 fF on each ring node |
+| ring_alone_high (≥ 800 MHz, −40 / 125 °C) | tt 1377 / 1132, ss 1199 / 980, ff 1603 / 1338 (`signoff sim signoff/ring.toml ring_alone`, one run a corner, 22 December) |
+
+The benches simulate Magic's extraction with parallel fingers written back as one instance and the tail filter's
+segments joined (`layout/merge_devices.tcl`, run by `make layout`): the same frequency at about the schematic's
+CPU time, where the raw extraction took 2.4 times as long. signoff's LVS matches that netlist too. No planted
+layout fault is entered yet (listed).
 
 ### CPU time of the benches
 
