@@ -297,8 +297,8 @@ jitter bench
 - The 13 ns hold left the answer unsettled: the ictl line, and gm and the low-gain pair through it,
   answer with a 63 % time of 5.9 ns at tt, so the change read over the last third fell short and
   under-weighted the tail-line sources. The ictl, vint and vprop steps are held 40 ns, and the bench fails
-  when a step's 63 % time exceeds a fifth of its window (jitter at tt 34.3 ps after the change, with the
-  ring's estimated wire loads removed in the same run).
+  when a step's 63 % time exceeds a fifth of its window (jitter at tt 34.3 ps after the change, one ``signoff
+  sim`` run on the schematic with the ring's estimated wire loads already removed).
 - ngspice numbered the plots of successive analyses unpredictably, so a deck that named its noise plots
   wrote the wrong one. Each noise analysis is followed by setplot previous.
 - A 2000-point DC sweep for a stage's trip point took 480 s on the divider, with gmin stepping at every
@@ -507,8 +507,8 @@ deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_a
 
 - Magic extracts every finger, array unit and resistor segment as a device, and the loop benches ran 2.4 times
   slower on it. ``layout/merge_devices.tcl`` writes parallel devices back as one instance with m and joins the
-  tail filter's 50 segments; ring_alone gives the same frequency (1430.4 / 1177.2 MHz at tt) in 4.5 s in place
-  of 21.5 s, and signoff's LVS matches the merged netlist.
+  tail filter's 50 segments; before the re-centring, ring_alone gave the same frequency either way (1430.4 /
+  1177.2 MHz at tt, extracted) in 4.5 s in place of 21.5 s, and signoff's LVS matches the merged netlist.
 - The first layout drew band bits 2 to 5 as two wide fingers, where the schematic has 0.5 µm fingers. A wide
   finger drives more per µm, so the large bits switched more capacitance per unit, the carry steps reached 12 %
   at ss and band_overlap read −15 MHz. Every switch is now drawn finger for finger.
@@ -521,3 +521,30 @@ deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_a
   other benches do.
 - netgen reduced the replica load's four parallel pairs in series differently by device order; the schematic now
   draws it as two chains of four, electrically the same.
+- Layout rules met while drawing (Magic and the kit's KLayout deck): via1 cuts a grid step short when centres
+  fell on half steps (centres snapped first); contacts lost under later metal (cuts painted last); metal1
+  minimum area at the generator's gate pads (gate contacts stop at local interconnect and one bar joins
+  them); n-well spacing between pfet cells (2.1 µm between boxes); metal3 pads under via3 below minimum area
+  (0.5 µm pads); 1.34 µm from a MIM to unrelated metal3, which sets the half stage's width; switch leads that
+  crossed at their jogs (each switch placed left of its lead, the leftmost lead jogs highest).
+- Poly resistors extracted without devices, and GDS written without the resistor marking layers, after a DRC
+  check in the same Magic session; the script extracts and writes GDS before any check.
+- Dummy loads on all eight half stages failed LVS: stage 3 has none, because it drives the output buffers.
+- Ring tracks the length of the row gave 129 fF a node, 29 fF of it to other ring nodes, and ring_alone
+  1020 MHz at tt, 125 °C (extracted). Stages placed 0, 1, 3, 2 shorten each track to 91 µm: 110 fF a node.
+
+Loop bench, two-run form (not in this release)
+----------------------------------------------
+
+A version of the loop bench in the specification's two-run form (settling run with the behavioural ring and
+divider fitted at the corner, then transistors started in lock) passed every loop row at tt in 657 CPU-s on the
+schematic, but its settling run missed the 20 ps drift test at ff, so it is not in this release. Met on the way:
+
+- ngspice ignored an OSDI model card written with parentheses, ``.model ring_va ring_osc(f0=...)``, without a
+  warning, so the behavioural loop of the first release ran the Verilog-A defaults. Written without
+  parentheses, the card takes its values.
+- The XSPICE divider's events cut ngspice's steps at every clock edge, so the behavioural loop cost as much as
+  the transistor loop (0.42 against 0.40 CPU-s a simulated ns at tt). A B-source counting the ring's phase
+  takes 0.13 to 0.15, but its edge gets two 50 ps points, about 25 ps of error, which failed ff.
+- The driver's reference writes edge times to 5 digits, so an edge rounds to 100 ps after 1 µs; the
+  transistor loop's window (2.3 to 2.97 µs) carries up to ±50 ps from it. Not mended in this release.
