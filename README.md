@@ -31,7 +31,11 @@ loads, before the ring was drawn), and the model figures from the loop model wit
 characterised on the schematic at that corner, in a clean-clone `.ci/run` of the previous release on 22 December
 (`signoff run`, four benches at once), except where a row names another. Those rows are judged on the drawn ring
 for the first time in the CI run of this release; the pump units, Rp and Cint were not re-set from the drawn
-ring's gains (listed). Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R
+ring's gains (listed). That run (clean-clone `.ci/run` of commit dbc8045, 22 December) failed: on the drawn ring the
+loop at ss drifted 27.9 ps over its lock window (limit 20 ps, no slip), so lock, ref_spur and static_phase_error
+at ss are missed; lock_mismatch sample 5 refused its measured tuning gain; the jitter bench's noise probe found
+no stage 0 pair in the extracted netlist. At tt and ff the loop locked (static phase error 12.5 and 26.0 ps,
+spur −66.1 and −59.1 dBc, agreement 4.4 and 4.0 %), and the model and drift rows passed. Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R
 and C).
 
 | Row | Limit | tt | ss | ff | Source |
