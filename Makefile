@@ -28,7 +28,7 @@ build/behav/ring_osc.osdi: behav/ring_osc.va
 	openvaf -o $@ $<
 
 # the typical ring, loop and jitter runs; their plots are committed
-plots: netlists
+plots: netlists plots/layout_ring.png
 	signoff sim signoff/clockgen.toml ring --corner tt
 	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_-40/tuning_tt_-40.png plots/tuning_tt_cold.png
 	cp $(SIM_OUT)/clockgen.sim.ring/spec/ring/tt_temp_125/tuning_tt_125.png plots/tuning_tt_hot.png

@@ -273,7 +273,7 @@ proc reference {stop shift step_at step_size} {
             set start [expr {$start + $step_size}]
         }
         set fall [expr {$start + $::t_ref / 2}]
-        append points [format " %.5g 0 %.5g {vdd} %.5g {vdd} %.5g 0" \
+        append points [format " %.12g 0 %.12g {vdd} %.12g {vdd} %.12g 0" \
             $start [expr {$start + $edge}] $fall [expr {$fall + $edge}]]
     }
     return "vref ref_src 0 pwl($points)\nrref ref_src ref_in 50\ncref ref_in 0 1p\n"

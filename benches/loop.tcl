@@ -13,8 +13,10 @@ proc loop_deck {view band settings} {
         append deck ".include $::root/spice/clockgen.spice\n"
         # The ring starts from a kick. At ff neither direct Newton nor gmin stepping finds the operating point
         # without sending a resistor expression out of range; 1 Tohm from every node lets true gmin stepping
-        # finish. It draws under 2 pA from vint, a femtosecond of static phase error.
-        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12\n"
+        # finish. It draws under 2 pA from vint, a femtosecond of static phase error. Direct Newton is skipped,
+        # as in the driver's oscillator: it found false roots of the kit's resistor expressions in gm (mismatch
+        # sample 5 at tt: gm's pair source at 14.4 V, ictl at 48 mV, the ring at 837 MHz in band 1).
+        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12 noopiter\n"
         set control ""
     } else {
         set top clockgen_behav
@@ -171,9 +173,21 @@ proc loop_bench {{view transistor}} {
     set kp [expr {$ip * [dict get $filter rp_ohm] * [dict get $gains kv_lo_hz_per_v] / $per_cycle}]
     set ki [expr {$ii * [dict get $gains kv_hi_hz_per_v] / ([dict get $filter cint_f] * $per_cycle)}]
     set root [expr {-($kp + sqrt(max(0.0, $kp * $kp - 4 * $ki))) / 2}]
-    set lag [expr {max(-1.5e-9, min(1.5e-9, $error * $root / $ki))}]
+    set wanted [expr {$error * $root / $ki}]
+    set lag [expr {max(-1.5e-9, min(1.5e-9, $wanted))}]
     figure preset_error_pct [expr {100 * $error}]
     figure release_lag_ps [expr {$lag * 1e12}]
+
+    # Where the lag is clamped, part of the slow mode is left; the settled window and the step start later by the
+    # time the slow root takes to shrink it by the ratio of the wanted lag to the clamp, in whole reference cycles
+    # (ss on the drawn ring: wanted -5.2 ns, the phase still drifting 26.6 ps over a window from 2.3 us).
+    if {abs($wanted) > abs($lag)} {
+        set slow [expr {($kp - sqrt(max(0.0, $kp * $kp - 4 * $ki))) / 2}]
+        set later [expr {$::t_ref * ceil(log(abs($wanted / $lag)) / $slow / $::t_ref)}]
+        set settle_from [expr {$settle_from + $later}]
+        set step_near [expr {$step_near + $later}]
+    }
+    figure settle_from_us [expr {$settle_from * 1e6}]
 
     # Release falls 3 ns before the first pair of edges, so that the detector never starts on a reference edge
     # whose feedback edge came before release. The free-running ring is the same up to any later release.

@@ -305,6 +305,10 @@ jitter bench
   point. A coarse and a fine sweep of 20 points each take about 5 s.
 - The divider's frozen DC state jumps with its clock, so its output inverter is held at its trip point
   through a source on its input node.
+- On the drawn ring the stage probe found no differential pair: Magic writes a transistor's drain and source
+  in either order, and the probe took the drain as the node on the ring's output. It now takes a channel as a
+  pair of nodes. The estimate at tt on the drawn ring is 26.1 ps (one ``signoff sim`` run on the extracted ring,
+  22 December): ring 21.8 ps, gm 10.6 ps, bias 9.6 ps, under 0.5 ps each for the rest.
 
 Model and drift benches
 -----------------------
@@ -364,6 +368,13 @@ Loop bench
   still gives the feedback phase.
 - A step comparison taken while the loop is still on its tail reads the tail as part of the response (tt:
   64.7 %, with 122 ps still to go before the step). The 1 ns step is applied only after the lock window.
+- On the drawn ring the loop at ss missed the lock test (CI run of the drawn ring: no slip, but the phase drifted
+  27.9 ps over the window from 2.3 µs). Its preset error was 1.37 % in band 7, which wants a lag of -5.2 ns;
+  clamped at -1.5 ns, the rest of the slow mode decayed with a time constant of about 0.6 µs. Where the lag is
+  clamped, the window and the step now start later by the slow root's time to shrink that mode by the ratio of
+  the wanted lag to the clamp, in whole reference cycles. At ss on the drawn ring the window starts at 2.78 µs:
+  locked with 3.8 ps of drift, static phase error 7.2 ps, spur -61.0 dBc, 968 s (one ``signoff sim`` run,
+  22 December). A corner whose lag is within the clamp keeps 2.3 µs.
 - With the repaired bias and ring, direct Newton and then gmin stepping sent a resistor expression of the
   bias (ff, first netlist) or of the ring (ff, later netlist) out of range ("out of range for ^"), which voids
   the run. The loop deck sets ``rshunt=1e12``, with which true gmin stepping completes at ff. It draws under
@@ -381,8 +392,16 @@ lock_mismatch
   vcm measured in the preset run.
 - In one sample (seed 5) the operating point with preset low and vint 3 mV below vmid put the ring in a slow
   state (459 MHz at 7 mA against 803 MHz at 4.7 mA with preset high), while vint 3 mV above vmid gave a normal
-  ring. The cause is not found. The bench takes a second tuning point on the other side of vmid before it
-  gives up, and fails when neither gives a ring's gain.
+  ring. The bench takes a second tuning point on the other side of vmid before it gives up, and fails when
+  neither gives a ring's gain.
+- On the drawn ring the same sample failed that test (CI run of the drawn ring: 4.56e9 Hz/V). The cause is a
+  false root of the operating point, found by direct Newton iteration through the kit's resistor expressions:
+  gm's pair source s1 at 14.4 V, ictl at 48 mV, 11 mA from the supply, and the ring at 837 MHz in band 1, where
+  it runs at 1185 MHz. ngspice reproduces it only in signoff's compatibility mode (hsa). A nodeset on s1 and s2
+  moved the false root elsewhere (sample 4: s1 at −0.76 V, or ictl at 0.91 V); holding them by an initial
+  condition put the slow tail filter off its own level, and two samples slipped. The loop deck now skips direct
+  Newton (``noopiter``), as the driver's oscillator always did, and gmin stepping finds the real root in both
+  samples' decks.
 - A sample released in lock 30 ns after the operating point read a balance point that moved 22 ps between
   the halves of a 10-cycle window. Per-cycle steps of vint scatter by about 10 µV, 20 ps of phase. The
   release is at 40 ns and the window takes 15 cycles from 100 to 400 ns.
@@ -530,6 +549,10 @@ deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_a
 - Poly resistors extracted without devices, and GDS written without the resistor marking layers, after a DRC
   check in the same Magic session; the script extracts and writes GDS before any check.
 - Dummy loads on all eight half stages failed LVS: stage 3 has none, because it drives the output buffers.
+- The first planted layout fault (the via3 of each load drain left out) stopped the fault's build, because
+  the extraction that ``make layout`` runs refuses a layout that does not match. The fault ``ring_track_via``
+  (the via joining p1's half stage to its track left out) builds the GDS alone and is caught by signoff's lvs
+  (``signoff run signoff/ring.toml --only faults``, 10 s).
 - Ring tracks the length of the row gave 129 fF a node, 29 fF of it to other ring nodes, and ring_alone
   1020 MHz at tt, 125 °C (extracted). Stages placed 0, 1, 3, 2 shorten each track to 91 µm: 110 fF a node.
 
@@ -546,5 +569,7 @@ schematic, but its settling run missed the 20 ps drift test at ff, so it is not 
 - The XSPICE divider's events cut ngspice's steps at every clock edge, so the behavioural loop cost as much as
   the transistor loop (0.42 against 0.40 CPU-s a simulated ns at tt). A B-source counting the ring's phase
   takes 0.13 to 0.15, but its edge gets two 50 ps points, about 25 ps of error, which failed ff.
-- The driver's reference writes edge times to 5 digits, so an edge rounds to 100 ps after 1 µs; the
-  transistor loop's window (2.3 to 2.97 µs) carries up to ±50 ps from it. Not mended in this release.
+- The driver's reference wrote edge times to 5 digits, so an edge rounded to 100 ps after 1 µs, and the
+  transistor loop's window (2.3 to 2.97 µs) carried up to ±50 ps from it. It now writes 12 digits. At ss on
+  the drawn ring this was not what failed the lock test: the phase still drifted 26.6 ps over the window
+  (27.9 ps before).

@@ -270,3 +270,33 @@ def test_params_merge(tmp_path):
     assert params["ring"]["gains"][0]["band"] == 3
     assert params["noise"]["isf_file"] == "isf.txt" and len(params["noise"]["sources"]) == 1
     assert math.isclose(params["noise"]["sources"][0]["psd"][0], 1e-30)
+
+
+def _ring_netlist(path, swapped):
+    """A ring subcircuit of four stages; with swapped, drain and source written in Magic's either order."""
+    lines = [".subckt ring vdd vss ictl vbp p0 p1 p2 p3 n0 n1 n2 n3"]
+    for k in range(4):
+        inp, inn = (f"n{k - 1}", f"p{k - 1}") if k else ("p3", "n3")
+        pair = [(f"p{k}", inp, f"t{k}"), (f"n{k}", inn, f"t{k}")]
+        tail = (f"t{k}", "ictl", "vss")
+        if swapped:
+            pair[1] = (f"t{k}", inn, f"n{k}")
+            tail = ("vss", "ictl", f"t{k}")
+        for side, (d, g, s) in zip("ab", pair):
+            lines.append(f"X{k}{side} {d} {g} {s} vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 mult=8 m=8")
+        lines.append(f"X{k}t {tail[0]} {tail[1]} {tail[2]} vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 mult=8 m=8")
+        load_p = ("vdd", "vbp", f"p{k}") if swapped else (f"p{k}", "vbp", "vdd")
+        lines.append(f"X{k}lp {load_p[0]} {load_p[1]} {load_p[2]} vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35")
+        lines.append(f"X{k}ln n{k} vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35")
+    lines.append(".ends")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_ring_stages_take_drain_and_source_in_either_order(tmp_path):
+    for swapped in (False, True):
+        path = tmp_path / f"ring_{swapped}.spice"
+        _ring_netlist(path, swapped)
+        _, stages = noise.ring_stages(str(path))
+        assert [stages[k]["tail_node"] for k in range(4)] == ["t0", "t1", "t2", "t3"]
+        assert [e["name"] for e in stages[0]["tails"]] == ["x0t"]
+        assert stages[0]["load"]["name"] == "x0lp"

@@ -169,14 +169,14 @@ def ring_stages(netlist):
                             reached.add(other)
                             frontier.append(other)
         own = sorted(element["name"] for element in elements if set(channel(element)) & reached)
-        pair = [e for e in elements if "nfet" in e["model"] and e["nodes"][0] in outputs
+        # an extracted netlist names drain and source in either order, so a channel is a pair of nodes
+        pair = [e for e in elements if "nfet" in e["model"] and set(channel(e)) & outputs
                 and e["nodes"][1] in set(ports) - outputs]
-        tails = sorted({e["nodes"][2] for e in pair})
+        tails = sorted({node for e in pair for node in channel(e) if node not in outputs})
         if len(pair) != 2 or len(tails) != 1:
             raise NoiseError(f"stage {k} of the ring has no differential pair with one tail node")
-        tail_devices = [e for e in elements if "fet" in e["model"] and e["nodes"][0] == tails[0]
-                        and e["nodes"][2] == "vss"]
-        loads = [e for e in elements if "pfet" in e["model"] and e["nodes"][0] == f"p{k}" and e["nodes"][2] == "vdd"]
+        tail_devices = [e for e in elements if "fet" in e["model"] and set(channel(e)) == {tails[0], "vss"}]
+        loads = [e for e in elements if "pfet" in e["model"] and set(channel(e)) == {f"p{k}", "vdd"}]
         if not tail_devices or len(loads) != 1:
             raise NoiseError(f"stage {k} of the ring has no tail devices or no single load on p{k}")
         stages[k] = {"own": own, "tail_node": tails[0], "tails": tail_devices, "load": loads[0]}
