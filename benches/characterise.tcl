@@ -304,8 +304,9 @@ proc band_code_sources {codes step} {
 }
 
 # frequency at vmid (vint at vmid, vprop at vcm) of each listed band code, in one transient;
-# 10 ns a code, read over the last 7.5 ns (two cycles of the slowest band at ss, six at 800 MHz)
-set band_dwell 10e-9
+# 14 ns a code, read over the last 11.5 ns: two cycles of the slowest band at ss on the drawn ring with its
+# tails at the schematic's finger width (180 MHz; 10 ns a code left code 56 with fewer than two edges)
+set band_dwell 14e-9
 set band_settle 2.5e-9
 proc band_curve {codes {temp ""} {label bands}} {
     set name $label[temperature_name $temp]

@@ -18,7 +18,8 @@ set supply_step 0.05
 set phase_points 8
 set steps_from 30e-9
 # each tuning step's hold: the ictl line, and gm and the low-gain pair through it, answer with a lag of about 6 ns
-set step_time [dict create ictl 40e-9 load 14e-9 vint 40e-9 vprop 40e-9]
+# at tt, and up to 10.6 ns at ss on the drawn ring
+set step_time [dict create ictl 60e-9 load 14e-9 vint 60e-9 vprop 60e-9]
 set ictl_step 2e-6
 set load_step 10e-6
 set vint_step 20e-3

@@ -549,6 +549,19 @@ deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_a
 - Poly resistors extracted without devices, and GDS written without the resistor marking layers, after a DRC
   check in the same Magic session; the script extracts and writes GDS before any check.
 - Dummy loads on all eight half stages failed LVS: stage 3 has none, because it drives the output buffers.
+- The stage tails and the replica's tail were drawn as 8 µm fingers, the schematic's 4 µm fingers paired, so
+  LVS matched their total width. The kit bins its models by finger width, and the 4 µm ictl and itail diodes
+  then mirrored into tails of another bin. In the CI run of the drawn ring the band at 800 MHz drifted from
+  943.7 MHz at -40 °C to 814.8 MHz at 125 °C at ss (-16 %), where the schematic gave 804.1 to 812.6 MHz
+  (``signoff sim`` of the drift bench with ``--schematic``), and drift_margin fell from about 220 mV to 1.3 mV
+  at ss and 3.4 mV at tt. Removing every wiring capacitor from the extraction left the fastest band's drift
+  at -18.5 %; drawing the tails in 4 µm fingers gave the schematic's -11.8 %. The tails are now 16 fingers of
+  4 µm a half stage, the replica's 16 as well; DRC and LVS pass. After the change (one ``signoff sim`` run a
+  bench): ring_alone_high at ss 1061 / 934 MHz (-40 / 125 °C), drift_margin at tt 150.5 mV; ring at ss
+  range_low 185 / 180 MHz, range_high 1112 / 977 MHz, band_overlap 8.2 / 9.7 MHz; at ff range_low 339 / 325
+  MHz, range_high 1545 / 1371 MHz, band_overlap 19.9 / 21.6 MHz.
+- With the slower ring the drift bench's coarse sweep at ss, 125 °C left code 56 with fewer than two edges in
+  its 7.5 ns window; each code is now held 14 ns and read over the last 11.5 ns.
 - The first planted layout fault (the via3 of each load drain left out) stopped the fault's build, because
   the extraction that ``make layout`` runs refuses a layout that does not match. The fault ``ring_track_via``
   (the via joining p1's half stage to its track left out) builds the GDS alone and is caught by signoff's lvs

@@ -95,9 +95,10 @@ proc nth {cell key i} { return [lindex [geo $cell $key] $i] }
 
 # the devices of one half stage (one side, a or b)
 proc draw_devices {} {
-    # tail: XMt*a and XMt*b of one stage as two halves, each 4 fingers on tail_gate and 4 on ictl
-    set tailw [expr {[total XMt] / 8.0}]
-    mos ring_tail nfet_01v8 $tailw [size XMt l] 8 top {viagb 100}
+    # tail: XMt*a and XMt*b of one stage as two halves, each 8 fingers on tail_gate and 8 on ictl at the
+    # schematic's finger width: at 8 um the fingers fell in another model bin than the 4 um ictl diode, and
+    # the drawn ring's band at 800 MHz drifted -16 % from -40 to 125 C at ss (schematic: +1 %)
+    mos ring_tail nfet_01v8 [size XMt w] [size XMt l] 16 top {viagb 100}
     # input device, load, dummy load
     mos ring_input nfet_01v8 [expr {[size XMi w] / [size XMi nf]}] [size XMi l] [size XMi nf] top {viagb 100}
     mos ring_load pfet_01v8_lvt [expr {[size XMl w] / [size XMl nf]}] [size XMl l] [size XMl nf] bottom {viagt 100}
@@ -215,17 +216,17 @@ proc draw_half {} {
     place ring_tail $xi $ty
     set yc [expr {$ty + [geo ring_tail yc]}]
     set hw [geo ring_tail hw]
-    foreach i {1 3 5 7} {
+    for {set i 1} {$i < 16} {incr i 2} {
         vwire metal1 [expr {$xi + [nth ring_tail xs $i]}] [expr {$yc - $hw}] $Y(r0) 0.23
     }
     set Y(tdrain) [expr {$yc + $hw - 0.6}]
-    foreach i {0 2 4 6 8} { via1 [expr {$xi + [nth ring_tail xs $i]}] $Y(tdrain) }
-    hwire metal2 [expr {$xi + [nth ring_tail xs 0]}] [expr {$xi + [nth ring_tail xs 8]}] $Y(tdrain) 0.32
+    for {set i 0} {$i <= 16} {incr i 2} { via1 [expr {$xi + [nth ring_tail xs $i]}] $Y(tdrain) }
+    hwire metal2 [expr {$xi + [nth ring_tail xs 0]}] [expr {$xi + [nth ring_tail xs 16]}] $Y(tdrain) 0.32
     set gy [expr {$ty + [geo ring_tail gtop]}]
     set px [geo ring_tail padx]
-    hwire metal1 [expr {$xi + [nth ring_tail fx 0] - $px}] [expr {$xi + [nth ring_tail fx 3] + $px}] $gy 0.23
-    hwire metal1 [expr {$xi + [nth ring_tail fx 4] - $px}] [expr {$xi + [nth ring_tail fx 7] + $px}] $gy 0.23
-    foreach {f bus} {0 tg 7 ic} {
+    hwire metal1 [expr {$xi + [nth ring_tail fx 0] - $px}] [expr {$xi + [nth ring_tail fx 7] + $px}] $gy 0.23
+    hwire metal1 [expr {$xi + [nth ring_tail fx 8] - $px}] [expr {$xi + [nth ring_tail fx 15] + $px}] $gy 0.23
+    foreach {f bus} {0 tg 15 ic} {
         set x [expr {$xi + [nth ring_tail fx $f]}]
         via1 $x $gy
         vwire metal2 $x $gy $Y($bus) 0.26
@@ -246,7 +247,7 @@ proc draw_half {} {
     via2 $xi $yd
     via3 $xi $yd
     # tail drain up to the input sources
-    foreach i {2 6} {
+    foreach i {6 10} {
         vwire metal2 [expr {$xi + [nth ring_tail xs $i]}] $Y(tdrain) $ys 0.3
     }
     set gy [expr {$iy + [geo ring_input gtop]}]
@@ -463,7 +464,7 @@ proc draw_top {} {
     # tail node of each stage: its two halves joined
     for {set k 0} {$k < 4} {incr k} {
         set xl [expr {$x0 + min([halfx [expr {2 * $k}]], [halfx [expr {2 * $k + 1}]])}]
-        set xa [expr {$xl + $xin + [nth ring_tail xs 8]}]
+        set xa [expr {$xl + $xin + [nth ring_tail xs 16]}]
         set xb [expr {$xl + $half + $xin + [nth ring_tail xs 0]}]
         hwire metal2 $xa $xb [expr {$y0 + $Y(tdrain)}] 0.32
     }
@@ -544,8 +545,8 @@ proc tap_strip {diff cont x1 x2 y} {
 # the control part: enable, level shift, replica stage, bias amplifier, tail filter (cell ring_control)
 # transistors from xschem/ring.sch: name model w l nf m drain gate source row
 # w is the schematic's total width; each device is drawn as nf*m fingers of w/nf.
-# XMrtc, the replica's tail XMrt and XMrc, is drawn as the stages' tail is: one device of 8 fingers
-# of 8 um, the first 4 on tail_gate, the last 4 on ictl
+# XMrtc, the replica's tail XMrt and XMrc, is drawn as the stages' tail is: one device of 16 fingers
+# of 4 um, the first 8 on tail_gate, the last 8 on ictl
 proc control_transistors {} {
     return {
         XMlp      pfet_01v8_lvt  2    1    1 2  lod   lod            vdd       4
@@ -673,9 +674,9 @@ proc control_place {name model x y args} {
 proc control_mos {name model w l nf m d g s x y} {
     set gates [split $g /]
     if {[llength $gates] == 2} {
-        # two gates, each on half the fingers, of twice the width
-        set fingers $m
-        set fw [expr {2.0 * $w}]
+        # two devices of the schematic's size, one gate each, as the two halves of one row of fingers
+        set fingers [expr {2 * $nf * $m}]
+        set fw [expr {double($w) / $nf}]
     } else {
         set fingers [expr {$nf * $m}]
         set fw [expr {double($w) / $nf}]
