@@ -159,7 +159,7 @@ proc deck_head {title} {
 # Plain Newton from zero can drive a poly resistor's expression out of range (an error line), so the
 # operating point starts with gmin stepping.
 proc oscillator {vint_node vprop_node {bypass "vbypass bypass 0 0"}} {
-    return [string map [list @VINT $vint_node @VPROP $vprop_node @BYPASS $bypass] {
+    return [string map [list @VINT $vint_node @VPROP $vprop_node @BYPASS $bypass @NODESET [gm_nodeset ""]] {
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 @BYPASS
@@ -173,8 +173,18 @@ vload vdd_load 0 {vdd}
 xload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4
 cload clk_load 0 20f
 .ic v(p0)={vdd-0.05} v(q0)={vdd-0.25}
+@NODESET
 .option noopiter
 }]
+}
+
+# The kit's resistor expressions give gm's pair sources false operating points: direct Newton put s1 at 14.4 V
+# in mismatch sample 5 at tt (ictl at 48 mV, the ring at 837 MHz in band 1), and gmin stepping alone did the same
+# in sample 4. Every deck with gm skips direct Newton and starts gmin stepping from a nodeset at their level.
+# prefix is the path of gm's parent.
+proc gm_nodeset {prefix} {
+    set level [format %.3f [expr {0.35 * $::vdd}]]
+    return ".nodeset v(${prefix}xgm.s1)=$level v(${prefix}xgm.s2)=$level"
 }
 
 # one transient through every band code at a fixed vint

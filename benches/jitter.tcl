@@ -196,7 +196,7 @@ proc ring_noise {band levels vmid probe load_gate} {
     set deck "* frozen ring at band $band\n.include $::header\n.include $::netlist\n"
     # vint is the loop's node on Cint: held at vmid's level, so vmid's noise reaches gm as it does in the loop
     append deck "vvint vint 0 [spice_number $vmid]\n"
-    append deck [oscillator_lines vint vcm {vdd ven vbypass xbias xgm xring xbuf_div xbuf_out .option}]
+    append deck [oscillator_lines vint vcm {vdd ven vbypass xbias xgm .nodeset xring xbuf_div xbuf_out .option}]
     append deck [bus_sources band $band 6]\n
     append deck [hold_sources $levels 0]\n
     append deck "hsense_p0 sense_p0 0 vhold_p0 1\n"

@@ -13,10 +13,10 @@ proc loop_deck {view band settings} {
         append deck ".include $::root/spice/clockgen.spice\n"
         # The ring starts from a kick. At ff neither direct Newton nor gmin stepping finds the operating point
         # without sending a resistor expression out of range; 1 Tohm from every node lets true gmin stepping
-        # finish. It draws under 2 pA from vint, a femtosecond of static phase error. Direct Newton is skipped,
-        # as in the driver's oscillator: it found false roots of the kit's resistor expressions in gm (mismatch
-        # sample 5 at tt: gm's pair source at 14.4 V, ictl at 48 mV, the ring at 837 MHz in band 1).
+        # finish. It draws under 2 pA from vint, a femtosecond of static phase error. As in the driver's
+        # oscillator, gm's pair sources get a nodeset and direct Newton is skipped (gm_nodeset).
         append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12 noopiter\n"
+        append deck [gm_nodeset xdut.]\n
         set control ""
     } else {
         set top clockgen_behav

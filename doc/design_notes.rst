@@ -399,9 +399,11 @@ lock_mismatch
   gm's pair source s1 at 14.4 V, ictl at 48 mV, 11 mA from the supply, and the ring at 837 MHz in band 1, where
   it runs at 1185 MHz. ngspice reproduces it only in signoff's compatibility mode (hsa). A nodeset on s1 and s2
   moved the false root elsewhere (sample 4: s1 at −0.76 V, or ictl at 0.91 V); holding them by an initial
-  condition put the slow tail filter off its own level, and two samples slipped. The loop deck now skips direct
-  Newton (``noopiter``), as the driver's oscillator always did, and gmin stepping finds the real root in both
-  samples' decks.
+  condition put the slow tail filter off its own level, and two samples slipped. Skipping direct Newton
+  (``noopiter``) mended sample 5, but in the next CI run gmin stepping alone put sample 4's preset run at the
+  same false root (s1 at 14.6 V); source stepping failed at ss. Every deck with gm now skips direct Newton and
+  starts gmin stepping from a nodeset of s1 and s2 at 0.35·vdd. On the stored decks this found the real root in
+  all seven tried: the loop's start at tt, ss and ff, and the tuning runs of samples 1, 4 and 5.
 - A sample released in lock 30 ns after the operating point read a balance point that moved 22 ps between
   the halves of a 10-cycle window. Per-cycle steps of vint scatter by about 10 µV, 20 ps of phase. The
   release is at 40 ns and the window takes 15 cycles from 100 to 400 ns.
