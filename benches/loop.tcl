@@ -241,6 +241,6 @@ proc loop_bench {{view transistor}} {
         figure $name [dict get $compared $name]
     }
     figure cpu_s $seconds
-    set title [expr {$view eq "transistor" ? "transistor loop (schematic)" : "behavioural ring and divider, other blocks schematic"}]
+    set title [expr {$view eq "transistor" ? "transistor loop" : "behavioural ring and divider, other blocks schematic"}]
     plot lock [file join $::dir loop.dat] [file join $::dir lock_${view}_$::corner.png] "$title, $::corner, N = $::divide, band $band"
 }

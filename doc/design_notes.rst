@@ -562,6 +562,12 @@ deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_a
   bench): ring_alone_high at ss 1061 / 934 MHz (-40 / 125 °C), drift_margin at tt 150.5 mV; ring at ss
   range_low 185 / 180 MHz, range_high 1112 / 977 MHz, band_overlap 8.2 / 9.7 MHz; at ff range_low 339 / 325
   MHz, range_high 1545 / 1371 MHz, band_overlap 19.9 / 21.6 MHz.
+- Re-centring on the drawn ring's measured gains took the bands (above) and the tails' finger width. The pump
+  units, Rp and Cint were kept: with the gains that the model bench measured on the drawn ring (CI run of
+  commit 9f921ae), the least phase margin over N = 8 to 16 and every usable band is 59.0° at tt, 63.2° at ss
+  and 51.8° at ff (N = 8 in the slowest band), the bandwidth 0.86 to 1.56 MHz, the lock time 22.1 to 22.6 µs,
+  and drift_margin 149.3, 130.2 and 151.7 mV. On the schematic (earlier CI run, N = 11 to 16 at ff) the least
+  phase margin was 59.2°, 63.9° and 58.4°. The margin at ff is the thinnest of the model rows.
 - With the slower ring the drift bench's coarse sweep at ss, 125 °C left code 56 with fewer than two edges in
   its 7.5 ns window; each code is now held 14 ns and read over the last 11.5 ns.
 - The first planted layout fault (the via3 of each load drain left out) stopped the fault's build, because

@@ -24,66 +24,57 @@ not built yet. `signoff/pending` lists each of them, and every row that is not m
 
 ## Results
 
-The range rows come from the drawn ring: its extracted netlist with the other blocks' schematics, each corner a
-separate `signoff sim signoff/clockgen.toml ring` run on 22 December after the bands were re-centred (marked
-extracted). Every other figure comes from the schematic (transistors with junction areas and estimated wire
-loads, before the ring was drawn), and the model figures from the loop model with parameters that the same bench
-characterised on the schematic at that corner, in a clean-clone `.ci/run` of the previous release on 22 December
-(`signoff run`, four benches at once), except where a row names another. Those rows are judged on the drawn ring
-for the first time in the CI run of this release; the pump units, Rp and Cint were not re-set from the drawn
-ring's gains (listed). That run (clean-clone `.ci/run` of commit dbc8045, 22 December) failed: on the drawn ring the
-loop at ss drifted 27.9 ps over its lock window (limit 20 ps, no slip), so lock, ref_spur and static_phase_error
-at ss are missed; lock_mismatch sample 5 refused its measured tuning gain; the jitter bench's noise probe found
-no stage 0 pair in the extracted netlist. At tt and ff the loop locked (static phase error 12.5 and 26.0 ps,
-spur −66.1 and −59.1 dBc, agreement 4.4 and 4.0 %), and the model and drift rows passed. Corners: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R
-and C).
+Every figure below comes from the clean-clone `.ci/run` of commit 9f921ae on 22 December (`signoff run`, four
+benches at once on eight cores). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
+model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
+27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| range_low (−40 / 125 °C) | ≤ 400 MHz | 282.2 / 248.9 | 216.5 / 191.3 | 375.1 / 334.1 | extracted, `ring` |
-| range_high (−40 / 125 °C) | ≥ 800 MHz | 1443 / 1186 | 1257 / 1026 | 1680 / 1402 | extracted, `ring` |
-| band_overlap (−40 / 125 °C) | ≥ 0 MHz | 16.6 / 15.3 | 11.3 / 10.0 | 23.9 / 21.6 | extracted, `ring` |
-| bandwidth_low | ≥ 0.6 MHz | 0.876 | 0.924 | 1.149 (N = 11 to 16) | model, `model` |
-| bandwidth_high | ≤ 4 MHz | 1.733 | 2.181 | 1.637 (N = 11 to 16) | model, `model` |
-| phase_margin | ≥ 50° | 59.2 | 63.9 | 58.4 (N = 11 to 16) | model, `model` |
-| lock_time | ≤ 30 µs | 22.04 | 22.14 | 22.58 (N = 11 to 16) | model, `model` |
-| drift_margin | ≥ 0 mV | 218.0 | 208.7 | 214.0 (N = 11 to 16) | model, `drift` |
-| drift_lock | held | held | held | held (N = 11 to 16) | model, `drift` |
-| jitter | ≤ 15 ps | 36.4, missed | 33.0, missed | 34.5, missed | model estimate, `jitter` |
-| jitter_stretch | ≤ 12 ps | 36.4 | 33.0 | 34.5 | stretch, gates nothing |
-| lock | locked | locked, no slip | locked, no slip | locked, no slip ¹ | schematic, `loop` |
-| ref_spur | ≤ −32 dBc | −62.4 | −58.8 | −59.0 ¹ | schematic, `loop` |
-| static_phase_error | ≤ 150 ps | 13.1 | 10.6 | 23.5 ¹ | schematic, `loop` |
-| power | ≤ 16 mW | 9.01 | (6.94) | (11.96 ¹) | schematic, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 3.55 | 2.95 | 3.37 ¹ | model against schematic, `loop` |
-| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 65.9 ps (seeds 1 to 5: 24.3, 57.0, 45.4, 27.2, 65.9) | | | schematic, `lock_mismatch` |
+| range_low (−40 / 125 °C) | ≤ 400 MHz | 247.9 / 237.9 | 185.4 / 179.7 | 338.6 / 325.1 | extracted ring, `ring` |
+| range_high (−40 / 125 °C) | ≥ 800 MHz | 1301 / 1144 | 1112 / 977 | 1545 / 1371 | extracted ring, `ring` |
+| band_overlap (−40 / 125 °C) | ≥ 0 MHz | 13.5 / 14.8 | 8.2 / 9.7 | 19.9 / 21.6 | extracted ring, `ring` |
+| bandwidth_low | ≥ 0.6 MHz | 0.856 | 0.886 | 0.885 | model, `model` |
+| bandwidth_high | ≤ 4 MHz | 1.562 | 1.522 | 1.551 | model, `model` |
+| phase_margin | ≥ 50° | 59.0 | 63.2 | 51.8 | model, `model` |
+| lock_time | ≤ 30 µs | 22.08 | 22.20 | 22.64 | model, `model` |
+| drift_margin | ≥ 0 mV | 149.3 | 130.2 | 151.7 | model, `drift` |
+| drift_lock | held | held | held | held | model, `drift` |
+| jitter | ≤ 15 ps | 26.8, missed | 27.6, missed | 26.2, missed | estimate, `jitter` |
+| jitter_stretch | ≤ 12 ps | 26.8 | 27.6 | 26.2 | stretch, gates nothing |
+| lock | locked | locked, no slip | locked, no slip | locked, no slip | extracted ring, `loop` |
+| ref_spur | ≤ −32 dBc | −60.6 | −55.8 | −51.3 | extracted ring, `loop` |
+| static_phase_error | ≤ 150 ps | 13.5 | 7.7 | 19.3 | extracted ring, `loop` |
+| power | ≤ 16 mW | 9.06 | (6.90) | (11.90) | extracted ring, `loop`, bound at tt |
+| model_agreement | ≤ 20 % | 3.10 | 2.32 | 5.49 | model against the transistor loop, `loop` |
+| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 67.2 ps (seeds 1 to 5: 19.8, 67.2, 35.1, 19.9, 44.3) | | | extracted ring, `lock_mismatch` |
 | logic_failures | 0 | 0 of 14 cases | | | RTL, `logic` |
 | logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
 
-In the previous release the schematic ring's slowest band at ff was too fast for N = 8 to 10, so the model rows
-there cover N = 11 to 16 and the model printed `n_without_band = 3`; on the drawn ring, with the larger band
-unit, range_low at ff is met. The jitter bench now holds its tuning steps until they settle: at tt on the
-schematic it read 34.3 ps (a single `signoff sim` run on 22 December). The jitter is an estimate from simulated impulse sensitivity
-functions and device noise, never the jitter of a noiseless transient. Its contributions at tt are ring
-32.7 ps, gm 11.8 ps, bias 10.7 ps, and under 1 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf.
-The shared bias lines of the ring set it, and three recorded attempts have not closed it (design notes,
-"Jitter: shared bias lines").
+The model rows cover N = 8 to 16 at every corner. The thinnest margins are the phase margin at ff (51.8° at
+N = 8 in the slowest band, against 50°) and the band overlap at ss (8.2 MHz). The jitter row is missed at
+every corner. It is an estimate from simulated impulse sensitivity functions and device noise, never the jitter
+of a noiseless transient. Its contributions at tt are ring 22.6 ps, gm 10.7 ps, bias 9.6 ps, and under
+1 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf. The ring's stages and the shared bias lines
+set it, and three recorded attempts have not closed it (design notes, "Jitter: shared bias lines"). On the
+drawn ring it reads 7.5 ps lower at tt than on the schematic (34.3 ps, one `signoff sim` run); the cause of the
+difference was not analysed.
 
 The loop bench runs the whole transistor loop at N = 16 from the searched band, preset and released with a
 phase error placed from the measured preset frequency error, and judges lock cycle by cycle over at least 32
 reference cycles (within 100 ps, drift under 20 ps, no slip from release). The static phase error is the
 integral path's balance point over that window, printed with its evidence (phase drift, charge-balance
-correction, drift of the balance point). A 1 ns reference step follows, and its response is compared with the
-discrete-time model at N = 16 with the parameters characterised in the same run.
+correction, drift of the balance point). Where the placed phase error is clamped at ±1.5 ns, the window starts
+later by the time the loop's slow root takes to shrink what is left (design notes, "Loop bench"). A 1 ns
+reference step follows, and its response is compared with the discrete-time model at N = 16 with the
+parameters characterised in the same run.
 
-Evidence of the settled window (2.3 µs on, 33 cycles): at tt the worst cycle is 31.8 ps from the reference,
-the phase drifts 2.0 ps over the window and the charge-balance correction is 23.2 ps; at ss 43.6 ps, 11.6 ps
-and 45.8 ps. At ff (¹) the loop bench ran past its 40-minute time-out in the CI run, so its ff figures come from a
-separate run of the same bench on the same netlists (`signoff sim signoff/clockgen.toml loop --corner ff`, 60
-minutes allowed, sharing the machine with the CI run): locked with no slip, worst cycle 26.9 ps, phase drift
-0.4 ps and charge-balance correction 17.2 ps over the window, 3468 s. The time-out is now 90 minutes, and the
-overrun of the specification's 30 minutes a corner is listed.
+Evidence of the settled window: at tt from 2.30 µs, worst cycle −30.2 ps, phase drift 8.0 ps, charge-balance
+correction −25.8 ps (preset error 0.20 %, lag −469 ps); at ss from 2.72 µs, worst cycle −47.0 ps, phase drift 11.5
+ps, charge-balance correction −46.7 ps (preset error 1.42 %, lag −1500 ps); at ff from 2.30 µs, worst cycle 23.1
+ps, phase drift 7.7 ps, charge-balance correction −20.1 ps (preset error 0.49 %, lag −888 ps).
 
 The logic bench (Icarus, 1.2 s) runs 14 self-checking cases around a behavioural model of the analog with the
 loop model's typical parameters: lock at N = 8, 12 and 16 (19.0 µs from start to locked), a calibration that
@@ -93,30 +84,39 @@ lock, a loop 2% off that never reads locked, and both band ends at 4% and 7% res
 
 Planted faults, each a patch that signoff applies to a copy: `logic_restart` (the lock counts do not restart
 after lost_lock) fails logic_failures; `pump_reference_fingers` (cp_prop's reference diode drawn with twice its
-fingers, so every proportional unit carries about half its current) fails phase_margin (57.6° to 34.0° at tt);
-`window_upper_tap` (the upper comparator's reference tied to vth_lo) fails drift_margin.
+fingers, so every proportional unit carries about half its current) fails phase_margin; `window_upper_tap` (the
+upper comparator's reference tied to vth_lo) fails drift_margin; `ring_track_via` (in `signoff/ring.toml`: the
+via joining stage 1's p half to its ring track left out) fails lvs. All four were caught in the CI run.
 
-Plots of this release, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
-`plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`) and phase noise by block
-(`plots/phase_noise_tt.png`). `plots/lock_behavioural_tt.png` is from the first release's behavioural fit.
+Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
+`plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
+(`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning, lock and phase-noise
+plots were copied from that CI run's folders, as `make plots` copies them from its own runs; the lock plot's title
+still reads "schematic", a label the loop bench no longer writes. `plots/lock_behavioural_tt.png` is from the
+first release's behavioural fit.
 
 ### Ring layout
 
-`layout/ring.tcl` draws the ring in Magic (`make layout`; `make plots/layout_ring.png` renders it, not made for
-this release). `signoff run signoff/ring.toml --only drc,lvs,pex,spec` on 22 December, on the extracted layout:
+`layout/ring.tcl` draws the ring in Magic (`make layout`), and `make plots/layout_ring.png` renders it through
+KLayout. `signoff run signoff/ring.toml` in the CI run, on the extracted layout:
 
 | Check or row | Result |
 |---|---|
 | drc | no violation in Magic's full rules or the kit's KLayout deck |
 | lvs | 184 devices and 23 ports match |
-| ring.area_um2 | 41 888 µm² (210.6 × 198.9 µm) |
-| ring.wiring_fF | 2 999 fF; 126.6 to 127.9 fF on each ring node |
-| ring_alone_high (≥ 800 MHz, −40 / 125 °C) | tt 1377 / 1132, ss 1199 / 980, ff 1603 / 1338 (`signoff sim signoff/ring.toml ring_alone`, one run a corner, 22 December) |
+| ring.area_um2 | 41 888 µm² |
+| ring.wiring_fF | 3 039 fF |
+| ring_alone_high (≥ 800 MHz, −40 / 125 °C) | tt 1242 / 1093, ss 1061 / 934, ff 1475 / 1309 |
+| faults | ring_track_via caught by lvs |
+
+![ring layout](plots/layout_ring.png)
 
 The benches simulate Magic's extraction with parallel fingers written back as one instance and the tail filter's
 segments joined (`layout/merge_devices.tcl`, run by `make layout`): the same frequency at about the schematic's
-CPU time, where the raw extraction took 2.4 times as long. signoff's LVS matches that netlist too. No planted
-layout fault is entered yet (listed).
+CPU time, where the raw extraction took 2.4 times as long. signoff's LVS matches that netlist too. The stage
+tails are drawn at the schematic's 4 µm finger width: drawn as 8 µm fingers, they fell in another model bin
+than the ictl diode that feeds them, and the band at 800 MHz drifted 16 % over temperature at ss, which left
+the drift rows 1.3 mV of margin in an earlier CI run (design notes, "Ring layout").
 
 ### CPU time of the benches
 
@@ -125,19 +125,20 @@ is shared, so these read high against process CPU).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring (−40 / 125 °C) | 241 / 254 | 231 / 204 | 251 / 237 |
-| model | 213 | 268 | 374 |
-| drift | 180 | 165 | 183 |
-| jitter | 240 | 237 | 249 |
-| loop | 1879 | 1689 | 3468 ¹ (timed out at 40 minutes in the CI run) |
-| lock_mismatch (5 samples at tt) | 306, 254, 264, 313, 385 | | |
+| ring (−40 / 125 °C) | 171 / 163 | 160 / 151 | 185 / 157 |
+| model | 165 | 198 | 302 |
+| drift | 170 | 158 | 208 |
+| jitter | 220 | 198 | 230 |
+| loop | 1035 | 1018 | 1889 |
+| lock_mismatch (5 samples at tt) | 206, 184, 159, 161, 145 | | |
 | logic (no corner) | about 2 | | |
+| ring_alone (signoff/ring.toml) | 5 / 6 | 6 / 5 | 6 / 5 |
 
-The faults rerun the model bench (pump_reference_fingers) and the drift bench (window_upper_tap) at every corner,
-about 23 minutes more. With the loop at ff the whole of `signoff run` comes to about 205 printed minutes, over
-the 180 CPU-minutes that let CI finish within 120 minutes on two cores, and the loop at ff takes over the
-specification's 30 minutes a corner. Both are listed in `signoff/pending`. On this machine's eight cores, with
-four benches at once, the CI run took about an hour.
+The benches print 127 minutes in all; the faults rerun the model and drift benches at every corner and the logic
+bench, 19.8 minutes more, and `signoff/ring.toml` under a minute, so `signoff run` comes to about 147 printed
+minutes, within the 180 CPU-minutes that let CI finish within 120 minutes on two cores. The loop at ff printed
+1889 s, over the specification's 30 minutes a corner (listed). On this machine's eight cores, with four benches at
+once, the CI run took 62 minutes.
 
 ## Interface
 
@@ -234,6 +235,8 @@ tests alone.
 | `benches/bench.tcl` | the bench driver; `benches/NAME.tcl` holds each bench, `benches/characterise.tcl` the block characterisation |
 | `benches/crossings.tcl`, `benches/crossings/` | each block's shortest deck at the crossings (`make crossings`) |
 | `python/clockgen/` | measurements, the loop model, the ISF and noise reduction, and plots |
+| `layout/ring.tcl`, `layout/merge_devices.tcl` | the ring's layout in Magic, and the merge of its extraction that the benches simulate |
+| `plots/` | the committed plots, each made by a make target |
 | `tests/` | tests of the measurement code, the model and the noise reduction, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the specification's limits (unchanged copies) and the pending list |
 | `doc/design_review.rst` | findings of the plan's reviews and what covers each |
@@ -241,16 +244,19 @@ tests alone.
 
 ## Building and checking
 
-The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and OSDI, xschem, OpenVAF, Tcl,
-Icarus Verilog, Verilator, Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off command
+The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and OSDI, xschem, OpenVAF, Magic,
+Netgen, KLayout with its Python module (`$PYTHON_EXE`), Tcl, Icarus Verilog, Verilator, Python 3 with numpy,
+matplotlib and pytest, and `signoff`, the sign-off command
 installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every schematic, compiles the Verilog-A ring, runs the ring, loop and jitter benches at tt and writes their plots |
+| `make` | netlists every schematic, compiles the Verilog-A ring, draws the ring, runs the ring, loop and jitter benches at tt and writes their plots |
 | `make check` | builds the views, runs the tests, then `signoff run` on every configuration in `signoff/`, one job a core and four at most |
 | `make logic`, `make lint` | the logic bench and reset test in Icarus; Verilator lint and Yosys synthesis of `clockgen_ctrl` |
+| `make layout` | draws the ring in Magic (`build/layout/ring.gds`) and writes the merged extraction that the benches simulate |
+| `make plots/layout_ring.png` | renders the ring's layout through KLayout |
 | `make crossings` | each block's shortest deck at the crossings, with the table in `build/crossings/table.rst` |
 | `make behav-loop` | the behavioural loop at tt (ring and divider behavioural, every other block on transistors) |
 
