@@ -368,13 +368,13 @@ Loop bench
   still gives the feedback phase.
 - A step comparison taken while the loop is still on its tail reads the tail as part of the response (tt:
   64.7 %, with 122 ps still to go before the step). The 1 ns step is applied only after the lock window.
-- On the drawn ring the loop at ss missed the lock test (CI run of the drawn ring: no slip, but the phase drifted
-  27.9 ps over the window from 2.3 µs). Its preset error was 1.37 % in band 7, which wants a lag of -5.2 ns;
-  clamped at -1.5 ns, the rest of the slow mode decayed with a time constant of about 0.6 µs. Where the lag is
-  clamped, the window and the step now start later by the slow root's time to shrink that mode by the ratio of
-  the wanted lag to the clamp, in whole reference cycles. At ss on the drawn ring the window starts at 2.78 µs:
-  locked with 3.8 ps of drift, static phase error 7.2 ps, spur -61.0 dBc, 968 s (one ``signoff sim`` run,
-  22 December). A corner whose lag is within the clamp keeps 2.3 µs.
+- On the drawn ring the loop at ss missed the lock test (clean-clone CI run of commit dbc8045, extracted ring: no
+  slip, but the phase drifted 27.9 ps over the window from 2.3 µs). Its preset error was 1.37 % in band 7, which
+  wants a lag of -5.2 ns; clamped at -1.5 ns, the rest of the slow mode decayed with a time constant of about
+  0.6 µs. Where the lag is clamped, the window and the step now start later by the slow root's time to shrink
+  that mode by the ratio of the wanted lag to the clamp, in whole reference cycles. At ss on the drawn ring the
+  window starts at 2.78 µs: locked with 3.8 ps of drift, static phase error 7.2 ps, spur -61.0 dBc, 968 s (one
+  ``signoff sim`` run, 22 December). A corner whose lag is within the clamp keeps 2.3 µs.
 - With the repaired bias and ring, direct Newton and then gmin stepping sent a resistor expression of the
   bias (ff, first netlist) or of the ring (ff, later netlist) out of range ("out of range for ^"), which voids
   the run. The loop deck sets ``rshunt=1e12``, with which true gmin stepping completes at ff. It draws under
@@ -394,16 +394,17 @@ lock_mismatch
   state (459 MHz at 7 mA against 803 MHz at 4.7 mA with preset high), while vint 3 mV above vmid gave a normal
   ring. The bench takes a second tuning point on the other side of vmid before it gives up, and fails when
   neither gives a ring's gain.
-- On the drawn ring the same sample failed that test (CI run of the drawn ring: 4.56e9 Hz/V). The cause is a
-  false root of the operating point, found by direct Newton iteration through the kit's resistor expressions:
-  gm's pair source s1 at 14.4 V, ictl at 48 mV, 11 mA from the supply, and the ring at 837 MHz in band 1, where
-  it runs at 1185 MHz. ngspice reproduces it only in signoff's compatibility mode (hsa). A nodeset on s1 and s2
-  moved the false root elsewhere (sample 4: s1 at −0.76 V, or ictl at 0.91 V); holding them by an initial
-  condition put the slow tail filter off its own level, and two samples slipped. Skipping direct Newton
-  (``noopiter``) mended sample 5, but in the next CI run gmin stepping alone put sample 4's preset run at the
-  same false root (s1 at 14.6 V); source stepping failed at ss. Every deck with gm now skips direct Newton and
-  starts gmin stepping from a nodeset of s1 and s2 at 0.35·vdd. On the stored decks this found the real root in
-  all seven tried: the loop's start at tt, ss and ff, and the tuning runs of samples 1, 4 and 5.
+- On the drawn ring the same sample failed that test (clean-clone CI run of commit dbc8045, extracted ring: 4.56e9
+  Hz/V). The cause is a false root of the operating point, found by direct Newton iteration through the kit's
+  resistor expressions: gm's pair source s1 at 14.4 V, ictl at 48 mV, 11 mA from the supply, and the ring at 837
+  MHz in band 1, where it runs at 1185 MHz. ngspice reproduces it only in signoff's compatibility mode (hsa). A
+  nodeset on s1 and s2 moved the false root elsewhere (sample 4: s1 at −0.76 V, or ictl at 0.91 V); holding them
+  by an initial condition put the slow tail filter off its own level, and two samples slipped. Skipping direct
+  Newton (``noopiter``) mended sample 5, but in the CI run of commit 0f8a252 gmin stepping alone put sample 4's
+  preset run at the same false root (s1 at 14.6 V); source stepping failed at ss. Every deck with gm now skips
+  direct Newton and starts gmin stepping from a nodeset of s1 and s2 at 0.35·vdd. On the stored decks this found
+  the real root in all seven tried: the loop's start at tt, ss and ff, and the tuning runs of samples 1, 4 and
+  5.
 - A sample released in lock 30 ns after the operating point read a balance point that moved 22 ps between
   the halves of a 10-cycle window. Per-cycle steps of vint scatter by about 10 µV, 20 ps of phase. The
   release is at 40 ns and the window takes 15 cycles from 100 to 400 ns.
@@ -551,17 +552,18 @@ deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_a
 - Poly resistors extracted without devices, and GDS written without the resistor marking layers, after a DRC
   check in the same Magic session; the script extracts and writes GDS before any check.
 - Dummy loads on all eight half stages failed LVS: stage 3 has none, because it drives the output buffers.
-- The stage tails and the replica's tail were drawn as 8 µm fingers, the schematic's 4 µm fingers paired, so
-  LVS matched their total width. The kit bins its models by finger width, and the 4 µm ictl and itail diodes
-  then mirrored into tails of another bin. In the CI run of the drawn ring the band at 800 MHz drifted from
-  943.7 MHz at -40 °C to 814.8 MHz at 125 °C at ss (-16 %), where the schematic gave 804.1 to 812.6 MHz
-  (``signoff sim`` of the drift bench with ``--schematic``), and drift_margin fell from about 220 mV to 1.3 mV
-  at ss and 3.4 mV at tt. Removing every wiring capacitor from the extraction left the fastest band's drift
-  at -18.5 %; drawing the tails in 4 µm fingers gave the schematic's -11.8 %. The tails are now 16 fingers of
-  4 µm a half stage, the replica's 16 as well; DRC and LVS pass. After the change (one ``signoff sim`` run a
-  bench): ring_alone_high at ss 1061 / 934 MHz (-40 / 125 °C), drift_margin at tt 150.5 mV; ring at ss
-  range_low 185 / 180 MHz, range_high 1112 / 977 MHz, band_overlap 8.2 / 9.7 MHz; at ff range_low 339 / 325
-  MHz, range_high 1545 / 1371 MHz, band_overlap 19.9 / 21.6 MHz.
+- The stage tails and the replica's tail were drawn as 8 µm fingers, the schematic's 4 µm fingers paired, so LVS
+  matched their total width. The kit bins its models by finger width, and the 4 µm ictl and itail diodes then
+  mirrored into tails of another bin. In the CI run of commit 7358a53 (extracted ring) the band at 800 MHz
+  drifted from 943.7 MHz at -40 °C to 814.8 MHz at 125 °C at ss (-16 %), where the schematic gave 804.1 to 812.6
+  MHz (``signoff sim`` of the drift bench with ``--schematic``), and drift_margin fell from about 220 mV
+  (schematic, earlier CI runs) to 1.3 mV at ss and 3.4 mV at tt. In ring_alone's decks at ss run by hand in
+  ngspice, removing every wiring capacitor from the extraction left the fastest band's drift at -18.5 %; setting
+  the tails to 4 µm fingers in that netlist gave the schematic's -11.8 %. The tails are now 16 fingers of 4 µm a half stage, the
+  replica's 16 as well; DRC and LVS pass. After the change (extracted ring, one ``signoff sim`` run a bench, 22
+  December): ring_alone_high at ss 1061 / 934 MHz (-40 / 125 °C), drift_margin at tt 150.5 mV; ring at ss
+  range_low 185 / 180 MHz, range_high 1112 / 977 MHz, band_overlap 8.2 / 9.7 MHz; at ff range_low 339 / 325 MHz,
+  range_high 1545 / 1371 MHz, band_overlap 19.9 / 21.6 MHz.
 - Re-centring on the drawn ring's measured gains took the bands (above) and the tails' finger width. The pump
   units, Rp and Cint were kept: with the gains that the model bench measured on the drawn ring (CI run of
   commit 9f921ae), the least phase margin over N = 8 to 16 and every usable band is 59.0° at tt, 63.2° at ss
