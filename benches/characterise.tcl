@@ -877,7 +877,77 @@ proc loop_params {pumps filter window curve gains {bias_settle ""}} {
     if {$bias_settle ne ""} {
         dict set params bias [dict create settle_s $bias_settle]
     }
+    foreach key {prop_compliance_low_v prop_compliance_high_v} {
+        if {[dict exists $pumps $key]} {
+            dict set params pumps $key [dict get $pumps $key]
+        }
+    }
     return $params
+}
+
+# The proportional pump's output range: vprop swept by a source with up, then down, held on at code N. Each
+# edge is where that current falls to 90 % of its value at vcm, returned relative to vcm; the model stops a
+# pump that would drive vprop past it.
+proc pump_compliance {code} {
+    set name pump_compliance
+    set step 0.01
+    set deck [deck_head "proportional pump compliance, code $code"]
+    # With vint and vprop on sources and nodesets on the ladder, direct Newton finds the bias; skipping it, as
+    # the loads' other decks do, puts every point of the sweep through gmin stepping (56 s at tt).
+    append deck [string map [list ".option noopiter\n" ""] [pump_loads vint vprop]]
+    append deck [bus_sources prop $code 5]\n
+    append deck [bus_sources int $code 5]\n
+    # the integral pump into a stiff vint: into vmid's ladder tap it pulled vmid to 1.73 V at tt
+    append deck "vup up 0 {vdd}\nvupb upb 0 0\nvdn dn 0 0\nvdnb dnb 0 {vdd}\nvforce vprop 0 0\nvhold vint 0 {vdd/2}\n"
+    append deck "xcpp vdd 0 ibn0 up upb dn dnb prop0 prop1 prop2 prop3 prop4 vprop cp_prop\n"
+    append deck "xcpi vdd 0 ibn1 up upb dn dnb int0 int1 int2 int3 int4 vint cp_int\n"
+    append deck "xwindow vdd 0 vint ibn3 vth_lo vth_hi lo hi window\n"
+    append deck ".nodeset v(vmid)={vdd/2} v(vcm)={vdd/2}\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\nlet op_vcm = v(vcm)\necho value vcm = \$&op_vcm\n"
+    append deck "dc vforce 0 $::vdd $step\nlet iout = i(vforce)\nwrdata ${name}_up.dat iout\n"
+    append deck "alter vup = 0\nalter vupb = $::vdd\nalter vdn = $::vdd\nalter vdnb = 0\n"
+    append deck "dc vforce 0 $::vdd $step\nlet iout = -i(vforce)\nwrdata ${name}_down.dat iout\nrusage\n.endc\n.end\n"
+    set found [characterise_run $name $deck vcm]
+    set vcm [dict get $found vcm]
+    foreach side {up down} {
+        set points {}
+        set data [open [file join $::dir ${name}_$side.dat]]
+        gets $data
+        while {[gets $data line] >= 0} {
+            lappend points [lindex $line 0] [lindex $line 1]
+        }
+        close $data
+        if {[llength $points] < 20} {
+            puts stderr "bench: $name gave too few points for $side: see [file join $::dir $name.log]"
+            exit 1
+        }
+        # current at vcm, then the last point either way that still holds 90 % of it
+        set at_vcm 0
+        foreach {v i} $points {
+            if {$v <= $vcm} {
+                set at_vcm $i
+            }
+        }
+        if {$at_vcm <= 0} {
+            puts stderr "bench: $name: the $side current at vcm is $at_vcm A, not into the pump's direction"
+            exit 1
+        }
+        set low $vcm
+        set high $vcm
+        foreach {v i} $points {
+            if {$i >= 0.9 * $at_vcm} {
+                set low [expr {min($low, $v)}]
+                set high [expr {max($high, $v)}]
+            }
+        }
+        dict set found ${side}_a $at_vcm
+        dict set found ${side}_low_v $low
+        dict set found ${side}_high_v $high
+    }
+    # up charges vprop, so its limit is the top edge; down's is the bottom one
+    dict set found compliance_high_v [expr {[dict get $found up_high_v] - $vcm}]
+    dict set found compliance_low_v [expr {[dict get $found down_low_v] - $vcm}]
+    return $found
 }
 
 # the band curve at vmid: a coarse sweep, then the codes that N = 8 to 16 can use, a few apart

@@ -5,6 +5,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
 set blocks {bias pfd cp_prop cp_int filter gm window ring div outbuf}
+# a drawn block runs as its merged extraction, as in signoff/clockgen.toml
+set drawn [dict create ring [file join $root build layout ring_sim.spice]]
 
 # process, temperature, supply, passives, title; the sign-off corners run only when named
 set corners {
@@ -122,13 +124,20 @@ proc header {process temp vdd passives} {
     return "$text\n.temp $temp\n.param vdd=$vdd\n"
 }
 
+proc netlist {block} {
+    if {[dict exists $::drawn $block]} {
+        return [dict get $::drawn $block]
+    }
+    return [file join $::root build xschem $block.spice]
+}
+
 # every block's netlist as a subcircuit, and the kit's cells
 proc cells {} {
     set text ".include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\n"
     foreach block $::blocks {
-        set path [file join $::root build xschem $block.spice]
+        set path [netlist $block]
         if {![file readable $path]} {
-            puts stderr "crossings: no $path (make netlists)"
+            puts stderr "crossings: no $path (make netlists layout)"
             exit 2
         }
         foreach line [split [slurp $path] \n] {
@@ -155,8 +164,8 @@ set env(SPICE_USERINIT_DIR) $out
 
 # an instance by port name from the block's netlist; a port not named goes to the net of its own name, vss to 0
 proc place {name block args} {
-    set path [file join $::root build xschem $block.spice]
-    if {![regexp -line {^\*\*\.subckt \S+ (.*)$} [slurp $path] -> ports]} {
+    set path [netlist $block]
+    if {![regexp -line {^(?:\*\*)?\.subckt \S+ (.*)$} [slurp $path] -> ports]} {
         error "no subcircuit line in $path"
     }
     set nets {}

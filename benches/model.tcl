@@ -4,6 +4,9 @@ proc model_bench {} {
     set ::cpu 0
     set filter [add_cpu [filter_values]]
     set pumps [add_cpu [pump_figures $::divide $::divide]]
+    set compliance [add_cpu [pump_compliance $::divide]]
+    dict set pumps prop_compliance_low_v [dict get $compliance compliance_low_v]
+    dict set pumps prop_compliance_high_v [dict get $compliance compliance_high_v]
     set window [add_cpu [window_points]]
     lassign [measured_curve] curve first last codes
     set gains {}
@@ -18,7 +21,7 @@ proc model_bench {} {
     set bias [add_cpu [bias_settle 63 [lindex $curve 63]]]
     set params [loop_params $pumps $filter $window $curve $gains [dict get $bias settle_s]]
     set path [file join $::dir params.json]
-    write_params $path $params
+    write_params $path $params [concat $::param_keys pumps.prop_compliance_low_v pumps.prop_compliance_high_v]
     set dynamics [run_model dynamics $path]
     set lock [run_model lock_time $path]
     foreach {name} {bandwidth_min_mhz bandwidth_max_mhz phase_margin_min_deg} {
@@ -37,7 +40,8 @@ proc model_bench {} {
     dict for {name value} $lock {
         figure $name $value
     }
-    foreach key {ip_unit_a ii_unit_a prop_charge_gain int_charge_gain up_down_mismatch reset_delay_s} {
+    foreach key {ip_unit_a ii_unit_a prop_charge_gain int_charge_gain up_down_mismatch reset_delay_s
+            prop_compliance_low_v prop_compliance_high_v} {
         figure $key [dict get $pumps $key]
     }
     foreach key {rp_ohm cp_f cint_f} {

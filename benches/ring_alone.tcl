@@ -24,12 +24,12 @@ proc schematic_blocks {names} {
 }
 
 # operating point of bias and gm with vint at vmid into the ring: the currents into itail and ictl, vsw and vcm.
-# It is the start of a transient with the ring's kick as an initial condition, as in the other benches: a
-# plain operating point found a second solution of gm at ss, -40 C (320 uA into ictl, against 46 uA after a
-# power-up transient and in this form).
+# It is the start of a transient with the ring's kick as an initial condition, and gm's pair sources get the
+# driver's nodeset, as in the other benches: a plain operating point found a second solution of gm at ss,
+# -40 C (320 uA into ictl, against 46 uA after a power-up transient and in this form).
 proc ring_inputs {blocks} {
     set deck "* ring inputs for vint at vmid\n.include $::header\n.include $::netlist\n.include $blocks\n"
-    append deck {
+    append deck [string map [list @NODESET [gm_nodeset ""]] {
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vbypass bypass 0 0
@@ -39,6 +39,7 @@ vitail itail_src itail 0
 victl ictl_src ictl 0
 xring vdd 0 itail vsw ictl vcm vcm 0 0 0 0 0 0 en bypass p0 p1 p2 p3 q0 q1 q2 q3 ring
 .ic v(p0)={vdd-0.05} v(q0)={vdd-0.25}
+@NODESET
 .option noopiter
 .control
 tran 1p 2p
@@ -46,7 +47,7 @@ print i(vitail)[0] i(victl)[0] v(vsw)[0] v(vcm)[0]
 rusage
 .endc
 .end
-}
+}]
     set seconds [run_ngspice inputs $deck]
     set handle [open [file join $::dir inputs.log]]
     set text [read $handle]

@@ -269,9 +269,18 @@ Loop model
 - pytest.approx and numpy.allclose carry absolute tolerances (1e-12 and 1e-8) far above the model's PSDs
   (about 1e-30 s^2/Hz), so several known-answer tests passed with any value. A planted mutation showed it,
   and the model's tests now use no absolute tolerance.
-- The acquisition is linear. While the detector's pulses last most of a cycle it drives vprop 1.1 to 1.3 V
-  from vcm, past the pump's compliance, so the settling part of the lock time is optimistic. The command
-  prints the peak vprop and vint excursions with it.
+- The acquisition was linear. While the detector's pulses last most of a cycle it drove vprop 0.9 to 1.3 V
+  from vcm, past the pump's compliance, so the settling part of the lock time was optimistic. The model
+  bench now sweeps the proportional pump's output with up, then down, held on at code N
+  (``pump_compliance``), and takes each edge where the current falls to 90 % of its value at vcm
+  (-0.658 and +0.682 V from vcm at tt). The acquisition stops a pump that would drive vprop past its
+  edge. At tt the peak excursion fell from 906 to 694 mV and the worst settling stayed 3.1 µs, so
+  lock_time stayed 22.08 µs (``signoff sim`` of the model bench, commit 0317a87 with this change). The
+  edge is hard where the real pump fades over about 0.1 V, and the integral pump is left linear, since
+  vint moves under 0.1 V while the loop settles.
+- The compliance sweep first tied vint to vmid through a source, and the integral pump's 20 µA pulled the
+  ladder's tap to 1.73 V. vint now sits on a source of its own. Skipping direct Newton, as the loads'
+  other decks do, put every point of the sweep through gmin stepping (56 s at tt against 17 s).
 - Integral-pump noise in band moves the feedback edge by q/Ii, but the output's mean delay differs from it
   by about 1 %, the ripple that the held error leaves on vprop within the reference cycle. The test checks
   the feedback edge.
@@ -441,9 +450,11 @@ Crossings
 ``make crossings`` runs each block's shortest deck (``benches/crossings/``) once at the crossings that the
 specification's ranges allow, in one ngspice thread each and at most four at once, and writes
 ``build/crossings/table.rst``. The rule a block works by is given in its deck. The table below is from the run
-of ``make crossings`` on the netlists of this release (schematic, 22 December). Two cases miss: at both
-low-capacitance crossings the schematic ring's slowest band is too fast once the search's residual is
-applied. The ring is centred for its extracted layout, and the cases are listed in ``signoff/pending``.
+of ``make crossings`` on the netlists of this release (22 December): every block is its schematic except the
+ring, whose row comes from a later run of ``tclsh benches/crossings.tcl ring`` on its merged extraction
+(commit 0317a87 with the deck's window lengthened, 22 December). Every case works. The schematic ring had
+missed at both low-capacitance crossings, its slowest band at vmid reading 500 and 524 MHz; the drawn ring,
+with the band unit re-centred for it, reads 325 and 338 MHz there.
 The filter deck holds bypass low, so vint there follows the ladder alone; in operation the sequencer holds
 bypass high for 3 µs, which precharges vmid.
 
@@ -457,6 +468,9 @@ bypass high for 3 µs, which precharges vmid.
   which the ladder sets.
 - The divider deck at 5 ps steps took 7.5 minutes, and a count window starting on an output edge read 8.16
   periods at 100 ps steps. It now runs at 50 ps steps and counts every edge from the start.
+- On the drawn ring the deck's 22 ns window after the switch to band 63 held under five periods at ss, -40 °C
+  (about 195 MHz), so the period measure failed at both high-capacitance crossings. The window is now 42 ns,
+  and the crossings take a drawn block's merged extraction, as ``signoff/clockgen.toml`` does.
 - The bias and ring gained a bypass port during this work. The decks place every instance by port name from
   its netlist, so a new port goes to a net of its own name and a removed one fails the deck.
 
@@ -503,11 +517,11 @@ bypass high for 3 µs, which precharges vmid.
      - works: hi trips +0.0 mV from vth_hi with 17.1 mV hysteresis, lo +0.2 mV from vth_lo with 9.0 mV, delay up to 193 ns
      - works: hi trips +0.1 mV from vth_hi with 15.0 mV hysteresis, lo +0.2 mV from vth_lo with 12.6 mV, delay up to 172 ns
      - works: hi trips +0.0 mV from vth_hi with 14.7 mV hysteresis, lo +0.1 mV from vth_lo with 12.9 mV, delay up to 189 ns
-   * - ring
-     - works: band 63 292 MHz, band 0 1489 MHz at vmid (accepted to 279 and 1559 MHz), p3 swing 285 mV below 1.67 V
-     - miss: band 63 500 MHz, band 0 1733 MHz at vmid (accepted to 476 and 1814 MHz), p3 swing 264 mV below 1.65 V
-     - miss: band 63 523 MHz, band 0 1801 MHz at vmid (accepted to 499 and 1885 MHz), p3 swing 290 mV below 1.75 V
-     - works: band 63 299 MHz, band 0 1548 MHz at vmid (accepted to 285 and 1621 MHz), p3 swing 299 mV below 1.76 V
+   * - ring (extracted)
+     - works: band 63 195 MHz, band 0 1062 MHz at vmid (accepted to 186 and 1111 MHz), p3 swing 302 mV below 1.68 V
+     - works: band 63 325 MHz, band 0 1230 MHz at vmid (accepted to 309 and 1288 MHz), p3 swing 285 mV below 1.66 V
+     - works: band 63 338 MHz, band 0 1294 MHz at vmid (accepted to 322 and 1354 MHz), p3 swing 310 mV below 1.76 V
+     - works: band 63 201 MHz, band 0 1087 MHz at vmid (accepted to 191 and 1138 MHz), p3 swing 316 mV below 1.76 V
    * - div
      - works: N = 8 at 800 MHz: 7 periods of 8.00; N = 8 at 100 MHz: 5 periods of 8.00; N = 16 at 800 MHz: 3 periods of 16.00; N = 16 at 100 MHz: 2 periods of 16.00
      - works: N = 8 at 800 MHz: 7 periods of 8.00; N = 8 at 100 MHz: 5 periods of 8.00; N = 16 at 800 MHz: 3 periods of 16.00; N = 16 at 100 MHz: 2 periods of 16.00

@@ -348,9 +348,30 @@ def test_drift_reports_a_lost_lock():
     assert result["margin_mv"] == approx((0.05 - 30e6 / kv - 0.01) * 1e3, rel=1e-6)
 
 
+def test_compliance_stops_the_proportional_pump(tmp_path):
+    # one loop from a large frequency error: a wide range leaves the linear result, a narrow one holds vprop
+    # near its edge and settles later, and a lower edge above vcm fails
+    loop = model.loop_at(params(), 16, BAND_16)
+    far = replace(loop, f_band=loop.f_band * 1.02)
+    free, _, free_peak = model.acquisition([far], [0.5], 2.6e-10, 0.0)
+    wide, _, wide_peak = model.acquisition([far], [0.5], 2.6e-10, 0.0, (-10.0, 10.0))
+    assert wide[0] == free[0] and wide_peak[0, 0] == free_peak[0, 0]
+    edge = 0.25 * free_peak[0, 0]
+    held, _, held_peak = model.acquisition([far], [0.5], 2.6e-10, 0.0, (-edge, edge))
+    # one step's charge at most past the edge
+    step_charge = far.prop_gain * far.ip * far.t_ref / 32 / far.cp
+    assert held_peak[0, 0] <= edge + step_charge
+    assert held[0] > free[0]
+
+    tree = params()
+    tree["pumps"]["prop_compliance_low_v"] = 0.3
+    code, stdout, stderr = run("lock_time", write_params(tmp_path, tree))
+    assert code != 0 and stdout == "" and "not below vcm" in stderr
+
+
 @pytest.mark.parametrize("command, key", [
     ("dynamics", "filter.cp_f"), ("dynamics", "ring.settle_s"), ("lock_time", "bias.settle_s"),
-    ("lock_time", "logic.guard_cycles"), ("drift", "temperature.hysteresis_v"), ("jitter", "noise.isf_file"),
+    ("lock_time", "logic.guard_cycles"), ("lock_time", "pumps.prop_compliance_high_v"), ("drift", "temperature.hysteresis_v"), ("jitter", "noise.isf_file"),
     ("step", "pumps.prop_charge_gain"), ("jitter", "pumps.ip_unit_a"),
 ])
 def test_missing_key_fails(tmp_path, command, key):

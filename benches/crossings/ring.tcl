@@ -27,11 +27,11 @@ cload clk_load 0 20f
 .ic v(p0)={vdd-0.05} v(q0)={vdd-0.25}
 @BANDS
 .control
-tran 20p 52n 0 20p
+tran 20p 72n 0 20p
 meas tran fast_period trig v(clk_out) val=@HALF rise=1 td=10n targ v(clk_out) val=@HALF rise=6 td=10n
 meas tran slow_period trig v(clk_out) val=@HALF rise=1 td=30n targ v(clk_out) val=@HALF rise=6 td=30n
-meas tran p3_high max v(p3) from=30n to=52n
-meas tran p3_low min v(p3) from=30n to=52n
+meas tran p3_high max v(p3) from=30n to=72n
+meas tran p3_low min v(p3) from=30n to=72n
 let fast_mhz = 5e-6 / fast_period
 let slow_mhz = 5e-6 / slow_period
 let swing_mv = (p3_high - p3_low) * 1e3

@@ -453,13 +453,14 @@ def on_time(since, until, start, stop):
     return np.where(np.isnan(since), 0.0, np.maximum(overlap, 0.0))
 
 
-def acquisition(loops, phases, reset_delay, mismatch, steps_per_cycle=32, confirm_cycles=200,
-                largest_cycles=3000, chunk_cycles=100):
+def acquisition(loops, phases, reset_delay, mismatch, compliance=(-np.inf, np.inf), steps_per_cycle=32,
+                confirm_cycles=200, largest_cycles=3000, chunk_cycles=100):
     # Each run starts at release: vint at vmid, vprop at vcm, the ring at its band's frequency, the divider
     # at phases[run] of a cycle and the detector reset. The state steps exactly over t_ref / steps_per_cycle,
     # and a pump's charge in a step is its current times its on-time there, so the tristate detector, its
-    # reset delay and its frequency detection are kept. Returns the time from release after which
-    # |t_ref - t_fb| stays within SETTLED_ERROR_S.
+    # reset delay and its frequency detection are kept. The proportional pump delivers nothing that would
+    # take vprop - vcm past compliance = (low, high) from where it starts the step. Returns the time from
+    # release after which |t_ref - t_fb| stays within SETTLED_ERROR_S.
     runs = len(loops)
     t_ref = loops[0].t_ref
     dt = t_ref / steps_per_cycle
@@ -499,8 +500,11 @@ def acquisition(loops, phases, reset_delay, mismatch, steps_per_cycle=32, confir
             reset_at = np.where(both, np.fmax(up_since, down_since) + reset_delay, reset_at)
             up = on_time(up_since, reset_at, start, stop) / dt
             down = on_time(down_since, reset_at, start, stop) / dt
-            # integral pump: Iup = Ii (1 + m/2), Idn = Ii (1 - m/2)
-            currents = np.stack([ip * (up - down), ii * ((1 + mismatch / 2) * up - (1 - mismatch / 2) * down)], axis=1)
+            # proportional pump within its output range; integral pump: Iup = Ii (1 + m/2), Idn = Ii (1 - m/2)
+            prop_up = np.where(x[:, 0] < compliance[1], up, 0.0)
+            prop_down = np.where(x[:, 0] > compliance[0], down, 0.0)
+            currents = np.stack([ip * (prop_up - prop_down),
+                                 ii * ((1 + mismatch / 2) * up - (1 - mismatch / 2) * down)], axis=1)
             x = free + np.einsum("rij,rj->ri", inputs, currents)
             peak = np.maximum(peak, np.abs(x[:, :2]))
             cleared = reset_at <= stop
@@ -543,15 +547,18 @@ def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12):
                 loops.append(loop)
                 phases.append((k + 0.5) / phase_count)
                 labels.append((n, band))
+    compliance = (number(params, "pumps.prop_compliance_low_v"), positive(params, "pumps.prop_compliance_high_v"))
+    if compliance[0] >= 0:
+        raise ModelError(f"params: pumps.prop_compliance_low_v is {compliance[0]:g} V, not below vcm")
     settle, _, peak = acquisition(loops, phases, positive(params, "pumps.reset_delay_s"),
-                                  number(params, "pumps.up_down_mismatch"))
+                                  number(params, "pumps.up_down_mismatch"), compliance)
     worst = int(np.argmax(settle))
     return {
         "lock_time_us": (bias + search + settle[worst] + detect) * 1e6,
         "lock_bias_us": bias * 1e6, "lock_search_us": search * 1e6,
         "lock_settle_us": settle[worst] * 1e6, "lock_detect_us": detect * 1e6,
         "lock_time_n": labels[worst][0], "lock_time_band": labels[worst][1], "lock_time_phase": phases[worst],
-        # the model is linear, so these show how far it drives the pump outputs while settling
+        # how far the pumps' outputs move while settling; vprop stops at the pump's compliance
         "lock_vprop_peak_mv": float(peak[:, 0].max()) * 1e3, "lock_vint_peak_mv": float(peak[:, 1].max()) * 1e3,
         "lock_n_without_band": missing,
     }
