@@ -398,6 +398,7 @@ if {$name eq "" || $name eq "bench" || ![file readable $file]} {
 source $file
 switch -- $name {
     logic { logic_bench }
+    flow { flow_bench }
     behav { analog_setup; loop_bench behavioural }
     default { analog_setup; ${name}_bench }
 }

@@ -444,6 +444,41 @@ and device noise) at tt on the schematic, in the order tried; the design keeps t
   tails whose source is on vss, so it must change first), longer stage tails with their drift understood, and
   more ring current or a wider loop against the stage's own thermal noise (9.8 ps at tt alone).
 
+clockgen_ctrl flow
+------------------
+
+``flow/ctrl.tcl`` takes the logic through the stock OpenROAD flow on sky130hd, timed and repaired at
+ss_100C_1v60 (slow) and ff_n40C_1v95 (fast) in one session, with ``flow/clockgen_ctrl.sdc`` carrying the 5 %
+derate. The kit has no 125 °C view: ss at 100 °C and 1.60 V is slower than the specification's 1.71 V at
+125 °C, and ff at 1.95 V is faster than its 1.89 V at −40 °C. Yosys reads the SystemVerilog with the flow's own
+slang front end (``SYNTH_HDL_FRONTEND = slang``), so no netlist is converted beforehand.
+
+- The padding of conb_1 named its cells with ``get_lib_cells``, and the detailed placer stopped with DPL-0039:
+  with two corners loaded, the Liberty cells are no masters of the database. The padding now names the master,
+  ``set_placement_padding -masters sky130_fd_sc_hd__conb_1``. A run without any padding was clean too (no npc.2
+  fault in the flow's KLayout deck, setup 1.337 ns), so on this block the padding is a precaution.
+- The hook that writes each corner's slack in the final session took the words of ``sta::scenes`` for scene
+  objects (invalid command name "slow"). They are names; ``sta::find_scene`` gives the scene.
+- The flow's final report prints only the worst setup slack, and its antenna report after routing is empty when
+  nothing fails. The script reads the worst hold slack and the antenna count from the flow's metrics
+  (6_report.json, 5_2_route.json), checks the metrics against the corners' slacks, and fails where the report
+  lists a violation that the metric does not count.
+- The independent reading first gave 1.85 ns of setup slack at slow, 0.55 ns above the flow. extract_parasitics
+  alone leaves the timer on ideal wires; the reading now writes the SPEF and reads it back, as the flow does.
+- The written constraints carry the derate as ``set_timing_derate -early 0.9500`` and ``-late 1.0500``, with no
+  ``-cell_delay`` or ``-net_delay``: write_sdc merges equal cell and net derates into one line. The script takes
+  such a line for both, and a line limited to clock or data paths, an edge or some objects for neither. With
+  the derate taken out of the final session, the slow setup slack is 1.538 ns against 1.300 ns with it.
+- After global routing the flow's estimate gave 0.022 ns of setup slack at slow; the extraction of the routed
+  layout gives 1.300 ns. The estimate's RC per unit length is far above the extracted one on this block, so the
+  repairs after global routing work on a pessimistic picture.
+- The flow's extraction uses the platform's one set of rules at both corners. Each corner alone with the kit's
+  rules (maximum for slow, minimum for fast) gives 1.097 ns of setup slack, 0.203 ns below the flow, and 0.101 ns
+  of hold slack, 0.009 ns above it. The hold difference is the two-corner session's: the fast corner alone on the
+  flow's own SPEF gives 0.103 ns. The script prints both readings; the rows read the flow's.
+- Under ``signoff sim`` nproc gives 1, so the flow runs on one core there (5.2 minutes, 312 CPU seconds); the
+  figures are the same as with two cores.
+
 Crossings
 ---------
 
