@@ -2,7 +2,13 @@
 `include "disciplines.vams"
 
 // behavioural stand-in for the ring, same ports as xschem/ring.sch (bypass unused: no tail filter here)
-// f = (f0 + kv_hi (I(ictl) - i0 + I(itail) - itail0) + kv_lo (V(vprop) - V(vcm))) * band scaling
+// band law at vmid and vcm: each band capacitor, in series with its switch, counts as C / (1 + (w R C)^2):
+//   c = tb0 b0 + tb1 b1 + ... + tb5 b5
+//   T = t0 + c / (1 + (tsw / (t0 + c))^2),  fb = 1 / T
+// tuning through first-order lags, the gains following the band's frequency:
+//   tau_hi d(dhi)/dt + dhi = kv_hi (fb / f_fit)^kexp_hi (I(ictl) - i0)
+//   tau_lo d(dlo)/dt + dlo = kv_lo (fb / f_fit)^kexp_lo (V(vprop) - V(vcm))
+//   f = fb + dhi + dlo, held above fmin
 // phase is an integrator state; outputs are smooth functions of it (continuous time only)
 
 module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
@@ -14,32 +20,44 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
   electrical vdd, vss, itail, vsw, ictl, vprop, vcm;
   electrical band0, band1, band2, band3, band4, band5, en, bypass;
   electrical p0, p1, p2, p3, n0, n1, n2, n3;
-  electrical phase;
+  electrical phase, dhi, dlo;
 
-  // tuning at the fitted band; defaults fitted to xschem/ring.sch at tt, band 29
-  parameter real f0 = 802.5e6 from (0:inf);
+  // band law: period at code 0, each bit's share and the switches' time constant 2 pi R C, s
+  parameter real t0 = 0.8e-9 from (0:inf);
+  parameter real tb0 = 0.05e-9;
+  parameter real tb1 = 0.1e-9;
+  parameter real tb2 = 0.2e-9;
+  parameter real tb3 = 0.4e-9;
+  parameter real tb4 = 0.8e-9;
+  parameter real tb5 = 1.6e-9;
+  parameter real tsw = 0 from [0:inf);
+  // gains at the fitted band, f_fit at vmid: Hz per A of ictl, Hz per V of vprop - vcm
+  parameter real f_fit = 800e6 from (0:inf);
   parameter real i0 = 30e-6 from (0:inf);
-  parameter real itail0 = 60e-6 from (0:inf);
-  parameter real kv_hi = 7.79e12;      // Hz per A of ictl or itail
-  parameter real kv_lo = 102.8e6;      // Hz per V of vprop - vcm
+  parameter real kv_hi = 5e12;
+  parameter real kv_lo = 100e6;
+  parameter real kexp_hi = 1;
+  parameter real kexp_lo = 1;
+  parameter real tau_hi = 0 from [0:inf);
+  parameter real tau_lo = 0 from [0:inf);
   parameter real fmin = 1e6 from (0:inf);
-  // band: code at which f0 and the gains were fitted; the pins select the band
-  parameter real band = 29 from [0:63];
-  parameter real band_step = 0.063 from [0:inf);
-  // outputs
-  parameter real swing = 0.28 from (0:inf);
-  parameter real top = 0.04;           // high level below vdd
+  // input pins: diodes, smooth square law
+  parameter real vt_ctl = 0.6;
+  parameter real beta_ctl = 2e-3 from (0:inf);
+  parameter real vt_tail = 0.6;
+  parameter real beta_tail = 2e-3 from (0:inf);
+  parameter real nvt = 0.02 from (0:inf);
+  // supply current at i0 and vcm, per A of ictl and per V of vprop - vcm
+  parameter real idd0 = 3e-3 from [0:inf);
+  parameter real gdd = 16;
+  parameter real gdd_lo = 0;
+  // outputs: high level below vdd, swing, edge shape, source resistance
+  parameter real top = 0.04;
+  parameter real swing = 0.3 from (0:inf);
   parameter real sharp = 2.0 from (0:inf);
   parameter real rout = 500 from (0:inf);
-  // inputs: nmos-diode-like current pins
-  parameter real vt0 = 0.634;
-  parameter real nvt = 0.02 from (0:inf);
-  parameter real beta_ctl = 2.1e-3 from (0:inf);
-  parameter real beta_tail = 2.53e-3 from (0:inf);
-  // supply current at f0
-  parameter real idd = 3.1e-3 from [0:inf);
 
-  real vh, code, bscale, ens, ictl_i, itail_i, f, fa, run, ph, vp, vn, a;
+  real vh, c, period, fb, ens, ictl_i, itail_i, fa, f, run, ph, vp, vn, a;
 
   analog function real diode_i;
     input v, beta, vt, n;
@@ -60,17 +78,23 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
 
   analog begin
     vh = 0.5 * V(vdd, vss);
-    ictl_i = diode_i(V(ictl, vss), beta_ctl, vt0, nvt);
-    itail_i = diode_i(V(itail, vss), beta_tail, vt0, nvt);
+    ictl_i = diode_i(V(ictl, vss), beta_ctl, vt_ctl, nvt);
+    itail_i = diode_i(V(itail, vss), beta_tail, vt_tail, nvt);
     I(ictl, vss) <+ ictl_i;
     I(itail, vss) <+ itail_i;
-
-    code = bit(V(band0, vss), vh) + 2 * bit(V(band1, vss), vh) + 4 * bit(V(band2, vss), vh)
-         + 8 * bit(V(band3, vss), vh) + 16 * bit(V(band4, vss), vh) + 32 * bit(V(band5, vss), vh);
-    bscale = (1 + band_step * band) / (1 + band_step * code);
     ens = bit(V(en, vss), vh);
 
-    fa = (f0 + kv_hi * (ictl_i - i0 + itail_i - itail0) + kv_lo * V(vprop, vcm)) * bscale;
+    c = tb0 * bit(V(band0, vss), vh) + tb1 * bit(V(band1, vss), vh) + tb2 * bit(V(band2, vss), vh)
+      + tb3 * bit(V(band3, vss), vh) + tb4 * bit(V(band4, vss), vh) + tb5 * bit(V(band5, vss), vh);
+    period = t0 + c / (1 + pow(tsw / (t0 + c), 2));
+    fb = 1 / period;
+
+    // lags in MHz
+    I(dhi, vss) <+ 1e-9 * (tau_hi * ddt(V(dhi, vss)) + V(dhi, vss)
+                 - 1e-6 * kv_hi * pow(fb / f_fit, kexp_hi) * (ictl_i - i0));
+    I(dlo, vss) <+ 1e-9 * (tau_lo * ddt(V(dlo, vss)) + V(dlo, vss)
+                 - 1e-6 * kv_lo * pow(fb / f_fit, kexp_lo) * V(vprop, vcm));
+    fa = fb + 1e6 * (V(dhi, vss) + V(dlo, vss));
     f = 0.5 * (fa + sqrt(fa * fa + fmin * fmin)) * ens;
 
     // phase in cycles; held at zero in the operating point
@@ -98,6 +122,6 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
     I(n3, vss) <+ (V(n3, vss) - vn) / rout;
 
     // supply current follows the stage current
-    I(vdd, vss) <+ idd * f / f0;
+    I(vdd, vss) <+ (idd0 + gdd * (ictl_i - i0) + gdd_lo * V(vprop, vcm)) * ens;
   end
 endmodule

@@ -1,5 +1,5 @@
 # the loop at N = 16, every block on transistors (view transistor) or with the ring and divider
-# behavioural and fitted at tt (view behavioural)
+# behavioural and fitted at the corner (view behavioural, benches/behav.tcl)
 source [file join $::root benches characterise.tcl]
 
 # settings: name, stop, release, shift, step_at; vint and vprop start the loop there with preset low,
@@ -20,7 +20,7 @@ proc loop_deck {view band settings} {
         set control ""
     } else {
         set top clockgen_behav
-        append deck ".include $::root/spice/clockgen_behav.spice\n.include $::root/behav/div_behav.spice\n"
+        append deck ".include [fit_file]\n.include $::root/spice/clockgen_behav.spice\n.include $::root/behav/div_behav.spice\n"
         set control "pre_osdi [need CLOCKGEN_OSDI]\n"
     }
     append deck "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
@@ -69,10 +69,14 @@ proc reference_shift {file edge lag} {
 }
 
 # pumps, filter and tuning gains from this run's own benches; the pumps' run includes the filter's
-proc loop_parameters {band} {
+proc loop_parameters {band {view transistor}} {
     set pumps [pump_figures $::divide $::divide]
     set filter [dict replace [filter_values] cpu_s 0]
-    set gains [band_gains $band]
+    if {$view eq "transistor"} {
+        set gains [band_gains $band]
+    } else {
+        set gains [behav_gains $band]
+    }
     return [list $pumps $filter $gains]
 }
 
@@ -126,7 +130,12 @@ proc model_figures {command path arguments} {
 }
 
 proc loop_bench {{view transistor}} {
-    lassign [coarse_band $::target_hz] band curve seconds
+    if {$view eq "transistor"} {
+        lassign [coarse_band $::target_hz] band curve seconds
+    } else {
+        # the behavioural ring's bands are its fitted law
+        lassign [behav_band $::target_hz] band curve seconds
+    }
     set release 100e-9
     set settle_from 2.30e-6
     set step_near 2.97e-6
@@ -135,7 +144,7 @@ proc loop_bench {{view transistor}} {
     # The divider has no reset, so the feedback phase at release is whatever the free-running ring left.
     # A first run up to release finds it and measures the preset frequency; where the coarse curve was off by
     # more than half a band, the curve is scaled by the miss, the band chosen again and the first run repeated once.
-    # The behavioural ring's bands are a fit around one code, so only the transistor ring is searched again.
+    # The behavioural ring follows its law exactly, so only the transistor ring is searched again.
     set passes [expr {$view eq "transistor" ? 2 : 1}]
     for {set pass 0} {$pass < $passes} {incr pass} {
         set seconds [expr {$seconds + [loop_deck $view $band [dict create name start stop $release release $release]]}]
@@ -157,7 +166,7 @@ proc loop_bench {{view transistor}} {
         set band $better
     }
     set curve $scaled
-    lassign [loop_parameters $band] pumps filter gains
+    lassign [loop_parameters $band $view] pumps filter gains
     foreach part [list $pumps $filter $gains] {
         set seconds [expr {$seconds + [dict get $part cpu_s]}]
     }

@@ -444,6 +444,54 @@ and device noise) at tt on the schematic, in the order tried; the design keeps t
   tails whose source is on vss, so it must change first), longer stage tails with their drift understood, and
   more ring current or a wider loop against the stage's own thermal noise (9.8 ps at tt alone).
 
+Behavioural ring and divider at tt, ss and ff
+---------------------------------------------
+
+``make behav-fit`` runs ``benches/behav_fit.tcl`` at each corner outside signoff, with signoff's header for the
+corner (process, res and cap sections, vdd, temperature) and the loop bench's cells: the drawn ring's merged
+extraction (``build/layout/ring_sim.spice``) and every other block's schematic. It measures every band at vmid,
+the gains, lags, pin currents, supply current and output levels at the bands nearest 800 and 400 MHz, and the
+divider's delay on transistors; writes ``behav/fit_CORNER.spice``; then runs the same decks on the Verilog-A ring
+and the XSPICE divider and fails where a band misses by more than half its step, a gain by more than 5 % or the
+divider's delay by more than 5 ps.
+
+- The first release's behavioural loop ran the Verilog-A defaults: ``spice/clockgen_behav.spice`` still wrote the
+  card as ``.model ring_va ring_osc(f0={f0} ...)``, which ngspice ignores without a warning (design notes, "Loop
+  bench"). The card is now the corner's fit file, written without parentheses, and the fit bench runs the
+  behavioural ring through the transistor ring's own decks, so a card that is not taken shows as every band
+  missed.
+- A period linear in the band code (ideal switches) missed the drawn ring's bands by up to 6.5 band steps at tt,
+  18.9 at ss and 3.3 at ff, worst at code 0. Each band capacitor's switch hides part of it at short periods: bit 5
+  adds 1.47 ns to a 0.85 ns period and 1.68 ns to a 2.1 ns one (tt). The law now counts each capacitor as
+  C / (1 + (tsw / T)²), fitted by damped Gauss-Newton with each band's miss counted in its own step: worst 0.34,
+  0.27 and 0.35 of a step. What is left is scatter from code to code (bit 0 adds 24 to 46 ps at tt), which no
+  smooth law follows; counted in periods alone, the same law missed ff's band 63 by 0.56 of its step, where the
+  steps are 2 MHz.
+- Code 0 read 0.6 % fast: it was the sweep's first window, where the ring still settles from its kick
+  (1260 MHz falling to 1175 MHz over the 14 ns). Code 0 is now held for one window before the sweep.
+- gm's current overshoots a vint step (58.7 to 67.8 µA for a step to 64.3 µA at tt) and then creeps for about
+  100 ns. A time constant fitted to that current (0.2 ns) subtracted from the frequency's (3.4 ns) gave the
+  behavioural ring a lag of 3.2 ns, and its frequency then rose in 1.9 ns against the drawn ring's 3.4 ns. The
+  ring's lag from ictl is now fitted to the frequency with the measured current as its input: 5.6 ns at tt,
+  9.9 ns at ss, 3.7 ns at ff.
+- Read over the band_gains windows (25 to 40 ns after each step), vprop's gain took in gm's current creeping
+  0.1 µA across its windows, and the behavioural ring, whose ictl current creeps the same way, added it again
+  (kv_lo 5.6 % high at tt). The gains are now read 100 ns after each step, where the current has settled, and
+  vprop's own gain is the frequency's step less kv_hi times the ictl current's move.
+- Those windows also read kv_hi high: gm's transconductance falls as its current creeps, and the drawn ring's
+  frequency droops over some 50 ns after a step of ictl. At ss, band 6, kv_hi read 442 MHz/V 40 to 60 ns after
+  the step and 413 MHz/V 100 to 400 ns after it (a 400 ns run). The fit reads its windows 100 ns after each step.
+  ``characterise.tcl``'s band_gains, which feeds the loop model in the transistor benches, still reads at
+  25 to 40 ns.
+- vprop moves the ring's supply current by the current that its pair steers into the tails, 0.55 mA/V at tt,
+  beside 18.7 mA per A of ictl. The supply law has a term for each.
+- The divider run at 2 ps steps took 153 s; at 5 ps it gives the same delay (163.3 ps at tt) in 49 s.
+- The XSPICE divider reads 2.2 to 3.2 ps later than its tdel, with 3 ps of spread: its adc_bridge sees the
+  clock's crossing at the first time point past it (signoff notes). Left as it is; the check allows 5 ps.
+- The drawn ring's lag is longer in the slow bands (ss: 9.9 ns at band 6, 11.9 ns at band 25) and the gains fall
+  a little slower than the band's frequency (kexp 0.82 at ss, 0.96 at tt and ff). The model has one lag, fitted
+  at the band nearest 800 MHz, where the loop bench runs, and a power law for the gains through both bands.
+
 clockgen_ctrl flow
 ------------------
 

@@ -1,5 +1,6 @@
 * clockgen_behav: the loop of clockgen with the ring and divider behavioural
-* (behav/ring_osc.va through OpenVAF, behav/div_behav.spice in XSPICE)
+* (behav/ring_osc.va through OpenVAF, behav/div_behav.spice in XSPICE). The deck includes the corner's fit,
+* behav/fit_CORNER.spice: the ring's model card ring_va and the divider's div_tdel, div_trise and div_cin.
 
 .subckt clockgen_behav vdd vss ref_in en rst preset bypass
 + band0 band1 band2 band3 band4 band5
@@ -7,7 +8,6 @@
 + prop0 prop1 prop2 prop3 prop4
 + int0 int1 int2 int3 int4
 + clk_out div_out lo hi
-+ f0=802.5e6 i0=30e-6 itail0=60e-6 kv_hi=7.79e12 kv_lo=102.8e6 band_fit=29 tdiv=237p
 
 * bias and references
 xbias vdd vss en bypass ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
@@ -22,15 +22,15 @@ xfilter vdd vss vint vprop vcm vmid preset filter
 xgm vdd vss vint vmid ibn2 ictl gm
 xwindow vdd vss vint ibn3 vth_lo vth_hi lo hi window
 
-* oscillator, fitted to the ring bench
+* oscillator, fitted to the ring bench at the corner
 nring vdd vss itail vsw ictl vprop vcm band0 band1 band2 band3 band4 band5 en bypass
 + p0 p1 p2 p3 q0 q1 q2 q3 ring_va
-.model ring_va ring_osc(f0={f0} i0={i0} itail0={itail0} kv_hi={kv_hi} kv_lo={kv_lo} band={band_fit})
 
 * equal loads on the last stage
 xbuf_div vdd vss p3 q3 fclk outbuf
 xbuf_out vdd vss p3 q3 clk_out outbuf
 
-* feedback, fitted to the divider's delay
-xdiv vdd vss fclk n0 n1 n2 n3 n4 div_out div_behav tdel={tdiv}
+* feedback, fitted to the divider bench at the corner
+xdiv vdd vss fclk n0 n1 n2 n3 n4 div_out div_behav
++ tdel={div_tdel} trise={div_trise} cin={div_cin} vth={vdd/2}
 .ends clockgen_behav
