@@ -48,8 +48,11 @@ proc loop_deck {view band settings} {
     append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
-    # 50 ps steps at most: 25 a cycle, with ngspice's error control adding steps at every edge
-    append deck ".tran 50p $stop 0 50p\n"
+    # 50 ps steps at most: 25 a cycle, with ngspice's error control adding steps at every edge. Below 0 C the
+    # edges are so sharp that a 50 ps step leaves Newton far from the answer: at ff, -40 C the start run took
+    # 8.8 iterations a point and rejected 14 % of its points, against 5.3 at 35 ps.
+    set step [expr {[need SIGNOFF_TEMP] < 0 ? "35p" : "50p"}]
+    append deck ".tran $step $stop 0 $step\n"
     set vectors [concat {v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)} $saves]
     append deck ".save $vectors\n"
     append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat $vectors\nrusage\n.endc\n.end\n"

@@ -388,6 +388,15 @@ Loop bench
   bias (ff, first netlist) or of the ring (ff, later netlist) out of range ("out of range for ^"), which voids
   the run. The loop deck sets ``rshunt=1e12``, with which true gmin stepping completes at ff. It draws under
   2 pA from vint.
+- The loop at ff printed 1889 s in the CI run of commit 9f921ae and 2237 s in a ``signoff sim`` run beside
+  other work (22 December), over the specification's 30 minutes a corner. At ff, -40 °C the deck took 8.8
+  Newton iterations a time point and rejected 14 % of its points, against 4.8 and 4 % at ss. Taking the
+  detector, pumps, filter or window out of the start run changed neither, and the same deck at 27 °C took 5.4,
+  so the edges' sharpness at -40 °C, not a block, sets it. At 35 ps steps the start run took 5.3 iterations a
+  point. Below 0 °C the loop deck now steps 35 ps at most. The ff bench then printed 1716 s (loop run
+  1591 s for 103 688 points, against 2106 s for 86 528), locked with no slip, static phase error 26.1 ps, spur
+  -68.5 dBc and agreement 4.19 % (``signoff sim``, commit e09c016 with this change). The spur had read -51.3 dBc
+  at 50 ps steps, so part of it was the step's own error. tt and ss keep 50 ps.
 
 lock_mismatch
 -------------
