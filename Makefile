@@ -37,20 +37,70 @@ plots: netlists plots/layout_ring.png
 	signoff sim signoff/clockgen.toml jitter --corner tt
 	cp $(SIM_OUT)/clockgen.sim.jitter/spec/jitter/tt/phase_noise_tt.png plots/phase_noise_tt.png
 
-# the behavioural loop at tt, closed first; outside signoff, so it carries its own header and start-up file
+# The behavioural ring and divider fitted at each corner (make behav-fit, files behav/fit_CORNER.spice), and the
+# behavioural loop at one corner (make behav-loop CORNER=ss). Both run outside signoff, so they write signoff's
+# header for the corner and its start-up file. The cells are signoff's for the loop bench: the drawn ring's merged
+# extraction and every other block's schematic.
 BEHAV := build/behav
-behav-loop: netlists behav
-	@mkdir -p $(BEHAV)/tt
-	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' > $(BEHAV)/header.spice
-	printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $(BEHAV)/cells.spice
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $(NETLISTS) >> $(BEHAV)/cells.spice
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BEHAV)/.spiceinit
-	cd $(BEHAV)/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HEADER=../header.spice SIGNOFF_NETLIST=../cells.spice \
-	    SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 CLOCKGEN_OSDI=$(CURDIR)/build/behav/ring_osc.osdi \
-	    tclsh $(CURDIR)/benches/bench.tcl behav | tee figures.txt
-	cp $(BEHAV)/tt/lock_behavioural_tt.png plots/lock_behavioural_tt.png
+CORNER ?= tt
+KIT := $(PDK_ROOT)/sky130A/libs.tech/combined
+# process, vdd, temperature, res and cap (the kit's parameter files), res and cap (its section)
+BEHAV_tt := tt 1.8 27 nom typical
+BEHAV_ss := ss 1.71 125 high high
+BEHAV_ff := ff 1.89 -40 low low
+BEHAV_CELLS := $(filter-out build/xschem/ring.spice,$(NETLISTS)) build/layout/ring_sim.spice
+behav_env = cd $(BEHAV)/$(2) && SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HEADER=../header_$(1).spice \
+    SIGNOFF_NETLIST=../cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=$(1) SIGNOFF_PROCESS=$(word 1,$(BEHAV_$(1))) \
+    SIGNOFF_VDD=$(word 2,$(BEHAV_$(1))) SIGNOFF_TEMP=$(word 3,$(BEHAV_$(1))) \
+    CLOCKGEN_OSDI=$(CURDIR)/$(BEHAV)/ring_osc.osdi
 
-test:
+.PHONY: behav-fit behav-fit-tt behav-fit-ss behav-fit-ff
+
+# each file is written whole and then moved in place, so that a run starting meanwhile never reads half of it
+$(BEHAV)/header_%.spice: Makefile
+	@mkdir -p $(@D)
+	@test -n "$(BEHAV_$*)" || { echo "no corner $*"; exit 2; }
+	printf '* $*\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n' > $@.part
+	printf '.include $(KIT)/continuous/parameters_fet_%s.spice\n' $(word 1,$(BEHAV_$*)) >> $@.part
+	printf '.include $(KIT)/continuous/parameters_%s_%s.spice\n' res $(word 4,$(BEHAV_$*)) cap $(word 4,$(BEHAV_$*)) >> $@.part
+	printf '.include $(KIT)/continuous/models_%s.spice\n' global fet bjt diodes resistors capacitors >> $@.part
+	printf '.include $(KIT)/corners/%s.spice\n.include $(KIT)/corners/%s/specialized_cells.spice\n' $(word 1,$(BEHAV_$*)) $(word 1,$(BEHAV_$*)) >> $@.part
+	printf '.include $(KIT)/rescap/res_%s__cap_%s%s.spice\n' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) '' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) __lin >> $@.part
+	printf '.option seed=1\n.temp %s\n.param vdd=%s\n' $(word 3,$(BEHAV_$*)) $(word 2,$(BEHAV_$*)) >> $@.part
+	mv $@.part $@
+
+$(BEHAV)/cells.spice: $(BEHAV_CELLS)
+	@mkdir -p $(@D)
+	printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $@.part
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $^ >> $@.part
+	mv $@.part $@
+
+$(BEHAV)/.spiceinit: Makefile
+	@mkdir -p $(@D)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $@.part
+	mv $@.part $@
+
+BEHAV_INPUTS := netlists layout behav $(BEHAV)/cells.spice $(BEHAV)/.spiceinit
+
+# each corner's fit, committed as behav/fit_CORNER.spice; the three may run at once (make -j3 behav-fit)
+behav-fit: behav-fit-tt behav-fit-ss behav-fit-ff
+
+behav-fit-tt behav-fit-ss behav-fit-ff: behav-fit-%: $(BEHAV_INPUTS) $(BEHAV)/header_%.spice
+	@mkdir -p $(BEHAV)/fit_$*
+	$(call behav_env,$*,fit_$*) tclsh $(CURDIR)/benches/bench.tcl behav_fit > figures.txt \
+	    || { cat figures.txt; exit 1; }
+	cat $(BEHAV)/fit_$*/figures.txt
+	cp $(BEHAV)/fit_$*/fit_$*.spice behav/fit_$*.spice
+
+# the behavioural loop at CORNER with that corner's fit; the typical run's plot is committed
+behav-loop: $(BEHAV_INPUTS) $(BEHAV)/header_$(CORNER).spice behav/fit_$(CORNER).spice
+	@mkdir -p $(BEHAV)/loop_$(CORNER)
+	$(call behav_env,$(CORNER),loop_$(CORNER)) tclsh $(CURDIR)/benches/bench.tcl behav > figures.txt \
+	    || { cat figures.txt; exit 1; }
+	cat $(BEHAV)/loop_$(CORNER)/figures.txt
+	if [ $(CORNER) = tt ]; then cp $(BEHAV)/loop_tt/lock_behavioural_tt.png plots/lock_behavioural_tt.png; fi
+
+test: bringup
 	python3 -m pytest -q tests
 
 check: views test
@@ -91,7 +141,7 @@ CROSSINGS_JOBS ?= 0
 
 .PHONY: crossings
 
-crossings: netlists
+crossings: netlists layout
 	tclsh benches/crossings.tcl -jobs $(CROSSINGS_JOBS)
 # crossings (end)
 
@@ -119,3 +169,82 @@ build/layout/ring_sim.spice: build/layout/ring.gds build/xschem/ring.spice layou
 plots/layout_ring.png: build/layout/ring.gds python/clockgen/layout_plot.py
 	$(PYTHON_EXE) python/clockgen/layout_plot.py $< $@
 # layout (end)
+
+# bring-up (begin)
+# the C driver and its test program, compiled by g++, run through the bus master around the logic bench's loop
+# model in Verilator (CI, seconds); the driver is also checked as C99 and C++11
+BRINGUP_RTL := $(sort $(wildcard rtl/*.sv))
+BRINGUP_SW := sw/clockgen.c sw/bringup_sim.c sw/bringup_test.c
+BRINGUP_HEADERS := sw/clockgen.h sw/bringup_sim.h
+BRINGUP_OUT := build/bringup
+BRINGUP_BEHAV := build/bringup_behav
+BRINGUP_LIB := $(BRINGUP_BEHAV)/lib/bringup_cosim.so
+
+.PHONY: bringup bringup-behav
+
+bringup: $(BRINGUP_SW) $(BRINGUP_HEADERS) tb/bringup_tb.sv tb/bus_master.sv tb/analog_model.sv tb/analog_model.svh $(BRINGUP_RTL)
+	@mkdir -p $(BRINGUP_OUT)
+	gcc -std=c99 -Wall -Wextra -pedantic -Werror -fsyntax-only sw/clockgen.c
+	for file in $(BRINGUP_SW); do g++ -x c++ -std=c++11 -Wall -Wextra -pedantic -Werror -Isw -fsyntax-only $$file || exit 1; done
+	verilator --binary --timing --no-sched-zero-delay -Itb --top-module bringup_tb -Mdir $(BRINGUP_OUT)/obj -o bringup_tb \
+	    -CFLAGS -I$(CURDIR)/sw tb/bringup_tb.sv tb/bus_master.sv tb/analog_model.sv $(BRINGUP_RTL) $(BRINGUP_SW) \
+	    > $(BRINGUP_OUT)/build.log 2>&1 || { cat $(BRINGUP_OUT)/build.log; exit 1; }
+	$(BRINGUP_OUT)/obj/bringup_tb > $(BRINGUP_OUT)/bringup.log 2>&1; status=$$?; cat $(BRINGUP_OUT)/bringup.log; test $$status -eq 0
+	grep -qx 'bringup_failures = 0' $(BRINGUP_OUT)/bringup.log
+	grep -qx 'bringup_cases = 3' $(BRINGUP_OUT)/bringup.log
+
+# The same program, shim and logic as one d_cosim model. vlnggen links only Verilator's own objects into its
+# library, so the library is linked again with the driver's.
+$(BRINGUP_LIB): tb/bringup_cosim.sv tb/bus_master.sv $(BRINGUP_RTL) $(BRINGUP_SW) $(BRINGUP_HEADERS)
+	rm -rf $(@D)
+	@mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --top-module bringup_cosim \
+	    $(addprefix $(CURDIR)/,tb/bringup_cosim.sv tb/bus_master.sv $(BRINGUP_RTL) $(BRINGUP_SW)) -CFLAGS -I$(CURDIR)/sw \
+	    > vlnggen.log 2>&1
+	@if grep -q '%Error' $(@D)/vlnggen.log || [ ! -s $(@D)/_obj_dir/Vlng__ALL.a ]; then cat $(@D)/vlnggen.log; exit 1; fi
+	g++ --shared $(addprefix $(@D)/_obj_dir/,verilator_shim.o verilated.o verilated_dpi.o verilated_threads.o \
+	    clockgen.o bringup_sim.o bringup_test.o Vlng__ALL.a) -pthread -o $@
+
+# the behavioural loop at tt around it, with the tt fit, outside CI; its own header and start-up file
+bringup-behav: netlists behav behav/fit_tt.spice $(BRINGUP_LIB)
+	@mkdir -p $(BRINGUP_BEHAV)/tt
+	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' > $(BRINGUP_BEHAV)/header.spice
+	printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $(BRINGUP_BEHAV)/cells.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $(NETLISTS) >> $(BRINGUP_BEHAV)/cells.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > $(BRINGUP_BEHAV)/.spiceinit
+	cd $(BRINGUP_BEHAV)/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(BRINGUP_BEHAV) SIGNOFF_HEADER=../header.spice \
+	    SIGNOFF_NETLIST=../cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
+	    CLOCKGEN_OSDI=$(CURDIR)/build/behav/ring_osc.osdi CLOCKGEN_BRINGUP_LIB=$(CURDIR)/$(BRINGUP_LIB) \
+	    tclsh $(CURDIR)/benches/bench.tcl bringup > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
+# bring-up (end)
+
+# power (begin)
+# supply power of each block in the transistor loop at tt, started in lock, outside CI; it carries its own header
+# and start-up file, and its cells are signoff's for the loop: the drawn ring's merged extraction in place of the
+# ring's schematic, every other block's schematic
+POWER := build/power
+POWER_CELLS := $(filter-out build/xschem/ring.spice,$(NETLISTS)) build/layout/ring_sim.spice
+
+.PHONY: power-budget
+
+power-budget: $(POWER_CELLS)
+	@mkdir -p $(POWER)/tt
+	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' > $(POWER)/header.spice
+	printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $(POWER)/cells.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $(POWER_CELLS) >> $(POWER)/cells.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(POWER)/.spiceinit
+	cd $(POWER)/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(POWER) SIGNOFF_HEADER=../header.spice SIGNOFF_NETLIST=../cells.spice \
+	    SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
+	    tclsh $(CURDIR)/benches/bench.tcl power > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
+# power (end)
+
+# flow (begin)
+# clockgen_ctrl through the stock OpenROAD flow at the slow and fast corners; figures in build/flow/figures.txt
+.PHONY: flow
+
+flow:
+	@mkdir -p build/flow
+	tclsh flow/ctrl.tcl build/flow > build/flow/figures.part
+	mv build/flow/figures.part build/flow/figures.txt
+	cat build/flow/figures.txt
+# flow (end)

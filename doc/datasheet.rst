@@ -1,0 +1,849 @@
+nonstationary-clockgen datasheet
+================================
+
+nonstationary-clockgen is a 400 to 800 MHz clock generator for a system on chip in SKY130. It multiplies a
+50 MHz reference by an integer N from 8 to 16 and runs from 1.8 V ±5 % over −40 to 125 °C. It is a dual-path
+charge-pump PLL around a four-stage differential ring whose range is set by capacitor bands. A proportional pump
+drives the ring's low-gain input through Rp, so a phase error moves the frequency at once. A matching integral
+pump charges a MIM capacitor whose voltage reaches the ring's high-gain input through a source-degenerated
+transconductor. The ring's tail current is a Vsw/R current taken from the voltage that sets its replica swing,
+so the band frequencies follow 1/(R·C). Control logic on the reference clock starts the loop, searches the band
+by counting the divided clock, and watches lock and drift.
+
+Block diagram
+-------------
+
+::
+
+   ref_in ─ square ─┐        ┌─ cp_prop ─ vprop (Rp ∥ Cp to vcm) ─────────┐ low gain
+                    ├─ pfd ──┤                                            ring ─ outbuf ─ clk_out
+           fb ──────┘   rst  └─ cp_int ── vint (Cint) ─ gm ─ ictl ────────┘ high gain
+           │                                └─ window ─ lo, hi              │
+           └──────────────── div (÷N, TSPC 2/3) ─ outbuf ───────────────────┘
+   bias: Vsw/R currents, vcm, vmid (MIM), window thresholds; ring tail filtered on its own gate line (bypass)
+   clockgen_ctrl (50 MHz): sequencer, band search, lock and drift, registers
+
+The analog core is one macro (``clockgen``) of ten blocks: bias, pfd, cp_prop, cp_int, filter, gm, window, ring,
+two outbuf instances and div. Both outbuf instances hang on the ring's last stage, one feeding the divider and
+one driving clk_out, so the ring sees equal loads. The control logic, ``clockgen_ctrl``, is synthesisable
+SystemVerilog for sky130_fd_sc_hd.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.71 to 1.89 V (1.8 V ±5 %)
+   * - Temperature
+     - −40 to 125 °C
+   * - Reference
+     - 50 MHz
+   * - Divide ratio N
+     - 8 to 16
+   * - Output
+     - 400 to 800 MHz, 50 MHz × N
+   * - Corner tt
+     - typical devices, 1.8 V, 27 °C
+   * - Corner ss
+     - slow devices, 1.71 V, 125 °C, high resistance and capacitance
+   * - Corner ff
+     - fast devices, 1.89 V, −40 °C, low resistance and capacitance
+
+The benches feed ref_in through 50 Ω with 0.5 ns edges and load clk_out with a sky130_fd_sc_hd__clkbuf_4
+driving 20 fF.
+
+Pins
+----
+
+Analog macro ``clockgen``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V analog supply and ground
+   * - ref_in
+     - in
+     - 50 MHz reference
+   * - en
+     - in
+     - enables the bias and the ring
+   * - rst
+     - in
+     - holds the detector reset, so neither pump fires
+   * - preset
+     - in
+     - ties vint to vmid and vprop to vcm
+   * - bypass
+     - in
+     - shorts the ring's tail filter and precharges vmid, from en until the band search starts
+   * - band0 to band5
+     - in
+     - ring band code, 0 fastest
+   * - n0 to n4
+     - in
+     - divide ratio N
+   * - prop0 to prop4
+     - in
+     - proportional pump code, Ip = code × 6 µA
+   * - int0 to int4
+     - in
+     - integral pump code, Ii = code × 1.25 µA
+   * - clk_out
+     - out
+     - output clock, full swing
+   * - div_out
+     - out
+     - divided clock, to the logic
+   * - lo, hi
+     - out
+     - vint below vth_lo, vint above vth_hi
+
+Control logic ``clockgen_ctrl``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - 50 MHz reference, the logic's clock
+   * - rst_n
+     - in
+     - 1
+     - power-on reset, asserted asynchronously and released synchronously
+   * - div_clk
+     - in
+     - 1
+     - divided clock (div_out), clocks a Gray counter only
+   * - lo, hi
+     - in
+     - 1 each
+     - window comparators, asynchronous, synchronised by two flip-flops
+   * - psel, penable, pwrite
+     - in
+     - 1 each
+     - APB-style bus on ref_clk
+   * - paddr
+     - in
+     - 5
+     - register offset
+   * - pwdata
+     - in
+     - 32
+     - write data
+   * - prdata
+     - out
+     - 32
+     - read data, combinational from paddr
+   * - pready, pslverr
+     - out
+     - 1 each
+     - tied to 1 and 0
+   * - en, bypass, preset, pd_rst
+     - out
+     - 1 each
+     - to the macro pins of the same names (pd_rst to rst), each from a flip-flop
+   * - band, n, prop_code, int_code
+     - out
+     - 6, 5, 5, 5
+     - to band0 to band5, n0 to n4, prop0 to prop4 and int0 to int4
+
+The analog benches drive the macro's control pins from sources. The logic and the macro have not yet been
+simulated together on transistors.
+
+Registers
+---------
+
+A write takes effect on the ref_clk edge where psel, penable and pwrite are high. Unmapped offsets and unused
+bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - 0x00
+     - CTRL
+     - 0
+     - enable
+     - RW
+     - 0
+     - clearing it returns the logic to idle with en low
+   * -
+     -
+     - 1
+     - start
+     - W, reads 0
+     - 0
+     - starts the sequence when written as 1 together with enable = 1; self-clearing
+   * -
+     -
+     - 2
+     - auto_recal
+     - RW
+     - 0
+     - a loss of lock or a window event starts a new search; cleared by the logic when a search returns the
+       same band
+   * - 0x04
+     - DIV
+     - 4:0
+     - n
+     - RW
+     - 16
+     - N from 8 to 16; another value is refused, N is kept and bad_n is set
+   * - 0x08
+     - PUMP
+     - 4:0
+     - prop_code
+     - RW
+     - 16
+     - proportional pump code
+   * -
+     -
+     - 12:8
+     - int_code
+     - RW
+     - 16
+     - integral pump code
+   * - 0x0C
+     - BAND
+     - 5:0
+     - band
+     - RO
+     - 0
+     - band in use
+   * -
+     -
+     - 8
+     - force
+     - RW
+     - 0
+     - use force_band in place of the search
+   * -
+     -
+     - 21:16
+     - force_band
+     - RW
+     - 0
+     - band used when force is set
+   * - 0x10
+     - STATUS
+     - 0
+     - locked
+     - RO
+     - 0
+     - divided count within ±1 of the reference count over 128 cycles
+   * -
+     -
+     - 1
+     - lost_lock
+     - sticky, write 1 to clear
+     - 0
+     - the count difference reached 2 while locked
+   * -
+     -
+     - 2
+     - drift
+     - sticky, write 1 to clear
+     - 0
+     - lo or hi seen while locked
+   * -
+     -
+     - 3
+     - cal_done
+     - RO
+     - 0
+     - band chosen; cleared by a start and by a new search
+   * -
+     -
+     - 4
+     - cal_fail
+     - RO
+     - 0
+     - the chosen band misses the target count by more than 6 of 128; cleared by a start
+   * -
+     -
+     - 5
+     - bad_n
+     - sticky, write 1 to clear
+     - 0
+     - a DIV write was refused
+
+Every write to CTRL sets all three of its fields. To change auto_recal while the loop runs, write it with
+enable = 1 and start = 0 (0x5 to set it, 0x1 to clear it). Where a sticky bit is set and cleared in the same
+cycle, the set wins.
+
+Bring-up
+--------
+
+The band search counts for the N in use, so DIV and PUMP are written before a start. The electrical
+characteristics hold with prop_code = int_code = N, the setting that keeps the loop's zero fixed over N.
+
+#. Release rst_n with ref_clk running. N, prop_code and int_code reset to 16.
+#. Write DIV with N and read STATUS. If bad_n is set, N was refused; clear bad_n by writing 0x20 to STATUS.
+#. Write PUMP with N in bits 4:0 and N in bits 12:8 (0x0C0C for N = 12).
+#. Write CTRL with 0x3 (enable and start), or 0x7 to start with auto_recal set.
+#. Poll STATUS until cal_done. If cal_fail is set, the band search cannot reach the target and preset and rst
+   stay held.
+#. Poll STATUS until locked. The logic bench reaches locked 950 reference cycles (19.0 µs) after the start.
+#. Write 0x6 to STATUS to clear lost_lock and drift before monitoring them.
+
+clk_out runs through the trial bands while the search runs, so it should clock nothing before locked is set.
+
+Sequence after a start
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Reference cycles
+     - en
+     - bypass
+     - preset, rst
+     - What the logic does
+   * - idle
+     -
+     - 0
+     - 0
+     - 1
+     - waits for a start
+   * - bias
+     - 150
+     - 1
+     - 1
+     - 1
+     - bias on with the tail filter shorted and vmid precharged
+   * - search
+     - 6 × (4 + 64)
+     - 1
+     - 0
+     - 1
+     - binary search from band 32; each step waits 4 cycles and counts the divided clock over 64
+   * - neighbour check
+     - 2 × (4 + 128)
+     - 1
+     - 0
+     - 1
+     - counts the searched band and its neighbour on the other side of the target over 128 cycles each,
+       and keeps the closer
+   * - run
+     - 128 to locked
+     - 1
+     - 0
+     - 0
+     - pumps live; locked after 128 cycles within ±1
+   * - hold
+     -
+     - 1
+     - 0
+     - 1
+     - after cal_fail, until enable is cleared or a new start
+
+A count at or above the target means the band is fast, so the search moves to slower (higher) codes. With
+force set, the bias phase is followed directly by run in force_band, and cal_done is set. The analog controls
+follow the phase one reference cycle later, each from a flip-flop.
+
+In run, locked is asserted when the divided count since release stays within ±1 of the reference count for 128
+cycles. When the difference reaches 2, locked falls, lost_lock is set if locked was asserted, and both counts
+restart from the present sample, so locked returns about 128 cycles after the loop recovers. A synchronised lo
+or hi sets drift only while locked. With auto_recal set, either event while locked starts a new search (or
+reloads force_band when force is set), and auto_recal clears itself when that search returns the same band.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the clean-clone CI run of commit 9f921ae (``signoff run`` on both configurations
+in ``signoff/``), whose figures the project overview records under "Results". Rows with two figures give −40 / 125 °C at that
+corner. The source column names the view behind each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Meaning
+   * - extracted
+     - transistors, with the drawn ring's extracted netlist and every other block's schematic with junction
+       areas and estimated wire loads
+   * - model
+     - the discrete-time cyclostationary loop model, with parameters that the same bench measured at that
+       corner on those netlists, over N = 8 to 16 and every band that N can use
+   * - estimate
+     - random jitter from simulated impulse sensitivity functions and device noise, never the jitter of a
+       noiseless transient
+   * - RTL
+     - the logic's self-checking bench and reset test in Icarus
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+   * - range_low
+     - ≤ 400 MHz
+     - 247.9 / 237.9
+     - 185.4 / 179.7
+     - 338.6 / 325.1
+     - extracted, ring bench
+     - CI 9f921ae
+   * - range_high
+     - ≥ 800 MHz
+     - 1301 / 1144
+     - 1112 / 977
+     - 1545 / 1371
+     - extracted, ring bench
+     - CI 9f921ae
+   * - band_overlap
+     - ≥ 0 MHz
+     - 13.5 / 14.8
+     - 8.2 / 9.7
+     - 19.9 / 21.6
+     - extracted, ring bench
+     - CI 9f921ae
+   * - ring_alone_high
+     - ≥ 800 MHz
+     - 1242 / 1093
+     - 1061 / 934
+     - 1475 / 1309
+     - extracted ring alone, ring configuration
+     - CI 9f921ae
+   * - drift_margin
+     - ≥ 0 mV
+     - 149.3
+     - 130.2
+     - 151.7
+     - model, drift bench
+     - CI 9f921ae
+   * - drift_lock
+     - held
+     - held
+     - held
+     - held
+     - model, drift bench
+     - CI 9f921ae
+   * - bandwidth_low
+     - ≥ 0.6 MHz
+     - 0.856
+     - 0.886
+     - 0.885
+     - model, model bench
+     - CI 9f921ae
+   * - bandwidth_high
+     - ≤ 4 MHz
+     - 1.562
+     - 1.522
+     - 1.551
+     - model, model bench
+     - CI 9f921ae
+   * - phase_margin
+     - ≥ 50°
+     - 59.0
+     - 63.2
+     - 51.8
+     - model, model bench
+     - CI 9f921ae
+   * - lock_time
+     - ≤ 30 µs
+     - 22.08
+     - 22.20
+     - 22.64
+     - model, model bench
+     - CI 9f921ae
+   * - jitter
+     - ≤ 15 ps
+     - 26.8, missed
+     - 27.6, missed
+     - 26.2, missed
+     - estimate, jitter bench
+     - CI 9f921ae
+   * - jitter_stretch
+     - ≤ 12 ps
+     - 26.8, missed
+     - 27.6, missed
+     - 26.2, missed
+     - estimate, stretch goal, gates nothing
+     - CI 9f921ae
+   * - lock_tt
+     - locked
+     - locked, no slip
+     - tt only
+     - tt only
+     - extracted, loop bench
+     - CI 9f921ae
+   * - lock
+     - locked
+     - locked, no slip
+     - locked, no slip
+     - locked, no slip
+     - extracted, loop bench
+     - CI 9f921ae
+   * - ref_spur
+     - ≤ −32 dBc
+     - −60.6
+     - −55.8
+     - −51.3
+     - extracted, loop bench
+     - CI 9f921ae
+   * - static_phase_error
+     - ≤ 150 ps
+     - 13.5
+     - 7.7
+     - 19.3
+     - extracted, loop bench
+     - CI 9f921ae
+   * - static_phase_error_mismatch
+     - ≤ 150 ps
+     - 67.2, worst of 5 samples (19.8, 67.2, 35.1, 19.9, 44.3)
+     - tt only
+     - tt only
+     - extracted, lock_mismatch bench
+     - CI 9f921ae
+   * - power
+     - ≤ 16 mW at tt
+     - 9.06
+     - 6.90, not bound
+     - 11.90, not bound
+     - extracted, loop bench
+     - CI 9f921ae
+   * - model_agreement
+     - ≤ 20 %
+     - 3.10
+     - 2.32
+     - 5.49
+     - model against extracted, loop bench
+     - CI 9f921ae
+   * - logic_failures
+     - 0
+     - 0 of 14 cases
+     - tt only
+     - tt only
+     - RTL, logic bench
+     - CI 9f921ae
+   * - logic_cases
+     - ≥ 5
+     - 14
+     - tt only
+     - tt only
+     - RTL, logic bench
+     - CI 9f921ae
+   * - logic_reset_unknowns
+     - 0
+     - 0
+     - tt only
+     - tt only
+     - RTL in Icarus, logic bench
+     - CI 9f921ae
+   * - flow_setup_slack
+     - ≥ 0 ns
+     - 1.300 (slow corner; fast 3.734)
+     - tt only
+     - tt only
+     - OpenROAD flow, bench flow
+     - signoff sim, commit 0317a87 with the flow script
+   * - flow_hold_slack
+     - ≥ 0 ns
+     - 0.092 (fast corner; slow 0.245)
+     - tt only
+     - tt only
+     - OpenROAD flow, bench flow
+     - signoff sim, commit 0317a87 with the flow script
+   * - flow_violations
+     - 0
+     - 0
+     - tt only
+     - tt only
+     - OpenROAD flow, bench flow
+     - signoff sim, commit 0317a87 with the flow script
+   * - flow_derate
+     - ≥ 5 %
+     - 5
+     - tt only
+     - tt only
+     - OpenROAD flow, bench flow
+     - signoff sim, commit 0317a87 with the flow script
+
+The lock, spur, static phase error and power rows come from the whole transistor loop at N = 16 (800 MHz),
+started from the searched band with preset released at a placed phase error and judged cycle by cycle at the
+detector over at least 32 reference cycles once settled. The mismatch row starts the loop in lock for each of
+five fixed seeds at tt. The thinnest margins are the phase margin at ff (51.8° at N = 8 in the slowest band)
+and the band overlap at ss (8.2 MHz).
+
+The ring's drawn layout passes DRC in Magic's full rules and the kit's KLayout deck, and LVS matches 184
+devices and 23 ports (same CI run).
+
+Plots
+-----
+
+All plots are at tt, from the same CI run, except the layout, which ``make plots/layout_ring.png`` renders from
+the ring's GDS. The titles of the tuning and lock plots read "schematic", a label left from before the ring was
+drawn; every one of them comes from the extracted ring.
+
+.. figure:: ../plots/tuning_tt_cold.png
+
+   Band frequencies at vint = vmid, −40 °C, on the extracted ring (ring bench).
+
+.. figure:: ../plots/tuning_tt_hot.png
+
+   Band frequencies at vint = vmid, 125 °C, on the extracted ring (ring bench).
+
+.. figure:: ../plots/lock_tt.png
+
+   The transistor loop at N = 16 in band 11 from release to lock, then the 1 ns reference step (loop bench).
+
+.. figure:: ../plots/phase_noise_tt.png
+
+   Phase noise at the output by block, an estimate from simulated sensitivities and device noise (jitter
+   bench).
+
+.. figure:: ../plots/layout_ring.png
+
+   The ring's layout, eight half stages in a row under their band capacitors, with the control part below
+   (enable, replica stage, bias amplifier and tail filter).
+
+Jitter budget
+-------------
+
+The jitter row is an estimate from the ring's simulated impulse sensitivity functions and the blocks' device
+noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz (CI run of 9f921ae, jitter bench, tt).
+The contributions add as a root sum of squares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - rms jitter at tt (ps)
+   * - ring
+     - 22.6
+   * - gm
+     - 10.7
+   * - bias
+     - 9.6
+   * - cp_prop, cp_int, filter (Rp), pfd, div, outbuf
+     - under 1 each
+   * - total
+     - 26.8 (limit 15, missed)
+
+The totals at ss and ff are 27.6 and 26.2 ps. The ring's stages and the bias lines that they share set the
+estimate.
+
+Power budget
+------------
+
+Each block's supply pin was fed through its own zero-volt source in the transistor loop at tt, N = 16, started
+in lock in band 11 and averaged over ten reference cycles at 799.97 MHz (``make power-budget``, 22 December,
+commit 0317a87 with ``benches/power.tcl`` not yet committed). The ring is its extracted netlist and every other
+block its schematic, as in the loop bench. The power of clk_out's load cell is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Share
+   * - ring
+     - 6.828
+     - 75.3 %
+   * - gm
+     - 0.564
+     - 6.2 %
+   * - bias
+     - 0.418
+     - 4.6 %
+   * - outbuf to the divider
+     - 0.381
+     - 4.2 %
+   * - outbuf to clk_out
+     - 0.345
+     - 3.8 %
+   * - cp_prop
+     - 0.234
+     - 2.6 %
+   * - cp_int
+     - 0.095
+     - 1.0 %
+   * - div
+     - 0.091
+     - 1.0 %
+   * - window
+     - 0.071
+     - 0.8 %
+   * - pfd
+     - 0.037
+     - 0.4 %
+   * - filter
+     - 0.000
+     - 0.0 %
+   * - total
+     - 9.064
+     - limit 16 mW
+
+The total agrees with the loop bench's 9.06 mW at tt (CI run of 9f921ae) to within 0.1 %. Both read the same
+supply of the same loop in lock in band 11, over 10 reference cycles here and over the settled window there.
+The filter draws no supply current; its figure is the 1 TΩ shunt that the loop deck places on every node for
+convergence (1.8 pA). The pfd figure includes the squaring stages on both clock inputs, and each outbuf's
+figure includes charging its load.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+   * - ring
+     - 41 888 µm² drawn (wiring 3 039 fF, extracted)
+   * - bias, pfd, cp_prop, cp_int, filter, gm, window, div, outbuf
+     - not drawn, area not reported yet
+   * - clockgen_ctrl
+     - 11 461 µm² of cells (1 163 cells without fill and taps), placed and routed in a 25 525 µm² die
+
+Logic physical design
+---------------------
+
+``flow/ctrl.tcl`` takes clockgen_ctrl through the kit's stock OpenROAD flow on sky130_fd_sc_hd, with Yosys
+reading the SystemVerilog through slang. It times and repairs the slow corner (ss, 100 °C, 1.60 V) and the fast
+one (ff, −40 °C, 1.95 V) in one session, with a 5 % derate, early and late, on cell and net delays. The kit has
+no 125 °C view of the cells, and its slow view at 1.60 V is slower than the specification's 1.71 V. ref_clk is
+constrained at 20 ns and div_clk at 5 ns, the fastest band at ff divided by 8. The Gray count crosses into
+ref_clk within one div_clk period, and lo, hi and rst_n are asynchronous. Bus inputs and outputs are given 30 %
+of the reference period on each side, counted from the clock's mean arrival at the registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - setup slack, worst
+     - 1.300 ns at slow (fast 3.734 ns)
+   * - hold slack, worst
+     - 0.092 ns at fast (slow 0.245 ns), a removal check inside the Gray counter
+   * - violations
+     - 0 (routing DRC, antenna, the flow's KLayout DRC, slew, capacitance, fanout, pulse width)
+   * - cells
+     - 1 163 without fill and taps, 158 of them flip-flops
+   * - area
+     - 11 461 µm² of cells, 49 % of a 25 525 µm² die
+
+The figures come from ``signoff sim`` of the flow bench on commit 0317a87 with the flow script, on one core in
+329 CPU seconds. A second reading extracts the routed layout again with the kit's own RC rules for each corner
+and times one corner a session. It gives 1.097 ns of setup slack and 0.101 ns of hold slack, so both readings
+meet the rows. The hold margin is thin.
+
+Bring-up code
+-------------
+
+``sw/clockgen.h`` and ``sw/clockgen.c`` are the driver, plain C that gcc (C99) and g++ (C++11) compile without
+warnings. The system supplies three functions of its own, for the bus and for time, so the same driver runs on a
+core and in simulation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Function
+     - Purpose
+   * - ``clockgen_read(offset)``, ``clockgen_write(offset, value)``
+     - supplied by the system: one 32-bit access to the register block
+   * - ``clockgen_wait_cycles(cycles)``
+     - supplied by the system: waits that many reference cycles
+   * - ``clockgen_start(n, poll_limit)``
+     - clears bad_n, writes N and reads it back, writes prop_code = int_code = N, clears force, starts the
+       search with auto_recal kept, then polls STATUS every 16 reference cycles
+   * - ``clockgen_status()``, ``clockgen_band()``, ``clockgen_divide()``
+     - STATUS, the band in use and N
+   * - ``clockgen_clear(bits)``, ``clockgen_auto_recal(on)``, ``clockgen_stop()``
+     - clear sticky bits, set or clear auto_recal, return the logic to idle with en low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return of ``clockgen_start``
+     - Meaning
+   * - ``CLOCKGEN_OK``
+     - locked read as 1
+   * - ``CLOCKGEN_BAD_N``
+     - the logic refused N (bad_n set, N kept), or N does not fit the five-bit field, which the driver refuses
+       itself because the logic would take its low bits
+   * - ``CLOCKGEN_CAL_FAIL``
+     - the band search could not reach the target; preset and the detector reset stay held
+   * - ``CLOCKGEN_TIMEOUT``
+     - neither locked nor cal_fail within poll_limit polls
+
+In simulation a bus master on ref_clk (``tb/bus_master.sv``) carries out the driver's accesses through DPI.
+The C program runs in a thread of its own and hands one operation at a time through a mailbox, because
+Verilator cannot suspend an imported function across clock edges. ``make bringup``, which ``make check`` runs,
+builds the driver, its test program (``sw/bringup_test.c``), the bus master and clockgen_ctrl with the logic
+bench's model of the analog in Verilator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - lock at N = 16
+     - ``CLOCKGEN_OK``, band 22, locked 970 reference cycles (19.4 µs) after the start
+   * - illegal N (7, 20 and 40)
+     - ``CLOCKGEN_BAD_N`` for each, N read back 16
+   * - unreachable target at N = 16
+     - ``CLOCKGEN_CAL_FAIL``, band 0, 844 reference cycles (16.9 µs) after the start
+
+The same program, bus master and logic also build with ``ngspice vlnggen`` into one d_cosim model with one input
+and one output vector, placed in the behavioural loop at tt (``make bringup-behav``). Its results are in the
+README.
+
+Known limits
+------------
+
+Each item below stands in the project's pending list, and no release is cut while one does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Status
+   * - jitter
+     - Missed at every corner: 26.8 ps at tt, 27.6 ps at ss and 26.2 ps at ff against 15 ps. The noise of the
+       ring's own stages and of the bias lines they share (the ictl diode and tails, the replica's tails and
+       amplifier) sets it, with the white noise of gm and bias. Three attempts to close it are recorded in
+       the design notes ("Jitter: shared bias lines").
+   * - band_gains_window
+     - The tuning benches read each gain 25 to 40 ns after their step, while gm's current still creeps, so
+       kv_hi reads high (442 MHz/V against 413 MHz/V settled at ss in the band nearest 800 MHz). The model,
+       drift, jitter and loop benches take that figure. The loop's step response agrees with the model within
+       2.3 to 5.5 %, which bounds the effect on the dynamics.
+   * - bringup_behav
+     - The d_cosim run of the bring-up code in the behavioural loop (``make bringup-behav``) takes about
+       0.3 CPU-seconds a nanosecond of loop time, so its lock case, 22 µs from reset to locked, runs about two
+       hours. Its results are
+       recorded in the README as far as they ran.
+
+ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
+res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly
+flat with temperature while res_high_po drifts by about +0.05 %/K. Every resistor whose ratio matters (the bias
+reference, Rp and the gm degeneration) uses the mix that cancels tc1 with the model card's coefficients, about
+4.8 parts res_high_po to 1 part res_xhigh_po. In simulation the Vsw/R currents therefore drift about 6 % from
+−40 to 125 °C, and the temperature rows (range at both ends, drift_margin and drift_lock) are judged on that
+pessimistic drift.

@@ -1,0 +1,73 @@
+#ifndef CLOCKGEN_H
+#define CLOCKGEN_H
+
+#include <stdint.h>
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+/* register offsets */
+#define CLOCKGEN_CTRL   0x00u
+#define CLOCKGEN_DIV    0x04u
+#define CLOCKGEN_PUMP   0x08u
+#define CLOCKGEN_BAND   0x0Cu
+#define CLOCKGEN_STATUS 0x10u
+
+/* CTRL */
+#define CLOCKGEN_CTRL_ENABLE     (1u << 0)
+#define CLOCKGEN_CTRL_START      (1u << 1)
+#define CLOCKGEN_CTRL_AUTO_RECAL (1u << 2)
+
+/* DIV */
+#define CLOCKGEN_DIV_N_MASK 0x1Fu
+
+/* PUMP */
+#define CLOCKGEN_PUMP_PROP_SHIFT 0
+#define CLOCKGEN_PUMP_INT_SHIFT  8
+#define CLOCKGEN_PUMP_CODE_MASK  0x1Fu
+
+/* BAND */
+#define CLOCKGEN_BAND_MASK        0x3Fu
+#define CLOCKGEN_BAND_FORCE       (1u << 8)
+#define CLOCKGEN_BAND_FORCE_SHIFT 16
+
+/* STATUS */
+#define CLOCKGEN_STATUS_LOCKED    (1u << 0)
+#define CLOCKGEN_STATUS_LOST_LOCK (1u << 1)
+#define CLOCKGEN_STATUS_DRIFT     (1u << 2)
+#define CLOCKGEN_STATUS_CAL_DONE  (1u << 3)
+#define CLOCKGEN_STATUS_CAL_FAIL  (1u << 4)
+#define CLOCKGEN_STATUS_BAD_N     (1u << 5)
+#define CLOCKGEN_STATUS_STICKY    (CLOCKGEN_STATUS_LOST_LOCK | CLOCKGEN_STATUS_DRIFT | CLOCKGEN_STATUS_BAD_N)
+
+/* reference cycles between polls of STATUS */
+#define CLOCKGEN_POLL_CYCLES 16u
+
+typedef enum {
+    CLOCKGEN_OK = 0,
+    CLOCKGEN_BAD_N = 1,
+    CLOCKGEN_CAL_FAIL = 2,
+    CLOCKGEN_TIMEOUT = 3
+} clockgen_result;
+
+/* platform layer, supplied by the system */
+uint32_t clockgen_read(uint32_t offset);
+void clockgen_write(uint32_t offset, uint32_t value);
+void clockgen_wait_cycles(uint32_t cycles);
+
+/* driver */
+clockgen_result clockgen_start(unsigned n, unsigned poll_limit);
+uint32_t clockgen_status(void);
+unsigned clockgen_band(void);
+unsigned clockgen_divide(void);
+void clockgen_clear(uint32_t bits);
+void clockgen_auto_recal(int on);
+void clockgen_stop(void);
+const char *clockgen_result_name(clockgen_result result);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif

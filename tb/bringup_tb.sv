@@ -1,0 +1,161 @@
+`timescale 1ns / 1ps
+
+module bringup_tb;
+
+  `include "analog_model.svh"
+
+  // the program's three cases take about 2100 reference cycles
+  localparam int CYCLE_LIMIT = 20000;
+  // case 3: every band 70 % slow, the fastest at 570 MHz against the 800 MHz target
+  localparam real UNREACHABLE_PCT = -70.0;
+  localparam logic [3:0] CASE_UNREACHABLE = 4'd3;
+
+  logic        tick = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        psel;
+  logic        penable;
+  logic        pwrite;
+  logic [4:0]  paddr;
+  logic [31:0] pwdata;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+  logic        en;
+  logic        bypass;
+  logic        preset;
+  logic        pd_rst;
+  logic [5:0]  band;
+  logic [4:0]  n;
+  logic [4:0]  prop_code;
+  logic [4:0]  int_code;
+  logic        div_clk = 1'b0;
+  logic        model_div_clk;
+  logic        lo;
+  logic        hi;
+  logic [3:0]  mark;
+  logic        done;
+  logic [7:0]  failures;
+
+  always #(REFERENCE_PERIOD * 0.5e9) tick = ~tick;
+
+  clockgen_ctrl dut (
+    .ref_clk  (tick),
+    .rst_n    (rst_n),
+    .div_clk  (div_clk),
+    .lo       (lo),
+    .hi       (hi),
+    .psel     (psel),
+    .penable  (penable),
+    .pwrite   (pwrite),
+    .paddr    (paddr),
+    .pwdata   (pwdata),
+    .prdata   (prdata),
+    .pready   (pready),
+    .pslverr  (pslverr),
+    .en       (en),
+    .bypass   (bypass),
+    .preset   (preset),
+    .pd_rst   (pd_rst),
+    .band     (band),
+    .n        (n),
+    .prop_code(prop_code),
+    .int_code (int_code)
+  );
+
+  analog_model model (
+    .tick             (tick),
+    .reference_present(1'b1),
+    .en               (en),
+    .bypass           (bypass),
+    .preset           (preset),
+    .pd_rst           (pd_rst),
+    .band             (band),
+    .n                (n),
+    .prop_code        (prop_code),
+    .int_code         (int_code),
+    .div_clk          (model_div_clk),
+    .lo               (lo),
+    .hi               (hi)
+  );
+
+  // The model's div_clk loses its edges here: it is scheduled by several intra-assignment delays a cycle from one
+  // variable, which this simulator reads when each assignment fires. The divided clock is rebuilt from the model's
+  // divider phase, half a reference cycle later, with one blocking delay for each edge.
+  real  edge_times[$];
+  logic edge_levels[$];
+  real  sampled_phase = 0.0;
+  event edges_added;
+
+  always @(negedge tick) begin : divider_sample
+    real    phase;
+    real    advance;
+    longint crossing;
+    phase = model.divider_phase;
+    advance = phase - sampled_phase;
+    if (advance > 0.0)
+      for (crossing = longint'($floor(2.0 * sampled_phase)) + 1; crossing <= longint'($floor(2.0 * phase));
+           crossing++) begin
+        edge_times.push_back($realtime + (crossing / 2.0 - sampled_phase) / advance * REFERENCE_PERIOD * 1.0e9
+                             + DIVIDER_DELAY_NS);
+        edge_levels.push_back(crossing % 2 == 0);
+      end
+    sampled_phase = phase;
+    if (edge_times.size() != 0)
+      ->edges_added;
+  end
+
+  always begin : divider_edges
+    if (edge_times.size() == 0)
+      @(edges_added);
+    #(edge_times[0] - $realtime);
+    div_clk = edge_levels[0];
+    void'(edge_times.pop_front());
+    void'(edge_levels.pop_front());
+  end
+
+  // every case
+  bus_master master (
+    .ref_clk (tick),
+    .rst_n   (rst_n),
+    .plan    (2'b11),
+    .psel    (psel),
+    .penable (penable),
+    .pwrite  (pwrite),
+    .paddr   (paddr),
+    .pwdata  (pwdata),
+    .prdata  (prdata),
+    .mark    (mark),
+    .done    (done),
+    .failures(failures)
+  );
+
+  // the target put out of reach for case 3, before its start
+  always @(posedge tick)
+    if (mark == CASE_UNREACHABLE)
+      model.temperature_pct = UNREACHABLE_PCT;
+
+  logic unused_bus;
+  assign unused_bus = &{1'b0, pready, pslverr, model_div_clk};
+
+  int waited;
+
+  initial begin
+    repeat (4) @(posedge tick);
+    @(negedge tick);
+    rst_n = 1'b1;
+    waited = 0;
+    while (!done && waited < CYCLE_LIMIT) begin
+      @(posedge tick);
+      waited++;
+    end
+    if (!done) begin
+      $display("    FAIL: the program did not finish within %0d reference cycles", CYCLE_LIMIT);
+      $fatal(1, "bringup: time-out");
+    end
+    $display("bringup: %0d reference cycles, %.2f us simulated", waited, $realtime / 1000.0);
+    if (failures != 0)
+      $fatal(1, "bringup: %0d failures", failures);
+    $finish;
+  end
+
+endmodule

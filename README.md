@@ -18,9 +18,11 @@ clockgen_ctrl (50 MHz): sequencer, band search, lock and drift, registers
 ```
 
 This release holds every analog block on transistors, the ring drawn in Magic and returned to the loop as its
-extracted netlist, the control logic with its self-checking bench, the discrete-time cyclostationary loop model,
-and the benches that feed it at tt, ss and ff. The logic's physical flow, the bring-up code and the datasheet are
-not built yet. `signoff/pending` lists each of them, and every row that is not met, with its reason.
+extracted netlist, the control logic with its self-checking bench and its routed layout from the stock OpenROAD
+flow, the discrete-time cyclostationary loop model and the benches that feed it at tt, ss and ff, the
+behavioural ring and divider fitted at each corner, and the C bring-up code. The datasheet
+(`doc/datasheet.rst`) is the reference for integration. `signoff/pending` lists every row that is not met and
+every item left open, with its reason.
 
 ## Results
 
@@ -52,6 +54,13 @@ model with parameters that the same bench characterised at that corner on those 
 | logic_failures | 0 | 0 of 14 cases | | | RTL, `logic` |
 | logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
+| flow_setup_slack | ≥ 0 ns | 1.300 (slow; fast 3.734) | | | routed logic, `flow` (\*) |
+| flow_hold_slack | ≥ 0 ns | 0.092 (fast; slow 0.245) | | | routed logic, `flow` (\*) |
+| flow_violations | 0 | 0 | | | routed logic, `flow` (\*) |
+| flow_derate | ≥ 5 % | 5 | | | the flow's timing, `flow` (\*) |
+
+(\*) From `signoff sim signoff/clockgen.toml flow` on commit 0317a87 with the flow script, which the CI run of
+9f921ae did not have.
 
 The model rows cover N = 8 to 16 at every corner. The thinnest margins are the phase margin at ff (51.8° at
 N = 8 in the slowest band, against 50°) and the band overlap at ss (8.2 MHz). The jitter row is missed at
@@ -61,6 +70,10 @@ of a noiseless transient. Its contributions at tt are ring 22.6 ps, gm 10.7 ps, 
 set it, and three recorded attempts have not closed it (design notes, "Jitter: shared bias lines"). On the
 drawn ring it reads 7.5 ps lower at tt than on the schematic (34.3 ps, one `signoff sim` run); the cause of the
 difference was not analysed.
+
+`make power-budget` measures each block's supply in the transistor loop at tt, started in lock: ring 6.83 mW,
+gm 0.56, bias 0.42, the two outbufs 0.38 and 0.35, cp_prop 0.23, cp_int 0.10, div 0.09, window 0.07, pfd 0.04,
+9.06 mW in all (one run of 22 December on commit 0317a87 with the bench, drawn ring, other blocks schematic).
 
 The loop bench runs the whole transistor loop at N = 16 from the searched band, preset and released with a
 phase error placed from the measured preset frequency error, and judges lock cycle by cycle over at least 32
@@ -92,8 +105,9 @@ Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuni
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
 (`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning, lock and phase-noise
 plots were copied from that CI run's folders, as `make plots` copies them from its own runs; the lock plot's title
-still reads "schematic", a label the loop bench no longer writes. `plots/lock_behavioural_tt.png` is from the
-first release's behavioural fit.
+still reads "schematic", a label the loop bench no longer writes, and so do the tuning plots' titles, which the
+ring bench no longer writes either. `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with the
+fit of 22 December.
 
 ### Ring layout
 
@@ -118,6 +132,74 @@ tails are drawn at the schematic's 4 µm finger width: drawn as 8 µm fingers, t
 than the ictl diode that feeds them, and the band at 800 MHz drifted 16 % over temperature at ss, which left
 the drift rows 1.3 mV of margin in an earlier CI run (design notes, "Ring layout").
 
+### Logic flow
+
+`flow/ctrl.tcl` (`make flow`, bench `flow`) takes `clockgen_ctrl` through the stock OpenROAD flow on
+sky130_fd_sc_hd, with Yosys reading the SystemVerilog through slang. It times and repairs the slow corner (ss,
+100 °C, 1.60 V) and the fast one (ff, −40 °C, 1.95 V) in one session, with a 5 % derate, early and late, on cell
+and net delays (`flow/clockgen_ctrl.sdc`). ref_clk is 20 ns and div_clk 5 ns, the top band at ff divided by 8.
+The kit has no 125 °C view of the cells. The bench reads every figure from the flow's own reports and fails on a
+report that is missing or a line it cannot parse.
+
+| Figure | Value |
+|---|---|
+| cells (no fill or tap cells) | 1 163, of which 158 flip-flops, 36 clock buffers and inverters, 110 repair buffers |
+| cell area | 11 461 µm² (11 866 µm² with 324 tap cells), die 25 525 µm² at 49 % utilisation |
+| setup / hold slack, second reading | 1.097 ns at slow / 0.101 ns at fast (the routed layout extracted again with the kit's RC rules for each corner, one corner a session) |
+
+The second reading gives 0.203 ns less setup slack than the flow, which uses the platform's one set of RC rules
+at both corners. Both readings meet the rows; the hold margin is thin.
+
+### Behavioural loop
+
+`make behav-fit` runs `benches/behav_fit.tcl` at tt, ss and ff outside signoff, with signoff's header for each
+corner and the loop bench's cells (the drawn ring's merged extraction, every other block's schematic). It fits the
+Verilog-A ring (every band, gains and lags at the bands nearest 800 and 400 MHz, pin and supply currents, output
+levels) and the XSPICE divider's delay, writes `behav/fit_CORNER.spice` (generated, committed with its
+generator), and checks the behavioural parts in the same decks: a band may miss by half its step, a gain by 5 %,
+the divider's delay by 5 ps. `make behav-loop CORNER=X` runs the loop bench's behavioural view with that fit.
+Runs of 22 December on commit 0317a87 with the fits:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| worst band error (% / band steps) | 1.09 / 0.34 | 0.62 / 0.27 | 1.07 / 0.35 |
+| kv_hi with gm, drawn / behavioural (MHz/V) | 407.0 / 405.7 | 413.1 / 414.5 | 383.1 / 383.4 |
+| divider delay, drawn / behavioural (ps) | 163.3 / 165.6 | 218.1 / 221.3 | 128.2 / 130.4 |
+| behavioural loop: lock | locked, no slip | locked, no slip | locked, no slip |
+| static phase error, behavioural / transistor (ps) | 25.0 / 13.5 | 15.7 / 7.7 | 26.9 / 19.3 |
+| reference spur, behavioural / transistor (dBc) | −73.9 / −60.6 | −66.0 / −55.8 | −65.8 / −51.3 |
+| step agreement with the model (%) | 2.82 | 3.33 | 2.42 |
+| CPU of the behavioural loop (s) | 1126 | 1055 | 1147 |
+| CPU of the fit (s) | 429 | 405 | 469 |
+
+The transistor figures are from the CI run of 9f921ae. The behavioural loop's static phase error reads 8 to 11 ps
+above the transistor loop's at every corner, and its spur 10 to 15 dB lower; neither gap was analysed. The
+behavioural loop costs as much as the transistor loop at tt and ss, because the pumps, detector, bias and
+buffers stay on transistors and the XSPICE divider's events cut the steps at every edge.
+
+### Bring-up code
+
+`sw/clockgen.c` is the driver (API and return codes in the datasheet). `clockgen_start(n, poll_limit)` writes N
+and reads it back with bad_n, writes prop_code = int_code = N, starts the search and polls STATUS every 16
+reference cycles until locked or cal_fail. A bus master on ref_clk (`tb/bus_master.sv`) carries out its accesses
+through DPI; the C program runs in a thread of its own and hands one access at a time through a mailbox, because
+Verilator cannot suspend an imported function across clock edges.
+
+`make bringup`, part of `make check`, builds the driver (also checked as C99 and C++11), its test program, the
+bus master and `clockgen_ctrl` with the logic bench's loop model in Verilator, in under a second:
+
+| Case | Result |
+|---|---|
+| lock at N = 16 | ok, band 22, locked 970 reference cycles (19.40 µs) after the start |
+| illegal N: 7, 20, 40 | bad_n for each, N read back 16 (40 is refused by the driver, the others by the logic) |
+| unreachable target at N = 16 | cal_fail, band 0, 844 reference cycles (16.88 µs) after the start |
+
+`make bringup-behav` builds the same program, bus master and logic with `ngspice vlnggen` into one d_cosim model
+with one input and one output vector, and runs it in the behavioural loop at tt with the tt fit, through bridges
+with 100 ps edges and a 50 Ω reference. Its lock case runs from reset to locked, about 22 µs of loop time at
+about 0.3 CPU-seconds a nanosecond. Its first run was started at 21:59 on 22 December and had not ended when this
+README was written; what it gave is listed in `signoff/pending` (bringup_behav).
+
 ### CPU time of the benches
 
 Seconds printed by each bench in the CI run (ngspice's analysis time, which follows wall time when the machine
@@ -132,6 +214,7 @@ is shared, so these read high against process CPU).
 | loop | 1035 | 1018 | 1889 |
 | lock_mismatch (5 samples at tt) | 206, 184, 159, 161, 145 | | |
 | logic (no corner) | about 2 | | |
+| flow (no corner) | 329 (one core, outside the CI run) | | |
 | ring_alone (signoff/ring.toml) | 5 / 6 | 6 / 5 | 6 / 5 |
 
 The benches print 127 minutes in all; the faults rerun the model and drift benches at every corner and the logic
@@ -159,7 +242,7 @@ once, the CI run took 62 minutes.
 | lo, hi | out | vint below vth_lo, above vth_hi |
 
 `clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), the band and the codes. The analog benches
-still drive these pins as sources; the logic joins the transistor loop with the bring-up code.
+drive these pins as sources; the logic and the bring-up code join the behavioural loop in `make bringup-behav`.
 
 ## Control logic
 
@@ -219,7 +302,7 @@ tests alone.
 | Command | Figures |
 |---|---|
 | `dynamics` | least and greatest closed-loop bandwidth and least phase margin over every N and every band that N can use |
-| `lock_time` | bias wait or measured bias settling, search, settle (worst band and divider phase) and detect, in the logic's counts |
+| `lock_time` | bias wait or measured bias settling, search, settle (worst band and divider phase, the proportional pump stopped at its measured compliance) and detect, in the logic's counts |
 | `drift` | least margin of vint to the window over a −40 to 125 °C ramp and back, band chosen at either end |
 | `step`, `compare` | phase-error response to a reference step at N = 16, and its agreement with the transistor loop's |
 | `jitter` | rms jitter over 10 kHz to 100 MHz and a contribution for every block of the loop |
@@ -230,8 +313,10 @@ tests alone.
 |---|---|
 | `xschem/` | one schematic for each analog block: bias, pfd, cp_prop, cp_int, filter, gm, ring, window, div, outbuf |
 | `spice/clockgen.spice` | the loop, which only instantiates blocks |
-| `spice/clockgen_behav.spice`, `behav/` | the behavioural loop: Verilog-A ring (OpenVAF) and XSPICE divider |
-| `rtl/`, `tb/` | `clockgen_ctrl` and its self-checking bench, with the Icarus reset test |
+| `spice/clockgen_behav.spice`, `behav/` | the behavioural loop: Verilog-A ring (OpenVAF), XSPICE divider and their fits at each corner |
+| `flow/` | the logic's flow script and its constraints |
+| `rtl/`, `tb/` | `clockgen_ctrl` and its self-checking bench, with the Icarus reset test, and the bring-up bus master |
+| `sw/` | the C bring-up driver and its test program |
 | `benches/bench.tcl` | the bench driver; `benches/NAME.tcl` holds each bench, `benches/characterise.tcl` the block characterisation |
 | `benches/crossings.tcl`, `benches/crossings/` | each block's shortest deck at the crossings (`make crossings`) |
 | `python/clockgen/` | measurements, the loop model, the ISF and noise reduction, and plots |
@@ -241,12 +326,14 @@ tests alone.
 | `signoff/` | sign-off configuration, the specification's limits (unchanged copies) and the pending list |
 | `doc/design_review.rst` | findings of the plan's reviews and what covers each |
 | `doc/design_notes.rst` | design failures met, with cause and fix, and the crossings table |
+| `doc/datasheet.rst` | the datasheet: pins, registers, bring-up, results at every corner, budgets and known limits |
 
 ## Building and checking
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE and OSDI, xschem, OpenVAF, Magic,
-Netgen, KLayout with its Python module (`$PYTHON_EXE`), Tcl, Icarus Verilog, Verilator, Python 3 with numpy,
-matplotlib and pytest, and `signoff`, the sign-off command
+Netgen, KLayout with its Python module (`$PYTHON_EXE`), Tcl, Icarus Verilog, Verilator, g++, OpenROAD with Yosys
+and OpenROAD-flow-scripts (`FLOW_HOME`), Python 3 with numpy, matplotlib and pytest, and `signoff`, the sign-off
+command
 installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -258,6 +345,11 @@ means that everything that failed is on the pending list.
 | `make layout` | draws the ring in Magic (`build/layout/ring.gds`) and writes the merged extraction that the benches simulate |
 | `make plots/layout_ring.png` | renders the ring's layout through KLayout |
 | `make crossings` | each block's shortest deck at the crossings, with the table in `build/crossings/table.rst` |
-| `make behav-loop` | the behavioural loop at tt (ring and divider behavioural, every other block on transistors) |
+| `make flow` | `clockgen_ctrl` through the stock OpenROAD flow into `build/flow`, with the flow bench's figures |
+| `make behav-fit` | fits the behavioural ring and divider at tt, ss and ff and writes `behav/fit_CORNER.spice` |
+| `make behav-loop CORNER=X` | the behavioural loop at one corner (ring and divider behavioural, every other block on transistors) |
+| `make power-budget` | the transistor loop at tt in lock with each block's supply measured alone |
+| `make bringup` | the C driver through the bus master around the logic bench's loop model in Verilator (in `make check`) |
+| `make bringup-behav` | the same code and logic in d_cosim, in the behavioural loop at tt |
 
 `.ci/run` installs what these need and runs `make check`, then prints the pending list.
