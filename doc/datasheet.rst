@@ -371,8 +371,8 @@ reloads force_band when force is set), and auto_recal clears itself when that se
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 9f921ae (``signoff run`` on both configurations
-in ``signoff/``), whose figures the project overview records under "Results". Rows with two figures give −40 / 125 °C at that
+Every figure below comes from the clean-clone CI run of commit 3dd5e11 on 22 and 23 December (``signoff run`` on
+both configurations in ``signoff/``), whose figures the project overview records under "Results". Rows with two figures give −40 / 125 °C at that
 corner. The source column names the view behind each figure.
 
 .. list-table::
@@ -408,182 +408,182 @@ corner. The source column names the view behind each figure.
      - 185.4 / 179.7
      - 338.6 / 325.1
      - extracted, ring bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - range_high
      - ≥ 800 MHz
      - 1301 / 1144
      - 1112 / 977
      - 1545 / 1371
      - extracted, ring bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - band_overlap
      - ≥ 0 MHz
      - 13.5 / 14.8
      - 8.2 / 9.7
      - 19.9 / 21.6
      - extracted, ring bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - ring_alone_high
      - ≥ 800 MHz
      - 1242 / 1093
      - 1061 / 934
      - 1475 / 1309
      - extracted ring alone, ring configuration
-     - CI 9f921ae
+     - CI 3dd5e11
    * - drift_margin
      - ≥ 0 mV
      - 149.3
      - 130.2
      - 151.7
      - model, drift bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - drift_lock
      - held
      - held
      - held
      - held
      - model, drift bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - bandwidth_low
      - ≥ 0.6 MHz
      - 0.856
      - 0.886
      - 0.885
      - model, model bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - bandwidth_high
      - ≤ 4 MHz
      - 1.562
      - 1.522
      - 1.551
      - model, model bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - phase_margin
      - ≥ 50°
      - 59.0
      - 63.2
      - 51.8
      - model, model bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - lock_time
      - ≤ 30 µs
      - 22.08
      - 22.20
      - 22.64
      - model, model bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - jitter
      - ≤ 15 ps
      - 26.8, missed
      - 27.6, missed
      - 26.2, missed
      - estimate, jitter bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - jitter_stretch
      - ≤ 12 ps
      - 26.8, missed
      - 27.6, missed
      - 26.2, missed
      - estimate, stretch goal, gates nothing
-     - CI 9f921ae
+     - CI 3dd5e11
    * - lock_tt
      - locked
      - locked, no slip
      - tt only
      - tt only
      - extracted, loop bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - lock
      - locked
      - locked, no slip
      - locked, no slip
      - locked, no slip
      - extracted, loop bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - ref_spur
      - ≤ −32 dBc
      - −60.6
      - −55.8
-     - −51.3
+     - −68.5
      - extracted, loop bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - static_phase_error
      - ≤ 150 ps
      - 13.5
      - 7.7
-     - 19.3
+     - 26.1
      - extracted, loop bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - static_phase_error_mismatch
      - ≤ 150 ps
      - 67.2, worst of 5 samples (19.8, 67.2, 35.1, 19.9, 44.3)
      - tt only
      - tt only
      - extracted, lock_mismatch bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - power
      - ≤ 16 mW at tt
      - 9.06
      - 6.90, not bound
-     - 11.90, not bound
+     - 11.88, not bound
      - extracted, loop bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - model_agreement
      - ≤ 20 %
      - 3.10
      - 2.32
-     - 5.49
+     - 4.19
      - model against extracted, loop bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - logic_failures
      - 0
      - 0 of 14 cases
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - logic_cases
      - ≥ 5
      - 14
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - logic_reset_unknowns
      - 0
      - 0
      - tt only
      - tt only
      - RTL in Icarus, logic bench
-     - CI 9f921ae
+     - CI 3dd5e11
    * - flow_setup_slack
      - ≥ 0 ns
      - 1.300 (slow corner; fast 3.734)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - signoff sim, commit 0317a87 with the flow script
+     - CI 3dd5e11
    * - flow_hold_slack
      - ≥ 0 ns
      - 0.092 (fast corner; slow 0.245)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - signoff sim, commit 0317a87 with the flow script
+     - CI 3dd5e11
    * - flow_violations
      - 0
      - 0
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - signoff sim, commit 0317a87 with the flow script
+     - CI 3dd5e11
    * - flow_derate
      - ≥ 5 %
      - 5
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - signoff sim, commit 0317a87 with the flow script
+     - CI 3dd5e11
 
 The lock, spur, static phase error and power rows come from the whole transistor loop at N = 16 (800 MHz),
 started from the searched band with preset released at a placed phase error and judged cycle by cycle at the
@@ -627,7 +627,7 @@ Jitter budget
 -------------
 
 The jitter row is an estimate from the ring's simulated impulse sensitivity functions and the blocks' device
-noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz (CI run of 9f921ae, jitter bench, tt).
+noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz (CI run of 3dd5e11, jitter bench, tt).
 The contributions add as a root sum of squares.
 
 .. list-table::
@@ -700,7 +700,7 @@ block its schematic, as in the loop bench. The power of clk_out's load cell is n
      - 9.064
      - limit 16 mW
 
-The total agrees with the loop bench's 9.06 mW at tt (CI run of 9f921ae) to within 0.1 %. Both read the same
+The total agrees with the loop bench's 9.06 mW at tt (CI runs of 9f921ae and 3dd5e11) to within 0.1 %. Both read the same
 supply of the same loop in lock in band 11, over 10 reference cycles here and over the settled window there.
 The filter draws no supply current; its figure is the 1 TΩ shunt that the loop deck places on every node for
 convergence (1.8 pA). The pfd figure includes the squaring stages on both clock inputs, and each outbuf's
@@ -748,8 +748,8 @@ of the reference period on each side, counted from the clock's mean arrival at t
    * - area
      - 11 461 µm² of cells, 49 % of a 25 525 µm² die
 
-The figures come from ``signoff sim`` of the flow bench on commit 0317a87 with the flow script, on one core in
-329 CPU seconds. A second reading extracts the routed layout again with the kit's own RC rules for each corner
+The figures come from the flow bench in the CI run of commit 3dd5e11, on one core in
+349 CPU seconds. A second reading extracts the routed layout again with the kit's own RC rules for each corner
 and times one corner a session. It gives 1.097 ns of setup slack and 0.101 ns of hold slack, so both readings
 meet the rows. The hold margin is thin.
 
@@ -836,9 +836,9 @@ Each item below stands in the project's pending list, and no release is cut whil
        2.3 to 5.5 %, which bounds the effect on the dynamics.
    * - bringup_behav
      - The d_cosim run of the bring-up code in the behavioural loop (``make bringup-behav``) takes about
-       0.3 CPU-seconds a nanosecond of loop time, so its lock case, 22 µs from reset to locked, runs about two
-       hours. Its results are
-       recorded in the README as far as they ran.
+       0.3 CPU-seconds a nanosecond of loop time. Its lock plan passed (locked at N = 16 after 19.76 µs, illegal
+       N refused), but the search kept band 19 where the band nearest 800 MHz at vmid is 11, and drift was set
+       in lock. The cause was not analysed. The results are in the README as far as they ran.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

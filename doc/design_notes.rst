@@ -536,6 +536,50 @@ slang front end (``SYNTH_HDL_FRONTEND = slang``), so no netlist is converted bef
 - Under ``signoff sim`` nproc gives 1, so the flow runs on one core there (5.2 minutes, 312 CPU seconds); the
   figures are the same as with two cores.
 
+Bring-up code
+-------------
+
+The driver (``sw/clockgen.c``) runs in a thread of its own in both builds. The bus master (``tb/bus_master.sv``)
+takes one operation at a time from a mailbox through the DPI function ``bringup_exchange``, which completes the
+operation in hand and blocks until the program posts the next. The program and the simulator alternate
+strictly, so a run is deterministic, and at no time do two threads compute at once.
+
+- The logic bench's loop model gave no divided clock in Verilator: the first search chose band 0 and returned
+  cal_fail at N = 16. The model schedules each cycle's div_clk edges with several ``div_clk <= #(when_ns) ...``
+  from one variable, and Verilator 5.046 reads a variable intra-assignment delay when the assignment fires, so
+  every edge of a cycle lands at the last one's time and the rise and fall cancel (a three-line test gives 0 rises
+  of 50). ``tb/bringup_tb.sv`` rebuilds the divided clock from the model's
+  ``divider_phase``, sampled half a reference cycle after the model's update, with one blocking delay for each
+  edge, and leaves the model's div_clk unconnected. The model itself is unchanged; a queue of edge times
+  consumed by one process inside it would serve Icarus and Verilator alike.
+- A comment in ``tb/bringup_tb.sv`` that began with the word Verilator was read as a Verilator pragma
+  (BADVLTPRAGMA). It was reworded.
+- ``ngspice vlnggen -CFLAGS -I...`` made ngspice take the flags as its own and stop. Verilator's arguments go
+  after ``--``.
+- vlnggen links only Verilator's objects and its shim into the library, so the DPI functions and the driver were
+  undefined, and d_cosim opens the library with RTLD_NOW. The make rule links the library again with the objects
+  that the same vlnggen run compiled from ``sw/``. vlnggen names the library after the first ``.v`` argument;
+  with SystemVerilog sources only it writes ``.so`` and ``_obj_dir``, which the rule takes as they are.
+- vlnggen's shim reads each output vector with ``1 << i`` on an int, so a vector stays under 32 bits: the model's
+  output vector is 27 bits (the analog controls, done and failed) and its input vector 7.
+- The first deck put the dac bridge's pin list over two lines with a Tcl list's own line break, and ngspice read
+  ``n0`` as a model name (MIF-ERROR, unable to find definition of model n0). The lists are joined.
+- The behavioural ring's fit changed form while the bench was written: the subcircuit's defaults (f0 at
+  band_fit) gave way to ``behav/fit_CORNER.spice``, a model card with a period law. The bench now reads the fit
+  only through the fit bench's ``fit_file``, ``read_fit`` and ``law_period``, and the unreachable run writes a
+  copy of the card with every period of the law divided by the scale (and f_fit multiplied by it), so the next
+  fit drops in.
+- The bus master waits four reference cycles after rst_n before it starts the program, because the logic's
+  reset synchroniser holds its registers for two cycles after rst_n rises and a first write would be lost.
+- Cost: the behavioural deck takes about 330 CPU seconds per simulated microsecond once the ring runs (16 ps
+  mean step, 3.6 Newton iterations a point, 70 % of the time in device loads), about 4300 points per 200 ns
+  before en at the 50 ps step limit. The logic's sequence sets the simulated time: 150 bias cycles, the search
+  and 128 lock cycles, about 19.4 µs from start to locked.
+- In the first d_cosim run of the lock plan (tt, 5804 CPU seconds) the search kept band 19, where the band
+  nearest 800 MHz at vmid is 11 in the fit and transistor benches, and the loop locked with drift set: vint
+  had left the window to pull band 19 up to 800 MHz. The run read the tt fit of that hour, which the fit bench
+  wrote again 25 minutes later, and the cause was not analysed.
+
 Crossings
 ---------
 

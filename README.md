@@ -26,8 +26,9 @@ every item left open, with its reason.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 9f921ae on 22 December (`signoff run`, four
-benches at once on eight cores). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+Every figure below comes from the clean-clone `.ci/run` of commit 3dd5e11 on 22 and 23 December (`signoff run`,
+four benches at once on eight cores). Its figures equal those of the CI run of 9f921ae except the loop at ff,
+which now steps 35 ps at most (design notes, "Loop bench"). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
 every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
 model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
@@ -46,21 +47,18 @@ model with parameters that the same bench characterised at that corner on those 
 | jitter | ≤ 15 ps | 26.8, missed | 27.6, missed | 26.2, missed | estimate, `jitter` |
 | jitter_stretch | ≤ 12 ps | 26.8 | 27.6 | 26.2 | stretch, gates nothing |
 | lock | locked | locked, no slip | locked, no slip | locked, no slip | extracted ring, `loop` |
-| ref_spur | ≤ −32 dBc | −60.6 | −55.8 | −51.3 | extracted ring, `loop` |
-| static_phase_error | ≤ 150 ps | 13.5 | 7.7 | 19.3 | extracted ring, `loop` |
-| power | ≤ 16 mW | 9.06 | (6.90) | (11.90) | extracted ring, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 3.10 | 2.32 | 5.49 | model against the transistor loop, `loop` |
+| ref_spur | ≤ −32 dBc | −60.6 | −55.8 | −68.5 | extracted ring, `loop` |
+| static_phase_error | ≤ 150 ps | 13.5 | 7.7 | 26.1 | extracted ring, `loop` |
+| power | ≤ 16 mW | 9.06 | (6.90) | (11.88) | extracted ring, `loop`, bound at tt |
+| model_agreement | ≤ 20 % | 3.10 | 2.32 | 4.19 | model against the transistor loop, `loop` |
 | static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 67.2 ps (seeds 1 to 5: 19.8, 67.2, 35.1, 19.9, 44.3) | | | extracted ring, `lock_mismatch` |
 | logic_failures | 0 | 0 of 14 cases | | | RTL, `logic` |
 | logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
-| flow_setup_slack | ≥ 0 ns | 1.300 (slow; fast 3.734) | | | routed logic, `flow` (\*) |
-| flow_hold_slack | ≥ 0 ns | 0.092 (fast; slow 0.245) | | | routed logic, `flow` (\*) |
-| flow_violations | 0 | 0 | | | routed logic, `flow` (\*) |
-| flow_derate | ≥ 5 % | 5 | | | the flow's timing, `flow` (\*) |
-
-(\*) From `signoff sim signoff/clockgen.toml flow` on commit 0317a87 with the flow script, which the CI run of
-9f921ae did not have.
+| flow_setup_slack | ≥ 0 ns | 1.300 (slow; fast 3.734) | | | routed logic, `flow` |
+| flow_hold_slack | ≥ 0 ns | 0.092 (fast; slow 0.245) | | | routed logic, `flow` |
+| flow_violations | 0 | 0 | | | routed logic, `flow` |
+| flow_derate | ≥ 5 % | 5 | | | the flow's timing, `flow` |
 
 The model rows cover N = 8 to 16 at every corner. The thinnest margins are the phase margin at ff (51.8° at
 N = 8 in the slowest band, against 50°) and the band overlap at ss (8.2 MHz). The jitter row is missed at
@@ -86,8 +84,8 @@ parameters characterised in the same run.
 
 Evidence of the settled window: at tt from 2.30 µs, worst cycle −30.2 ps, phase drift 8.0 ps, charge-balance
 correction −25.8 ps (preset error 0.20 %, lag −469 ps); at ss from 2.72 µs, worst cycle −47.0 ps, phase drift 11.5
-ps, charge-balance correction −46.7 ps (preset error 1.42 %, lag −1500 ps); at ff from 2.30 µs, worst cycle 23.1
-ps, phase drift 7.7 ps, charge-balance correction −20.1 ps (preset error 0.49 %, lag −888 ps).
+ps, charge-balance correction −46.7 ps (preset error 1.42 %, lag −1500 ps); at ff from 2.30 µs, worst cycle 9.0
+ps, phase drift 0.1 ps, charge-balance correction −19.0 ps (preset error 0.72 %, lag −1307 ps).
 
 The logic bench (Icarus, 1.2 s) runs 14 self-checking cases around a behavioural model of the analog with the
 loop model's typical parameters: lock at N = 8, 12 and 16 (19.0 µs from start to locked), a calibration that
@@ -166,14 +164,17 @@ Runs of 22 December on commit 0317a87 with the fits:
 | kv_hi with gm, drawn / behavioural (MHz/V) | 407.0 / 405.7 | 413.1 / 414.5 | 383.1 / 383.4 |
 | divider delay, drawn / behavioural (ps) | 163.3 / 165.6 | 218.1 / 221.3 | 128.2 / 130.4 |
 | behavioural loop: lock | locked, no slip | locked, no slip | locked, no slip |
-| static phase error, behavioural / transistor (ps) | 25.0 / 13.5 | 15.7 / 7.7 | 26.9 / 19.3 |
-| reference spur, behavioural / transistor (dBc) | −73.9 / −60.6 | −66.0 / −55.8 | −65.8 / −51.3 |
+| static phase error, behavioural / transistor (ps) | 25.0 / 13.5 | 15.7 / 7.7 | 26.9 / 26.1 |
+| reference spur, behavioural / transistor (dBc) | −73.9 / −60.6 | −66.0 / −55.8 | −65.8 / −68.5 |
 | step agreement with the model (%) | 2.82 | 3.33 | 2.42 |
 | CPU of the behavioural loop (s) | 1126 | 1055 | 1147 |
 | CPU of the fit (s) | 429 | 405 | 469 |
 
-The transistor figures are from the CI run of 9f921ae. The behavioural loop's static phase error reads 8 to 11 ps
-above the transistor loop's at every corner, and its spur 10 to 15 dB lower; neither gap was analysed. The
+The transistor figures are from the CI run of 3dd5e11; the behavioural loop ran at 50 ps steps at every corner.
+At tt and ss the behavioural loop's static phase error reads 8 to 11 ps above the transistor loop's and its spur
+10 to 15 dB lower. At ff, where the transistor loop now steps 35 ps at most, the two agree within 1 ps and
+3 dB, and the transistor spur there fell from −51.3 dBc at 50 ps steps to −68.5 dBc, so part of the spur read
+at tt and ss is likely the step's own error. Neither gap was analysed further. The
 behavioural loop costs as much as the transistor loop at tt and ss, because the pumps, detector, bias and
 buffers stay on transistors and the XSPICE divider's events cut the steps at every edge.
 
@@ -197,31 +198,51 @@ bus master and `clockgen_ctrl` with the logic bench's loop model in Verilator, i
 `make bringup-behav` builds the same program, bus master and logic with `ngspice vlnggen` into one d_cosim model
 with one input and one output vector, and runs it in the behavioural loop at tt with the tt fit, through bridges
 with 100 ps edges and a 50 Ω reference. Its lock case runs from reset to locked, about 22 µs of loop time at
-about 0.3 CPU-seconds a nanosecond. Its first run was started at 21:59 on 22 December and had not ended when this
-README was written; what it gave is listed in `signoff/pending` (bringup_behav).
+about 0.3 CPU-seconds a nanosecond. One run of its lock plan (22 December, commit 0317a87 with the bring-up
+code and the tt fit, 5804 CPU seconds, stopped at 20.7 µs when the program ended):
+
+| Case | Result |
+|---|---|
+| lock at N = 16 | ok, band 19, locked 988 reference cycles (19.76 µs) after the start; STATUS 0x0d, so drift was also set |
+| illegal N: 7, 20, 40 | bad_n for each, N read back 16 |
+| unreachable target | run separately (plan 2, the fit scaled so that band 0 gives 560 MHz); not finished when this README was written |
+
+In the transistor and behavioural benches the band nearest 800 MHz at vmid is 11 at tt. The search in this run
+kept band 19, and the loop pulled in with vint far enough from vmid to trip a window comparator; the cause was
+not analysed (listed in `signoff/pending`, bringup_behav).
 
 ### CPU time of the benches
 
-Seconds printed by each bench in the CI run (ngspice's analysis time, which follows wall time when the machine
-is shared, so these read high against process CPU).
+Seconds printed by each bench in the CI run of 3dd5e11 (ngspice's analysis time, which follows wall time when the
+machine is shared, so these read high against process CPU; the flow bench prints its children's CPU time).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring (−40 / 125 °C) | 171 / 163 | 160 / 151 | 185 / 157 |
-| model | 165 | 198 | 302 |
-| drift | 170 | 158 | 208 |
-| jitter | 220 | 198 | 230 |
-| loop | 1035 | 1018 | 1889 |
-| lock_mismatch (5 samples at tt) | 206, 184, 159, 161, 145 | | |
+| ring (−40 / 125 °C) | 187 / 182 | 180 / 179 | 188 / 172 |
+| model | 178 | 283 | 485 |
+| drift | 178 | 162 | 196 |
+| jitter | 225 | 207 | 227 |
+| loop | 1108 | 1052 | 1437 |
+| lock_mismatch (5 samples at tt) | 170, 178, 175, 176, 190 | | |
 | logic (no corner) | about 2 | | |
-| flow (no corner) | 329 (one core, outside the CI run) | | |
-| ring_alone (signoff/ring.toml) | 5 / 6 | 6 / 5 | 6 / 5 |
+| flow (no corner, one core) | 349 | | |
+| ring_alone (signoff/ring.toml) | 5 / 4 | 5 / 4 | 5 / 5 |
 
-The benches print 127 minutes in all; the faults rerun the model and drift benches at every corner and the logic
-bench, 19.8 minutes more, and `signoff/ring.toml` under a minute, so `signoff run` comes to about 147 printed
-minutes, within the 180 CPU-minutes that let CI finish within 120 minutes on two cores. The loop at ff printed
-1889 s, over the specification's 30 minutes a corner (listed). On this machine's eight cores, with four benches at
-once, the CI run took 62 minutes.
+The benches print 134 minutes in all; the faults rerun the model and drift benches at every corner and the logic
+bench, 24 minutes more, and `signoff/ring.toml` under a minute, so `signoff run` comes to about 159 printed
+minutes, within the 180 CPU-minutes that let CI finish within 120 minutes on two cores. The model bench's
+compliance sweep costs 24 s at tt and 195 s at ff, where every point of the sweep needs gmin stepping. The loop
+at ff, which printed 1889 s at 50 ps steps in the CI run of 9f921ae, printed 1437 s at its 35 ps steps, within
+the specification's 30 minutes a corner. On this machine's eight cores, with four benches at once, the CI run
+took 56 minutes.
+
+### Release check
+
+`signoff run signoff/ring.toml --release` was run on commit 3dd5e11 (22 December, one job, 59 s): SIGNOFF PASS
+(pex, lvs, drc, ring_alone_high at every corner and temperature end, and the layout fault caught).
+`signoff run signoff/clockgen.toml --release` was not run. Its jitter row is pending, and an unmet row may stand
+at a release only when the specification's limits file marks it out of reach, which the project's copy does
+not; the run would fail on that row after about 160 CPU-minutes.
 
 ## Interface
 
