@@ -11,8 +11,7 @@ set bringup_unreachable 0.7
 
 # the unreachable run's fit: the corner's fit with every period of the band law divided by scale, and the gains'
 # reference frequency multiplied by it, so that every band and its gains move together
-proc unreachable_fit {scale path} {
-    set source [fit_file]
+proc unreachable_fit {source scale path} {
     set card [read_fit $source]
     set handle [open $source]
     set text [read $handle]
@@ -44,8 +43,8 @@ proc unreachable_fit {scale path} {
 }
 
 # the fastest band at vmid by the corner's fitted law
-proc fastest_band_hz {} {
-    set card [read_fit [fit_file]]
+proc fastest_band_hz {source} {
+    set card [read_fit $source]
     set fastest 0.0
     for {set code 0} {$code < $::bands} {incr code} {
         set fastest [expr {max($fastest, 1.0 / [law_period $card $code])}]
@@ -93,7 +92,7 @@ proc bringup_ngspice {name deck} {
 }
 
 # the logic and the driver between adc and dac bridges; plan selects the program's cases, fit is the ring's
-proc bringup_deck {plan fit osdi} {
+proc bringup_deck {name plan fit osdi} {
     set deck [deck_head "bring-up: clockgen_ctrl, bus master and C driver in d_cosim, behavioural loop, plan $plan"]
     append deck ".include $fit\n.include $::root/spice/clockgen_behav.spice\n.include $::root/behav/div_behav.spice\n"
     append deck "vdd vdd 0 {vdd}\n"
@@ -124,9 +123,19 @@ proc bringup_deck {plan fit osdi} {
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
     # 50 ps steps at most, as in the loop bench; the run stops when the program has finished
-    append deck ".tran 50p $::bringup_stop 0 50p\n.save v(done) v(failed) v(preset) v(en) v(xdut.vint)\n"
+    set vectors {v(en) v(bypass) v(preset) v(rst) v(div_out) v(lo) v(hi) v(done) v(xdut.vint) v(xdut.vmid)
+        v(xdut.vprop) v(xdut.vcm) v(xdut.ictl) v(xdut.vth_lo) v(xdut.vth_hi)}
+    append deck ".tran 50p $::bringup_stop 0 50p\n.save [join $vectors]\n"
     append deck ".control\npre_osdi $osdi\nstop when v(done) > [expr {$::vdd / 2.0}]\nrun\n"
-    append deck "print time\[length(time)-1\]\nrusage\n.endc\n.end\n"
+    append deck "print time\[length(time)-1\]\n"
+    # where vint ends against vmid and the window
+    foreach node {vint vmid vth_lo vth_hi} {
+        append deck "let end_$node = v(xdut.$node)\[length(time)-1\]\nprint end_$node\n"
+    }
+    # waveforms at the 50 ps step; linearize runs on to the .tran stop, so rows after the printed final time are
+    # not simulated
+    append deck "rusage\nlinearize [join $vectors]\nset wr_singlescale\nset wr_vecnames\nwrdata $name.dat [join $vectors]\n"
+    append deck ".endc\n.end\n"
     return $deck
 }
 
@@ -135,7 +144,7 @@ proc bringup_result {name text} {
     set found [dict create]
     foreach key {bringup_failures bringup_cases} {
         if {![regexp -line "^$key = (\\d+)$" $text -> value]} {
-            puts stderr "bench: the program did not finish in $name within [expr {$::bringup_stop * 1e6}] us: see [file join $::dir $name.log]"
+            puts stderr "bench: the program did not finish in $name within [format %g [expr {$::bringup_stop * 1e6}]] us: see [file join $::dir $name.log]"
             exit 1
         }
         dict set found $key $value
@@ -148,17 +157,31 @@ proc bringup_result {name text} {
         exit 1
     }
     dict set found stopped_us [expr {$stopped * 1e6}]
+    foreach node {vint vmid vth_lo vth_hi} {
+        if {![regexp -line "^end_$node = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
+            puts stderr "bench: $name printed no final $node"
+            exit 1
+        }
+        dict set found $node $value
+    }
+    if {[regexp -line {^case \d+, .*: \w+, band (\d+), STATUS (0x[0-9a-f]+), (?:locked )?(\d+) reference cycles} $text -> band status cycles]} {
+        dict set found band $band
+        dict set found status $status
+        dict set found cycles $cycles
+    }
     return $found
 }
 
 proc bringup_bench {} {
-    # the run loads its own copy of the ring, so that a rebuild during the run cannot change it
+    # the runs load their own copies of the ring and its fit, so that a rebuild or a new fit cannot change them
     set osdi [file join $::dir ring_osc.osdi]
     file copy -force [need CLOCKGEN_OSDI] $osdi
-    set fastest [fastest_band_hz]
+    set fit [file join $::dir fit.spice]
+    file copy -force [fit_file] $fit
+    set fastest [fastest_band_hz $fit]
     set scale [expr {$::bringup_unreachable * $::target_hz / $fastest}]
     set scaled [file join $::dir fit_unreachable.spice]
-    unreachable_fit $scale $scaled
+    unreachable_fit $fit $scale $scaled
     figure fastest_band_mhz [expr {$fastest * 1e-6}]
     figure unreachable_scale [expr {$scale}]
     figure unreachable_fastest_band_mhz [expr {$fastest * $scale * 1e-6}]
@@ -166,12 +189,22 @@ proc bringup_bench {} {
     set failures 0
     set cases 0
     set cpu 0
-    foreach {name plan fit} [list lock 1 [fit_file] unreachable 2 $scaled] {
-        set run [bringup_ngspice $name [bringup_deck $plan $fit $osdi]]
+    foreach {name plan card} [list lock 1 $fit unreachable 2 $scaled] {
+        set run [bringup_ngspice $name [bringup_deck $name $plan $card $osdi]]
         set found [bringup_result $name [dict get $run text]]
         incr failures [dict get $found bringup_failures]
         incr cases [dict get $found bringup_cases]
         figure ${name}_stopped_us [dict get $found stopped_us]
+        foreach key {band status cycles} {
+            if {![dict exists $found $key]} {
+                puts stderr "bench: no case line with band, STATUS and cycles in $name"
+                exit 1
+            }
+            figure ${name}_$key [dict get $found $key]
+        }
+        figure ${name}_vint_mv [expr {1e3 * ([dict get $found vint] - [dict get $found vmid])}]
+        figure ${name}_vth_lo_mv [expr {1e3 * ([dict get $found vth_lo] - [dict get $found vmid])}]
+        figure ${name}_vth_hi_mv [expr {1e3 * ([dict get $found vth_hi] - [dict get $found vmid])}]
         figure ${name}_analysis_s [dict get $run analysis_s]
         figure ${name}_cpu_s [dict get $run cpu_s]
         set cpu [expr {$cpu + [dict get $run cpu_s]}]

@@ -52,8 +52,8 @@ static void lock_case(void)
     pump = clockgen_read(CLOCKGEN_PUMP);
     check(result == CLOCKGEN_OK, "clockgen_start returns ok");
     check((status & CLOCKGEN_STATUS_LOCKED) && (status & CLOCKGEN_STATUS_CAL_DONE), "STATUS reads locked and cal_done");
-    check(!(status & (CLOCKGEN_STATUS_CAL_FAIL | CLOCKGEN_STATUS_BAD_N | CLOCKGEN_STATUS_LOST_LOCK)),
-          "STATUS reads no cal_fail, bad_n or lost_lock");
+    check(!(status & (CLOCKGEN_STATUS_CAL_FAIL | CLOCKGEN_STATUS_BAD_N | CLOCKGEN_STATUS_LOST_LOCK | CLOCKGEN_STATUS_DRIFT)),
+          "STATUS reads no cal_fail, bad_n, lost_lock or drift");
     check(n == 16u, "DIV reads back 16");
     check(pump == (16u | (16u << CLOCKGEN_PUMP_INT_SHIFT)), "PUMP reads back 16 and 16");
     printf("case 1, lock at N = 16: %s, band %u, STATUS 0x%02x, locked %u reference cycles (%.2f us) after start: %s\n",

@@ -203,7 +203,7 @@ code and the tt fit, 5804 CPU seconds, stopped at 20.7 µs when the program ende
 
 | Case | Result |
 |---|---|
-| lock at N = 16 | ok, band 19, locked 988 reference cycles (19.76 µs) after the start; STATUS 0x0d, so drift was also set |
+| lock at N = 16 | ok, band 19, locked 988 reference cycles (19.76 µs) after the start; STATUS 0x0d, so drift was also set, which the test program now counts as a failure (it did not then) |
 | illegal N: 7, 20, 40 | bad_n for each, N read back 16 |
 | unreachable target | run separately (plan 2, the fit scaled so that band 0 gives 560 MHz); not finished when this README was written |
 
