@@ -838,7 +838,9 @@ Each item below stands in the project's pending list, and no release is cut whil
      - The d_cosim run of the bring-up code in the behavioural loop (``make bringup-behav``) takes about
        0.3 CPU-seconds a nanosecond of loop time. Its lock plan passed (locked at N = 16 after 19.76 µs, illegal
        N refused), but the search kept band 19 where the band nearest 800 MHz at vmid is 11, and drift was set
-       in lock. The cause was not analysed. The results are in the README as far as they ran.
+       in lock. Its unreachable plan failed: with the ring scaled so that no band reaches 800 MHz at vmid, the
+       loop read locked in band 5. Both point at the loop being pulled while the search counts in that deck.
+       The cause was not analysed. The Verilator run of the same code reports every case right.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

@@ -579,6 +579,10 @@ strictly, so a run is deterministic, and at no time do two threads compute at on
   nearest 800 MHz at vmid is 11 in the fit and transistor benches, and the loop locked with drift set: vint
   had left the window to pull band 19 up to 800 MHz. The run read the tt fit of that hour, which the fit bench
   wrote again 25 minutes later, and the cause was not analysed.
+- The unreachable plan, run on its own with the tt fit's periods scaled by 0.479 (band 0 at 560 MHz at vmid),
+  returned ok: the search kept band 5 and the loop read locked at 800 MHz after 21.56 µs (5929 CPU seconds).
+  With the lock run's band 19, it points at the loop being pulled while the search counts, as if preset or the
+  detector reset did not hold it in this deck. Not analysed; the Verilator run reports every case right.
 
 Crossings
 ---------

@@ -205,11 +205,14 @@ code and the tt fit, 5804 CPU seconds, stopped at 20.7 µs when the program ende
 |---|---|
 | lock at N = 16 | ok, band 19, locked 988 reference cycles (19.76 µs) after the start; STATUS 0x0d, so drift was also set, which the test program now counts as a failure (it did not then) |
 | illegal N: 7, 20, 40 | bad_n for each, N read back 16 |
-| unreachable target | run separately (plan 2, the fit scaled so that band 0 gives 560 MHz); not finished when this README was written |
+| unreachable target | FAIL: with the fit scaled so that band 0 gives 560 MHz at vmid, the search kept band 5 and the loop read locked 1078 reference cycles (21.56 µs) after the start, STATUS 0x09, where cal_fail was due (plan 2 run on its own, 5929 CPU seconds) |
 
-In the transistor and behavioural benches the band nearest 800 MHz at vmid is 11 at tt. The search in this run
-kept band 19, and the loop pulled in with vint far enough from vmid to trip a window comparator; the cause was
-not analysed (listed in `signoff/pending`, bringup_behav).
+In the transistor and behavioural benches the band nearest 800 MHz at vmid is 11 at tt. The search in the lock
+run kept band 19, and the loop pulled in with vint far enough from vmid to trip a window comparator; in the
+unreachable run a band at about 480 MHz by the fit read locked at 800 MHz. Both point at the loop being pulled
+while the search counts, as if preset or the detector reset did not hold it in this deck, but the cause was not
+analysed (listed in `signoff/pending`, bringup_behav). The Verilator run of the same code, with the logic
+bench's model, gives every case right.
 
 ### CPU time of the benches
 
