@@ -300,3 +300,49 @@ def test_ring_stages_take_drain_and_source_in_either_order(tmp_path):
         assert [stages[k]["tail_node"] for k in range(4)] == ["t0", "t1", "t2", "t3"]
         assert [e["name"] for e in stages[0]["tails"]] == ["x0t"]
         assert stages[0]["load"]["name"] == "x0lp"
+
+
+def _shared_lines_netlist(path, wires):
+    """An extracted-style ring: the replica and the tail line on inner nodes, and with wires, wire capacitors
+    that join stage 0's nodes to those lines, as Magic's extraction does."""
+    lines = [".subckt ring vdd vss ictl itail p0 p1 p2 p3 n0 n1 n2 n3"]
+    for k in range(4):
+        inp, inn = (f"n{k - 1}", f"p{k - 1}") if k else ("p3", "n3")
+        lines.append(f"X{k}a p{k} {inp} t{k} vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 mult=8 m=8")
+        lines.append(f"X{k}b t{k} {inn} n{k} vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 mult=8 m=8")
+        lines.append(f"X{k}t vss ictl t{k} vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=16 m=16")
+        lines.append(f"X{k}f t{k} tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=16 m=16")
+        lines.append(f"X{k}lp vdd vbp p{k} vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 mult=3 m=3")
+        lines.append(f"X{k}ln n{k} vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 mult=3 m=3")
+        lines.append(f"X{k}r p{k} vdd vss sky130_fd_pr__res_high_po_0p69 l=1.5")
+        lines.append(f"X{k}c p{k} bp{k} sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 mult=4 m=4")
+        lines.append(f"X{k}s bp{k} band0 vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 mult=4 m=4")
+    # shared lines: ictl diode, tail filter line, replica tail and amplifier
+    lines += ["Xd ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=4 m=4",
+              "Xg itail en tail_gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+              "Xcf tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 mult=4 m=4",
+              "Xrt trep tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 mult=8 m=8",
+              "Xrp vrep vdd trep vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 mult=4 m=4",
+              "Xrl vdd vbp vrep vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 mult=2 m=2",
+              "Xa vbp amo vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5",
+              "Xam amo amm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1"]
+    if wires:
+        lines += ["C1 p0 tail_gate 0.31f", "C2 t0 vbp 0.12f", "C3 n0 amo 0.05f", "C4 bp0 vrep 0.02f",
+                  "C5 t0 trep 0.4f", "C6 p0 vss 2.1f"]
+    lines.append(".ends")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_stage_search_never_walks_through_wire_capacitors(tmp_path):
+    counts = {}
+    for wires in (False, True):
+        path = tmp_path / f"ring_wires_{wires}.spice"
+        _shared_lines_netlist(path, wires)
+        _, stages = noise.ring_stages(str(path))
+        counts[wires] = [len(stages[k]["own"]) for k in range(4)]
+        own = set(stages[0]["own"])
+        assert own == {"x0a", "x0b", "x0t", "x0f", "x0lp", "x0ln", "x0r", "x0c", "x0s"}
+        assert not own & {"xd", "xg", "xcf", "xrt", "xrp", "xrl", "xa", "xam"}
+        assert not any(name.startswith("c") for name in own)
+    # stage k: its pair, both tail devices, two loads, the load resistor, the band capacitor and its switch
+    assert counts[False] == counts[True] == [9, 9, 9, 9]

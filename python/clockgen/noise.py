@@ -142,15 +142,27 @@ def subckt_elements(netlist, cell):
     return ports, elements
 
 
+def is_device(element):
+    """A kit device instance. An extraction's wire capacitors (and any other bare element) are not devices."""
+    return element["name"][0] == "x" and element["model"].lower().startswith("sky130_fd_pr__")
+
+
 def channel(element):
-    """Terminals that carry current through the element (a transistor's gate and bulk do not)."""
+    """Terminals that carry current through a device (a transistor's gate and bulk do not); none for a bare element."""
+    if not is_device(element):
+        return []
     if "fet" in element["model"]:
         return [element["nodes"][0], element["nodes"][2]]
     return element["nodes"][:2]
 
 
 def ring_stages(netlist):
-    """Each stage's own devices, its tail devices and its loads, by connection in the ring subcircuit."""
+    """Each stage's own devices, its tail devices and its loads, by connection in the ring subcircuit.
+
+    A stage is walked from its outputs through device terminals alone, never through a wire capacitor of
+    an extraction, and stops at the ring's ports and supplies. So the devices on the shared lines (the ictl
+    diode, the tail filter, the replica and the low-gain pair) are never a stage's own.
+    """
     ports, elements = subckt_elements(netlist, "ring")
     supplies = {"vdd", "vss"}
     stages = {}
