@@ -318,6 +318,18 @@ jitter bench
   in either order, and the probe took the drain as the node on the ring's output. It now takes a channel as a
   pair of nodes. The estimate at tt on the drawn ring is 26.1 ps (one ``signoff sim`` run on the extracted ring,
   22 December): ring 21.8 ps, gm 10.6 ps, bias 9.6 ps, under 0.5 ps each for the rest.
+- That figure was wrong. The stage search took any element with two nodes as a channel, so on the extracted
+  ring it walked from p0 through the wire capacitors into the replica, the tail filter's line and the ictl
+  line, and booked 1121 elements as stage 0's own devices. Their noise then entered as independent noise at
+  each of the eight nodes, where its sum over the ISF nearly cancels, and left the bias-line route. A stage is
+  now walked through device terminals alone (a transistor's drain and source, a kit resistor's or capacitor's
+  two ends), so each stage holds 34 devices on the drawn ring as on the schematic, and every shared device
+  goes through the tail or load probe. A test gives the search an extracted-style ring whose wire capacitors
+  join stage 0 to the bias lines. The corrected estimate of the design as it stood, at tt on the extracted ring
+  (``signoff sim`` of the jitter bench on commit 408b89b, 240 CPU-s), is 33.4 ps: ring devices on the tail
+  lines 20.7 ps, ring devices on the loads' bias (replica) 20.1 ps, gm 10.7 ps, bias 9.6 ps, the stage
+  devices' own thermal noise 7.6 ps and flicker 3.7 ps, under 0.5 ps each for the pumps, filter, pfd, div and
+  outbuf. The schematic had read 34.3 ps, so the drawn ring is not quieter than its schematic.
 
 Model and drift benches
 -----------------------

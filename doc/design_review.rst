@@ -255,3 +255,86 @@ takes the measured figure, and the ring's bias now settles in 1.1 to 1.6 µs wit
 divider's cells 2 and 3 were static flip-flops (all four are TSPC again, with keepers, from 100 MHz at every
 crossing); gm's Gm rose to 62 µA/V at ss, -40 °C (now within -7.3 to +2.3 % over the window at every crossing,
 ``make crossings``).
+
+Review of the model, logic, corners and drawn ring
+--------------------------------------------------
+
+One reviewer read the built design (netlists, benches, model, logic, driver and documents) and ran short decks
+of its own: the bring-up deck's logic around the fitted behavioural ring with no transistors, the analog blocks
+under the logic's sequence, and the first 1.8 µs of the bring-up deck. A second worker recomputed the jitter
+estimate from the jitter bench's own outputs with its own script and ran three plain transients of the
+free-running drawn ring. Three closed-loop runs outside CI's set locked with no slip, one only after a nodeset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The mixed-signal bring-up deck starts with every logic output at zero, so vprop floats at the operating
+       point and Newton lands on the second root of Rp's resistor expression (vprop 2.69 V, Rp's midpoint
+       -46.7 V), which preset never breaks. The behavioural ring then adds kv_lo·(vprop − vcm) without limit
+       and the search keeps band 19 where band 11 is nearest.
+     - serious
+     - The deck's operating point steered as in the analog decks (gmin stepping, gm's nodeset, initial
+       conditions on vprop, vcm and Rp's midpoint), a check of vprop − vcm and vint − vmid and of the kept band
+       at the search's end, and the behavioural low-gain input limited as the drawn pair saturates.
+     - Open, with the logic's next part: the bring-up deck is not repaired yet (``bringup_behav`` in the
+       pending list).
+   * - 32
+     - The lock detector counts frequency only, blind to an error under about 1.6 %, and the search leaves the
+       free-running ring within 0.2 %, so a loop with both pumps dead reads locked and the driver returns OK.
+     - serious
+     - A phase check beside the count (up or dn sampled at a delayed reference edge, clean over a run of
+       cycles), lost_lock on either check, and the driver taking locked only on two polls a window apart.
+     - Open, with the logic's next part (``lock_phase_check`` in the pending list).
+   * - 33
+     - auto_recal moves the band to 32 in the cycle that locked falls, so trial bands run clk_out up to 45 %
+       above its target with one reference cycle of warning.
+     - serious
+     - clk_out held low by a glitch-free gate in its own clock domain whenever the loop is not locked.
+     - Open, with the logic's next part (``clk_out_gate`` in the pending list).
+   * - 34
+     - The jitter bench's stage search took any two-node element as a channel, so on the extracted ring it
+       walked through 961 wire capacitors and booked the replica's and the ictl line's devices as stage 0's own
+       noise. The drawn ring read 26.1 ps where about 33 ps was due.
+     - serious
+     - A stage is walked through device terminals alone, and every shared device goes through its line's
+       probe and sensitivity. The estimator is checked by injection in plain transients.
+     - ``tests/test_noise.py`` (an extracted-style ring whose wire capacitors join a stage to the bias lines),
+       the ``jitter`` bench, and ``make jitter-check``.
+   * - 35
+     - The jitter budget was never designed for. The ring runs 14 to 20 dB above the white-noise bound for its
+       power, and the shared bias lines' flicker reaches past the loop's 1.36 MHz. By the model, a wider loop
+       alone reaches 18 ps at 3.5 MHz, and quieter lines alone do not reach 15 ps either.
+     - serious
+     - A loop of about 3 MHz at N = 16 and bias lines about 6 dB quieter.
+     - jitter at every corner, with the budget by block and the free-running ring's L(1 MHz) and figure of
+       merit printed by the ``jitter`` bench.
+   * - 36
+     - In one closed-loop case the operating point landed on a false root (vmid -1.07 V, vint -1.04 V), and
+       the bench stopped with a message about the divider, which points at the wrong block.
+     - serious
+     - Nodesets on vmid, vcm, vint and vprop in the loop deck, and every transistor deck checks its operating
+       point and fails with that message.
+     - The ``loop`` bench at every corner and a test with a planted false start.
+   * - 37
+     - The loop stepped 50 ps, 25 steps a cycle at 800 MHz, against the 50 that frequency needs. On an ideal
+       reference the detector read 3.3 ps rms of numerical timing noise, and at ff, at 35 ps, the spur fell
+       from -51.3 to -68.5 dBc.
+     - minor
+     - 25 ps steps at every corner, paid for by the wider loop's shorter settling, the reference's period
+       spread printed, and the step comparison extended past the overshoot's peak.
+     - ref_spur and static_phase_error in the ``loop`` bench.
+
+Minor items of that review: a search after auto_recal skips the bias phase, so preset dumps a window-edge Cint
+onto vmid; a DIV write while running takes effect at once with no search and the old pump codes; the logic
+bench's model uses a smooth band law, not the drawn ring's table; the bring-up bench accepted any band. These go
+with findings 31 to 33. The tt fit showed a 5.0 % step between bands 11 and 12, above the plan's 4 %;
+band_gains read Kv_hi 25 to 40 ns after a step while gm still crept (442 against 413 MHz/V settled at ss); the
+plot titles read "schematic" for the drawn ring; the static phase error's charge-balance correction assumed a
+slope of 1 where per-cycle fits gave 1.36 to 1.55; the loop bench did not measure the band it kept.
