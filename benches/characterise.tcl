@@ -193,8 +193,10 @@ proc pump_figures {code_prop code_int {temp ""}} {
     append deck "xfilter vdd 0 vint vprop vcm vmid preset filter\n"
     append deck "xwindow vdd 0 vint ibn3 vth_lo vth_hi lo hi window\n"
     # the operating point finds a resistor expression's false root unless Newton starts from gmin stepping,
-    # and at ff gmin stepping alone found another (vmid at -1.07 V); nodesets at mid-supply steer it
-    append deck ".option noopiter\n"
+    # and at ff gmin stepping alone found another (vmid at -1.07 V); nodesets at mid-supply steer it. With the
+    # 224 uA pump, gmin steps of the default factor 10 landed on Rp's false root (vprop 2.6 to 3.0 V) at four
+    # of five crossings; steps of 2 found the true point at all five
+    append deck ".option noopiter gminfactor=2\n"
     append deck ".nodeset v(vmid)={vdd/2} v(vcm)={vdd/2} v(vint)={vdd/2} v(vprop)={vdd/2}\n"
     # no step limit: the resting ring needs none. The detector's edges need a tight truncation error, or a
     # squaring stage's output crosses in one step of 150 ps and its delay reads 90 ps off.

@@ -94,9 +94,9 @@ proc lock_mismatch_bench {} {
     }
     set shift [reference_shift [file join $::dir tune_trial.dat] $edge 0]
 
-    # The correction takes the design's integral pump, 1.25 uA a code with all its charge reaching Cint. The
+    # The correction takes the design's integral pump, 2.5 uA a code with all its charge reaching Cint. The
     # sample's own pump differs by its mismatch, a few percent of a correction that is itself small.
-    set ii [expr {$::divide * 1.25e-6}]
+    set ii [expr {$::divide * 2.5e-6}]
     set filter [filter_values]
     set seconds [expr {$seconds + [dict get $filter cpu_s]}]
     set cint [dict get $filter cint_f]

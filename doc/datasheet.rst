@@ -93,10 +93,10 @@ Analog macro ``clockgen``:
      - divide ratio N
    * - prop0 to prop4
      - in
-     - proportional pump code, Ip = code × 6 µA
+     - proportional pump code, Ip = code × 14 µA
    * - int0 to int4
      - in
-     - integral pump code, Ii = code × 1.25 µA
+     - integral pump code, Ii = code × 2.5 µA
    * - clk_out
      - out
      - output clock, full swing

@@ -21,17 +21,17 @@ C {devices/lab_pin.sym} 400 230 0 0 {name=l4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 200 0 0 {name=CI3 model=cap_mim_m3_1 W=29.6 L=29.6 MF=7 spiceprefix=X}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l5 lab=vint}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l6 lab=vss}
-T {cp 0.5 pf} 660 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CP model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+T {cp 0.3 pf: pole at 28 mhz with rp, 8 times the widest loop} 660 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CP model=cap_mim_m3_1 W=11.7 L=11.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 0 {name=l7 lab=vprop}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l8 lab=vcm}
-T {rp 13.6 k, the bias block's high:xhigh mix} 860 110 0 0 0.2 0.2 {}
-T {so ip times rp tracks} 860 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 200 0 0 {name=RPX L=0.74 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+T {rp 18.3 k, the bias block's high:xhigh mix} 860 110 0 0 0.2 0.2 {}
+T {so ip times rp tracks; gain from rp, as more units load vprop} 860 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 900 200 0 0 {name=RPX L=1.01 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 170 0 0 {name=l9 lab=vprop}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l10 lab=rpm}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RPH L=22.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 200 0 0 {name=RPH L=31.02 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l12 lab=rpm}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l13 lab=vcm}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l14 lab=vss}

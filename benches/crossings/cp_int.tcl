@@ -25,11 +25,11 @@ let down_ua = -down_ua
 }][figure_lines {up_ua down_ua off_ua}]\n[ended]
 }
 
-# each within 30 % of 16 x 1.25 µA, matched within 5 %, off below 1 % of it
+# each within 30 % of 16 x 2.5 µA, matched within 5 %, off below 1 % of it
 proc cp_int_judge {found} {
     need $found up_ua down_ua off_ua
     dict with found {}
-    set nominal [expr {16 * 1.25}]
+    set nominal [expr {16 * 2.5}]
     set match [expr {200.0 * ($up_ua - $down_ua) / ($up_ua + $down_ua)}]
     set text [format "up %.2f µA, down %.2f µA, up - down %+.1f %% at 0.9 V, %.3f µA off" $up_ua $down_ua $match $off_ua]
     set fine [expr {abs($up_ua / $nominal - 1) <= 0.3 && abs($down_ua / $nominal - 1) <= 0.3 && abs($match) <= 5 \

@@ -259,8 +259,8 @@ not; the run would fail on that row after about 160 CPU-minutes.
 | bypass | in | shorts the ring's tail filter and precharges vmid, from en until the band search starts |
 | band0 to band5 | in | ring band code, 0 fastest |
 | n0 to n4 | in | divide ratio N |
-| prop0 to prop4 | in | proportional pump code, Ip = code × 6 µA |
-| int0 to int4 | in | integral pump code, Ii = code × 1.25 µA |
+| prop0 to prop4 | in | proportional pump code, Ip = code × 14 µA |
+| int0 to int4 | in | integral pump code, Ii = code × 2.5 µA |
 | clk_out | out | output clock, full swing |
 | div_out | out | divided clock, to the logic |
 | lo, hi | out | vint below vth_lo, above vth_hi |
