@@ -238,6 +238,22 @@ power-budget: $(POWER_CELLS)
 	    tclsh $(CURDIR)/benches/bench.tcl power > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
 # power (end)
 
+# jitter check (begin)
+# the jitter bench's sensitivities and ISF at tt against injections into the free-running ring, outside CI; it
+# writes signoff's header for the corner and its start-up file as behav-fit does, and its cells are signoff's
+# for the jitter bench: the drawn ring's merged extraction and every other block's schematic
+JITTER_CHECK := build/jitter_check
+
+.PHONY: jitter-check
+
+jitter-check: netlists layout $(BEHAV)/cells.spice $(BEHAV)/.spiceinit $(BEHAV)/header_tt.spice
+	@mkdir -p $(JITTER_CHECK)/tt
+	cd $(JITTER_CHECK)/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HEADER=$(CURDIR)/$(BEHAV)/header_tt.spice \
+	    SIGNOFF_NETLIST=$(CURDIR)/$(BEHAV)/cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
+	    SIGNOFF_VDD=$(word 2,$(BEHAV_tt)) SIGNOFF_TEMP=$(word 3,$(BEHAV_tt)) \
+	    tclsh $(CURDIR)/benches/bench.tcl jitter_check > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
+# jitter check (end)
+
 # flow (begin)
 # clockgen_ctrl through the stock OpenROAD flow at the slow and fast corners; figures in build/flow/figures.txt
 .PHONY: flow
