@@ -17,22 +17,25 @@ def known_isf(rows=24):
     return 1e3 * (np.sin(2 * np.pi * phase) + 0.05 + 0.2 * np.cos(4 * np.pi * phase))
 
 
-def modulated_edges(peak, freq, start, lag=0.0, stop=600e-9):
-    """Edges of a clock whose frequency is f0 + peak sin(2 pi freq (t - start) - lag) from start."""
+def modulated_edges(peak, freq, start, lag=0.0, stop=600e-9, drift=0.0):
+    """Edges of a clock whose frequency is f0 + peak sin(2 pi freq (t - start) - lag) from start, and drifts
+    by drift Hz/s."""
     f0 = 1 / PERIOD
     t = np.arange(0, stop, PERIOD / 400)
     theta = 2 * np.pi * freq * (t - start) - lag
-    deviation = np.where(t > start, peak * np.sin(theta), 0.0)
+    deviation = np.where(t > start, peak * np.sin(theta), 0.0) + drift * t
     phase = np.concatenate([[0.0], np.cumsum((f0 + deviation[1:]) * np.diff(t))])
     return np.interp(np.arange(1, int(phase[-1])), phase, t)
 
 
 def test_tone_gives_the_peak_and_lag():
-    edges = modulated_edges(5e6, 4e6, 30e-9, lag=math.radians(10))
+    # a drift of 1 MHz over the window, which a line alone would read into the tone
+    edges = modulated_edges(5e6, 4e6, 30e-9, lag=math.radians(10), drift=1e6 / 345e-9)
     found = inject.tone(edges, 4e6, 30e-9, 60e-9, 405e-9)
     assert found["peak_hz"] == pytest.approx(5e6, rel=2e-3)
     assert found["phase_deg"] == pytest.approx(-10, abs=0.3)
-    assert found["mean_hz"] == pytest.approx(1 / PERIOD, rel=1e-5)
+    # the mean at the window's middle, 232.5 ns
+    assert found["mean_hz"] == pytest.approx(1 / PERIOD + 1e6 * 232.5 / 345, rel=1e-5)
 
 
 def test_tone_refuses_a_short_window():

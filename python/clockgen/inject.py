@@ -29,8 +29,9 @@ def tone(edges, freq, start, t_from, t_to):
 
     A deviation P sin(theta) + Q cos(theta), theta = 2 pi freq (t - start), moves the edges by
     (P cos(theta) - Q sin(theta)) / (2 pi freq f0). The edges are fitted by a quadratic in their count (the mean
-    period and a slow drift) and those two terms, which weighs the timing error of each edge once, where cycle
-    frequencies would difference it. Returns the mean frequency, the deviation's peak, its phase against the
+    period and the ring's slow drift after start-up) and those two terms, which weighs the timing error of each
+    edge once, where cycle frequencies would difference it; a window of a period or more keeps the quadratic
+    and the two terms apart. Returns the mean frequency, the deviation's peak, its phase against the
     drive (degrees, positive leading) and the rms of the fit's residual in time.
     """
     edges = window(edges, t_from, t_to, 20)
@@ -38,12 +39,12 @@ def tone(edges, freq, start, t_from, t_to):
     if np.ptp(theta) < 2 * np.pi:
         raise InjectError(f"the window holds {np.ptp(theta) / (2 * np.pi):.2f} periods of the drive, 1 or more needed")
     k = np.arange(len(edges)) - (len(edges) - 1) / 2
-    matrix = np.column_stack([np.ones_like(k), k, np.cos(theta), np.sin(theta)])
+    matrix = np.column_stack([np.ones_like(k), k, k ** 2, np.cos(theta), np.sin(theta)])
     solution, *_ = np.linalg.lstsq(matrix, edges, rcond=None)
     residual = edges - matrix @ solution
     f0 = 1 / solution[1]
     scale = 2 * np.pi * freq * f0
-    in_phase, quadrature = solution[2] * scale, -solution[3] * scale
+    in_phase, quadrature = solution[3] * scale, -solution[4] * scale
     return {"mean_hz": float(f0), "peak_hz": float(math.hypot(in_phase, quadrature)),
             "phase_deg": float(math.degrees(math.atan2(quadrature, in_phase))),
             "residual_s": float(np.sqrt(np.mean(residual ** 2)))}
