@@ -141,11 +141,19 @@ proc jitter_check_bench {} {
         --period $period --from [expr {$::jitter_start - 2e-9}] --to $kicks_end --knot 10e-9 \
         --out [file join $::dir isf.txt]]
     set isf_mean [need_key $shape isf_mean_p0 isf]
+    # the charge of p0's kicks as the deck draws them, against the charge that the ISF is divided by
+    set charge [inject_tool kicks [file join $::dir kicks.sp] --kicks [file join $::dir kicks.txt] \
+        --source ikick_p0 --target p0]
+    set booked [need_key $charge booked_c kicks]
+    set drawn [need_key $charge drawn_c kicks]
     figure band $band
     figure f_band_mhz [expr {$f0 / 1e6}]
     figure hz_per_a_ictl $hz_per_a_ictl
     figure isf_mean_p0 $isf_mean
     figure isf_rms_p0 [need_key $shape isf_rms_p0 isf]
+    figure kick_booked_fc [expr {$booked * 1e15}]
+    figure kick_drawn_fc [expr {$drawn * 1e15}]
+    figure kick_drawn_ratio_db [expr {20 * log10($drawn / $booked)}]
     figure cpu_bench_s $cpu
 
     # 1: sine into ictl against hz_per_a into ictl
@@ -164,11 +172,15 @@ proc jitter_check_bench {} {
 
     # 2: sine into p0 against the mean of p0's ISF: f0 times mean(ISF) times the current, later edges slower
     lassign [tone_run tone_p0 $band p0 $::node_amplitudes] found seconds
+    set p0_predicted [dict create]
+    set p0_measured [dict create]
     set cpu [expr {$cpu + $seconds}]
     set index 0
     foreach amplitude $::node_amplitudes {
         set name p0_sine[expr {$index + 1}]
         set predicted [expr {-$f0 * $isf_mean * $amplitude}]
+        dict set p0_predicted [expr {$index + 1}] $predicted
+        dict set p0_measured [expr {$index + 1}] [need_key $found window${index}_peak_hz tone]
         figure ${name}_ua [expr {$amplitude * 1e6}]
         compare $name [need_key $found window${index}_peak_hz tone] $predicted mhz 1e-6
         # phase against the predicted deviation's sign: near 0 where the sign agrees
@@ -180,6 +192,8 @@ proc jitter_check_bench {} {
         figure ${name}_residual_ps [expr {[need_key $found window${index}_residual_s tone] * 1e12}]
         incr index
     }
+    # the same with the ISF divided by the kicks' charge as drawn
+    compare p0_sine2_drawn [dict get $p0_measured 2] [expr {[dict get $p0_predicted 2] * $booked / $drawn}] mhz 1e-6
     figure cpu_p0_sine_s $seconds
 
     # 3: seeded white noise into p0 against the integral of p0's ISF squared times the noise's density
@@ -202,6 +216,10 @@ proc jitter_check_bench {} {
     # p0's ISF fitted to the noise run's edges, against the kicks' ISF
     compare noise_isf_rms [need_key $found noise_isf_rms noise] [need_key $found kick_isf_rms noise] s_per_c 1
     figure noise_isf_mean_s_per_c [need_key $found noise_isf_mean noise]
+    # the same with the ISF divided by the kicks' charge as drawn
+    compare noise_period_jitter_drawn [need_key $found accumulated1_s noise] [expr {$predicted * $booked / $drawn}] ps 1e12
+    compare noise_isf_rms_drawn [need_key $found noise_isf_rms noise] \
+        [expr {[need_key $found kick_isf_rms noise] * $booked / $drawn}] s_per_c 1
     figure noise_isf_residual_ps [expr {[need_key $found noise_isf_residual_s noise] * 1e12}]
     figure noise_quiet_period_jitter_ps [expr {[need_key $found quiet_period_jitter_s noise] * 1e12}]
     figure cpu_noise_s $seconds

@@ -142,3 +142,17 @@ def test_noise_command_on_a_ring_of_known_isf(tmp_path, capsys):
     assert lines["regression_gain"] == pytest.approx(1.0, rel=0.02)
     assert lines["noise_isf_rms"] == pytest.approx(lines["kick_isf_rms"], rel=0.02)
     assert lines["noise_isf_mean"] == pytest.approx(lines["kick_isf_mean"], abs=0.02 * lines["kick_isf_rms"])
+
+
+def test_kick_charge_as_drawn(tmp_path, capsys):
+    # two trapezoids of 0.1875 mA, 2 ps ramps and 8 ps flat: 1.875 fC each, booked as 1.5 fC
+    deck = tmp_path / "kicks.sp"
+    deck.write_text("* kicks\nikick_p0 0 p0 pwl(0 0 1e-9 0 1.002e-9 0.0001875 1.010e-9 0.0001875 1.012e-9 0 "
+                    "2e-9 0 2.002e-9 0.0001875 2.010e-9 0.0001875 2.012e-9 0)\n.end\n")
+    kicks = tmp_path / "kicks.txt"
+    kicks.write_text("1.006e-9 p0 1.5e-15\n2.006e-9 p0 1.5e-15\n3e-9 vdd 4e-13\n")
+    assert inject.main(["kicks", str(deck), "--kicks", str(kicks), "--source", "ikick_p0", "--target", "p0"]) == 0
+    lines = {name: float(x) for name, x in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert lines["kicks"] == 2
+    assert lines["booked_c"] == pytest.approx(1.5e-15)
+    assert lines["drawn_c"] == pytest.approx(1.875e-15)

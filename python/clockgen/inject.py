@@ -1,10 +1,11 @@
 import argparse
 import math
+import re
 import sys
 
 import numpy as np
 
-from . import isf, measure
+from . import isf, measure, noise
 
 
 class InjectError(ValueError):
@@ -155,6 +156,21 @@ def isf_from_noise(edges, t, current, reference, rows):
     return solution[2:] * scale, float(np.sqrt(np.mean(residual ** 2)))
 
 
+def pwl_charge(deck, source):
+    """Area of a PWL source's waveform in a deck, its charge for a current source."""
+    match = re.search(rf"^{re.escape(source)}\s+\S+\s+\S+\s+pwl\(([^)]*)\)", deck, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise InjectError(f"the deck has no PWL source {source}")
+    try:
+        values = np.array([float(token) for token in match.group(1).split()])
+    except ValueError:
+        raise InjectError(f"{source}'s PWL points are not numbers") from None
+    if len(values) % 2 or len(values) < 4:
+        raise InjectError(f"{source}'s PWL has no pairs of points")
+    t, v = values[0::2], values[1::2]
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1]) / 2))
+
+
 def read_column(path, node):
     table = isf.read_isf(path)
     return np.asarray(table.column(node), float), table.phase
@@ -209,6 +225,21 @@ def _noise(arguments):
     return 0
 
 
+def _kicks(arguments):
+    try:
+        with open(arguments.deck) as file:
+            deck = file.read()
+    except OSError as error:
+        raise InjectError(f"{arguments.deck}: {error.strerror}") from None
+    booked = [amount for _, target, amount in noise.read_kicks(arguments.kicks) if target == arguments.target]
+    if not booked:
+        raise InjectError(f"{arguments.kicks}: no kick of {arguments.target}")
+    print(f"kicks = {len(booked)}")
+    print(f"booked_c = {np.mean(booked):.6g}")
+    print(f"drawn_c = {pwl_charge(deck, arguments.source) / len(booked):.6g}")
+    return 0
+
+
 def window_argument(text):
     try:
         start, t_from, t_to = (float(field) for field in text.split(":"))
@@ -229,26 +260,32 @@ def main(argv=None):
     sine.add_argument("--window", type=window_argument, action="append", required=True,
                       help="START:FROM:TO, s: the drive's zero phase and the fit's window")
     sine.set_defaults(run=_tone)
-    noise = commands.add_parser("noise", help="period and accumulated jitter at a held white current, "
+    white = commands.add_parser("noise", help="period and accumulated jitter at a held white current, "
                                 "against the ISF's prediction")
-    noise.add_argument("file")
-    noise.add_argument("--node", required=True, help="the clock")
-    noise.add_argument("--current", required=True, help="the injected current's vector, A")
-    noise.add_argument("--reference-p", required=True, help="the ring node of the ISF's phase")
-    noise.add_argument("--reference-n", required=True, help="its complement")
-    noise.add_argument("--isf", required=True)
-    noise.add_argument("--target", required=True, help="the ISF column of the node that takes the current")
-    noise.add_argument("--sigma", type=float, required=True, help="the samples' rms, A")
-    noise.add_argument("--hold", type=float, required=True, help="each sample's hold, s")
-    noise.add_argument("--from", dest="t_from", type=float, required=True)
-    noise.add_argument("--to", dest="t_to", type=float, required=True)
-    noise.add_argument("--quiet-from", type=float, required=True, help="window before the noise starts, s")
-    noise.add_argument("--quiet-to", type=float, required=True)
-    noise.add_argument("--spans", type=int, default=8, help="accumulate over 1 to this many periods")
-    noise.add_argument("--regression-span", type=int, default=32,
+    white.add_argument("file")
+    white.add_argument("--node", required=True, help="the clock")
+    white.add_argument("--current", required=True, help="the injected current's vector, A")
+    white.add_argument("--reference-p", required=True, help="the ring node of the ISF's phase")
+    white.add_argument("--reference-n", required=True, help="its complement")
+    white.add_argument("--isf", required=True)
+    white.add_argument("--target", required=True, help="the ISF column of the node that takes the current")
+    white.add_argument("--sigma", type=float, required=True, help="the samples' rms, A")
+    white.add_argument("--hold", type=float, required=True, help="each sample's hold, s")
+    white.add_argument("--from", dest="t_from", type=float, required=True)
+    white.add_argument("--to", dest="t_to", type=float, required=True)
+    white.add_argument("--quiet-from", type=float, required=True, help="window before the noise starts, s")
+    white.add_argument("--quiet-to", type=float, required=True)
+    white.add_argument("--spans", type=int, default=8, help="accumulate over 1 to this many periods")
+    white.add_argument("--regression-span", type=int, default=32,
                        help="periods over which the measured and predicted delays are compared")
-    noise.add_argument("--rows", type=int, default=24, help="phases of the ISF fitted to the noise run")
-    noise.set_defaults(run=_noise)
+    white.add_argument("--rows", type=int, default=24, help="phases of the ISF fitted to the noise run")
+    white.set_defaults(run=_noise)
+    kicks = commands.add_parser("kicks", help="charge of a node's kicks as drawn in the deck and as booked")
+    kicks.add_argument("deck")
+    kicks.add_argument("--kicks", required=True, help="the kick file, lines 'time target amount'")
+    kicks.add_argument("--source", required=True, help="the kicks' current source in the deck")
+    kicks.add_argument("--target", required=True)
+    kicks.set_defaults(run=_kicks)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
