@@ -453,6 +453,82 @@ and device noise) at tt on the schematic, in the order tried; the design keeps t
   tails whose source is on vss, so it must change first), longer stage tails with their drift understood, and
   more ring current or a wider loop against the stage's own thermal noise (9.8 ps at tt alone).
 
+Jitter check by injection
+-------------------------
+
+``make jitter-check`` (outside CI) runs the jitter bench's own band search, tuning steps and kicks at tt and
+then three plain transients of the bench's free-running oscillator (bias, gm, the drawn ring's merged
+extraction, both outbufs and the divider) at the same band, 10, 826.9 MHz: a sine current into ictl, a sine
+current into p0, and gaussian samples held 48 ps each (trrandom, the header's seed 1) into p0. It prints each
+comparison and judges none. One run on commit 133a2ec, 1077 CPU-s (bench runs 259, ictl sine 233,
+p0 sine 255, noise 330):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injection
+     - Measured
+     - Predicted
+     - Ratio
+   * - ictl, 1 µA at 4 MHz
+     - 3.750 MHz peak, phase −6.7°
+     - 3.781 MHz (tuning step, 3.781 MHz/µA)
+     - −0.07 dB
+   * - ictl, 2 µA at 4 MHz
+     - 7.503 MHz peak, phase −6.7°
+     - 7.562 MHz
+     - −0.07 dB
+   * - p0, 5 µA at 4 MHz
+     - 0.2076 MHz peak, phase +0.9°
+     - 0.1985 MHz (f0 times p0's mean ISF, −48.0 s/C)
+     - +0.39 dB
+   * - p0, 10 µA at 4 MHz
+     - 0.4157 MHz peak, phase +1.0°
+     - 0.3971 MHz
+     - +0.40 dB
+   * - p0, white, 8 µA rms: period jitter
+     - 1.416 ps
+     - 1.760 ps (p0's ISF, rms 920.5 s/C)
+     - −1.89 dB
+   * - the same, over 4 periods
+     - 2.744 ps
+     - 3.520 ps
+     - −2.16 dB
+   * - the same, delay over 32 periods against the ISF's
+     - gain 0.816, correlation 0.981
+     - 1
+     - −1.77 dB
+   * - p0's ISF fitted to the noise run
+     - rms 741 s/C
+     - 921 s/C (kicks)
+     - −1.89 dB
+   * - period jitter, fitted ISF and p0 at 10 µA, with the ISF divided by the kicks' charge as drawn
+     - 1.416 ps, 741 s/C; 0.4157 MHz
+     - 1.408 ps, 736 s/C; 0.3177 MHz
+     - +0.05, +0.05; +2.34 dB
+
+- The ictl sine's lag of 6.7° at 4 MHz is the ictl line's answer (a first-order lag of about 4.7 ns); its
+  cosine accounts for −0.06 of the −0.07 dB. The model takes the tail-line sensitivity as flat; by this lag it
+  falls 3 dB by about 34 MHz.
+- Two amplitudes agree within 0.01 dB for each sine, so both stay linear.
+- The kicked ISF read 1.9 dB high against white current into p0. Cause: the jitter bench draws each kick
+  as a trapezoid of kick_charge / kick_width (187.5 µA) with 2 ps ramps and 8 ps flat, which carries 1.875 fC
+  where 1.5 fC is booked, +1.94 dB at every node and at vdd. With the drawn charge the noise run agrees within
+  0.05 dB. Kicks 3.618 periods apart with 3 cycles of settling gave the same ISF (rms 915 against 920 s/C, one
+  run of the bench's kick_run outside the target, 302 CPU-s), so spacing and settling are not the cause. Fix, in the jitter bench:
+  book each kick's charge as drawn, or size its height so that the trapezoid carries kick_charge. The stage
+  devices' own noise, which enters through the ISF, is then about 1.9 dB lower; the tail and load lines,
+  which enter through the tuning sensitivities, are not affected.
+- With the drawn charge, p0's ISF mean (−38.4 s/C) reads 2.3 dB below the sine into p0 (−50.2 s/C). The mean
+  is 5 % of the ISF's rms and weighs the stage devices' flicker; the cause was not analysed.
+- The clock's cycle frequencies carry about 1 ps of numerical error in each edge at the tone runs' 20 ps
+  step (a three-cycle pattern), which swamped the p0 sine's 0.2 MHz: the tone is fitted to the edge times,
+  where that error enters once, with a quadratic for the ring's slow drift after start-up (a line alone read
+  +0.62 and +0.29 dB at 5 and 10 µA).
+- Over a single period the measured delay correlates with the ISF's prediction by 0.44 only: the ring
+  spreads each sample's answer over the next cycle or two. The period jitter is printed beside the
+  accumulated jitter over 4 periods and the regression over 32.
+
 Behavioural ring and divider at tt, ss and ff
 ---------------------------------------------
 

@@ -73,6 +73,13 @@ difference was not analysed.
 gm 0.56, bias 0.42, the two outbufs 0.38 and 0.35, cp_prop 0.23, cp_int 0.10, div 0.09, window 0.07, pfd 0.04,
 9.06 mW in all (one run of 22 December on commit 0317a87 with the bench, drawn ring, other blocks schematic).
 
+`make jitter-check` runs the jitter bench's tuning and kick transients at tt and injects small currents into
+the free-running drawn ring (one run on commit 133a2ec, drawn ring, other blocks schematic, 1077 CPU-s). A
+sine into ictl agrees with the bench's tuning sensitivity within 0.07 dB. Seeded white noise into p0 gives
+1.9 dB less jitter than p0's ISF predicts: the bench's kicks carry 1.875 fC where 1.5 fC is booked, and with
+the drawn charge the two agree within 0.05 dB. A sine into p0 then reads 2.3 dB above the ISF's mean (design
+notes, "Jitter check by injection").
+
 The loop bench runs the whole transistor loop at N = 16 from the searched band, preset and released with a
 phase error placed from the measured preset frequency error, and judges lock cycle by cycle over at least 32
 reference cycles (within 100 ps, drift under 20 ps, no slip from release). The static phase error is the
@@ -373,6 +380,7 @@ means that everything that failed is on the pending list.
 | `make behav-fit` | fits the behavioural ring and divider at tt, ss and ff and writes `behav/fit_CORNER.spice` |
 | `make behav-loop CORNER=X` | the behavioural loop at one corner (ring and divider behavioural, every other block on transistors) |
 | `make power-budget` | the transistor loop at tt in lock with each block's supply measured alone |
+| `make jitter-check` | the jitter bench's tuning sensitivity and ISF at tt against sine and seeded noise currents injected into the free-running drawn ring |
 | `make bringup` | the C driver through the bus master around the logic bench's loop model in Verilator (in `make check`) |
 | `make bringup-behav` | the same code and logic in d_cosim, in the behavioural loop at tt |
 
