@@ -87,6 +87,18 @@ proc kicked_oscillator {vint_node vprop_node supply} {
     return $text
 }
 
+# the oscillator with the ring's own supply pin through vring, whose current gives the ring's power; the bias
+# block's itail and gm's ictl come from their own supply pins
+proc supplied_oscillator {vint_node vprop_node} {
+    set text [oscillator $vint_node $vprop_node]
+    set count [regsub -line {^(xring) vdd } $text {\1 vdd_ring } text]
+    if {$count != 1} {
+        puts stderr "bench: the oscillator's ring line does not start 'xring vdd'"
+        exit 1
+    }
+    return "${text}vring vdd vdd_ring 0\n"
+}
+
 # a train of trapezoid pulses of height over a base, one at each time
 proc pulse_train {times base height} {
     set rise 2e-12
@@ -112,7 +124,7 @@ proc tuning_run {band load_gate} {
     }
     set stop $at
     set deck [deck_head "period and tuning steps at band $band"]
-    append deck [oscillator vint vprop]
+    append deck [supplied_oscillator vint vprop]
     append deck [bus_sources band $band 6]\n[bus_sources n $::divide 5]\n
     set ramp 1e-9
     foreach {kind source nodes size} [list ictl istep_ictl {0 ictl} $::ictl_step load istep_load [list 0 $load_gate] \
@@ -122,7 +134,7 @@ proc tuning_run {band load_gate} {
         dict set steps $kind [expr {$at + $ramp}]
     }
     append deck ".tran 20p [spice_number $stop] 0 20p\n"
-    set vectors "v(p0) v(p1) v(p2) v(p3) v(q0) v(q1) v(q2) v(q3) v(vmid) v(vcm) v(clk_out) v($load_gate)"
+    set vectors "v(p0) v(p1) v(p2) v(p3) v(q0) v(q1) v(q2) v(q3) v(vmid) v(vcm) v(clk_out) v($load_gate) i(vring)"
     append deck ".save $vectors\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata tuning.dat $vectors\nrusage\n.endc\n.end\n"
     return [list [run_ngspice tuning $deck] $steps]
@@ -376,10 +388,16 @@ proc jitter_bench {} {
     set cpu [expr {$cpu + $seconds}]
     set tuning_data [file join $::dir tuning.dat]
     set levels [noise_tool levels $tuning_data --from 20e-9 --to $::steps_from --points $::phase_points \
-        --mean v(vmid) --mean v(vcm)]
+        --mean v(vmid) --mean v(vcm) --mean i(vring)]
     set period [need_key $levels period_s levels]
     set vmid [need_key $levels mean_v_vmid levels]
     set vcm [need_key $levels mean_v_vcm levels]
+    # the ring's supply power at the band, free-running at vmid, over the same settled window as the levels
+    set ring_power [expr {$::vdd * [need_key $levels mean_i_vring levels]}]
+    if {!($ring_power > 0)} {
+        puts stderr "bench: the ring's supply power is [format %.3g $ring_power] W"
+        exit 1
+    }
     set mean 0
     for {set j 0} {$j < $::phase_points} {incr j} {
         set mean [expr {$mean + [need_key $levels level_p0_$j levels] / $::phase_points}]
@@ -488,7 +506,7 @@ proc jitter_bench {} {
         incr code
     }
     set settings [list corner=$::corner vdd_v=$::vdd temp_c=$::env(SIGNOFF_TEMP) f_ref_hz=$::f_ref \
-        ring.settle_s=$settle "ring.bands=\[[join $bands {, }]\]" \
+        ring.settle_s=$settle ring.power_w=$ring_power "ring.bands=\[[join $bands {, }]\]" \
         [format {ring.gains=[{"band": %d, "f_hz": %.6g, "kv_hi_hz_per_v": %.6g, "kv_lo_hz_per_v": %.6g}]} $band $f0 $kv_hi $kv_lo] \
         {codes={"prop_per_n": 1, "int_per_n": 1}}]
     foreach key {ip_unit_a ii_unit_a prop_charge_gain int_charge_gain up_down_mismatch reset_delay_s} {
@@ -531,6 +549,14 @@ proc jitter_bench {} {
     figure rms_ps [need_key $model rms_ps model]
     foreach block {ring bias gm cp_prop cp_int filter pfd div outbuf} {
         figure contribution_${block}_ps [need_key $model contribution_${block}_ps model]
+    }
+    # by line: the ring's stage devices, its own devices on the tail and load (replica) lines, gm and the bias block
+    foreach line {stage tail load gm bias} {
+        figure line_${line}_ps [need_key $model line_${line}_ps model]
+    }
+    # the free-running ring at the band, no loop: the ring's own sources, and every source of the oscillator
+    foreach name {ring_power_mw free_ring_l_1mhz_dbc_hz free_ring_fom_db free_oscillator_l_1mhz_dbc_hz free_oscillator_fom_db} {
+        figure $name [need_key $model $name model]
     }
     figure band $band
     figure f_band_mhz [expr {$f0 / 1e6}]

@@ -371,7 +371,7 @@ def test_compliance_stops_the_proportional_pump(tmp_path):
 
 @pytest.mark.parametrize("command, key", [
     ("dynamics", "filter.cp_f"), ("dynamics", "ring.settle_s"), ("lock_time", "bias.settle_s"),
-    ("lock_time", "logic.guard_cycles"), ("lock_time", "pumps.prop_compliance_high_v"), ("drift", "temperature.hysteresis_v"), ("jitter", "noise.isf_file"),
+    ("lock_time", "logic.guard_cycles"), ("lock_time", "pumps.prop_compliance_high_v"), ("drift", "temperature.hysteresis_v"), ("jitter", "noise.isf_file"), ("jitter", "ring.power_w"),
     ("step", "pumps.prop_charge_gain"), ("jitter", "pumps.ip_unit_a"),
 ])
 def test_missing_key_fails(tmp_path, command, key):
@@ -411,6 +411,62 @@ def test_jitter(tmp_path):
     from clockgen import plots
     plots.noise(table, tmp_path / "again.png", "test")
     assert (tmp_path / "again.png").stat().st_size > 10000
+
+
+def test_jitter_by_line(tmp_path):
+    code, stdout, stderr = run("jitter", PARAMS, "--band", BAND_16)
+    assert code == 0, stderr
+    result = figures(stdout)
+    assert result["line_gm_ps"] == approx(result["contribution_gm_ps"], rel=1e-9)
+    assert result["line_bias_ps"] == approx(result["contribution_bias_ps"], rel=1e-9)
+    # the tail line is the one ring source on it, through the closed loop
+    tree = params()
+    tree["noise"]["isf_file"] = str(CASES / "model_isf.txt")
+    sources = model.read_sources(tree, isf.read_isf(CASES / "model_isf.txt"))
+    loop = loop_16()
+    f = model.jitter_grid(loop.f_ref)
+    for line in ("tail", "load"):
+        source = next(s for s in sources if s["block"] == "ring" and s.get("line") == line)
+        alone = model.integrated_rms(f, model.output_psd(loop, source, f)) * 1e12
+        assert result[f"line_{line}_ps"] == approx(alone, rel=1e-5)
+    # stage, tail and load lines and the ring's supply make up the ring's contribution
+    supply = next(s for s in sources if s["kind"] == "supply_voltage")
+    supply_ps = model.integrated_rms(f, model.output_psd(loop, supply, f)) * 1e12
+    ring = math.sqrt(sum(result[f"line_{line}_ps"] ** 2 for line in ("stage", "tail", "load")) + supply_ps ** 2)
+    assert result["contribution_ring_ps"] == approx(ring, rel=1e-5)
+
+
+def test_free_running_phase_noise_and_figure_of_merit():
+    # white tail current: L = S_f / offset^2 with S_f = hz_per_a^2 S_i (two-sided: half), whatever f0
+    loop = loop_16()
+    white = {"block": "ring", "kind": "tail_current", "line": "tail", "hz_per_a": 5e11,
+             "freq": np.array([1.0, 1e12]), "psd": np.array([4e-24, 4e-24])}
+    level = 10 * math.log10(5e11 ** 2 * 2e-24 / 1e6 ** 2)
+    found = model.free_running(loop, [white], 10e-3)
+    assert abs(found["free_ring_l_1mhz_dbc_hz"] - level) < 0.01
+    # FoM at the band's own frequency (791.5 MHz, not N f_ref) and 10 mW
+    assert abs(found["free_ring_fom_db"] - (level - 20 * math.log10(loop.f_band / 1e6) + 10)) < 0.01
+    assert abs(found["free_ring_fom_db"] - (-123.01 - 57.97 + 10)) < 0.01
+    # the oscillator adds gm's equal source, which the ring alone leaves out; pumps do not move a free ring
+    gm = dict(white, block="gm")
+    pump = {"block": "cp_int", "kind": "pump_current", "pump": "int", "on_time": 2.6e-10,
+            "freq": np.array([1.0, 1e12]), "psd": np.array([1e-18, 1e-18])}
+    both = model.free_running(loop, [white, gm, pump], 10e-3)
+    assert abs(both["free_ring_l_1mhz_dbc_hz"] - level) < 0.01
+    assert abs(both["free_oscillator_l_1mhz_dbc_hz"] - (level + 10 * math.log10(2))) < 0.01
+
+
+def test_jitter_fails_without_a_line(tmp_path):
+    def drop_load(tree):
+        tree["noise"]["sources"] = [source for source in tree["noise"]["sources"] if source.get("line") != "load"]
+    code, stdout, stderr = run("jitter", jitter_params(tmp_path, drop_load), "--band", BAND_16)
+    assert code != 0 and stdout == "" and "no noise source on line load" in stderr
+
+    def unnamed(tree):
+        for source in tree["noise"]["sources"]:
+            source.pop("line", None)
+    code, stdout, stderr = run("jitter", jitter_params(tmp_path, unnamed), "--band", BAND_16)
+    assert code != 0 and stdout == "" and "missing key line" in stderr
 
 
 def test_jitter_fails_without_the_isf_file(tmp_path):

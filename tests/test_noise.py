@@ -346,3 +346,24 @@ def test_stage_search_never_walks_through_wire_capacitors(tmp_path):
         assert not any(name.startswith("c") for name in own)
     # stage k: its pair, both tail devices, two loads, the load resistor, the band capacitor and its switch
     assert counts[False] == counts[True] == [9, 9, 9, 9]
+
+
+def test_levels_mean_is_over_time(tmp_path, capsys):
+    # a supply current of 2 mA for the first quarter of each cycle and 1 mA after, sampled 9 times as densely
+    # in the first quarter (as the solver steps about an edge): its mean over time is 1.25 mA, its sample mean 1.75
+    data = ring_waveforms([(1.0, "p0", 0.0)], stop=20 * PERIOD)
+    t = data["time"]
+    phase = (t / PERIOD) % 1.0
+    keep = (phase < 0.25) | (np.arange(len(t)) % 9 == 0)
+    path = tmp_path / "tuning.dat"
+    names = ["time"] + [f"v({s}{k})" for s in "pq" for k in range(4)] + ["i(vring)"]
+    columns = [data[name][keep] for name in names[:-1]] + [np.where(phase[keep] < 0.25, 2e-3, 1e-3)]
+    rows = [" ".join(f"{x:.12e}" for x in row) for row in zip(*columns)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    assert noise.main(["levels", str(path), "--from", str(4 * PERIOD), "--to", str(16 * PERIOD),
+                       "--mean", "i(vring)"]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["mean_i_vring"]) == pytest.approx(1.25e-3, rel=0.03)
+    assert noise.main(["levels", str(path), "--from", str(4 * PERIOD), "--to", str(16 * PERIOD),
+                       "--mean", "i(vnone)"]) == 1
+    assert "no column i(vnone)" in capsys.readouterr().err

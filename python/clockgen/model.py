@@ -2,7 +2,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +17,9 @@ KINDS = OSCILLATOR_KINDS + REFERENCE_KINDS + ("pump_current",)
 LARGEST_CODE = 31
 SETTLED_ERROR_S = 100e-12
 JITTER_BAND_HZ = (10e3, 100e6)
+FREE_OFFSET_HZ = 1e6
+# lines of the estimate: the ring's stage devices, its own devices on the tail and load lines, gm and the bias block
+LINES = ("stage", "tail", "load", "gm", "bias")
 
 
 class ModelError(ValueError):
@@ -651,6 +654,10 @@ def read_sources(params, isf_table):
             source["weights"] = isf_table.on_cycle(column * cyclo)
         elif kind == "tail_current":
             source["hz_per_a"] = number(entry, "hz_per_a", where)
+            if block == "ring":
+                source["line"] = value(entry, "line", where)
+                if source["line"] not in ("tail", "load"):
+                    raise ModelError(f"{where}: line must be tail or load")
         elif kind == "pump_current":
             source["pump"] = value(entry, "pump", where)
             if source["pump"] not in ("prop", "int"):
@@ -714,21 +721,59 @@ def single_sideband_dbc(f_out, density):
     return 10 * np.log10((2 * np.pi * f_out) ** 2 * np.asarray(density) + 1e-300)
 
 
+def line_of(source):
+    if source["block"] in ("gm", "bias"):
+        return source["block"]
+    if source["block"] == "ring":
+        return "stage" if source["kind"] == "ring_node_current" else source.get("line")
+    return None
+
+
+def free_running(loop, sources, power, offset=FREE_OFFSET_HZ):
+    """L(offset) in dBc/Hz and the figure of merit of the ring free-running at its band, no loop.
+
+    ring: the ring's own sources (stage devices and its devices on the tail and load lines); oscillator: every
+    source that moves the oscillator (the ring, gm, the bias block and the filter's vprop).
+    FoM = L - 20 log10(f0 / offset) + 10 log10(P / 1 mW), P the ring's supply power.
+    """
+    free = replace(loop, f_ref=loop.f_band / loop.n)  # t_out is the band's own period
+    at = np.array([float(offset)])
+    figures = {}
+    for name, chosen in (("ring", lambda s: s["block"] == "ring"), ("oscillator", lambda s: True)):
+        density = sum(oscillator_delay_psd(free, source, at) for source in sources
+                      if source["kind"] in OSCILLATOR_KINDS and chosen(source))
+        level = float(single_sideband_dbc(loop.f_band, density)[0])
+        figures[f"free_{name}_l_1mhz_dbc_hz"] = level
+        figures[f"free_{name}_fom_db"] = level - 20 * math.log10(loop.f_band / offset) + 10 * math.log10(power / 1e-3)
+    return figures
+
+
 def jitter(params, band, n=16, folder="."):
     isf_table = isf.read_isf(Path(folder) / str(value(params, "noise.isf_file")))
     sources = read_sources(params, isf_table)
+    power = positive(params, "ring.power_w")
     loop = loop_at(params, n, band)
     f = jitter_grid(loop.f_ref)
     by_block = {block: np.zeros(len(f)) for block in BLOCKS}
+    by_line = {line: np.zeros(len(f)) for line in LINES}
     for source in sources:
         density = output_psd(loop, source, f)
         if not np.all(np.isfinite(density)):
             raise ModelError(f"{source['where']} ({source['name']}): output PSD not finite")
         by_block[source["block"]] += density
+        if line_of(source) in by_line:
+            by_line[line_of(source)] += density
+    missing = [line for line in LINES if not any(line_of(source) == line for source in sources)]
+    if missing:
+        raise ModelError(f"params: no noise source on line {', '.join(missing)}")
     total = sum(by_block.values())
     figures = {"rms_ps": integrated_rms(f, total) * 1e12}
     for block in BLOCKS:
         figures[f"contribution_{block}_ps"] = integrated_rms(f, by_block[block]) * 1e12
+    for line in LINES:
+        figures[f"line_{line}_ps"] = integrated_rms(f, by_line[line]) * 1e12
+    figures["ring_power_mw"] = power * 1e3
+    figures.update(free_running(loop, sources, power))
     curves = {block: single_sideband_dbc(n * loop.f_ref, density) for block, density in by_block.items()}
     curves["total"] = single_sideband_dbc(n * loop.f_ref, total)
     return figures, f, curves

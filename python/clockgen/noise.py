@@ -487,7 +487,11 @@ def _levels(arguments):
         if name not in data:
             raise NoiseError(f"{arguments.file}: no column {name}")
         inside = (t >= arguments.t_from) & (t <= arguments.t_to)
-        print(f"mean_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')} = {np.mean(data[name][inside]):.6g}")
+        if np.count_nonzero(inside) < 2:
+            raise NoiseError(f"{arguments.file}: fewer than 2 points between {arguments.t_from:g} and {arguments.t_to:g} s")
+        # over time, so that the solver's short steps about an edge weigh no more than long ones (a supply current)
+        mean = np.trapezoid(data[name][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+        print(f"mean_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')} = {mean:.6g}")
     return 0
 
 
@@ -575,7 +579,7 @@ def ring_sources(phase_files, tail_file, load_file, line_file, netlist, isf_phas
         grouped[key] = grouped.get(key, 0) + (on_tail if mode == "tail" else on_load)
     for (block, mode), psd in sorted(grouped.items()):
         words = "into a stage's tail current" if mode == "tail" else "into a stage's load bias (replica)"
-        sources.append({"name": f"{block} {words}", "block": block, "kind": "tail_current",
+        sources.append({"name": f"{block} {words}", "block": block, "kind": "tail_current", "line": mode,
                         "freq_hz": list(tail_vectors["frequency"]), "psd": list(psd),
                         "hz_per_a": k_tail if mode == "tail" else k_load})
     figures = {"tail_gain": tail_gain, "load_gm": load_gm, "tail_hz_per_a": k_tail, "load_hz_per_a": k_load}
