@@ -497,10 +497,11 @@ every crossing. The first figure, 33.4 ps, had gm 10.7 ps and the bias block 9.6
   above the old gm's in the crossing decks' slow ramp, where s1's movement reaches the filtered gate line
   through the tail's gate capacitance, and their linearity is within -7.5 and +3.4 % (old: -7.3 and +2.0 %).
   30.5 ps: gm 7.7 ps, bias 0.9 ps, stage devices 8.4, the ring's tail line 20.0 and its load line 20.0 ps;
-  drift margin 140 mV (149 before), lock time 22.08 µs (the README's tt figure) with 2.81 µs of power-up settling. Kv_hi by the benches' steps reads 352 MHz/V in the jitter bench
-  and 409 in the drift bench at tt, against 371 and 423 before and 371 and 416 in attempt 5: the step readings
-  scatter by about 5 % between netlists that differ by a clamp diode carrying picoamperes, while gm's own step
-  response in the crossing deck is the same to 0.2 %. Not resolved.
+  drift margin 140 mV (149 before), lock time 22.08 µs as in the CI run, with 2.81 µs of power-up
+  settling. Kv_hi by the benches' steps reads 352 MHz/V in the jitter bench and 409 in the drift bench at tt,
+  against 371 and 423 before and 371 and 416 in attempt 5: the step readings scatter by about 5 % between
+  netlists that differ by a clamp diode carrying picoamperes, while gm's own step response in the crossing
+  deck is the same to 0.2 %. Not resolved.
 - gm is 7.7 ps against the budget's 4 ps. What is left is the load mirror's thermal noise (3.8 and 3.5 ps), the
   output-side tail and its resistors (3.0 and 2 × 2.3 ps) and the sink (1.8 and 2 × 1.4 ps). Attempt 3 shows
   what a mirror-free output gives (4.3 ps), once ictl and Gm get a designed temperature coefficient.
