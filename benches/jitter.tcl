@@ -14,6 +14,7 @@ set jitter_kicks_per_node 20
 set jitter_spacing 1.618
 set kick_charge 1.5e-15
 set kick_width 8e-12
+set kick_rise 2e-12
 set supply_step 0.05
 set phase_points 8
 set steps_from 30e-9
@@ -99,9 +100,10 @@ proc supplied_oscillator {vint_node vprop_node} {
     return "${text}vring vdd vdd_ring 0\n"
 }
 
-# a train of trapezoid pulses of height over a base, one at each time
+# a train of trapezoid pulses of height over a base, one at each time; each pulse's area is
+# height times (kick_width + kick_rise)
 proc pulse_train {times base height} {
-    set rise 2e-12
+    set rise $::kick_rise
     set points "0 $base"
     foreach t $times {
         set start [expr {$t - $::kick_width / 2 - $rise}]
@@ -113,12 +115,14 @@ proc pulse_train {times base height} {
 }
 
 # The oscillator at the band, settled by 20 ns, for its period and the node levels through the cycle, then
-# small cumulative steps of the current into ictl, of the current into the ring's load line (the replica's
-# output), of vint and of vprop, each held for its step_time. 50 steps a cycle serve for frequency.
+# small cumulative steps of the current into ictl, of vint, of vprop and last of the current into the ring's
+# load line (the replica's output), each held for its step_time. 50 steps a cycle serve for frequency.
+# The load step comes last because the replica loop rings for tens of ns after it, which read a step after
+# it (vint's) low.
 proc tuning_run {band load_gate} {
     set steps [dict create]
     set at $::steps_from
-    foreach kind {ictl load vint vprop} {
+    foreach kind {ictl vint vprop load} {
         dict set steps $kind $at
         set at [expr {$at + [dict get $::step_time $kind]}]
     }
@@ -150,7 +154,7 @@ proc kick_run {band period divider_node buffer_node} {
     foreach target {p0 p3 vdd} {
         for {set k 0} {$k < $::jitter_kicks_per_node} {incr k} {
             dict lappend times $target $t
-            set amount [expr {$target eq "vdd" ? $::supply_step * $::kick_width : $::kick_charge}]
+            set amount [expr {$target eq "vdd" ? $::supply_step * ($::kick_width + $::kick_rise) : $::kick_charge}]
             lappend kicks [format "%.9g %s %.6g" $t $target $amount]
             set t [expr {$t + $spacing}]
         }
@@ -164,7 +168,8 @@ proc kick_run {band period divider_node buffer_node} {
     set deck [deck_head "ISF kicks at band $band"]
     append deck [kicked_oscillator vmid vcm $supply]
     append deck [bus_sources band $band 6]\n[bus_sources n $::divide 5]\n
-    set current [expr {$::kick_charge / $::kick_width}]
+    # the pulse's area is the charge booked in kicks.txt: a height of charge over the flat top alone drew 1.25 times it
+    set current [expr {$::kick_charge / ($::kick_width + $::kick_rise)}]
     foreach target {p0 p3} {
         # charge into the node: a bench stimulus, 1.5 fC, under 2 % of the node's swing charge (0.33 pF, 0.27 V at tt)
         append deck "ikick_$target 0 $target [pulse_train [dict get $times $target] 0 $current]\n"
@@ -500,8 +505,8 @@ proc jitter_bench {} {
     # loop parameters and the model
     set bands {}
     set code 0
-    foreach microseconds $curve {
-        set f_hz [expr {$code == $band ? $f0 : 1e-6 / $microseconds}]
+    foreach period_s $curve {
+        set f_hz [expr {$code == $band ? $f0 : 1.0 / $period_s}]
         lappend bands [format {{"band": %d, "f_hz": %.6g}} $code $f_hz]
         incr code
     }
