@@ -108,6 +108,73 @@ proc run_ngspice {name deck} {
     return $seconds
 }
 
+# The kit's resistor expressions have false roots (design notes), and a deck that starts from one runs on into a
+# later symptom that points at another block. Each deck with the bias's levels reads them at its operating point or
+# first time point and fails here when one is further than this from its design value.
+set op_tolerance 0.03
+
+# control lines that echo each vector as "value op_LABEL = X"; vectors is label, vector. After a transient
+# the first time point is taken; after op (point 0) the vector is a scalar, which ngspice cannot index.
+proc op_lines {vectors {point 1}} {
+    set lines ""
+    dict for {label vector} $vectors {
+        set value [expr {$point ? "${vector}\[0\]" : $vector}]
+        append lines "let op_$label = $value\necho value op_$label = \$&op_$label\n"
+    }
+    return $lines
+}
+
+# the values that op_lines echoed into a deck's log
+proc op_values {name labels} {
+    set path [file join $::dir $name.log]
+    if {[catch {open $path} handle]} {
+        puts stderr "bench: cannot read $path"
+        exit 1
+    }
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach label $labels {
+        if {[regexp -line "^value op_$label = (\\S+)$" $text -> value]} {
+            dict set found $label $value
+        }
+    }
+    return $found
+}
+
+# each node's value at the operating point against its design value (dicts of node and volts)
+proc check_operating_point {name measured design} {
+    set off {}
+    dict for {node want} $design {
+        set value ""
+        if {[dict exists $measured $node]} {
+            set value [dict get $measured $node]
+        }
+        # a plain number: Tcl's own test takes nan and inf
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || abs($value) > 1e300} {
+            puts stderr "bench: $name gave no operating-point value of $node"
+            exit 1
+        }
+        if {!(abs($value - $want) <= $::op_tolerance)} {
+            lappend off [format "%s at %.4g V against its design %.4g V" $node $value $want]
+        }
+    }
+    if {[llength $off]} {
+        puts stderr [format "bench: %s started from a false operating point: %s (more than %.0f mV off)" \
+            $name [join $off {, }] [expr {1e3 * $::op_tolerance}]]
+        exit 1
+    }
+}
+
+# the bias's mid-supply levels as design values, for the listed nodes
+proc mid_levels {nodes} {
+    set design [dict create]
+    foreach node $nodes {
+        dict set design $node [expr {$::vdd / 2.0}]
+    }
+    return $design
+}
+
 # figures of the measurement code; with partial, a run that printed some figures is kept
 proc measure {args} {
     set partial 0
@@ -265,6 +332,26 @@ proc gains {band} {
 }
 
 
+# the netlist a figure came from, for plot titles: blocks that signoff marks as extracted, the rest schematic
+proc netlist_origin {} {
+    if {[catch {open $::netlist} handle]} {
+        puts stderr "bench: cannot read $::netlist"
+        exit 1
+    }
+    set text [read $handle]
+    close $handle
+    set blocks {}
+    foreach {line block} [regexp -all -inline -line {^\* (\w+), extracted} $text] {
+        if {$block ni $blocks} {
+            lappend blocks $block
+        }
+    }
+    if {![llength $blocks]} {
+        return "schematic"
+    }
+    return "extracted [join $blocks {, }], other blocks schematic"
+}
+
 proc plot {kind data png title} {
     set command [list python3 -m clockgen.plots $kind $data $png --title $title --vdd $::vdd]
     if {[catch {exec env PYTHONPATH=[file join $::root python] {*}$command 2>@ stderr} message]} {
@@ -314,9 +401,11 @@ proc coarse_band {hz} {
     }
     append deck [join $lines \n]\n
     append deck [bus_sources n $::divide 5]\n
-    append deck ".tran 20p [expr {[llength $codes] * $step}] 0 20p\n.save v(clk_out)\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata coarse.dat v(clk_out)\nrusage\n.endc\n.end\n"
+    append deck ".tran 20p [expr {[llength $codes] * $step}] 0 20p\n.save v(clk_out) v(vmid) v(vcm)\n"
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\nrun\n[op_lines {vmid v(vmid) vcm v(vcm)}]"
+    append deck "wrdata coarse.dat v(clk_out)\nrusage\n.endc\n.end\n"
     set seconds [run_ngspice coarse $deck]
+    check_operating_point coarse [op_values coarse {vmid vcm}] [mid_levels {vmid vcm}]
     set found [measure bands [file join $::dir coarse.dat] --node v(clk_out) --band-start 0 \
         --band-step $step --count [llength $codes] --skip 4e-9]
     set periods {}
@@ -389,6 +478,10 @@ proc accepted_residual {} {
 }
 
 
+# sourced by a test, the driver only defines its procedures
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
 set name [lindex $argv 0]
 set file [file join $root benches $name.tcl]
 if {$name eq "" || $name eq "bench" || ![file readable $file]} {

@@ -210,6 +210,7 @@ proc pump_figures {code_prop code_int {temp ""}} {
     foreach node {vmid vth_lo vth_hi vcm} {
         append deck "let op_$node = v($node)\necho value $node = \$&op_$node\n"
     }
+    append deck [op_lines {vint v(vint) vprop v(vprop)} 0]
     append deck "run\nlet vrp = v(vprop) - v(vcm)\n"
     # measured cycles: each segment's first cycle is left for the filter to settle
     set half [expr {$::vdd / 2}]
@@ -246,10 +247,11 @@ proc pump_figures {code_prop code_int {temp ""}} {
     }
     set found [characterise_run $name $deck $names $temp]
     dict with found {}
-    # a false operating point shows as a ladder off its taps or pump halves far apart
-    if {abs($vmid / $::vdd - 0.5) > 0.1 || abs($vcm - $vmid) > 0.05 * $::vdd
-            || abs($iup / $idn - 1) > 0.2 || abs($iup_int / $idn_int - 1) > 0.2} {
-        puts stderr "bench: $name found a false operating point: vmid $vmid V, vcm $vcm V, pumps $iup $idn $iup_int $idn_int A"
+    # a false operating point shows as a level off its design value or pump halves far apart
+    set levels [dict merge [dict create vmid $vmid vcm $vcm] [op_values $name {vint vprop}]]
+    check_operating_point $name $levels [mid_levels {vmid vcm vint vprop}]
+    if {abs($iup / $idn - 1) > 0.2 || abs($iup_int / $idn_int - 1) > 0.2} {
+        puts stderr "bench: $name found a false operating point: pumps $iup $idn $iup_int $idn_int A"
         exit 1
     }
     set rp [dict get $filter rp_ohm]
@@ -316,9 +318,11 @@ proc band_curve {codes {temp ""} {label bands}} {
     append deck [band_code_sources $codes $::band_dwell]
     set stop [expr {[llength $codes] * $::band_dwell + 0.5e-9}]
     append deck ".tran 20p $stop 0 20p\n"
-    append deck ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat v(clk_out)\nrusage\n.endc\n.end\n"
+    append deck ".control\nsave v(clk_out) v(vmid) v(vcm)\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append deck "[op_lines {vmid v(vmid) vcm v(vcm)}]wrdata $name.dat v(clk_out)\nrusage\n.endc\n.end\n"
     set seconds [run_ngspice $name $deck]
     temperature_check $name $temp
+    check_operating_point $name [op_values $name {vmid vcm}] [mid_levels {vmid vcm}]
     set found [measure bands [file join $::dir $name.dat] --node v(clk_out) --band-start 0 \
         --band-step $::band_dwell --count [llength $codes] --skip $::band_settle]
     set curve [dict create]
@@ -456,30 +460,34 @@ proc bias_settle {{band 63} {f_expected 400e6} {stop 2e-6} {temp ""}} {
 
 # Kv_hi and Kv_lo at one band by small steps of vint (about vmid, gm included) and vprop (about vcm), and the
 # time constant of the frequency's answer to each step (replica loop and the ring's tail), fitted to the
-# instantaneous period after the step. 1 ns ramps: vint -25 mV, +25 mV at 60 ns, back to 0 at 120 ns with
-# vprop -50 mV, vprop +50 mV at 170 ns, to 230 ns. The answer to vint overshoots and settles within about
-# 40 ns, so each frequency after a step is read from 40 ns on.
+# instantaneous period over the first 30 ns after the step. 1 ns ramps: vint -25 mV, +25 mV at 60 ns; then,
+# with vint held, vprop -50 mV at 180 ns and +50 mV at 230 ns, to 290 ns. The answer to vint overshoots within
+# about 40 ns, but gm's output creeps on for longer (ss: Kv_hi 442 MHz/V read from 40 ns, 413 settled), so the
+# frequency after the vint step is read from 100 ns on, as the fit bench reads it. vprop's path has no gm, and
+# its steps come after gm has settled, so Kv_lo is read at vint = vmid + 25 mV, 25 and 35 ns after its steps.
 proc band_gains {band {temp ""} {inputs {vint vprop}} {f_expected 800e6}} {
     set name gains_$band[temperature_name $temp]
     set step_hi 60e-9
-    set middle 120e-9
-    set step_lo 170e-9
-    set stop [expr {"vprop" in $inputs ? 230e-9 : $middle}]
+    set middle 180e-9
+    set step_lo 230e-9
+    set stop [expr {"vprop" in $inputs ? 290e-9 : $middle}]
     set deck [deck_head "tuning gains at band $band"]
     append deck [temperature_line $temp]
     append deck [bare_oscillator vint vprop]
     append deck [bus_sources band $band 6]\n
-    append deck "vint vint vmid pwl(0 -25m $step_hi -25m [expr {$step_hi + 1e-9}] 25m $middle 25m [expr {$middle + 1e-9}] 0)\n"
+    append deck "vint vint vmid pwl(0 -25m $step_hi -25m [expr {$step_hi + 1e-9}] 25m)\n"
     append deck "vprop vprop vcm pwl(0 0 $middle 0 [expr {$middle + 1e-9}] -50m $step_lo -50m [expr {$step_lo + 1e-9}] 50m)\n"
     # 50 steps a cycle
     set step [format %.3g [expr {1.0 / (50 * $f_expected)}]]
     append deck ".tran $step $stop 0 $step\n"
-    append deck ".control\nsave v(clk_out)\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat v(clk_out)\nrusage\n.endc\n.end\n"
+    append deck ".control\nsave v(clk_out) v(vmid) v(vcm)\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append deck "[op_lines {vmid v(vmid) vcm v(vcm)}]wrdata $name.dat v(clk_out)\nrusage\n.endc\n.end\n"
     set seconds [run_ngspice $name $deck]
     temperature_check $name $temp
+    check_operating_point $name [op_values $name {vmid vcm}] [mid_levels {vmid vcm}]
     set edges [edge_times [file join $::dir $name.dat] v(clk_out) 0 $stop]
     set low_hi [mean_frequency $edges 30e-9 $step_hi]
-    set high_hi [mean_frequency $edges [expr {$step_hi + 40e-9}] $middle]
+    set high_hi [mean_frequency $edges [expr {$step_hi + 100e-9}] $middle]
     set kv_hi [expr {($high_hi - $low_hi) / 0.05}]
     set settle_hi [step_time_constant $edges [expr {$step_hi + 0.5e-9}] $low_hi $high_hi 30e-9]
     set result [dict create band $band f_hz [expr {($low_hi + $high_hi) / 2}] kv_hi_hz_per_v $kv_hi \
@@ -590,6 +598,7 @@ proc window_points {{temp ""}} {
     append deck "rusage\n.endc\n.end\n"
     set taps [characterise_run window_taps$suffix $deck {vmid vth_lo vth_hi} $temp]
     set vmid [dict get $taps vmid]
+    check_operating_point window_taps$suffix [dict create vmid $vmid] [mid_levels vmid]
     set lo [dict get $taps vth_lo]
     set hi [dict get $taps vth_hi]
 
@@ -904,11 +913,13 @@ proc pump_compliance {code} {
     append deck "xwindow vdd 0 vint ibn3 vth_lo vth_hi lo hi window\n"
     append deck ".nodeset v(vmid)={vdd/2} v(vcm)={vdd/2}\n"
     append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\nlet op_vcm = v(vcm)\necho value vcm = \$&op_vcm\n"
+    append deck [op_lines {vmid v(vmid)} 0]
     append deck "dc vforce 0 $::vdd $step\nlet iout = i(vforce)\nwrdata ${name}_up.dat iout\n"
     append deck "alter vup = 0\nalter vupb = $::vdd\nalter vdn = $::vdd\nalter vdnb = 0\n"
     append deck "dc vforce 0 $::vdd $step\nlet iout = -i(vforce)\nwrdata ${name}_down.dat iout\nrusage\n.endc\n.end\n"
     set found [characterise_run $name $deck vcm]
     set vcm [dict get $found vcm]
+    check_operating_point $name [dict merge [dict create vcm $vcm] [op_values $name vmid]] [mid_levels {vmid vcm}]
     foreach side {up down} {
         set points {}
         set data [open [file join $::dir ${name}_$side.dat]]

@@ -103,11 +103,13 @@ proc lock_mismatch_bench {} {
     set seconds [expr {$seconds + [loop_deck transistor $band [dict create name lock stop $stop release $release \
         vint $vint vprop $vcm shift $shift]]}]
     # The sample settles toward its own balance point from the phase it was started at, so the window's phase
-    # may move; the balance point read on each half of the window must agree.
+    # may move; the balance point read on each half of the window must agree. Started in lock, the phase error
+    # spans a few ps, too little to fit the charge's slope against it as the loop bench does, so the correction
+    # takes a slope of 1 (the loop bench fitted 1.00 at tt); the correction is printed beside the figure.
     set found [measure -partial balance [file join $::dir lock.dat] --ref v(xdut.xpfd.refclk) \
         --fb v(xdut.xpfd.fbclk) --vint v(xdut.vint) --vdd $::vdd --release $release --settle-from $settle_from \
         --settle-to [expr {$stop - 0.5e-9}] --end [expr {$stop - 0.5e-9}] --cint $cint --ii $ii --min-cycles 14 \
-        --tolerance 1e-9 --drift-tolerance 1e-9 --balance-tolerance 100e-12 --balance-drift-tolerance 20e-12]
+        --tolerance 1e-9 --drift-tolerance 1e-9 --balance-tolerance 100e-12 --balance-drift-tolerance 20e-12 --charge-slope 1]
     foreach name {slips window_cycles window_worst_ps phase_drift_ps phase_error_mean_ps charge_balance_ps balance_drift_ps
             static_phase_error_ps static_phase_error_signed_ps} {
         if {[dict exists $found $name]} {

@@ -25,12 +25,19 @@ proc loop_deck {view band settings} {
     }
     append deck "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
     set fall [expr {$release + 1e-9}]
+    # The filter's levels start from nodesets at mid-supply, as the pump deck's do: once gmin stepping landed on a
+    # false root of the kit's resistor expressions without them (vmid -1.07 V, vint -1.04 V).
+    set design [mid_levels {vmid vcm vint vprop}]
     if {$vint eq ""} {
         append deck "vpreset preset 0 pwl(0 {vdd} $release {vdd} $fall 0)\n"
+        append deck ".nodeset v(xdut.vmid)={vdd/2} v(xdut.vcm)={vdd/2} v(xdut.vint)={vdd/2} v(xdut.vprop)={vdd/2}\n"
     } else {
         # Started in lock: vint and vprop from the operating point, preset never asserted. Without vprop's
         # value the operating point finds a false root of Rp's resistor expression, above the supply.
         append deck "vpreset preset 0 0\n.ic v(xdut.vint)=$vint v(xdut.vprop)=$vprop\n"
+        append deck ".nodeset v(xdut.vmid)={vdd/2} v(xdut.vcm)={vdd/2}\n"
+        dict set design vint $vint
+        dict set design vprop $vprop
     }
     if {$hold} {
         append deck "vrst rst 0 {vdd}\n"
@@ -48,15 +55,28 @@ proc loop_deck {view band settings} {
     append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
-    # 50 ps steps at most: 25 a cycle, with ngspice's error control adding steps at every edge. Below 0 C the
-    # edges are so sharp that a 50 ps step leaves Newton far from the answer: at ff, -40 C the start run took
-    # 8.8 iterations a point and rejected 14 % of its points, against 5.3 at 35 ps.
-    set step [expr {[need SIGNOFF_TEMP] < 0 ? "35p" : "50p"}]
-    append deck ".tran $step $stop 0 $step\n"
-    set vectors [concat {v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)} $saves]
-    append deck ".save $vectors\n"
-    append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\nwrdata $name.dat $vectors\nrusage\n.endc\n.end\n"
-    return [run_ngspice $name $deck]
+    # 25 ps steps at most, 50 a cycle at 800 MHz, at every corner: at 50 ps the detector read 3.3 ps rms of the
+    # simulator's own timing noise on an ideal reference, and the spur at ff moved by 17 dB between 50 and 35 ps.
+    append deck ".tran 25p $stop 0 25p\n"
+    set vectors {v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)}
+    foreach vector $saves {
+        if {$vector ni $vectors} {
+            lappend vectors $vector
+        }
+    }
+    set levels {vmid v(xdut.vmid) vcm v(xdut.vcm) vint v(xdut.vint) vprop v(xdut.vprop)}
+    set kept $vectors
+    foreach vector [dict values $levels] {
+        if {$vector ni $kept} {
+            lappend kept $vector
+        }
+    }
+    append deck ".save $kept\n"
+    append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\n[op_lines $levels]"
+    append deck "wrdata $name.dat $vectors\nrusage\n.endc\n.end\n"
+    set seconds [run_ngspice $name $deck]
+    check_operating_point $name [op_values $name [dict keys $levels]] $design
+    return $seconds
 }
 
 # reference shift that puts fb edge `edge` at lag behind the reference at the detector's pins;
@@ -69,6 +89,62 @@ proc reference_shift {file edge lag} {
         set shift [expr {$shift + $::t_ref}]
     }
     return $shift
+}
+
+# The linear loop s^2 + Kp s + Ki, with Kp and Ki of the relative frequency per second of phase error.
+# The lock window opens this many time constants of its slow root after release, and lasts window_s (33 or 34
+# reference cycles). The 1.4 MHz loop at tt (complex roots, decaying at Kp / 2 = 3.3 per us) had settled to its
+# timing noise 0.6 us after release, two time constants, with its release lag placed.
+set settle_roots 3.5
+set window_s 0.67e-6
+
+# decay rate of the slow mode; a pair of complex roots decays at Kp / 2
+proc slow_root {kp ki} {
+    return [expr {($kp - sqrt(max(0.0, $kp * $kp - 4 * $ki))) / 2}]
+}
+
+# time from a reference phase step to the peak of the overshoot, where ref - fb is most negative: the linear
+# loop r' = -Kp r - Ki x, x' = r from r = 1, x = 0, stepped at 0.1 ns
+proc overshoot_time {kp ki} {
+    set r 1.0
+    set x 0.0
+    set dt 0.1e-9
+    for {set k 1} {$k <= 200000} {incr k} {
+        set slope [expr {-$kp * $r - $ki * $x}]
+        if {$r < 0 && $slope >= 0} {
+            return [expr {$k * $dt}]
+        }
+        set r [expr {$r + $slope * $dt}]
+        set x [expr {$x + $r * $dt}]
+    }
+    puts stderr "bench: the linear loop (Kp $kp, Ki $ki per s) has no overshoot within 20 us"
+    exit 1
+}
+
+# the step response's most negative cycle, which must lie inside the compared cycles
+proc overshoot_cycle {path} {
+    if {[catch {open $path} handle]} {
+        puts stderr "bench: cannot read $path"
+        exit 1
+    }
+    gets $handle
+    set least 1e99
+    set at -1
+    set count 0
+    while {[gets $handle line] >= 0} {
+        lassign $line cycle value
+        if {![string is double -strict $value]} {
+            puts stderr "bench: unparsed step response line in $path: $line"
+            exit 1
+        }
+        if {$value < $least} {
+            set least $value
+            set at $cycle
+        }
+        incr count
+    }
+    close $handle
+    return [list $at $count]
 }
 
 # pumps, filter and tuning gains from this run's own benches; the pumps' run includes the filter's
@@ -140,34 +216,50 @@ proc loop_bench {{view transistor}} {
         lassign [behav_band $::target_hz] band curve seconds
     }
     set release 100e-9
-    set settle_from 2.30e-6
-    set step_near 2.97e-6
-    set step_cycles 22
 
     # The divider has no reset, so the feedback phase at release is whatever the free-running ring left.
-    # A first run up to release finds it and measures the preset frequency; where the coarse curve was off by
-    # more than half a band, the curve is scaled by the miss, the band chosen again and the first run repeated once.
+    # A first run up to release finds it and measures the preset frequency. Where the measured band is not the
+    # nearest by the coarse curve scaled by its miss, that band is run and measured in turn, up to three bands;
+    # the band kept is always one measured here, the one nearest the target of those measured.
     # The behavioural ring follows its law exactly, so only the transistor ring is searched again.
-    set passes [expr {$view eq "transistor" ? 2 : 1}]
-    for {set pass 0} {$pass < $passes} {incr pass} {
-        set seconds [expr {$seconds + [loop_deck $view $band [dict create name start stop $release release $release]]}]
-        set fb [edge_times start.dat v(xdut.xpfd.fbclk) 30e-9 $release]
+    set runs [expr {$view eq "transistor" ? 3 : 1}]
+    set tried [dict create]
+    while 1 {
+        set start start_$band
+        set seconds [expr {$seconds + [loop_deck $view $band [dict create name $start stop $release release $release]]}]
+        set fb [edge_times $start.dat v(xdut.xpfd.fbclk) 30e-9 $release]
         if {[llength $fb] < 3} {
             puts stderr "bench: the divider gave fewer than three edges before release"
             exit 1
         }
         set measured [expr {([lindex $fb end] - [lindex $fb 0]) / ([llength $fb] - 1) / $::divide}]
+        dict set tried $band [list $measured $fb]
         set scale [expr {$measured / [lindex $curve $band]}]
         set scaled {}
         foreach value $curve {
             lappend scaled [expr {$value * $scale}]
         }
         set better [nearest_period $scaled [expr {1.0 / $::target_hz}]]
-        if {$better == $band || $pass == $passes - 1} {
+        if {$better == $band || [dict exists $tried $better] || [dict size $tried] >= $runs} {
             break
         }
         set band $better
     }
+    set miss 1e99
+    dict for {code run} $tried {
+        set error [expr {abs(1.0 / ([lindex $run 0] * $::target_hz) - 1)}]
+        if {$error < $miss} {
+            set miss $error
+            set band $code
+        }
+    }
+    lassign [dict get $tried $band] measured fb
+    set start start_$band
+    set scaled {}
+    foreach value $curve {
+        lappend scaled [expr {$value * $measured / [lindex $curve $band]}]
+    }
+    figure bands_measured [dict size $tried]
     set curve $scaled
     lassign [loop_parameters $band $view] pumps filter gains
     foreach part [list $pumps $filter $gains] {
@@ -190,11 +282,22 @@ proc loop_bench {{view transistor}} {
     figure preset_error_pct [expr {100 * $error}]
     figure release_lag_ps [expr {$lag * 1e12}]
 
+    # The run's windows follow the loop's own roots. The lock window opens settle_roots time constants of the slow
+    # root after release, in whole reference cycles, and lasts window_s; the step comparison covers 1.5 times
+    # the time to the overshoot's peak, 22 cycles at least.
+    set slow [slow_root $kp $ki]
+    set settle_from [expr {$release + $::t_ref * ceil($::settle_roots / $slow / $::t_ref)}]
+    set step_near [expr {$settle_from + $::window_s}]
+    set peak [overshoot_time $kp $ki]
+    set step_cycles [expr {max(22, int(ceil(1.5 * $peak / $::t_ref)))}]
+    figure loop_kp_per_us [expr {$kp * 1e-6}]
+    figure loop_ki_per_us2 [expr {$ki * 1e-12}]
+    figure overshoot_peak_ns [expr {$peak * 1e9}]
+
     # Where the lag is clamped, part of the slow mode is left; the settled window and the step start later by the
     # time the slow root takes to shrink it by the ratio of the wanted lag to the clamp, in whole reference cycles
     # (ss on the drawn ring: wanted -5.2 ns, the phase still drifting 26.6 ps over a window from 2.3 us).
     if {abs($wanted) > abs($lag)} {
-        set slow [expr {($kp - sqrt(max(0.0, $kp * $kp - 4 * $ki))) / 2}]
         set later [expr {$::t_ref * ceil(log(abs($wanted / $lag)) / $slow / $::t_ref)}]
         set settle_from [expr {$settle_from + $later}]
         set step_near [expr {$step_near + $later}]
@@ -209,7 +312,7 @@ proc loop_bench {{view transistor}} {
         set next [expr {$next + $period}]
     }
     set release [expr {min($next, $next - $lag) - 3e-9}]
-    set shift [reference_shift start.dat $next $lag]
+    set shift [reference_shift $start.dat $next $lag]
 
     # the step falls midway between reference edges, so each edge is clearly before or after it
     set step_at [expr {2e-9 + $shift + $::t_ref * (round(($step_near - 2e-9 - $shift) / $::t_ref) - 0.5)}]
@@ -220,7 +323,7 @@ proc loop_bench {{view transistor}} {
     set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
         --vint v(xdut.vint) --out v(clk_out) --supply i(vdd) --vdd $::vdd --release $release \
         --settle-from $settle_from --settle-to [expr {$step_at - 1e-9}] --end [expr {$stop - 0.5e-9}] \
-        --cint [dict get $filter cint_f] --ii $ii --balance-tolerance 100e-12 --step-at $step_at \
+        --cint [dict get $filter cint_f] --ii $ii --balance-tolerance 100e-12 --charge-slope fit --step-at $step_at \
         --step-cycles $step_cycles --step-out [file join $::dir step.txt]]
     # An unlocked loop has no static phase error or spur; those rows then read as unmeasured. The balance
     # point is read to a few percent of the charge-balance correction, so a correction of up to 100 ps is read.
@@ -228,8 +331,9 @@ proc loop_bench {{view transistor}} {
         puts stderr "bench: the loop measurement gave no lock figure"
         exit 1
     }
-    foreach name {locked slips window_cycles window_worst_ps phase_drift_ps phase_error_mean_ps charge_balance_ps
-            balance_drift_ps static_phase_error_ps static_phase_error_signed_ps ref_spur_dbc power_mw} {
+    foreach name {locked slips window_cycles window_worst_ps phase_drift_ps phase_error_mean_ps charge_slope
+            charge_slope_cycles charge_slope_error_pct charge_balance_ps balance_drift_ps static_phase_error_ps
+            static_phase_error_signed_ps ref_spur_dbc power_mw ref_period_rms_ps ref_period_peak_ps} {
         if {[dict exists $found $name]} {
             figure $name [dict get $found $name]
         }
@@ -241,6 +345,13 @@ proc loop_bench {{view transistor}} {
         puts stderr "bench: no step response was measured"
         exit 1
     }
+    lassign [overshoot_cycle [file join $::dir step.txt]] peak_cycle step_count
+    if {$peak_cycle > $step_count - 3} {
+        puts stderr "bench: the step comparison's $step_count cycles end before the overshoot's peak (cycle $peak_cycle)"
+        exit 1
+    }
+    figure step_cycles $step_count
+    figure step_peak_cycle $peak_cycle
     set params [file join $::dir params.json]
     loop_model_parameters $params $band $curve $pumps $filter $gains
     set compared [model_figures compare $params [list --n $::divide --band $band --step-s 1e-9 \
@@ -253,6 +364,6 @@ proc loop_bench {{view transistor}} {
         figure $name [dict get $compared $name]
     }
     figure cpu_s $seconds
-    set title [expr {$view eq "transistor" ? "transistor loop" : "behavioural ring and divider, other blocks schematic"}]
+    set title [expr {$view eq "transistor" ? "transistor loop, [netlist_origin]" : "behavioural ring and divider, other blocks schematic"}]
     plot lock [file join $::dir loop.dat] [file join $::dir lock_${view}_$::corner.png] "$title, $::corner, N = $::divide, band $band"
 }

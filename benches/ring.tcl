@@ -172,5 +172,5 @@ proc ring_bench {} {
     figure kv_lo_mhz_per_v $kv_lo
     figure cpu_s $cpu
     plot tuning [file join $::dir tuning.txt] [file join $::dir tuning_${::corner}_[expr {round($::env(SIGNOFF_TEMP))}].png] \
-        "ring bench, $::corner at $::env(SIGNOFF_TEMP) C, vint at vmid"
+        "ring bench ([netlist_origin]), $::corner at $::env(SIGNOFF_TEMP) C, vint at vmid"
 }

@@ -169,10 +169,12 @@ def test_short_lock_window_raises():
 CINT, II = 37e-12, 20e-6
 
 
-def integral_path(ref, error, balance, step=20 * PS, v0=0.9):
-    # vint of a pump of Ii onto Cint: each cycle moves it by Ii (e - e0) / Cint, over the cycle's pulse
+def integral_path(ref, error, balance, step=20 * PS, v0=0.9, slope=1.0, scatter=0.0, seed=7):
+    # vint of a pump of Ii onto Cint: each cycle moves it by slope Ii (e - e0) / Cint, over the cycle's pulse,
+    # with a per-cycle scatter of that many seconds of phase error
     t = times(ref[-1] + T_REF, step)
-    jumps = np.concatenate(([0.0], np.cumsum(II * (error - balance) / CINT)))
+    noise = np.random.default_rng(seed).normal(0, scatter, len(ref)) if scatter else 0.0
+    jumps = np.concatenate(([0.0], np.cumsum(II * (slope * (error - balance) + noise) / CINT)))
     k = np.clip(np.searchsorted(ref, t, side="right") - 1, 0, len(ref) - 1)
     into = np.clip((t - ref[k]) / 1e-9, 0, 1)  # charge lands over 1 ns after the reference edge
     vint = v0 + jumps[k] + (jumps[k + 1] - jumps[k]) * into
@@ -251,10 +253,70 @@ def test_balance_point_moving_across_the_window_is_caught(tmp_path, capsys):
     assert "static_phase_error_ps" not in out
 
 
+def settling_errors(count, e0=30 * PS, amplitude=400 * PS, tau=5, seed=4):
+    # a phase error decaying onto e0 over a few cycles, with 2 ps of the simulator's timing noise
+    noise = np.random.default_rng(seed).normal(0, 2 * PS, count)
+    return e0 + amplitude * np.exp(-np.arange(count) / tau) + noise
+
+
+@pytest.mark.parametrize("slope", [1.45, 2.9])
+def test_charge_slope_of_a_known_pump(slope):
+    # Cint dvint / Ii = slope (e - e0), with e settling from 430 ps onto 30 ps; the fit tells 1.45 from 2.9
+    ref = np.arange(200) * T_REF
+    error = settling_errors(200)
+    t, vint = integral_path(ref, error, balance=30 * PS, slope=slope, scatter=5 * PS)
+    found = measure.charge_slope(t, vint, ref, ref + error, 0.1e-6, 3.9e-6, 30 * PS, 500 * PS, CINT, II)
+    assert found.slope == pytest.approx(slope, rel=0.02)
+    assert found.cycles >= 150 and found.error < 0.05
+
+
+def test_charge_slope_of_a_falling_path_raises():
+    ref = np.arange(200) * T_REF
+    error = settling_errors(200)
+    t, vint = integral_path(ref, error, balance=30 * PS, slope=1.45)
+    with pytest.raises(ValueError, match="falls"):
+        measure.charge_slope(t, 1.8 - vint, ref, ref + error, 0.1e-6, 3.9e-6, 30 * PS, 500 * PS, CINT, II)
+
+
+def test_charge_slope_needs_a_spread_and_cycles():
+    ref = np.arange(200) * T_REF
+    # as in the loop: 2 ps of timing noise on the phase, 20 ps of scatter in each cycle's move of vint
+    flat = np.full(200, 30 * PS) + np.random.default_rng(5).normal(0, 2 * PS, 200)
+    t, vint = integral_path(ref, flat, balance=30 * PS, slope=1.45, scatter=20 * PS)
+    with pytest.raises(ValueError, match="spreads too little"):
+        measure.charge_slope(t, vint, ref, ref + flat, 0.1e-6, 3.9e-6, 30 * PS, 500 * PS, CINT, II)
+    error = settling_errors(200)
+    t, vint = integral_path(ref, error, balance=30 * PS, slope=1.45)
+    with pytest.raises(ValueError, match="8 or more"):
+        measure.charge_slope(t, vint, ref, ref + error, 0.1e-6, 0.2e-6, 30 * PS, 500 * PS, CINT, II)
+
+
+@pytest.mark.parametrize("offset", [40 * PS, -40 * PS])
+def test_static_error_takes_the_slope(offset):
+    # window mean at offset, balance 12 ps nearer zero; with slope 1.5 the correction is 12 ps, read as 1 it is 18
+    ref = np.arange(200) * T_REF
+    error = np.full(200, offset) + np.random.default_rng(6).normal(0, 2 * PS, 200)
+    balance = offset - np.sign(offset) * 12 * PS
+    t, vint = integral_path(ref, error, balance=balance, slope=1.5)
+    right = measure.settled(ref, ref + error, t, vint, 1e-6, 3e-6, CINT, II, 100 * PS, 20 * PS, 32, slope=1.5)
+    assert right.error == pytest.approx(balance, abs=0.5 * PS)
+    assert right.balance == pytest.approx(np.sign(offset) * 12 * PS, abs=0.3 * PS)
+    wrong = measure.settled(ref, ref + error, t, vint, 1e-6, 3e-6, CINT, II, 100 * PS, 20 * PS, 32)
+    assert wrong.balance == pytest.approx(np.sign(offset) * 18 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("slope", [0.0, -1.0, float("nan")])
+def test_charge_balance_refuses_a_bad_slope(slope):
+    ref = np.arange(200) * T_REF
+    t, vint = integral_path(ref, np.full(200, 40 * PS), balance=30 * PS)
+    with pytest.raises(ValueError, match="slope"):
+        measure.charge_balance(t, vint, ref, 1e-6, 3e-6, CINT, II, slope)
+
+
 def balance_args(path, settle=("1.0e-6", "3.0e-6")):
     return ["balance", str(path), "--ref", "v(ref)", "--fb", "v(fb)", "--vint", "v(vint)", "--vdd", "1.8",
             "--release", "0.1e-6", "--settle-from", settle[0], "--settle-to", settle[1], "--end", "3.9e-6",
-            "--cint", str(CINT), "--ii", str(II)]
+            "--cint", str(CINT), "--ii", str(II), "--charge-slope", "1"]
 
 
 @pytest.mark.parametrize("offset", [35 * PS, -35 * PS])
@@ -303,6 +365,33 @@ def test_step_response_too_few_cycles_raises():
     ref = np.arange(200) * T_REF
     with pytest.raises(ValueError, match="after the step"):
         measure.step_response(ref, ref, 3.5e-6, 1e-6, 40)
+
+
+# reference period spread
+
+@pytest.mark.parametrize("late, early", [(11 * PS, -7 * PS), (-11 * PS, 7 * PS)])
+def test_period_spread_known_answer_either_sign(late, early):
+    # edges 20 ns apart with edge 60 late by `late` and edge 120 by `early`: periods 59, 60 and 119, 120 move
+    ref = np.arange(200) * T_REF
+    ref[60] += late
+    ref[120] += early
+    spread = measure.period_spread(ref, 0.5e-6, 3.5e-6)
+    deviations = np.array([late, -late, early, -early])
+    assert spread.cycles == 150
+    assert spread.rms == pytest.approx(np.sqrt(np.sum(deviations ** 2) / 150), rel=1e-3)
+    assert abs(spread.peak) == pytest.approx(11 * PS, rel=1e-3)
+    assert spread.peak in (pytest.approx(late, rel=1e-3), pytest.approx(-late, rel=1e-3))
+
+
+def test_period_spread_of_a_clean_reference_is_zero():
+    ref = 1e-9 + np.arange(200) * T_REF
+    spread = measure.period_spread(ref, 0.5e-6, 3.5e-6)
+    assert spread.rms == pytest.approx(0, abs=1e-6 * PS) and spread.peak == pytest.approx(0, abs=1e-6 * PS)
+
+
+def test_period_spread_too_few_edges_raises():
+    with pytest.raises(ValueError, match="4 or more"):
+        measure.period_spread(np.arange(200) * T_REF, 1e-6, 1.05e-6)
 
 
 # spur
@@ -383,18 +472,22 @@ def loop_file(path, fb_ratio=1.0, offset=60 * PS):
     })
 
 
-def loop_args(path):
+def loop_args(path, slope="1"):
     return ["loop", str(path), "--ref", "v(xdut.xpfd.refclk)", "--fb", "v(xdut.xpfd.fbclk)", "--vint", "v(xdut.vint)",
             "--out", "v(clk_out)", "--supply", "i(vdd)", "--vdd", "1.8", "--release", "0.1e-6",
-            "--settle-from", "2.0e-6", "--settle-to", "3.0e-6", "--end", "4e-6", "--cint", str(CINT), "--ii", str(II)]
+            "--settle-from", "2.0e-6", "--settle-to", "3.0e-6", "--end", "4e-6", "--cint", str(CINT), "--ii", str(II),
+            "--charge-slope", slope]
 
 
 def test_cli_loop_locked(tmp_path, capsys):
     assert measure.main(loop_args(loop_file(tmp_path / "loop.txt"))) == 0
     out = figures(capsys.readouterr().out)
-    assert list(out) == ["slips", "window_cycles", "window_worst_ps", "phase_drift_ps", "phase_error_mean_ps",
-                         "charge_balance_ps", "balance_drift_ps", "locked", "static_phase_error_ps", "static_phase_error_signed_ps",
+    assert list(out) == ["slips", "charge_slope", "window_cycles", "window_worst_ps", "phase_drift_ps",
+                         "phase_error_mean_ps", "charge_balance_ps", "balance_drift_ps", "ref_period_rms_ps",
+                         "ref_period_peak_ps", "locked", "static_phase_error_ps", "static_phase_error_signed_ps",
                          "ref_spur_dbc", "power_mw"]
+    assert out["charge_slope"] == 1
+    assert out["ref_period_rms_ps"] == pytest.approx(0, abs=0.05)
     assert out["locked"] == 1 and out["slips"] == 0 and out["window_cycles"] == 50
     assert out["phase_error_mean_ps"] == pytest.approx(60, abs=0.5)
     assert out["charge_balance_ps"] == pytest.approx(5, abs=0.2)
@@ -403,6 +496,48 @@ def test_cli_loop_locked(tmp_path, capsys):
     assert out["static_phase_error_signed_ps"] == pytest.approx(55, abs=0.5)
     assert out["ref_spur_dbc"] == pytest.approx(-40, abs=0.5)
     assert out["power_mw"] == pytest.approx(9, rel=1e-3)
+
+
+def settling_loop_file(path, slope):
+    # the loop settling from 430 ps onto 60 ps, its integral path at `slope`, balanced at 55 ps
+    t = times(4e-6, 15 * PS)
+    ref_edges = 1e-9 + np.arange(201) * T_REF
+    error = settling_errors(201, e0=60 * PS)
+    t_int, vint = integral_path(ref_edges, error, balance=55 * PS, slope=slope, scatter=5 * PS)
+    fb = np.interp(t, ref_edges, ref_edges + error)
+    # fb's edges follow the per-cycle error: a clock whose phase is ref's less the error
+    phase = 2 * np.pi * 50e6 * (t - (fb - np.interp(t, ref_edges, ref_edges)) - 1e-9)
+    return write_wrdata(path, {
+        "time": t,
+        "v(xdut.xpfd.refclk)": clock(t, 50e6, delay=1e-9),
+        "v(xdut.xpfd.fbclk)": 0.9 * (1 + np.tanh(4 * np.sin(phase))),
+        "v(xdut.vint)": np.interp(t, t_int, vint),
+        "v(clk_out)": clock(t, 800e6, beta=0.02),
+        "i(vdd)": -5e-3 + 0 * t,
+    })
+
+
+@pytest.mark.parametrize("slope", [1.45, 2.9])
+def test_cli_loop_fits_the_charge_slope(tmp_path, capsys, slope):
+    assert measure.main(loop_args(settling_loop_file(tmp_path / "loop.txt", slope), slope="fit")) == 0
+    out = figures(capsys.readouterr().out)
+    assert out["charge_slope"] == pytest.approx(slope, rel=0.03)
+    assert out["charge_slope_cycles"] > 100 and out["charge_slope_error_pct"] < 5
+    assert out["charge_balance_ps"] == pytest.approx(5, abs=0.5)
+    assert out["static_phase_error_signed_ps"] == pytest.approx(55, abs=1)
+
+
+def test_cli_loop_fit_of_a_flat_run_fails(tmp_path, capsys):
+    # constant phase error: no spread to fit, so no static phase error is printed
+    assert measure.main(loop_args(loop_file(tmp_path / "loop.txt"), slope="fit")) != 0
+    captured = capsys.readouterr()
+    assert "static_phase_error_ps" not in figures(captured.out) and "slope" in captured.err
+
+
+def test_cli_loop_garbled_slope_fails(tmp_path, capsys):
+    assert measure.main(loop_args(loop_file(tmp_path / "loop.txt"), slope="one")) != 0
+    captured = capsys.readouterr()
+    assert "static_phase_error_ps" not in figures(captured.out) and "neither fit nor a number" in captured.err
 
 
 def test_cli_loop_leading_feedback(tmp_path, capsys):

@@ -115,11 +115,18 @@ def lock(ref_edges, fb_edges, t_from, t_to, tolerance, drift_tolerance, min_cycl
     return Lock(int(locked), len(phase.times), slips, worst, drift)
 
 
-def charge_balance(t, vint, ref_edges, t_from, t_to, cint_f, ii_a):
-    """Mean phase error less the integral path's balance point, Cint dvint per cycle over Ii.
+def _vint_between(t, vint, ref, k):
+    # mean of vint over the middle half of the interval between reference edges k and k + 1, away from the pulses
+    quarter = (ref[k + 1] - ref[k]) / 4
+    span, values = _window(t, vint, ref[k] + quarter, ref[k + 1] - quarter)
+    return np.sum(np.diff(span) * (values[:-1] + values[1:]) / 2) / (span[-1] - span[0])
 
-    The integral pump's net charge in a cycle is Ii (e - e0), so this holds cycle by cycle whether or not the
-    loop has settled. vint is averaged over the middle half of the interval before the window's first
+
+def charge_balance(t, vint, ref_edges, t_from, t_to, cint_f, ii_a, slope=1.0):
+    """Mean phase error less the integral path's balance point, Cint dvint per cycle over Ii and the slope.
+
+    The integral pump's net charge in a cycle is slope Ii (e - e0), so this holds cycle by cycle whether or not
+    the loop has settled. vint is averaged over the middle half of the interval before the window's first
     reference edge and after its last, away from the pump pulses.
     """
     ref = np.asarray(ref_edges, float)
@@ -129,14 +136,53 @@ def charge_balance(t, vint, ref_edges, t_from, t_to, cint_f, ii_a):
         raise ValueError(f"{len(cycles)} reference cycles for the charge balance between {t_from:g} and {t_to:g} s")
     if not (cint_f > 0 and ii_a > 0):
         raise ValueError("Cint and Ii must be positive")
+    if not (math.isfinite(slope) and slope > 0):
+        raise ValueError(f"charge slope {slope:g} is not a positive number")
+    per_cycle = (_vint_between(t, vint, ref, cycles[-1]) - _vint_between(t, vint, ref, cycles[0] - 1)) / len(cycles)
+    return float(cint_f * per_cycle / ii_a / slope)
 
-    def middle(k):  # mean of vint between reference edges k and k + 1
-        quarter = (ref[k + 1] - ref[k]) / 4
-        span, values = _window(t, vint, ref[k] + quarter, ref[k + 1] - quarter)
-        return np.sum(np.diff(span) * (values[:-1] + values[1:]) / 2) / (span[-1] - span[0])
 
-    per_cycle = (middle(cycles[-1]) - middle(cycles[0] - 1)) / len(cycles)
-    return float(cint_f * per_cycle / ii_a)
+class Slope(NamedTuple):
+    slope: float  # Cint dvint / Ii per second of phase error, cycle by cycle
+    cycles: int  # cycles in the fit
+    error: float  # standard error of the slope, relative
+
+
+def charge_slope(t, vint, ref_edges, fb_edges, t_from, t_to, centre, span, cint_f, ii_a, min_cycles=8,
+                 max_error=0.05):
+    """Slope of the integral path's charge against phase error, fitted cycle by cycle.
+
+    Each cycle's Cint dvint / Ii is fitted by a line against its phase error, over the cycles between t_from
+    and t_to whose error lies within span of centre and that have one feedback edge. The pump's charge for a
+    given pulse is what the pump bench characterised, but the pulse's width for a given phase error at the
+    detector's pins is not 1 s a second, so the slope is read from the loop itself. The fit must leave the
+    slope within max_error of itself (one standard error).
+    """
+    if not (cint_f > 0 and ii_a > 0):
+        raise ValueError("Cint and Ii must be positive")
+    ref = np.asarray(ref_edges, float)
+    phase = phase_errors(ref, fb_edges)
+    # phase.times[j] is ref[j + 1]; its pulse moves vint between the intervals before and after that edge
+    index = np.arange(1, len(ref) - 1)
+    keep = ((phase.times >= t_from) & (phase.times <= t_to) & (phase.counts == 1)
+            & (np.abs(phase.errors - centre) <= span))
+    chosen = np.flatnonzero(keep)
+    if len(chosen) < min_cycles:
+        raise ValueError(f"{len(chosen)} cycles within {span * 1e12:.3g} ps of {centre * 1e12:.3g} ps for the charge "
+                         f"slope; {min_cycles} or more needed")
+    errors = phase.errors[chosen]
+    moves = np.array([_vint_between(t, vint, ref, k) - _vint_between(t, vint, ref, k - 1) for k in index[chosen]])
+    charge = cint_f * moves / ii_a
+    slope, offset = np.polyfit(errors, charge, 1)
+    spread = np.sum((errors - errors.mean()) ** 2)
+    residual = np.sum((charge - slope * errors - offset) ** 2) / (len(chosen) - 2)
+    if not (spread > 0 and slope > 0):
+        raise ValueError(f"the integral path's charge falls with the phase error or does not move (slope {slope:.3g})")
+    error = float(math.sqrt(residual / spread) / slope)
+    if not error <= max_error:
+        raise ValueError(f"the charge slope {slope:.3g} is fitted to {100 * error:.3g} % over {len(chosen)} cycles; "
+                         f"{100 * max_error:.3g} % or better needed (the phase error spreads too little)")
+    return Slope(float(slope), len(chosen), error)
 
 
 class Settled(NamedTuple):
@@ -147,14 +193,15 @@ class Settled(NamedTuple):
     error_drift: float  # static phase error read on the window's second half less that on its first
 
 
-def settled(ref_edges, fb_edges, t, vint, t_from, t_to, cint_f, ii_a, tolerance, drift_tolerance, min_cycles):
+def settled(ref_edges, fb_edges, t, vint, t_from, t_to, cint_f, ii_a, tolerance, drift_tolerance, min_cycles,
+            slope=1.0):
     held = lock(ref_edges, fb_edges, t_from, t_to, tolerance, drift_tolerance, min_cycles)
     if held.slips:
         raise ValueError(f"{held.slips} cycle slips in the window; a wrapping phase has no mean")
 
     def balance_point(start, stop):
         mean = static_phase_error(ref_edges, fb_edges, start, stop)
-        balance = charge_balance(t, vint, ref_edges, start, stop, cint_f, ii_a)
+        balance = charge_balance(t, vint, ref_edges, start, stop, cint_f, ii_a, slope)
         return mean, balance, mean - balance
 
     mean, balance, error = balance_point(t_from, t_to)
@@ -234,6 +281,23 @@ def blackman_harris(n):
     return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
 
 
+class Spread(NamedTuple):
+    rms: float  # rms of each period's deviation from the mean period
+    peak: float  # deviation of largest magnitude, signed
+    cycles: int
+
+
+def period_spread(edges_, t_from, t_to):
+    """Each period's deviation from the mean period, for the whole periods between t_from and t_to."""
+    inside = np.asarray(edges_, float)
+    inside = inside[(inside >= t_from) & (inside <= t_to)]
+    if len(inside) < 4:
+        raise ValueError(f"{len(inside)} edges between {t_from:g} and {t_to:g} s; 4 or more needed for a period spread")
+    deviation = np.diff(inside) - np.mean(np.diff(inside))
+    return Spread(float(np.sqrt(np.mean(deviation ** 2))), float(deviation[np.argmax(np.abs(deviation))]),
+                  len(deviation))
+
+
 def power(t, i_supply, vdd, t_from, t_to):
     t, i = _window(t, i_supply, t_from, t_to)
     charge = np.sum(np.diff(t) * (i[:-1] + i[1:]) / 2)
@@ -268,12 +332,32 @@ def _reporter():
     return report, failures
 
 
+def _charge_slope(args, data, ref, fb):
+    # a number, or "fit": fitted on the run's cycles from release to the end near the window's mean phase error
+    if args.charge_slope != "fit":
+        try:
+            return float(args.charge_slope)
+        except ValueError:
+            raise ValueError(f"--charge-slope {args.charge_slope!r} is neither fit nor a number") from None
+    centre = static_phase_error(ref, fb, args.settle_from, args.settle_to)
+    # the first two cycles after release carry preset's own charge onto vint
+    start = args.release + 2 * np.median(np.diff(ref))
+    found = charge_slope(data["time"], data[args.vint], ref, fb, start, args.end, centre, args.slope_span,
+                         args.cint, args.ii)
+    print(f"charge_slope_cycles = {found.cycles}")
+    print(f"charge_slope_error_pct = {found.error * 100:.6g}")
+    return found.slope
+
+
 def _settled_figures(args, report, data, ref, fb):
     # the window's figures are printed only where the loop has settled there
     t = data["time"]
+    slope = report("charge_slope", lambda: _charge_slope(args, data, ref, fb))
     try:
+        if slope is None:
+            raise ValueError("no charge slope")
         found = settled(ref, fb, t, data[args.vint], args.settle_from, args.settle_to, args.cint, args.ii,
-                        args.tolerance, args.drift_tolerance, args.min_cycles)
+                        args.tolerance, args.drift_tolerance, args.min_cycles, slope)
     except ValueError as error:
         problem = str(error)
         print(f"window: {problem}", file=sys.stderr)
@@ -319,6 +403,10 @@ def _add_settled_options(command):
     command.add_argument("--balance-drift-tolerance", type=float, default=20e-12,
                          help="largest move of the balance point between the window's halves, s")
     command.add_argument("--min-cycles", type=int, default=32, help="least reference cycles in the window")
+    command.add_argument("--charge-slope", required=True,
+                         help="integral charge per phase error over Ii: fit (cycle by cycle on the run) or a number")
+    command.add_argument("--slope-span", type=float, default=300e-12,
+                         help="cycles fitted for the charge slope lie within this of the window's mean phase error, s")
 
 
 def _edges_of(args, data):
@@ -387,6 +475,9 @@ def _loop(args):
         f_out = frequency(t, data[args.out], *settle)
         return spur_dbc(t, data[args.out], f_ref, *settle, f_out=f_out).dbc
 
+    # the reference's own period spread at the detector's pin over the window: the simulator's timing noise
+    report("ref_period_rms_ps", lambda: period_spread(ref, *settle).rms * 1e12)
+    report("ref_period_peak_ps", lambda: period_spread(ref, *settle).peak * 1e12)
     locked = report("locked", held)
     report("static_phase_error_ps", in_lock(lambda: error(False)))
     report("static_phase_error_signed_ps", in_lock(lambda: error(True)))
