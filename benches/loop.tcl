@@ -94,9 +94,12 @@ proc reference_shift {file edge lag} {
 # The linear loop s^2 + Kp s + Ki, with Kp and Ki of the relative frequency per second of phase error.
 # The lock window opens this many time constants of its slow root after release, and lasts window_s (33 or 34
 # reference cycles). The 1.4 MHz loop at tt (complex roots, decaying at Kp / 2 = 3.3 per us) had settled to its
-# timing noise 0.6 us after release, two time constants, with its release lag placed.
-set settle_roots 3.5
+# timing noise 0.6 us after release, two time constants, with its release lag placed. At 25 ps steps the loop
+# deck costs about 0.75 CPU-s a simulated ns at tt, so a corner's 30 minutes hold about 2 us of loop.
+set settle_roots 2.5
 set window_s 0.67e-6
+# the step comparison runs this many reference cycles past the overshoot's peak, 22 cycles at least
+set past_peak 6
 
 # decay rate of the slow mode; a pair of complex roots decays at Kp / 2
 proc slow_root {kp ki} {
@@ -283,13 +286,13 @@ proc loop_bench {{view transistor}} {
     figure release_lag_ps [expr {$lag * 1e12}]
 
     # The run's windows follow the loop's own roots. The lock window opens settle_roots time constants of the slow
-    # root after release, in whole reference cycles, and lasts window_s; the step comparison covers 1.5 times
-    # the time to the overshoot's peak, 22 cycles at least.
+    # root after release, in whole reference cycles, and lasts window_s; the step comparison runs past_peak
+    # cycles beyond the linear loop's overshoot peak.
     set slow [slow_root $kp $ki]
     set settle_from [expr {$release + $::t_ref * ceil($::settle_roots / $slow / $::t_ref)}]
     set step_near [expr {$settle_from + $::window_s}]
     set peak [overshoot_time $kp $ki]
-    set step_cycles [expr {max(22, int(ceil(1.5 * $peak / $::t_ref)))}]
+    set step_cycles [expr {max(22, int(ceil($peak / $::t_ref)) + $::past_peak)}]
     figure loop_kp_per_us [expr {$kp * 1e-6}]
     figure loop_ki_per_us2 [expr {$ki * 1e-12}]
     figure overshoot_peak_ns [expr {$peak * 1e9}]
