@@ -15,7 +15,9 @@ proc loop_deck {view band settings} {
         # without sending a resistor expression out of range; 1 Tohm from every node lets true gmin stepping
         # finish. It draws under 2 pA from vint, a femtosecond of static phase error. As in the driver's
         # oscillator, gm's pair sources get a nodeset and direct Newton is skipped (gm_nodeset).
-        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12 noopiter\n"
+        # gmin steps of 2, as the pump deck takes: with a 224 uA proportional pump, steps of 10 found Rp's false
+        # root there at four of five crossings.
+        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12 noopiter gminfactor=2\n"
         append deck [gm_nodeset xdut.]\n
         set control ""
     } else {
@@ -91,19 +93,38 @@ proc reference_shift {file edge lag} {
     return $shift
 }
 
-# The linear loop s^2 + Kp s + Ki, with Kp and Ki of the relative frequency per second of phase error.
-# The lock window opens this many time constants of its slow root after release, and lasts window_s (33 or 34
-# reference cycles). The 1.4 MHz loop at tt (complex roots, decaying at Kp / 2 = 3.3 per us) had settled to its
-# timing noise 0.6 us after release, two time constants, with its release lag placed. At 25 ps steps the loop
-# deck costs about 0.75 CPU-s a simulated ns at tt, so a corner's 30 minutes hold about 2 us of loop.
-set settle_roots 2.5
+# The linear loop s^2 + Kp s + Ki, with Kp and Ki of the relative frequency per second of phase error, sets the
+# run's windows. The lock window opens where the linear loop, started from this run's preset error and release
+# lag, has come within settle_error of its balance for good, times settle_scale, and lasts window_s (33 or 34
+# reference cycles); the step comparison runs past_peak reference cycles beyond the overshoot's peak.
+# The transistor loop settles faster than this model of it: at 25 ps steps the 1.4 MHz loop came within 5 ps at
+# 0.49 (tt) and 0.43 (ff) of the model's time, and a window from 0.42 and 0.47 of it held (drift 9.4 and -7.2 ps).
+set settle_error 5e-12
+set settle_scale 0.5
 set window_s 0.67e-6
-# the step comparison runs this many reference cycles past the overshoot's peak, 22 cycles at least
 set past_peak 6
 
-# decay rate of the slow mode; a pair of complex roots decays at Kp / 2
-proc slow_root {kp ki} {
-    return [expr {($kp - sqrt(max(0.0, $kp * $kp - 4 * $ki))) / 2}]
+# time after release from which the phase error of the linear loop stays within threshold:
+# e' = -(x + Kp e + y), y' = Ki e from e = lag, y = 0, with x the preset error (ring fast positive) and e the
+# feedback's lag, stepped at 0.5 ns up to 20 us
+proc linear_settle {kp ki x lag threshold} {
+    set e $lag
+    set y 0.0
+    set dt 0.5e-9
+    set last 0.0
+    for {set k 0} {$k <= 40000} {incr k} {
+        if {abs($e) > $threshold} {
+            set last [expr {$k * $dt}]
+        }
+        set de [expr {-($x + $kp * $e + $y)}]
+        set y [expr {$y + $ki * $e * $dt}]
+        set e [expr {$e + $de * $dt}]
+    }
+    if {$last >= 19e-6} {
+        puts stderr "bench: the linear loop (Kp $kp, Ki $ki per s) has not settled within 20 us"
+        exit 1
+    }
+    return $last
 }
 
 # time from a reference phase step to the peak of the overshoot, where ref - fb is most negative: the linear
@@ -285,26 +306,18 @@ proc loop_bench {{view transistor}} {
     figure preset_error_pct [expr {100 * $error}]
     figure release_lag_ps [expr {$lag * 1e12}]
 
-    # The run's windows follow the loop's own roots. The lock window opens settle_roots time constants of the slow
-    # root after release, in whole reference cycles, and lasts window_s; the step comparison runs past_peak
-    # cycles beyond the linear loop's overshoot peak.
-    set slow [slow_root $kp $ki]
-    set settle_from [expr {$release + $::t_ref * ceil($::settle_roots / $slow / $::t_ref)}]
+    # The run's windows follow the linear loop from this run's preset error and lag. Where the lag is clamped,
+    # part of the slow mode is left and the window starts later for it (ss on the drawn ring: wanted -5.2 ns,
+    # the phase still drifting 26.6 ps over a window from 2.3 us).
+    set linear [linear_settle $kp $ki $error $lag $::settle_error]
+    set settle_from [expr {$release + $::t_ref * ceil($::settle_scale * $linear / $::t_ref)}]
     set step_near [expr {$settle_from + $::window_s}]
     set peak [overshoot_time $kp $ki]
     set step_cycles [expr {max(22, int(ceil($peak / $::t_ref)) + $::past_peak)}]
     figure loop_kp_per_us [expr {$kp * 1e-6}]
     figure loop_ki_per_us2 [expr {$ki * 1e-12}]
+    figure linear_settle_us [expr {$linear * 1e6}]
     figure overshoot_peak_ns [expr {$peak * 1e9}]
-
-    # Where the lag is clamped, part of the slow mode is left; the settled window and the step start later by the
-    # time the slow root takes to shrink it by the ratio of the wanted lag to the clamp, in whole reference cycles
-    # (ss on the drawn ring: wanted -5.2 ns, the phase still drifting 26.6 ps over a window from 2.3 us).
-    if {abs($wanted) > abs($lag)} {
-        set later [expr {$::t_ref * ceil(log(abs($wanted / $lag)) / $slow / $::t_ref)}]
-        set settle_from [expr {$settle_from + $later}]
-        set step_near [expr {$step_near + $later}]
-    }
     figure settle_from_us [expr {$settle_from * 1e6}]
 
     # Release falls 3 ns before the first pair of edges, so that the detector never starts on a reference edge

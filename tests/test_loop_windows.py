@@ -36,10 +36,36 @@ def test_overshoot_time_of_complex_roots(tmp_path):
     assert number(done) == pytest.approx(2 * math.pi / 3 / (math.sqrt(3) / 2) / 1e7, rel=2e-3)
 
 
-def test_slow_root(tmp_path):
-    assert number(tcl(tmp_path, "puts [slow_root 1e7 [expr {1e14 / 6}]]")) == pytest.approx(
-        (1 - 1 / math.sqrt(3)) / 2 * 1e7, rel=1e-9)
-    assert number(tcl(tmp_path, "puts [slow_root 1e7 1e14]")) == pytest.approx(0.5e7, rel=1e-9)
+def linear_answer(kp, ki, x, lag, threshold):
+    # e = A exp(-a t) + B exp(-b t), e(0) = lag, e'(0) = -(x + Kp lag); last time |e| > threshold, on a fine grid
+    a = (kp + math.sqrt(kp * kp - 4 * ki)) / 2
+    b = kp - a
+    amp_a = (-(x + kp * lag) + b * lag) / (b - a)
+    amp_b = lag - amp_a
+    times = [k * 0.05e-9 for k in range(200000)]
+    return max(t for t in times if abs(amp_a * math.exp(-a * t) + amp_b * math.exp(-b * t)) > threshold)
+
+
+@pytest.mark.parametrize("x, lag", [(0.004226, -1e-9), (-0.004226, 1e-9), (0.008, -1.5e-9), (-0.008, 1.5e-9)])
+def test_linear_settle_known_answer(tmp_path, x, lag):
+    # Kp 2e7, Ki = Kp^2 / 6: with the lag at -x / b the slow mode is unexcited and the fast one decays at a; the
+    # clamped lag of the last two leaves a slow mode, and settling takes several times longer
+    kp, ki = 2e7, 4e14 / 6
+    done = tcl(tmp_path, f"puts [linear_settle {kp} {ki} {x} {lag} 5e-12]")
+    assert number(done) == pytest.approx(linear_answer(kp, ki, x, lag, 5e-12), rel=0.01)
+
+
+def test_linear_settle_of_an_unexcited_slow_mode(tmp_path):
+    # the fast mode alone: 1 ns falls to 5 ps at ln(200) / a
+    a = (1 + 1 / math.sqrt(3)) / 2 * 2e7
+    done = tcl(tmp_path, "puts [linear_settle 2e7 [expr {4e14 / 6}] 0.0042265 -1e-9 5e-12]")
+    assert number(done) == pytest.approx(math.log(200) / a, rel=0.02)
+
+
+def test_linear_settle_of_a_loop_with_no_integral_path_fails(tmp_path):
+    # a frequency error with no integral path leaves a constant phase error for good
+    done = tcl(tmp_path, "puts [linear_settle 2e7 0 0.001 0 5e-12]")
+    assert done.returncode == 1 and "not settled" in done.stderr
 
 
 def test_no_overshoot_fails(tmp_path):
