@@ -98,9 +98,10 @@ proc reference_shift {file edge lag} {
 # lag, has come within settle_error of its balance for good, times settle_scale, and lasts window_s (33 or 34
 # reference cycles); the step comparison runs past_peak reference cycles beyond the overshoot's peak.
 # The transistor loop settles faster than this model of it: at 25 ps steps the 1.4 MHz loop came within 5 ps at
-# 0.49 (tt) and 0.43 (ff) of the model's time, and a window from 0.42 and 0.47 of it held (drift 9.4 and -7.2 ps).
+# 0.49 (tt) and 0.43 (ff) of the model's time, and windows from 0.42 and 0.47 of it held (drift 9.4 and -7.2 ps).
+# The 3 MHz loop, its lag clamped, keeps a slow tail: at ff a window from 0.5 of the model's time drifted 32.8 ps.
 set settle_error 5e-12
-set settle_scale 0.5
+set settle_scale 0.75
 set window_s 0.67e-6
 set past_peak 6
 

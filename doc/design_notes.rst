@@ -397,6 +397,47 @@ Loop bench
   1591 s for 103 688 points, against 2106 s for 86 528), locked with no slip, static phase error 26.1 ps, spur
   -68.5 dBc and agreement 4.19 % (``signoff sim``, commit e09c016 with this change). The spur had read -51.3 dBc
   at 50 ps steps, so part of it was the step's own error. tt and ss keep 50 ps.
+- In one closed-loop case outside CI's set, dynamic gmin stepping failed and true gmin stepping found a false
+  root of the kit's resistor expressions (vmid -1.07 V, vint -1.04 V); the ring ran at 427 MHz in its band,
+  and the bench stopped on "the divider gave fewer than three edges before release", which points at the wrong
+  block. The loop deck now has nodesets on vmid, vcm, vint and vprop at mid-supply, as the pump deck has, and
+  takes gmin steps of 2, as the pump deck does since its 224 µA pump. Every transistor deck with the bias's
+  levels (the loop decks of the loop, lock_mismatch and power benches, the pump, compliance, window, band and
+  gain decks of the model benches, the coarse band search) reads vmid, vcm, vint and vprop at its operating
+  point or first time point and fails, naming the node, its value and its design value, when one is more than
+  30 mV off (one procedure in the driver). A test plants the false root on the loop deck and on a band deck.
+- At 50 ps steps the detector's reference pin read 7.5 ps rms of period spread (peak 13.4 ps) over the tt
+  window, the window's phase error wandered ±30 ps, and two windows of the same run, from 1.2 and 1.5 µs,
+  failed the 20 ps drift test with nothing left to settle. The 50 ps step also biased the preset frequency:
+  the same band read 0.20 % off at 50 ps and 0.58 % at 25 ps (tt). The loop deck steps 25 ps at every corner.
+  The reference's spread then reads 0.00 ps at tt and 0.71 ps rms (2.9 ps peak) at ff, and the window's phase
+  is smooth to about 1 ps. The bench prints that spread (rms and peak of each period's deviation from the
+  mean over the window).
+- 25 ps steps cost 2.4 times as much a simulated ns (start run 77 against 32 CPU-s at tt), so the fixed
+  windows (lock window from 2.3 µs) were replaced by windows from the loop itself. The bench runs the linear
+  loop e' = -(x + Kp·e + y), y' = Ki·e from the run's preset error x and release lag, and opens the lock
+  window at half the time that loop takes to come within 5 ps for good, in whole reference cycles. On the
+  1.4 MHz loop at 25 ps the transistor loop came within 5 ps at 0.49 (tt) and 0.43 (ff) of that time. This
+  takes in the clamped lag, whose slow mode the earlier rule added as a separate delay. Step comparison: the
+  22 cycles ended before the overshoot's peak (at tt the response was still falling at cycle 21, −173 ps), so
+  it now runs six cycles past the peak of the linear loop's response (28 to 30 cycles at the 1.4 MHz loop),
+  and the bench fails if the measured peak falls within the last three cycles.
+- The loop bench moved the band once after the coarse curve and kept the second band whatever its measured
+  preset error. It now measures each band it tries before release, up to three, and keeps the measured band
+  nearest the target.
+- The charge-balance correction took a slope of 1 for the integral pump's charge against phase error. The
+  slope is now fitted cycle by cycle on the run (Cint·Δvint/Ii against the phase error, for the cycles from
+  release to the end within 300 ps of the window's mean, to 5 % or better), and the correction divides by it.
+  It reads 1.00 (50 ps steps), 1.04 and 1.07 (25 ps, tt and ff) on the 1.4 MHz loop, not the 1.36 to 1.55 of
+  the design review's fits; lock_mismatch, started in lock with a phase that spans a few ps, keeps 1.
+- band_gains read kv_hi 40 to 60 ns after the vint step while gm's current still crept: at tt, band 11, kv_hi
+  read over 10 ns windows fell 439, 423, 422 MHz/V from 30 to 60 ns and held at 402 to 413 MHz/V from 60 to
+  120 ns. The vint step is now held 120 ns and read from 100 ns (404.3 against 422.8 MHz/V at tt), as the fit
+  bench reads it, and the vprop steps follow with vint held, so kv_lo is no longer read while gm creeps (100.6
+  against 107.2 MHz/V at tt, now at vint = vmid + 25 mV). The deck runs 290 ns in place of 230 ns.
+- The lock plot's and the ring bench's titles said "schematic" or nothing of the netlist. They now name it from
+  the netlist the bench was given: signoff marks an extracted block there ("extracted ring, other blocks
+  schematic").
 
 lock_mismatch
 -------------
