@@ -416,9 +416,12 @@ Loop bench
 - 25 ps steps cost 2.4 times as much a simulated ns (start run 77 against 32 CPU-s at tt), so the fixed
   windows (lock window from 2.3 µs) were replaced by windows from the loop itself. The bench runs the linear
   loop e' = -(x + Kp·e + y), y' = Ki·e from the run's preset error x and release lag, and opens the lock
-  window at half the time that loop takes to come within 5 ps for good, in whole reference cycles. On the
-  1.4 MHz loop at 25 ps the transistor loop came within 5 ps at 0.49 (tt) and 0.43 (ff) of that time. This
-  takes in the clamped lag, whose slow mode the earlier rule added as a separate delay. Step comparison: the
+  window at 0.75 of the time that loop takes to come within 5 ps for good, in whole reference cycles. This
+  takes in the clamped lag, whose slow mode the earlier rule added as a separate delay. On the 1.4 MHz loop at
+  25 ps the transistor loop came within 5 ps at 0.49 (tt) and 0.43 (ff) of that time, and windows from 0.92
+  and 0.94 µs held (drift 9.4 and −7.2 ps). On the 3 MHz loop a window at 0.5 of it missed at ff (drift
+  32.8 ps from 0.72 µs): its wanted lags (about −2.4 ns at tt) are clamped at 1.5 ns, and the slow mode left
+  carries the phase through zero to about +9 ps after 1.3 µs. Step comparison: the
   22 cycles ended before the overshoot's peak (at tt the response was still falling at cycle 21, −173 ps), so
   it now runs six cycles past the peak of the linear loop's response (28 to 30 cycles at the 1.4 MHz loop),
   and the bench fails if the measured peak falls within the last three cycles.

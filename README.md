@@ -73,21 +73,20 @@ difference was not analysed.
 gm 0.56, bias 0.42, the two outbufs 0.38 and 0.35, cp_prop 0.23, cp_int 0.10, div 0.09, window 0.07, pfd 0.04,
 9.06 mW in all (one run of 22 December on commit 0317a87 with the bench, drawn ring, other blocks schematic).
 
-The loop bench runs the whole transistor loop at N = 16 at 25 ps steps from the searched band, preset and
-released with a phase error placed from the measured preset frequency error, and judges lock cycle by cycle
-over at least 32 reference cycles (within 100 ps, drift under 20 ps, no slip from release). The band kept is
-always one whose preset frequency the bench measured before release. Every deck first checks its operating
-point: vmid, vcm, vint and vprop within 30 mV of their design values, or the bench fails naming the node.
-The lock window opens 2.5 time constants of the loop's slow root after release, from the Kp and Ki
-characterised in the same run. The static phase error is the integral path's balance point over that window,
-with the charge's slope against phase error fitted cycle by cycle on the run, printed with its evidence (phase
-drift, charge slope, charge-balance correction, drift of the balance point), beside the reference's own period
-spread at the detector's pin (the simulator's timing noise). Where the placed phase error is clamped at
-±1.5 ns, the window starts later by the time the slow root takes to shrink what is left (design notes, "Loop
-bench"). A 1 ns reference step follows, and its response, to six cycles past the overshoot's peak, is
-compared with the discrete-time model at N = 16 with the parameters characterised in the same run. The
-figures in the table above come from the bench before these changes (50 ps steps at tt and ss, 35 ps at ff,
-22 cycles of step response).
+The loop bench runs the whole transistor loop at N = 16 at 25 ps steps from the searched band, preset and released
+with a phase error placed from the measured preset frequency error, and judges lock cycle by cycle over at least
+32 reference cycles (within 100 ps, drift under 20 ps, no slip from release). The band kept is always one whose
+preset frequency the bench measured before release. Every deck first checks its operating point: vmid, vcm, vint
+and vprop within 30 mV of their design values, or the bench fails naming the node. The lock window opens at 0.75
+of the time that the linear loop, with the Kp and Ki characterised in the same run and started from its preset
+error and release lag, takes to come within 5 ps of balance. The static phase error is the integral path's balance
+point over that window, with the charge's slope against phase error fitted cycle by cycle on the run, printed with
+its evidence (phase drift, charge slope, charge-balance correction, drift of the balance point), beside the
+reference's own period spread at the detector's pin (the simulator's timing noise). Where the placed phase error
+is clamped at ±1.5 ns, the slow mode left makes that time longer (design notes, "Loop bench"). A 1 ns reference
+step follows, and its response, to six cycles past the overshoot's peak, is compared with the discrete-time model
+at N = 16 with the parameters characterised in the same run. The figures in the table above come from the bench
+before these changes (50 ps steps at tt and ss, 35 ps at ff, 22 cycles of step response).
 
 Evidence of the settled window: at tt from 2.30 µs, worst cycle −30.2 ps, phase drift 8.0 ps, charge-balance
 correction −25.8 ps (preset error 0.20 %, lag −469 ps); at ss from 2.72 µs, worst cycle −47.0 ps, phase drift 11.5
