@@ -829,12 +829,6 @@ Each item below stands in the project's pending list, and no release is cut whil
        ring's own stages and of the bias lines they share (the ictl diode and tails, the replica's tails and
        amplifier) sets it, with the white noise of gm and bias. Three attempts to close it are recorded in
        the design notes ("Jitter: shared bias lines").
-   * - band_gains_window
-     - The tuning benches read kv_hi 25 to 40 ns after its step in the CI run of 3dd5e11, while gm's current
-       still crept, so kv_hi read high (442 MHz/V against 413 MHz/V settled at ss in the band nearest
-       800 MHz); the model, drift, jitter and loop rows of that run take it. The bench now reads kv_hi 100 ns
-       after the step and kv_lo after gm has settled (design notes, "Loop bench"); the rows wait for the next
-       CI run.
    * - bringup_behav
      - The d_cosim run of the bring-up code in the behavioural loop (``make bringup-behav``) takes about
        0.3 CPU-seconds a nanosecond of loop time. Its lock plan passed (locked at N = 16 after 19.76 µs, illegal
