@@ -420,8 +420,11 @@ Loop bench
   takes in the clamped lag, whose slow mode the earlier rule added as a separate delay. On the 1.4 MHz loop at
   25 ps the transistor loop came within 5 ps at 0.49 (tt) and 0.43 (ff) of that time, and windows from 0.92
   and 0.94 µs held (drift 9.4 and −7.2 ps). On the 3 MHz loop a window at 0.5 of it missed at ff (drift
-  32.8 ps from 0.72 µs): its wanted lags (about −2.4 ns at tt) are clamped at 1.5 ns, and the slow mode left
-  carries the phase through zero to about +9 ps after 1.3 µs. Step comparison: the
+  32.8 ps from 0.72 µs), and at 0.75 it missed at tt and ff (drift 24.3 and 23.0 ps from 1.34 and 1.02 µs).
+  The phase settles onto the balance point, about +40 ps there, not onto zero, and climbs toward it with the
+  slow root (2.4 per µs at tt): +5.7 ps at 1.34 µs, +28.2 ps at 1.94 µs at tt. The linear loop settles onto
+  zero and does not see that approach. Open: a window that holds on the 3 MHz loop opens after about 2.5 µs,
+  beyond a corner's 30 minutes at 25 ps. Step comparison: the
   22 cycles ended before the overshoot's peak (at tt the response was still falling at cycle 21, −173 ps), so
   it now runs six cycles past the peak of the linear loop's response (28 to 30 cycles at the 1.4 MHz loop),
   and the bench fails if the measured peak falls within the last three cycles.
