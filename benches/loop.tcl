@@ -57,9 +57,11 @@ proc loop_deck {view band settings} {
     append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
-    # 25 ps steps at most, 50 a cycle at 800 MHz, at every corner: at 50 ps the detector read 3.3 ps rms of the
+    # 35 ps steps at most at every corner, 36 a cycle at 800 MHz: at 50 ps the detector read 3.3 ps rms of the
     # simulator's own timing noise on an ideal reference, and the spur at ff moved by 17 dB between 50 and 35 ps.
-    append deck ".tran 25p $stop 0 25p\n"
+    # 25 ps (50 a cycle) costs 0.7 to 0.8 CPU-s a simulated ns, and the 3 MHz loop's settled window then
+    # passes the 30 CPU-minutes a corner that one run may take.
+    append deck ".tran 35p $stop 0 35p\n"
     set vectors {v(xdut.xpfd.refclk) v(xdut.xpfd.fbclk) v(clk_out) v(xdut.vint) v(xdut.vprop) i(vdd)}
     foreach vector $saves {
         if {$vector ni $vectors} {
@@ -99,9 +101,11 @@ proc reference_shift {file edge lag} {
 # reference cycles); the step comparison runs past_peak reference cycles beyond the overshoot's peak.
 # The transistor loop settles faster than this model of it: at 25 ps steps the 1.4 MHz loop came within 5 ps at
 # 0.49 (tt) and 0.43 (ff) of the model's time, and windows from 0.42 and 0.47 of it held (drift 9.4 and -7.2 ps).
-# The 3 MHz loop, its lag clamped, keeps a slow tail: at ff a window from 0.5 of the model's time drifted 32.8 ps.
+# The 3 MHz loop, its lag clamped, keeps a slow tail toward a balance about 40 ps off: at ff a window from 0.5 of
+# the model's time drifted 32.8 ps, and from 0.75 of it 23.0 ps (24.3 ps at tt), so the window opens at the
+# model's whole time.
 set settle_error 5e-12
-set settle_scale 0.75
+set settle_scale 1.0
 set window_s 0.67e-6
 set past_peak 6
 
