@@ -231,7 +231,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 @BYPASS
 xbias vdd 0 en bypass ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
-xgm vdd 0 @VINT vmid ibn2 ictl bypass gm
+xgm vdd 0 @VINT vmid ibn2 ictl gm
 xring vdd 0 itail vsw ictl @VPROP vcm band0 band1 band2 band3 band4 band5 en bypass p0 p1 p2 p3 q0 q1 q2 q3 ring
 xbuf_div vdd 0 p3 q3 fclk outbuf
 xbuf_out vdd 0 p3 q3 clk_out outbuf

@@ -34,7 +34,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vbypass bypass 0 0
 xbias vdd 0 en bypass ibn0 ibn1 ibn2 ibn3 itail_src vsw vcm vmid vth_lo vth_hi bias
-xgm vdd 0 vmid vmid ibn2 ictl_src bypass gm
+xgm vdd 0 vmid vmid ibn2 ictl_src gm
 vitail itail_src itail 0
 victl ictl_src ictl 0
 xring vdd 0 itail vsw ictl vcm vcm 0 0 0 0 0 0 en bypass p0 p1 p2 p3 q0 q1 q2 q3 ring

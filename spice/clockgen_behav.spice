@@ -19,7 +19,7 @@ xcpi vdd vss ibn1 up upb dn dnb int0 int1 int2 int3 int4 vint cp_int
 xfilter vdd vss vint vprop vcm vmid preset filter
 
 * integral path to the ring's high-gain input
-xgm vdd vss vint vmid ibn2 ictl bypass gm
+xgm vdd vss vint vmid ibn2 ictl gm
 xwindow vdd vss vint ibn3 vth_lo vth_hi lo hi window
 
 * oscillator, fitted to the ring bench at the corner

@@ -10,7 +10,6 @@ C {ipin.sym} 0 80 0 0 {name=p3 lab=vint}
 C {ipin.sym} 0 120 0 0 {name=p4 lab=vmid}
 C {ipin.sym} 0 160 0 0 {name=p5 lab=ibias}
 C {opin.sym} 0 200 0 0 {name=p6 lab=ictl}
-C {ipin.sym} 0 240 0 0 {name=p7 lab=bypass}
 T {lvt loads at l=0.5, wide: d1 above 0.95 v at ss, -40 c, 1.71 v; twice the devices for twice ictl into a diode of half the gain} 340 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MP1 L=0.5 W=16 nf=2 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l1 lab=vdd}
@@ -30,12 +29,12 @@ C {devices/lab_pin.sym} 820 200 0 0 {name=l12 lab=vdd}
 T {cascodes hold mp1 and mp3 near equal vsd, since l=0.5 has little rout} 340 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 360 0 0 {name=MC1 L=0.5 W=16 nf=2 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l13 lab=a1}
-C {devices/lab_pin.sym} 380 360 0 0 {name=l14 lab=vbf}
+C {devices/lab_pin.sym} 380 360 0 0 {name=l14 lab=vb}
 C {devices/lab_pin.sym} 420 390 0 0 {name=l15 lab=d1}
 C {devices/lab_pin.sym} 420 360 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 360 0 0 {name=MC3 L=0.5 W=16 nf=2 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l17 lab=c3}
-C {devices/lab_pin.sym} 780 360 0 0 {name=l18 lab=vbf}
+C {devices/lab_pin.sym} 780 360 0 0 {name=l18 lab=vb}
 C {devices/lab_pin.sym} 820 390 0 0 {name=l19 lab=ictl}
 C {devices/lab_pin.sym} 820 360 0 0 {name=l20 lab=vdd}
 T {cascode bias: 0.13 v across rb leaves mp1 70 to 100 mv of vsd} 1040 130 0 0 0.2 0.2 {}
@@ -50,7 +49,7 @@ C {devices/lab_pin.sym} 1100 350 0 0 {name=l26 lab=vb}
 C {devices/lab_pin.sym} 1100 320 0 0 {name=l27 lab=y}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 460 0 0 {name=MNB L=0.5 W=10 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l28 lab=vb}
-C {devices/lab_pin.sym} 1060 460 0 0 {name=l29 lab=ng}
+C {devices/lab_pin.sym} 1060 460 0 0 {name=l29 lab=ibias}
 C {devices/lab_pin.sym} 1100 490 0 0 {name=l30 lab=ub}
 C {devices/lab_pin.sym} 1100 460 0 0 {name=l31 lab=vss}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1100 580 0 0 {name=RNB L=52 model=res_high_po_0p69 spiceprefix=X mult=1}
@@ -94,18 +93,18 @@ C {devices/lab_pin.sym} 220 900 0 0 {name=l52 lab=vss}
 T {100 ua tails: each side keeps over 60 ua at vmid +-0.35 v} 340 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MT1 L=0.5 W=10 nf=1 mult=50 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l53 lab=s1}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l54 lab=ng}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l54 lab=ibias}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l55 lab=u1}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 900 0 0 {name=MT2 L=0.5 W=10 nf=1 mult=50 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l57 lab=s2}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l58 lab=ng}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l58 lab=ibias}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l59 lab=u2}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l60 lab=vss}
 T {48 ua sink: ictl 62 ua at vmid} 740 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MS L=0.5 W=10 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l61 lab=ictl}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l62 lab=ng}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l62 lab=ibias}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l63 lab=us}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l64 lab=vss}
 T {0.1 v source resistors, scaled to each mirror, cut their noise; doubled with the tails and sink} 140 1010 0 0 0.2 0.2 {}
@@ -151,45 +150,3 @@ T {wire estimate, route to ring} 1240 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1300 900 0 0 {name=Cw4 m=1 value=20f}
 C {devices/lab_pin.sym} 1300 870 0 0 {name=l83 lab=ictl}
 C {devices/lab_pin.sym} 1300 930 0 0 {name=l84 lab=vss}
-T {gate line filter, 290 k and 20 pf, 28 khz: the diode's and the bias block's noise stay off the tails and sink; 800 k put gm's pair on a false root at 125 c} 1640 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 200 0 0 {name=RF L=100 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 170 0 0 {name=l2001 lab=ibias}
-C {devices/lab_pin.sym} 1700 230 0 0 {name=l2002 lab=ng}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l2003 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 170 0 0 {name=l2004 lab=ng}
-C {devices/lab_pin.sym} 1800 230 0 0 {name=l2005 lab=vss}
-T {shorts the filter while bypass is high, as the ring's tail filter} 1860 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MBY L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 170 0 0 {name=l2006 lab=ibias}
-C {devices/lab_pin.sym} 1880 200 0 0 {name=l2007 lab=bypass}
-C {devices/lab_pin.sym} 1920 230 0 0 {name=l2008 lab=ng}
-C {devices/lab_pin.sym} 1920 200 0 0 {name=l2009 lab=vss}
-T {cascode gate filter, 110 khz, to vdd} 1640 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1700 400 0 0 {name=RV L=100 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1700 370 0 0 {name=l2010 lab=vb}
-C {devices/lab_pin.sym} 1700 430 0 0 {name=l2011 lab=vbf}
-C {devices/lab_pin.sym} 1680 400 0 0 {name=l2012 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=CV model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 370 0 0 {name=l2013 lab=vdd}
-C {devices/lab_pin.sym} 1800 430 0 0 {name=l2014 lab=vbf}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 400 0 0 {name=MVY L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 370 0 0 {name=l2015 lab=vb}
-C {devices/lab_pin.sym} 1880 400 0 0 {name=l2016 lab=bypassb}
-C {devices/lab_pin.sym} 1920 430 0 0 {name=l2017 lab=vbf}
-C {devices/lab_pin.sym} 1920 400 0 0 {name=l2018 lab=vdd}
-T {bypass inverter, min size} 1960 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l2019 lab=vdd}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l2020 lab=bypass}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l2021 lab=bypassb}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l2022 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 370 0 0 {name=l2023 lab=bypassb}
-C {devices/lab_pin.sym} 2080 400 0 0 {name=l2024 lab=bypass}
-C {devices/lab_pin.sym} 2120 430 0 0 {name=l2025 lab=vss}
-C {devices/lab_pin.sym} 2120 400 0 0 {name=l2026 lab=vss}
-T {clamp: res_xhigh_po's resistance falls to zero near 10 v, so the degeneration's midpoint has a false root at tens of volts; this diode blocks it} 1240 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1300 1100 0 0 {name=DCL model=diode_pd2nw_05v5 area=1 perim=4 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1070 0 0 {name=l5001 lab=vdd}
-C {devices/lab_pin.sym} 1300 1130 0 0 {name=l5002 lab=rm}
