@@ -742,7 +742,7 @@ every crossing. The first figure, 33.4 ps, had gm 10.7 ps and the bias block 9.6
   root (the degeneration's midpoint at 65.7 V). Its cause is in res_xhigh_po's model: the body's resistance
   falls with the voltage across it, reaching zero near 10 V for the 0.94 µm pieces, so a solution with tens of
   volts across them exists. Nodesets on s1, s2 and the midpoint did not move the solver off it.
-- Attempt 6, kept: attempt 5 with a 1 µm² pd2nw diode from the degeneration's midpoint to vdd, reverse-biased
+- Attempt 6, then taken out: attempt 5 with a 1 µm² pd2nw diode from the degeneration's midpoint to vdd, reverse-biased
   by about 1 V in use (1.8 pA at tt). Every crossing finds the true point; Gm and ictl at vmid read 0.5 to 1 %
   above the old gm's in the crossing decks' slow ramp, where s1's movement reaches the filtered gate line
   through the tail's gate capacitance, and their linearity is within -7.5 and +3.4 % (old: -7.3 and +2.0 %).
@@ -751,7 +751,9 @@ every crossing. The first figure, 33.4 ps, had gm 10.7 ps and the bias block 9.6
   settling. Kv_hi by the benches' steps reads 352 MHz/V in the jitter bench and 409 in the drift bench at tt,
   against 371 and 423 before and 371 and 416 in attempt 5: the step readings scatter by about 5 % between
   netlists that differ by a clamp diode carrying picoamperes, while gm's own step response in the crossing
-  deck is the same to 0.2 %. Not resolved.
+  deck is the same to 0.2 %. Not resolved. At ff, -40 °C, which this attempt was not run at, the gain decks
+  of the drift and loop benches still found the false root (s1 15.8 V, the midpoint -11.8 V, ictl 0.05 V)
+  and the drift bench ran past its time-out, so gm is back to the design before these attempts.
 - gm is 7.7 ps against the budget's 4 ps. What is left is the load mirror's thermal noise (3.8 and 3.5 ps), the
   output-side tail and its resistors (3.0 and 2 × 2.3 ps) and the sink (1.8 and 2 × 1.4 ps). Attempt 3 shows
   what a mirror-free output gives (4.3 ps), once ictl and Gm get a designed temperature coefficient.
