@@ -67,7 +67,7 @@ def test_true_point_passes_and_the_deck_has_its_nodesets(tmp_path):
     for label, vector in [("vmid", "v(xdut.vmid)"), ("vcm", "v(xdut.vcm)"), ("vint", "v(xdut.vint)"),
                           ("vprop", "v(xdut.vprop)")]:
         assert f"let op_{label} = {vector}[0]\necho value op_{label} = $&op_{label}\n" in deck
-    assert ".tran 25p 100e-9 0 25p" in deck
+    assert ".tran 35p 100e-9 0 35p" in deck
 
 
 @pytest.mark.parametrize("off", [0.035, -0.035])
