@@ -76,24 +76,25 @@ gm 0.56, bias 0.42, the two outbufs 0.38 and 0.35, cp_prop 0.23, cp_int 0.10, di
 `make jitter-check` runs the jitter bench's tuning and kick transients at tt and injects small currents into
 the free-running drawn ring (one run on commit 133a2ec, drawn ring, other blocks schematic, 1077 CPU-s). A
 sine into ictl agrees with the bench's tuning sensitivity within 0.07 dB. Seeded white noise into p0 gives
-1.9 dB less jitter than p0's ISF predicts: the bench's kicks carry 1.875 fC where 1.5 fC is booked, and with
-the drawn charge the two agree within 0.05 dB. A sine into p0 then reads 2.3 dB above the ISF's mean (design
-notes, "Jitter check by injection").
+1.9 dB less jitter than p0's ISF predicted: the bench's kicks drew 1.875 fC where 1.5 fC was booked, and with
+the drawn charge the two agree within 0.05 dB. The jitter bench now draws the charge it books. A sine into p0
+then reads 2.3 dB above the ISF's mean, a cause not found (design notes, "Jitter check by injection").
 
-The loop bench runs the whole transistor loop at N = 16 at 25 ps steps from the searched band, preset and released
+The loop bench runs the whole transistor loop at N = 16 at 35 ps steps from the searched band, preset and released
 with a phase error placed from the measured preset frequency error, and judges lock cycle by cycle over at least
 32 reference cycles (within 100 ps, drift under 20 ps, no slip from release). The band kept is always one whose
 preset frequency the bench measured before release. Every deck first checks its operating point: vmid, vcm, vint
-and vprop within 30 mV of their design values, or the bench fails naming the node. The lock window opens at 0.75
-of the time that the linear loop, with the Kp and Ki characterised in the same run and started from its preset
+and vprop within 30 mV of their design values, or the bench fails naming the node. The lock window opens at the
+time that the linear loop, with the Kp and Ki characterised in the same run and started from its preset
 error and release lag, takes to come within 5 ps of balance. The static phase error is the integral path's balance
 point over that window, with the charge's slope against phase error fitted cycle by cycle on the run, printed with
 its evidence (phase drift, charge slope, charge-balance correction, drift of the balance point), beside the
 reference's own period spread at the detector's pin (the simulator's timing noise). Where the placed phase error
 is clamped at ±1.5 ns, the slow mode left makes that time longer (design notes, "Loop bench"). A 1 ns reference
 step follows, and its response, to six cycles past the overshoot's peak, is compared with the discrete-time model
-at N = 16 with the parameters characterised in the same run. The figures in the table above come from the bench
-before these changes (50 ps steps at tt and ss, 35 ps at ff, 22 cycles of step response).
+at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 a cycle, would cost 0.7 to 0.8
+CPU-s a simulated ns, and a corner would then pass the 30 CPU-minutes that one run may take, so the bench steps
+35 ps (listed in `signoff/pending`, loop_step_25ps).
 
 Evidence of the settled window: at tt from 2.30 µs, worst cycle −30.2 ps, phase drift 8.0 ps, charge-balance
 correction −25.8 ps (preset error 0.20 %, lag −469 ps); at ss from 2.72 µs, worst cycle −47.0 ps, phase drift 11.5
@@ -107,8 +108,8 @@ ramp, a forced band, auto_recal stopping on the same band, a neighbour band that
 lock, a loop 2% off that never reads locked, and both band ends at 4% and 7% residual. Verilator lint is clean.
 
 Planted faults, each a patch that signoff applies to a copy: `logic_restart` (the lock counts do not restart
-after lost_lock) fails logic_failures; `pump_reference_fingers` (cp_prop's reference diode drawn with twice its
-fingers, so every proportional unit carries about half its current) fails phase_margin; `window_upper_tap` (the
+after lost_lock) fails logic_failures; `pump_reference_fingers` (cp_prop's reference diode drawn with fifteen
+fingers where five are due, so every proportional unit carries about a third of its current) fails phase_margin; `window_upper_tap` (the
 upper comparator's reference tied to vth_lo) fails drift_margin; `ring_track_via` (in `signoff/ring.toml`: the
 via joining stage 1's p half to its ring track left out) fails lvs. All four were caught in the CI run.
 
