@@ -312,7 +312,8 @@ free-running drawn ring. Three closed-loop runs outside CI's set locked with no 
        power, and the shared bias lines' flicker reaches past the loop's 1.36 MHz. By the model, a wider loop
        alone reaches 18 ps at 3.5 MHz, and quieter lines alone do not reach 15 ps either.
      - serious
-     - A loop of about 3 MHz at N = 16 and bias lines about 6 dB quieter.
+     - A loop of about 3 MHz at N = 16 and bias lines about 6 dB quieter. The loop is built; the quieter
+       lines are not (jitter stays in the pending list with this release's three attempts).
      - jitter at every corner, with the budget by block and the free-running ring's L(1 MHz) and figure of
        merit printed by the ``jitter`` bench.
    * - 36
@@ -321,15 +322,17 @@ free-running drawn ring. Three closed-loop runs outside CI's set locked with no 
      - serious
      - Nodesets on vmid, vcm, vint and vprop in the loop deck, and every transistor deck checks its operating
        point and fails with that message.
-     - The ``loop`` bench at every corner and a test with a planted false start.
+     - The ``loop`` bench at every corner and ``tests/test_operating_point.py``, which plants a false start.
    * - 37
      - The loop stepped 50 ps, 25 steps a cycle at 800 MHz, against the 50 that frequency needs. On an ideal
        reference the detector read 3.3 ps rms of numerical timing noise, and at ff, at 35 ps, the spur fell
        from -51.3 to -68.5 dBc.
      - minor
      - 25 ps steps at every corner, paid for by the wider loop's shorter settling, the reference's period
-       spread printed, and the step comparison extended past the overshoot's peak.
-     - ref_spur and static_phase_error in the ``loop`` bench.
+       spread printed, and the step comparison extended past the overshoot's peak. The wider loop keeps a slow
+       tail, so its settled window opens about 1.5 µs after release, and at 25 ps a corner passes 30
+       CPU-minutes. The bench steps 35 ps at every corner (listed as loop_step_25ps).
+     - ref_spur and static_phase_error in the ``loop`` bench, with the reference's period spread printed.
 
 Minor items of that review: a search after auto_recal skips the bias phase, so preset dumps a window-edge Cint
 onto vmid; a DIV write while running takes effect at once with no search and the old pump codes; the logic
@@ -337,4 +340,7 @@ bench's model uses a smooth band law, not the drawn ring's table; the bring-up b
 with findings 31 to 33. The tt fit showed a 5.0 % step between bands 11 and 12, above the plan's 4 %;
 band_gains read Kv_hi 25 to 40 ns after a step while gm still crept (442 against 413 MHz/V settled at ss); the
 plot titles read "schematic" for the drawn ring; the static phase error's charge-balance correction assumed a
-slope of 1 where per-cycle fits gave 1.36 to 1.55; the loop bench did not measure the band it kept.
+slope of 1 where per-cycle fits gave 1.36 to 1.55; the loop bench did not measure the band it kept. band_gains
+now reads each gain 100 ns after its step, the plot titles name the netlist the bench was given, the slope is
+fitted on each run (1.00 to 1.08 in the loop runs made for it), and every band the loop bench tries is measured
+before release. The band step near 800 MHz is not mended (listed as band_step_800).
