@@ -371,7 +371,7 @@ reloads force_band when force is set), and auto_recal clears itself when that se
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 3dd5e11 on 22 and 23 December (``signoff run`` on
+Every figure below comes from the clean-clone CI run of commit dc0f02f on 23 December (``signoff run`` on
 both configurations in ``signoff/``), whose figures the project overview records under "Results". Rows with two figures give −40 / 125 °C at that
 corner. The source column names the view behind each figure.
 
@@ -408,188 +408,189 @@ corner. The source column names the view behind each figure.
      - 185.4 / 179.7
      - 338.6 / 325.1
      - extracted, ring bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - range_high
      - ≥ 800 MHz
      - 1301 / 1144
      - 1112 / 977
      - 1545 / 1371
      - extracted, ring bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - band_overlap
      - ≥ 0 MHz
      - 13.5 / 14.8
      - 8.2 / 9.7
      - 19.9 / 21.6
      - extracted, ring bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - ring_alone_high
      - ≥ 800 MHz
      - 1242 / 1093
      - 1061 / 934
      - 1475 / 1309
      - extracted ring alone, ring configuration
-     - CI 3dd5e11
+     - CI dc0f02f
    * - drift_margin
      - ≥ 0 mV
-     - 149.3
-     - 130.2
-     - 151.7
+     - 141.5
+     - 121.6
+     - 144.4
      - model, drift bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - drift_lock
      - held
      - held
      - held
      - held
      - model, drift bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - bandwidth_low
      - ≥ 0.6 MHz
-     - 0.856
-     - 0.886
-     - 0.885
+     - 1.496
+     - 1.631
+     - 1.495
      - model, model bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - bandwidth_high
      - ≤ 4 MHz
-     - 1.562
-     - 1.522
-     - 1.551
+     - 3.116
+     - 3.113
+     - 2.923
      - model, model bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - phase_margin
      - ≥ 50°
-     - 59.0
-     - 63.2
-     - 51.8
+     - 69.5
+     - 69.4
+     - 64.9
      - model, model bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - lock_time
      - ≤ 30 µs
-     - 22.08
-     - 22.20
-     - 22.64
+     - 21.16
+     - 21.64
+     - 21.42
      - model, model bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - jitter
      - ≤ 15 ps
-     - 26.8, missed
-     - 27.6, missed
-     - 26.2, missed
+     - 19.1, missed
+     - 21.2, missed
+     - 18.5, missed
      - estimate, jitter bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - jitter_stretch
-     - ≤ 12 ps
-     - 26.8, missed
-     - 27.6, missed
-     - 26.2, missed
-     - estimate, stretch goal, gates nothing
-     - CI 3dd5e11
+     - ≤ 12 ps, stretch
+     - 19.1
+     - 21.2
+     - 18.5
+     - estimate, jitter bench
+     - CI dc0f02f
    * - lock_tt
      - locked
      - locked, no slip
      - tt only
      - tt only
      - extracted, loop bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - lock
      - locked
      - locked, no slip
      - locked, no slip
      - locked, no slip
      - extracted, loop bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - ref_spur
      - ≤ −32 dBc
-     - −60.6
-     - −55.8
-     - −68.5
+     - −62.0
+     - −67.2
+     - −50.3
      - extracted, loop bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - static_phase_error
      - ≤ 150 ps
-     - 13.5
-     - 7.7
-     - 26.1
+     - 37.1
+     - 31.1
+     - 34.0
      - extracted, loop bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - static_phase_error_mismatch
      - ≤ 150 ps
-     - 67.2, worst of 5 samples (19.8, 67.2, 35.1, 19.9, 44.3)
+     - 109.1, worst of 5 samples (43.8, 47.2, 86.8, 43.1, 109.1)
      - tt only
      - tt only
      - extracted, lock_mismatch bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - power
      - ≤ 16 mW at tt
-     - 9.06
-     - 6.90, not bound
-     - 11.88, not bound
+     - 9.36
+     - 7.13, not bound
+     - 12.29, not bound
      - extracted, loop bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - model_agreement
      - ≤ 20 %
-     - 3.10
-     - 2.32
-     - 4.19
+     - 9.86
+     - 10.30
+     - 11.83
      - model against extracted, loop bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - logic_failures
      - 0
      - 0 of 14 cases
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - logic_cases
      - ≥ 5
      - 14
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - logic_reset_unknowns
      - 0
      - 0
      - tt only
      - tt only
      - RTL in Icarus, logic bench
-     - CI 3dd5e11
+     - CI dc0f02f
    * - flow_setup_slack
      - ≥ 0 ns
-     - 1.300 (slow corner; fast 3.734)
+     - 1.300 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 3dd5e11
+     - CI dc0f02f
    * - flow_hold_slack
      - ≥ 0 ns
-     - 0.092 (fast corner; slow 0.245)
+     - 0.092 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 3dd5e11
+     - CI dc0f02f
    * - flow_violations
      - 0
      - 0
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 3dd5e11
+     - CI dc0f02f
    * - flow_derate
      - ≥ 5 %
      - 5
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 3dd5e11
+     - CI dc0f02f
 
 The lock, spur, static phase error and power rows come from the whole transistor loop at N = 16 (800 MHz),
 started from the searched band with preset released at a placed phase error and judged cycle by cycle at the
 detector over at least 32 reference cycles once settled. The mismatch row starts the loop in lock for each of
-five fixed seeds at tt. The thinnest margins are the phase margin at ff (51.8° at N = 8 in the slowest band)
-and the band overlap at ss (8.2 MHz).
+five fixed seeds at tt. The loop crosses over at about 3 MHz at N = 16 (the model bench's greatest bandwidth,
+at N = 16, is 3.12 MHz at tt). The thinnest margins are the band overlap at ss (8.2 MHz) and the lock test's
+phase drift at ff (19.5 ps against 20 ps).
 
 The ring's drawn layout passes DRC in Magic's full rules and the kit's KLayout deck, and LVS matches 184
 devices and 23 ports (same CI run).
@@ -598,8 +599,8 @@ Plots
 -----
 
 All plots are at tt, from the same CI run, except the layout, which ``make plots/layout_ring.png`` renders from
-the ring's GDS. The titles of the tuning and lock plots read "schematic", a label left from before the ring was
-drawn; every one of them comes from the extracted ring.
+the ring's GDS. The tuning and lock plots' titles name the netlist they came from; the phase-noise plot's does
+not, and it too comes from the extracted ring.
 
 .. figure:: ../plots/tuning_tt_cold.png
 
@@ -627,27 +628,43 @@ Jitter budget
 -------------
 
 The jitter row is an estimate from the ring's simulated impulse sensitivity functions and the blocks' device
-noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz (CI run of 3dd5e11, jitter bench, tt).
-The contributions add as a root sum of squares.
+noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz, never the jitter of a noiseless transient
+(CI run of dc0f02f, jitter bench, tt, N = 16, band 10). The contributions add as a root sum of squares. The
+ring's devices are booked by line: a stage's own devices as independent noise at its nodes through the ISF,
+and every device on a shared line through that line's measured sensitivity.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - rms jitter at tt (ps)
-   * - ring
-     - 22.6
+   * - Source
+     - Plan (ps)
+     - Estimate at tt (ps)
+   * - ring stages' own devices
+     - 5
+     - 4.6
+   * - ring's tail line (ictl diode, tail filter's line, low-gain mirror) and the bias block
+     - 6
+     - 11.4 and 6.0
+   * - ring's load line (replica tails and amplifier)
+     - (with the bias lines)
+     - 11.4
    * - gm
-     - 10.7
-   * - bias
-     - 9.6
-   * - cp_prop, cp_int, filter (Rp), pfd, div, outbuf
-     - under 1 each
+     - 4
+     - 6.9
+   * - pumps and Rp (cp_prop, cp_int, filter)
+     - 3
+     - 0.6
+   * - reference path and divider (pfd, div, outbuf)
+     - 3
+     - 0.6
    * - total
-     - 26.8 (limit 15, missed)
+     - 10 (limit 15, stretch 12)
+     - 19.1, missed
 
-The totals at ss and ff are 27.6 and 26.2 ps. The ring's stages and the bias lines that they share set the
-estimate.
+The loop is about 3 MHz wide at N = 16 (the model bench's greatest bandwidth at N = 16 is 3.12 MHz at tt, same
+CI run), as the plan asks, but the shared bias lines are not yet the plan's 6 dB quieter. The free-running
+ring's L(1 MHz) is −82.4 dBc/Hz at 827 MHz with 6.85 mW in the ring, a figure of merit of −132.3 dB, where a
+ring reaches −150 dB or better. The totals at ss and ff are in the electrical characteristics above.
 
 Power budget
 ------------
@@ -700,8 +717,10 @@ block its schematic, as in the loop bench. The power of clk_out's load cell is n
      - 9.064
      - limit 16 mW
 
-The total agrees with the loop bench's 9.06 mW at tt (CI runs of 9f921ae and 3dd5e11) to within 0.1 %. Both read the same
-supply of the same loop in lock in band 11, over 10 reference cycles here and over the settled window there.
+The total agreed with the loop bench's 9.06 mW at tt (CI runs of 9f921ae and 3dd5e11) to within 0.1 %. Both read
+the same supply of the same loop in lock in band 11, over 10 reference cycles here and over the settled window
+there. That was before the loop was widened; with the larger pumps the loop bench reads 9.36 mW (CI run of
+dc0f02f), and this budget was not run again.
 The filter draws no supply current; its figure is the 1 TΩ shunt that the loop deck places on every node for
 convergence (1.8 pA). The pfd figure includes the squaring stages on both clock inputs, and each outbuf's
 figure includes charging its load.
@@ -748,8 +767,8 @@ of the reference period on each side, counted from the clock's mean arrival at t
    * - area
      - 11 461 µm² of cells, 49 % of a 25 525 µm² die
 
-The figures come from the flow bench in the CI run of commit 3dd5e11, on one core in
-349 CPU seconds. A second reading extracts the routed layout again with the kit's own RC rules for each corner
+The figures come from the flow bench in the CI run of commit dc0f02f, on one core in
+317 CPU seconds. A second reading extracts the routed layout again with the kit's own RC rules for each corner
 and times one corner a session. It gives 1.097 ns of setup slack and 0.101 ns of hold slack, so both readings
 meet the rows. The hold margin is thin.
 
@@ -825,17 +844,31 @@ Each item below stands in the project's pending list, and no release is cut whil
    * - Item
      - Status
    * - jitter
-     - Missed at every corner: 26.8 ps at tt, 27.6 ps at ss and 26.2 ps at ff against 15 ps. The noise of the
-       ring's own stages and of the bias lines they share (the ictl diode and tails, the replica's tails and
-       amplifier) sets it, with the white noise of gm and bias. Three attempts to close it are recorded in
-       the design notes ("Jitter: shared bias lines").
+     - Missed at every corner: 19.1 ps at tt, 21.2 ps at ss and 18.5 ps at ff against 15 ps (CI run of dc0f02f). The ring's own shared lines
+       set it, the ictl diode into the stage tails and the replica's tails into the loads, with gm. Three
+       attempts of this release are recorded in the design notes ("Jitter: this release's three attempts"):
+       the 3 MHz loop (kept), six layouts of the ring's lines and gm's gate filters (neither kept).
    * - bringup_behav
      - The d_cosim run of the bring-up code in the behavioural loop (``make bringup-behav``) takes about
-       0.3 CPU-seconds a nanosecond of loop time. Its lock plan passed (locked at N = 16 after 19.76 µs, illegal
-       N refused), but the search kept band 19 where the band nearest 800 MHz at vmid is 11, and drift was set
-       in lock. Its unreachable plan failed: with the ring scaled so that no band reaches 800 MHz at vmid, the
-       loop read locked in band 5. Both point at the loop being pulled while the search counts in that deck.
-       The cause was not analysed. The Verilator run of the same code reports every case right.
+       0.3 CPU-seconds a nanosecond of loop time. Its lock plan returned ok (locked at N = 16 after 19.76 µs,
+       illegal N refused), but the search kept band 19 where the band nearest 800 MHz at vmid is 11, and
+       drift was set in lock. Its unreachable plan failed: with the ring scaled so that no band reaches 800 MHz
+       at vmid, the loop read locked in band 5. The design review traced both to the deck: its operating point
+       lands on a false root of Rp, which preset never breaks. The deck is not repaired yet. The Verilator run
+       of the same code reports every case right.
+   * - lock_phase_check
+     - The lock detector counts the divided clock only, so a loop with both pumps dead can read locked when
+       the search leaves the free-running ring within about 1.6 % of its target. A phase check is not built
+       yet; until it is, software should not take locked alone as proof that the loop is closed.
+   * - clk_out_gate
+     - clk_out is not gated while the loop is unlocked, so the trial bands of a search that auto_recal starts
+       reach the system, up to about 45 % above the target.
+   * - loop_step_25ps
+     - The loop bench steps 35 ps, 36 points a cycle at 800 MHz, where 50 are asked for. At 25 ps a corner
+       would pass the 30 CPU-minutes that one run may take.
+   * - band_step_800
+     - The step between the two bands nearest 800 MHz is 5.1 % at tt, −40 °C (bands 11 and 12) against the
+       plan's 4 %. Bits 0 and 1 are short of their binary weight; they are not redrawn yet.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

@@ -26,9 +26,8 @@ every item left open, with its reason.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 3dd5e11 on 22 and 23 December (`signoff run`,
-four benches at once on eight cores). Its figures equal those of the CI run of 9f921ae except the loop at ff,
-which now steps 35 ps at most (design notes, "Loop bench"). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+Every figure below comes from the clean-clone `.ci/run` of commit dc0f02f on 23 December (`signoff run`, four
+benches at once on eight cores). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
 every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
 model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
@@ -38,40 +37,49 @@ model with parameters that the same bench characterised at that corner on those 
 | range_low (−40 / 125 °C) | ≤ 400 MHz | 247.9 / 237.9 | 185.4 / 179.7 | 338.6 / 325.1 | extracted ring, `ring` |
 | range_high (−40 / 125 °C) | ≥ 800 MHz | 1301 / 1144 | 1112 / 977 | 1545 / 1371 | extracted ring, `ring` |
 | band_overlap (−40 / 125 °C) | ≥ 0 MHz | 13.5 / 14.8 | 8.2 / 9.7 | 19.9 / 21.6 | extracted ring, `ring` |
-| bandwidth_low | ≥ 0.6 MHz | 0.856 | 0.886 | 0.885 | model, `model` |
-| bandwidth_high | ≤ 4 MHz | 1.562 | 1.522 | 1.551 | model, `model` |
-| phase_margin | ≥ 50° | 59.0 | 63.2 | 51.8 | model, `model` |
-| lock_time | ≤ 30 µs | 22.08 | 22.20 | 22.64 | model, `model` |
-| drift_margin | ≥ 0 mV | 149.3 | 130.2 | 151.7 | model, `drift` |
+| bandwidth_low | ≥ 0.6 MHz | 1.496 | 1.631 | 1.495 | model, `model` |
+| bandwidth_high | ≤ 4 MHz | 3.116 | 3.113 | 2.923 | model, `model` |
+| phase_margin | ≥ 50° | 69.5 | 69.4 | 64.9 | model, `model` |
+| lock_time | ≤ 30 µs | 21.16 | 21.64 | 21.42 | model, `model` |
+| drift_margin | ≥ 0 mV | 141.5 | 121.6 | 144.4 | model, `drift` |
 | drift_lock | held | held | held | held | model, `drift` |
-| jitter | ≤ 15 ps | 26.8, missed | 27.6, missed | 26.2, missed | estimate, `jitter` |
-| jitter_stretch | ≤ 12 ps | 26.8 | 27.6 | 26.2 | stretch, gates nothing |
+| jitter | ≤ 15 ps | 19.1, missed | 21.2, missed | 18.5, missed | estimate, `jitter` |
+| jitter_stretch | ≤ 12 ps | 19.1 | 21.2 | 18.5 | stretch, gates nothing |
 | lock | locked | locked, no slip | locked, no slip | locked, no slip | extracted ring, `loop` |
-| ref_spur | ≤ −32 dBc | −60.6 | −55.8 | −68.5 | extracted ring, `loop` |
-| static_phase_error | ≤ 150 ps | 13.5 | 7.7 | 26.1 | extracted ring, `loop` |
-| power | ≤ 16 mW | 9.06 | (6.90) | (11.88) | extracted ring, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 3.10 | 2.32 | 4.19 | model against the transistor loop, `loop` |
-| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 67.2 ps (seeds 1 to 5: 19.8, 67.2, 35.1, 19.9, 44.3) | | | extracted ring, `lock_mismatch` |
+| ref_spur | ≤ −32 dBc | −62.0 | −67.2 | −50.3 | extracted ring, `loop` |
+| static_phase_error | ≤ 150 ps | 37.1 | 31.1 | 34.0 | extracted ring, `loop` |
+| power | ≤ 16 mW | 9.36 | (7.13) | (12.29) | extracted ring, `loop`, bound at tt |
+| model_agreement | ≤ 20 % | 9.86 | 10.30 | 11.83 | model against the transistor loop, `loop` |
+| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 109.1 ps (seeds 1 to 5: 43.8, 47.2, 86.8, 43.1, 109.1) | | | extracted ring, `lock_mismatch` |
 | logic_failures | 0 | 0 of 14 cases | | | RTL, `logic` |
 | logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
-| flow_setup_slack | ≥ 0 ns | 1.300 (slow; fast 3.734) | | | routed logic, `flow` |
-| flow_hold_slack | ≥ 0 ns | 0.092 (fast; slow 0.245) | | | routed logic, `flow` |
+| flow_setup_slack | ≥ 0 ns | 1.300 (worst of slow and fast) | | | routed logic, `flow` |
+| flow_hold_slack | ≥ 0 ns | 0.092 (worst of slow and fast) | | | routed logic, `flow` |
 | flow_violations | 0 | 0 | | | routed logic, `flow` |
 | flow_derate | ≥ 5 % | 5 | | | the flow's timing, `flow` |
 
-The model rows cover N = 8 to 16 at every corner. The thinnest margins are the phase margin at ff (51.8° at
-N = 8 in the slowest band, against 50°) and the band overlap at ss (8.2 MHz). The jitter row is missed at
-every corner. It is an estimate from simulated impulse sensitivity functions and device noise, never the jitter
-of a noiseless transient. Its contributions at tt are ring 22.6 ps, gm 10.7 ps, bias 9.6 ps, and under
-1 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf. The ring's stages and the shared bias lines
-set it, and three recorded attempts have not closed it (design notes, "Jitter: shared bias lines"). On the
-drawn ring it reads 7.5 ps lower at tt than on the schematic (34.3 ps, one `signoff sim` run); the cause of the
-difference was not analysed.
+The model rows cover N = 8 to 16 at every corner. The loop crosses over at about 3 MHz at N = 16: the model
+bench's greatest bandwidth, always at N = 16, is 3.12 MHz at tt, 3.11 at ss and 2.92 at ff, and the least, at
+N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MHz) and the lock test's phase
+drift at ff (19.5 ps against 20 ps).
+
+The jitter row is missed at every corner. It is an estimate from simulated impulse sensitivity functions and
+device noise, never the jitter of a noiseless transient. By line at tt (same run, N = 16, band 10): the ring's
+tail line (the ictl diode, the tail filter's line and the low-gain mirror) 11.4 ps, its load line (the
+replica's tails and amplifier) 11.4, gm 6.9, the bias block 6.0, the stage devices' own noise 4.6, and under
+0.5 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf, against the plan's budget of ring stages 5,
+bias and ictl lines 6, gm 4, pumps and Rp 3, reference path and divider 3 ps. The free-running ring's L(1 MHz) is
+−82.4 dBc/Hz with 6.85 mW in the ring, a figure of merit of −132.3 dB at tt (−134.2 at ss, −130.9 at ff).
+The first figure of this release, 33.4 ps at tt, came after the bench's stage search stopped walking through
+the extraction's wire capacitors, which had booked shared devices as stage noise (26.8 ps before). The wider
+loop took it to 19.9 ps, and the bench's corrected kick charge and step order to 19.1 ps. Three recorded
+attempts of this release have not closed it (design notes, "Jitter: this release's three attempts").
 
 `make power-budget` measures each block's supply in the transistor loop at tt, started in lock: ring 6.83 mW,
 gm 0.56, bias 0.42, the two outbufs 0.38 and 0.35, cp_prop 0.23, cp_int 0.10, div 0.09, window 0.07, pfd 0.04,
-9.06 mW in all (one run of 22 December on commit 0317a87 with the bench, drawn ring, other blocks schematic).
+9.06 mW in all (one run of 22 December on commit 0317a87 with the bench, drawn ring, other blocks schematic,
+before the wider loop; the loop bench's power row of this release's CI run is in the table above).
 
 `make jitter-check` runs the jitter bench's tuning and kick transients at tt and injects small currents into
 the free-running drawn ring (one run on commit 133a2ec, drawn ring, other blocks schematic, 1077 CPU-s). A
@@ -96,10 +104,16 @@ at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 
 CPU-s a simulated ns, and a corner would then pass the 30 CPU-minutes that one run may take, so the bench steps
 35 ps (listed in `signoff/pending`, loop_step_25ps).
 
-Evidence of the settled window: at tt from 2.30 µs, worst cycle −30.2 ps, phase drift 8.0 ps, charge-balance
-correction −25.8 ps (preset error 0.20 %, lag −469 ps); at ss from 2.72 µs, worst cycle −47.0 ps, phase drift 11.5
-ps, charge-balance correction −46.7 ps (preset error 1.42 %, lag −1500 ps); at ff from 2.30 µs, worst cycle 9.0
-ps, phase drift 0.1 ps, charge-balance correction −19.0 ps (preset error 0.72 %, lag −1307 ps).
+Evidence of the settled window (same run): at tt from 1.46 µs, worst cycle 26.6 ps, phase drift 0.2 ps, charge
+slope 1.046, charge-balance correction −17.5 ps, balance drift −1.6 ps (preset error 0.47 %, lag −1500 ps, 1200
+CPU-s); at ss from 3.40 µs, worst cycle 10.5 ps, phase drift 8.3 ps, charge slope 1.019, correction −24.8 ps,
+balance drift 0.7 ps (preset error 1.66 %, 1696 CPU-s); at ff from 1.16 µs, worst cycle 25.0 ps, phase drift
+19.5 ps, charge slope 1.055, correction −21.5 ps, balance drift −4.8 ps (preset error 0.72 %, 1205 CPU-s). The
+reference's period spread at the detector's pin reads 2.8 ps rms at tt, under 0.001 ps at ss and 1.8 ps at ff,
+the simulator's own timing noise at 35 ps steps. The step comparison runs 23 to 26 cycles, six past the
+overshoot's peak. Against the 1.4 MHz loop the static phase error rose from 8 to 26 ps to 31 to 37 ps, and the
+step agreement from 2 to 4 % to 10 to 12 %, which was not analysed; one suspect, not checked, is that the loop
+bench gives the model no pump compliance while a 1 ns step drives the 224 µA pump into 0.31 pF.
 
 The logic bench (Icarus, 1.2 s) runs 14 self-checking cases around a behavioural model of the analog with the
 loop model's typical parameters: lock at N = 8, 12 and 16 (19.0 µs from start to locked), a calibration that
@@ -116,10 +130,10 @@ via joining stage 1's p half to its ring track left out) fails lvs. All four wer
 Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
 (`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning, lock and phase-noise
-plots were copied from that CI run's folders, as `make plots` copies them from its own runs; the lock plot's title
-still reads "schematic", a label the loop bench no longer writes, and so do the tuning plots' titles, which the
-ring bench no longer writes either. `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with the
-fit of 22 December.
+plots were copied from the CI run's folders of dc0f02f, as `make plots` copies them from its own runs. The tuning
+and lock plots' titles name the netlist they came from; the phase-noise plot's title does not, and it too comes
+from the extracted ring. `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with
+the fit of 22 December, on the loop before it was widened.
 
 ### Ring layout
 
@@ -184,7 +198,7 @@ Runs of 22 December on commit 0317a87 with the fits:
 | CPU of the behavioural loop (s) | 1126 | 1055 | 1147 |
 | CPU of the fit (s) | 429 | 405 | 469 |
 
-The transistor figures are from the CI run of 3dd5e11; the behavioural loop ran at 50 ps steps at every corner.
+The transistor figures are from the CI run of 3dd5e11; the behavioural loop ran at 50 ps steps at every corner. The fits and this table predate the wider loop (14 and 2.5 µA pump units, Rp 18.3 kΩ) and were not run again on it; the ring and divider that they fit are unchanged.
 At tt and ss the behavioural loop's static phase error reads 8 to 11 ps above the transistor loop's and its spur
 10 to 15 dB lower. At ff, where the transistor loop now steps 35 ps at most, the two agree within 1 ps and
 3 dB, and the transistor spur there fell from −51.3 dBc at 50 ps steps to −68.5 dBc, so part of the spur read
@@ -230,36 +244,34 @@ bench's model, gives every case right.
 
 ### CPU time of the benches
 
-Seconds printed by each bench in the CI run of 3dd5e11 (ngspice's analysis time, which follows wall time when the
+Seconds printed by each bench in the CI run of dc0f02f (ngspice's analysis time, which follows wall time when the
 machine is shared, so these read high against process CPU; the flow bench prints its children's CPU time).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring (−40 / 125 °C) | 187 / 182 | 180 / 179 | 188 / 172 |
-| model | 178 | 283 | 485 |
-| drift | 178 | 162 | 196 |
-| jitter | 225 | 207 | 227 |
-| loop | 1108 | 1052 | 1437 |
-| lock_mismatch (5 samples at tt) | 170, 178, 175, 176, 190 | | |
+| ring (−40 / 125 °C) | 190 / 192 | 185 / 169 | 200 / 168 |
+| model | 180 | 235 | 499 |
+| drift | 186 | 179 | 224 |
+| jitter | 224 | 201 | 228 |
+| loop | 1200 | 1696 | 1205 |
+| lock_mismatch (5 samples at tt) | 261, 240, 235, 270, 202 | | |
 | logic (no corner) | about 2 | | |
-| flow (no corner, one core) | 349 | | |
-| ring_alone (signoff/ring.toml) | 5 / 4 | 5 / 4 | 5 / 5 |
+| flow (no corner, one core) | 317 | | |
+| ring_alone (signoff/ring.toml, −40 / 125 °C) | 4 / 4 | 5 / 4 | 5 / 4 |
+| faults: pump_reference_fingers (model) and window_upper_tap (drift) | 179 and 189 | 213 and 177 | 479 and 204 |
 
-The benches print 134 minutes in all; the faults rerun the model and drift benches at every corner and the logic
-bench, 24 minutes more, and `signoff/ring.toml` under a minute, so `signoff run` comes to about 159 printed
-minutes, within the 180 CPU-minutes that let CI finish within 120 minutes on two cores. The model bench's
-compliance sweep costs 24 s at tt and 195 s at ff, where every point of the sweep needs gmin stepping. The loop
-at ff, which printed 1889 s at 50 ps steps in the CI run of 9f921ae, printed 1437 s at its 35 ps steps, within
-the specification's 30 minutes a corner. On this machine's eight cores, with four benches at once, the CI run
-took 56 minutes.
+The benches print 148 minutes in all; the faults rerun the model and drift benches at every corner and the logic bench, 24 minutes more, and `signoff/ring.toml` under a minute, so `signoff run` comes to about 173 printed minutes, within the 180 CPU-minutes that let CI finish within 120 minutes on two cores. The loop steps 35 ps at every corner; the wider loop settles
+from its preset in 1.2 to 3.4 µs, and the longest corner, ss, where the preset error is largest (1.66 %), printed
+1696 s, within the specification's 30 minutes a corner. On this machine's eight cores, with four benches at once,
+the whole `.ci/run` took 59 minutes.
 
 ### Release check
 
-`signoff run signoff/ring.toml --release` was run on commit 3dd5e11 (22 December, one job, 59 s): SIGNOFF PASS
-(pex, lvs, drc, ring_alone_high at every corner and temperature end, and the layout fault caught).
-`signoff run signoff/clockgen.toml --release` was not run. Its jitter row is pending, and an unmet row may stand
-at a release only when the specification's limits file marks it out of reach, which the project's copy does
-not; the run would fail on that row after about 160 CPU-minutes.
+`signoff run signoff/ring.toml --release` was run on a clean clone of commit 799f466 (23 December, one job,
+56 s): SIGNOFF PASS (pex, lvs, drc, ring_alone_high at every corner and temperature end, and the layout fault
+caught). `signoff run signoff/clockgen.toml --release` was not run. Its jitter row is missed after three
+recorded attempts of this release, and an unmet row may stand at a release only when the specification's limits
+file marks it out of reach, which the project's copy does not, so the release run would fail on that row.
 
 ## Interface
 
