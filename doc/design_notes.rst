@@ -435,8 +435,11 @@ Loop bench
   32.8 ps from 0.72 µs), and at 0.75 it missed at tt and ff (drift 24.3 and 23.0 ps from 1.34 and 1.02 µs).
   The phase settles onto the balance point, about +40 ps there, not onto zero, and climbs toward it with the
   slow root (2.4 per µs at tt): +5.7 ps at 1.34 µs, +28.2 ps at 1.94 µs at tt. The linear loop settles onto
-  zero and does not see that approach. Open: a window that holds on the 3 MHz loop opens after about 2.5 µs,
-  beyond a corner's 30 minutes at 25 ps. Step comparison: the
+  zero and does not see that approach. A window that holds at 25 ps opens after about 2.5 µs, beyond a
+  corner's 30 minutes, so the deck steps 35 ps at every corner and the window opens at the linear loop's whole
+  time. In the CI run of dc0f02f that gave windows from 1.46, 3.40 and 1.16 µs at tt, ss and ff, phase drift
+  0.2, 8.3 and 19.5 ps, and 1200, 1696 and 1205 CPU-s; the period spread at the reference pin read 2.8, under
+  0.001 and 1.8 ps rms. The 25 ps step stays listed. Step comparison: the
   22 cycles ended before the overshoot's peak (at tt the response was still falling at cycle 21, −173 ps), so
   it now runs six cycles past the peak of the linear loop's response (28 to 30 cycles at the 1.4 MHz loop),
   and the bench fails if the measured peak falls within the last three cycles.
