@@ -663,7 +663,7 @@ and every device on a shared line through that line's measured sensitivity.
 
 The loop is about 3 MHz wide at N = 16 (the model bench's greatest bandwidth at N = 16 is 3.12 MHz at tt, same
 CI run), as the plan asks, but the shared bias lines are not yet the plan's 6 dB quieter. The free-running
-ring's L(1 MHz) is −82.4 dBc/Hz at 827 MHz with 6.85 mW in the ring, a figure of merit of −132.3 dB, where a
+ring's L(1 MHz) (jitter bench, same CI run, extracted ring) is −82.4 dBc/Hz at 827 MHz with 6.85 mW in the ring, a figure of merit of −132.3 dB, where a
 ring reaches −150 dB or better. The totals at ss and ff are in the electrical characteristics above.
 
 Power budget
@@ -865,9 +865,11 @@ Each item below stands in the project's pending list, and no release is cut whil
        reach the system, up to about 45 % above the target.
    * - loop_step_25ps
      - The loop bench steps 35 ps, 36 points a cycle at 800 MHz, where 50 are asked for. At 25 ps a corner
-       would pass the 30 CPU-minutes that one run may take.
+       would pass the 30 CPU-minutes that one run may take (loop bench runs on commits c7cf3f5 and d6afe60,
+       extracted ring: 1445 to 1705 CPU-s for windows that had not settled).
    * - band_step_800
-     - The step between the two bands nearest 800 MHz is 5.1 % at tt, −40 °C (bands 11 and 12) against the
+     - The step between the two bands nearest 800 MHz is 5.1 % at tt, −40 °C (bands 11 and 12, ring bench on
+       commit 408b89b, extracted ring) against the
        plan's 4 %. Bits 0 and 1 are short of their binary weight; they are not redrawn yet.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of

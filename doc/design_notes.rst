@@ -308,6 +308,16 @@ jitter bench
   under-weighted the tail-line sources. The ictl, vint and vprop steps are held 40 ns, and the bench fails
   when a step's 63 % time exceeds a fifth of its window (jitter at tt 34.3 ps after the change, one ``signoff
   sim`` run on the schematic with the ring's estimated wire loads already removed).
+- The tuning transient stepped the load line's current before vint. The replica loop rings for tens of ns after
+  that step, so the vint step's "before" frequency still drifted and Kv_hi read 13 % under the drift bench's
+  on the drawn ring (26 to 34 % on longer ictl lines). The load step now comes last; Kv_hi at tt reads 435
+  MHz/V (CI run of dc0f02f) against 370 before.
+- The kicks' trapezoids had a height of charge over the flat top alone, so each drew 1.875 fC where 1.5 fC was
+  booked and every ISF column read 1.25 times high (found by the injection check). The height is now the
+  charge over the flat top and one edge, and the supply kicks book their drawn area.
+- The parameters the bench hands the model gave every band but the measured one a frequency of about 1 kHz:
+  the coarse curve holds periods in seconds and the bench took them for microseconds. Only the measured band
+  entered the estimate, so no figure moved; the bands now carry one over the curve's period.
 - ngspice numbered the plots of successive analyses unpredictably, so a deck that named its noise plots
   wrote the wrong one. Each noise analysis is followed by setplot previous.
 - A 2000-point DC sweep for a stage's trip point took 480 s on the divider, with gmin stepping at every

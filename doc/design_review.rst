@@ -342,5 +342,6 @@ band_gains read Kv_hi 25 to 40 ns after a step while gm still crept (442 against
 plot titles read "schematic" for the drawn ring; the static phase error's charge-balance correction assumed a
 slope of 1 where per-cycle fits gave 1.36 to 1.55; the loop bench did not measure the band it kept. band_gains
 now reads each gain 100 ns after its step, the plot titles name the netlist the bench was given, the slope is
-fitted on each run (1.00 to 1.08 in the loop runs made for it), and every band the loop bench tries is measured
+fitted on each run (1.00 to 1.08 in the loop bench's ``signoff sim`` runs on commits 2611024 to d6afe60 and
+1.02 to 1.05 in the CI run of dc0f02f, extracted ring), and every band the loop bench tries is measured
 before release. The band step near 800 MHz is not mended (listed as band_step_800).

@@ -71,9 +71,11 @@ replica's tails and amplifier) 11.4, gm 6.9, the bias block 6.0, the stage devic
 0.5 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf, against the plan's budget of ring stages 5,
 bias and ictl lines 6, gm 4, pumps and Rp 3, reference path and divider 3 ps. The free-running ring's L(1 MHz) is
 −82.4 dBc/Hz with 6.85 mW in the ring, a figure of merit of −132.3 dB at tt (−134.2 at ss, −130.9 at ff).
-The first figure of this release, 33.4 ps at tt, came after the bench's stage search stopped walking through
-the extraction's wire capacitors, which had booked shared devices as stage noise (26.8 ps before). The wider
-loop took it to 19.9 ps, and the bench's corrected kick charge and step order to 19.1 ps. Three recorded
+The first figure of this release, 33.4 ps at tt (`signoff sim` of the jitter bench on commit 408b89b, extracted
+ring, other blocks schematic), came after the bench's stage search stopped walking through the extraction's wire
+capacitors, which had booked shared devices as stage noise (26.8 ps in the CI run of 3dd5e11). The wider loop
+took it to 19.9 ps (the same bench on commit 2eea114), and the bench's corrected kick charge and step order to
+19.1 ps (this CI run). Three recorded
 attempts of this release have not closed it (design notes, "Jitter: this release's three attempts").
 
 `make power-budget` measures each block's supply in the transistor loop at tt, started in lock: ring 6.83 mW,
@@ -104,7 +106,7 @@ at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 
 CPU-s a simulated ns, and a corner would then pass the 30 CPU-minutes that one run may take, so the bench steps
 35 ps (listed in `signoff/pending`, loop_step_25ps).
 
-Evidence of the settled window (same run): at tt from 1.46 µs, worst cycle 26.6 ps, phase drift 0.2 ps, charge
+Evidence of the settled window (same run, extracted ring, other blocks schematic): at tt from 1.46 µs, worst cycle 26.6 ps, phase drift 0.2 ps, charge
 slope 1.046, charge-balance correction −17.5 ps, balance drift −1.6 ps (preset error 0.47 %, lag −1500 ps, 1200
 CPU-s); at ss from 3.40 µs, worst cycle 10.5 ps, phase drift 8.3 ps, charge slope 1.019, correction −24.8 ps,
 balance drift 0.7 ps (preset error 1.66 %, 1696 CPU-s); at ff from 1.16 µs, worst cycle 25.0 ps, phase drift
