@@ -544,9 +544,9 @@ is therefore as wide as bandwidth_high allows with margin.
 - The pump deck's operating point landed on Rp's false root (vprop 2.86 V, Rp's midpoint −45.5 V) with the
   larger pump at four of five crossings. Dynamic gmin stepping by a factor of 2 finds the true point at every
   one of them, and the pump and loop decks now use it.
-- The proportional charge gain fell from 0.74 to 0.51: part of each pulse's charge returns to the dummy
-  branch with the switch and array capacitance, which grows with the unit. The wider output switches account
-  for about a tenth and vcm's bounce for about a twelfth; the rest was not found. The gain is measured and
+- The proportional charge gain fell from 0.74 to 0.51. The wider output switches account for about a tenth of
+  the loss and vcm's bounce for about a twelfth; scratch decks ruled out the source arrays' drains and the
+  dummy branch, and the rest was not found. The gain is measured and
   the model takes it, so the rest of the loop gain was taken from Rp, 18.3 kΩ in the same resistor mix, and
   Cp is 0.31 pF (pole at 28 MHz). Cint stays 37 pF.
 - Model bench on commit 2eea114: bandwidth 1.59 to 3.34 MHz at tt, 1.78 to 3.52 at ss, 1.52 to 3.04 at ff,
