@@ -105,7 +105,7 @@ proc lock_mismatch_bench {} {
     # The sample settles toward its own balance point from the phase it was started at, so the window's phase
     # may move; the balance point read on each half of the window must agree. Started in lock, the phase error
     # spans a few ps, too little to fit the charge's slope against it as the loop bench does, so the correction
-    # takes a slope of 1 (the loop bench fitted 1.00 at tt); the correction is printed beside the figure.
+    # takes a slope of 1 (the loop bench fits 1.02 to 1.05 on the 3 MHz loop); the correction is printed beside the figure.
     set found [measure -partial balance [file join $::dir lock.dat] --ref v(xdut.xpfd.refclk) \
         --fb v(xdut.xpfd.fbclk) --vint v(xdut.vint) --vdd $::vdd --release $release --settle-from $settle_from \
         --settle-to [expr {$stop - 0.5e-9}] --end [expr {$stop - 0.5e-9}] --cint $cint --ii $ii --min-cycles 14 \
