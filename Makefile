@@ -118,10 +118,10 @@ LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_BENCH := tb/clockgen_ctrl_tb.sv tb/analog_model.sv
 LOGIC_OUT := build/logic
 
-.PHONY: logic lint
+.PHONY: logic lint band-table
 
 # the self-checking bench around the loop model, then the reset test
-logic: $(LOGIC_RTL) $(LOGIC_BENCH) tb/analog_model.svh tb/reset_test.sv
+logic: $(LOGIC_RTL) $(LOGIC_BENCH) tb/analog_model.svh tb/band_table.svh tb/reset_test.sv
 	@mkdir -p $(LOGIC_OUT)
 	iverilog -g2012 -Wall -Wno-timescale -I tb -o $(LOGIC_OUT)/bench.vvp $(LOGIC_BENCH) $(LOGIC_RTL)
 	vvp -n $(LOGIC_OUT)/bench.vvp | tee $(LOGIC_OUT)/bench.log
@@ -129,6 +129,10 @@ logic: $(LOGIC_RTL) $(LOGIC_BENCH) tb/analog_model.svh tb/reset_test.sv
 	vvp -n $(LOGIC_OUT)/reset.vvp | tee $(LOGIC_OUT)/reset.log
 	grep -qx 'failures = 0' $(LOGIC_OUT)/bench.log
 	grep -qx 'reset_unknowns = 0' $(LOGIC_OUT)/reset.log
+
+# the logic bench's band table from the typical fit (tb/band_table.svh, committed; a test compares the two)
+band-table: behav/fit_tt.spice benches/band_table.tcl
+	tclsh benches/band_table.tcl behav/fit_tt.spice tb/band_table.svh
 
 lint:
 	verilator --lint-only -Wall --top-module clockgen_ctrl $(LOGIC_RTL)
@@ -182,7 +186,7 @@ BRINGUP_LIB := $(BRINGUP_BEHAV)/lib/bringup_cosim.so
 
 .PHONY: bringup bringup-behav
 
-bringup: $(BRINGUP_SW) $(BRINGUP_HEADERS) tb/bringup_tb.sv tb/bus_master.sv tb/analog_model.sv tb/analog_model.svh $(BRINGUP_RTL)
+bringup: $(BRINGUP_SW) $(BRINGUP_HEADERS) tb/bringup_tb.sv tb/bus_master.sv tb/analog_model.sv tb/analog_model.svh tb/band_table.svh $(BRINGUP_RTL)
 	@mkdir -p $(BRINGUP_OUT)
 	gcc -std=c99 -Wall -Wextra -pedantic -Werror -fsyntax-only sw/clockgen.c
 	for file in $(BRINGUP_SW); do g++ -x c++ -std=c++11 -Wall -Wextra -pedantic -Werror -Isw -fsyntax-only $$file || exit 1; done
@@ -191,7 +195,7 @@ bringup: $(BRINGUP_SW) $(BRINGUP_HEADERS) tb/bringup_tb.sv tb/bus_master.sv tb/a
 	    > $(BRINGUP_OUT)/build.log 2>&1 || { cat $(BRINGUP_OUT)/build.log; exit 1; }
 	$(BRINGUP_OUT)/obj/bringup_tb > $(BRINGUP_OUT)/bringup.log 2>&1; status=$$?; cat $(BRINGUP_OUT)/bringup.log; test $$status -eq 0
 	grep -qx 'bringup_failures = 0' $(BRINGUP_OUT)/bringup.log
-	grep -qx 'bringup_cases = 3' $(BRINGUP_OUT)/bringup.log
+	grep -qx 'bringup_cases = 4' $(BRINGUP_OUT)/bringup.log
 
 # The same program, shim and logic as one d_cosim model. vlnggen links only Verilator's own objects into its
 # library, so the library is linked again with the driver's.

@@ -461,7 +461,7 @@ proc logic_counts {} {
     set text [read $handle]
     close $handle
     set counts [dict create]
-    foreach name {BIAS_CYCLES SEARCH_STEPS COUNT_CYCLES NEIGHBOUR_CYCLES LOCK_CYCLES GUARD_CYCLES ACCEPT_COUNTS} {
+    foreach name {BIAS_CYCLES SEARCH_STEPS COUNT_CYCLES NEIGHBOUR_CYCLES LOCK_CYCLES PHASE_LATENCY GUARD_CYCLES ACCEPT_COUNTS} {
         if {![regexp "localparam\\s+(?:int\\s+(?:unsigned\\s+)?)?$name\\s*=\\s*(\\d+)" $text -> value]} {
             puts stderr "bench: $path has no localparam $name"
             exit 2

@@ -687,7 +687,7 @@ set param_keys {
     window.vmid_v window.vth_lo_v window.vth_hi_v
     ring.settle_s ring.bands ring.gains
     bias.settle_s
-    logic.bias_cycles logic.search_steps logic.count_cycles logic.neighbour_cycles logic.lock_cycles
+    logic.bias_cycles logic.search_steps logic.count_cycles logic.neighbour_cycles logic.lock_cycles logic.phase_latency
     logic.guard_cycles logic.accept_counts
     codes.prop_per_n codes.int_per_n
 }

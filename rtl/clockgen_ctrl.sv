@@ -4,6 +4,7 @@ module clockgen_ctrl (
   input  logic        div_clk,
   input  logic        lo,
   input  logic        hi,
+  input  logic        wide,
 
   input  logic        psel,
   input  logic        penable,
@@ -18,6 +19,7 @@ module clockgen_ctrl (
   output logic        bypass,
   output logic        preset,
   output logic        pd_rst,
+  output logic        clk_gate,
   output logic [5:0]  band,
   output logic [4:0]  n,
   output logic [4:0]  prop_code,
@@ -32,6 +34,8 @@ module clockgen_ctrl (
   localparam int LOCK_CYCLES = 128;
   localparam int GUARD_CYCLES = 4;
   localparam int ACCEPT_COUNTS = 6;
+  // the phase check's sample reaches the sequencer through lockdet's flop and a two-flop synchroniser
+  localparam int PHASE_LATENCY = 3;
 
   // ten bits hold a 128-cycle count of a divided clock up to 400 MHz
   localparam int COUNT_WIDTH = 10;
@@ -51,7 +55,8 @@ module clockgen_ctrl (
   localparam logic [TIMER_WIDTH-1:0] GUARD_TIMER     = TIMER_WIDTH'(GUARD_CYCLES - 1);
   localparam logic [TIMER_WIDTH-1:0] COUNT_TIMER     = TIMER_WIDTH'(COUNT_CYCLES - 1);
   localparam logic [TIMER_WIDTH-1:0] NEIGHBOUR_TIMER = TIMER_WIDTH'(NEIGHBOUR_CYCLES - 1);
-  localparam logic [TIMER_WIDTH-1:0] LOCK_TIMER      = TIMER_WIDTH'(LOCK_CYCLES - 1);
+  // the lock run also covers the samples still in flight when it starts
+  localparam logic [TIMER_WIDTH-1:0] LOCK_TIMER      = TIMER_WIDTH'(LOCK_CYCLES + PHASE_LATENCY - 1);
   localparam logic [COUNT_WIDTH-1:0] COUNT_TARGET     = COUNT_WIDTH'(COUNT_CYCLES);
   localparam logic [COUNT_WIDTH-1:0] NEIGHBOUR_TARGET = COUNT_WIDTH'(NEIGHBOUR_CYCLES);
   localparam logic [COUNT_WIDTH-1:0] ACCEPT_LIMIT     = COUNT_WIDTH'(ACCEPT_COUNTS);
@@ -64,7 +69,8 @@ module clockgen_ctrl (
     SETTLE,
     COUNT,
     RUN,
-    HOLD
+    HOLD,
+    GATE_OFF
   } state_t;
 
   function automatic logic [COUNT_WIDTH-1:0] gray_to_binary(input logic [COUNT_WIDTH-1:0] code);
@@ -87,6 +93,7 @@ module clockgen_ctrl (
   logic [COUNT_WIDTH-1:0] div_count;
   logic                   lo_synced;
   logic                   hi_synced;
+  logic                   wide_synced;
 
   reset_synchroniser ref_reset (
     .clk       (ref_clk),
@@ -107,11 +114,11 @@ module clockgen_ctrl (
     .synced(div_gray_synced)
   );
 
-  synchroniser #(.WIDTH(2)) window_sync (
+  synchroniser #(.WIDTH(3)) window_sync (
     .clk   (ref_clk),
     .rst_n (ref_rst_n),
-    .data  ({lo, hi}),
-    .synced({lo_synced, hi_synced})
+    .data  ({lo, hi, wide}),
+    .synced({lo_synced, hi_synced, wide_synced})
   );
 
   assign div_count = gray_to_binary(div_gray_synced);
@@ -141,12 +148,13 @@ module clockgen_ctrl (
   logic       force_enable;
   logic [5:0] force_band;
   logic       bad_n;
+  logic [4:0] divide;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       enable       <= 1'b0;
       start        <= 1'b0;
-      n            <= N_RESET;
+      divide       <= N_RESET;
       prop_code    <= N_RESET;
       int_code     <= N_RESET;
       force_enable <= 1'b0;
@@ -157,7 +165,7 @@ module clockgen_ctrl (
       if (write_ctrl)
         enable <= pwdata[0];
       if (write_div && n_legal)
-        n <= pwdata[4:0];
+        divide <= pwdata[4:0];
       if (write_pump) begin
         prop_code <= pwdata[4:0];
         int_code  <= pwdata[12:8];
@@ -190,6 +198,7 @@ module clockgen_ctrl (
   logic                   cal_done;
   logic                   cal_fail;
   logic                   auto_recal;
+  logic                   restart;
 
   logic [COUNT_WIDTH-1:0] window_count;
   logic [COUNT_WIDTH-1:0] window_error;
@@ -208,7 +217,7 @@ module clockgen_ctrl (
   assign lock_difference = div_count - lock_expected;
   assign lock_within     = lock_difference == '0 || lock_difference == COUNT_WIDTH'(1) || lock_difference == '1;
   assign window_event    = locked && (lo_synced || hi_synced);
-  assign recal_request   = auto_recal && locked && (!lock_within || lo_synced || hi_synced);
+  assign recal_request   = auto_recal && locked && (!lock_within || wide_synced || lo_synced || hi_synced);
 
   // binary search: a band at or above the target count is fast, so the next trial is slower
   assign decided    = (window_count >= COUNT_TARGET) ? band : result;
@@ -246,7 +255,11 @@ module clockgen_ctrl (
       cal_done      <= 1'b0;
       cal_fail      <= 1'b0;
       auto_recal    <= 1'b0;
+      restart       <= 1'b0;
     end else begin
+      // a legal DIV write while running starts a new search, as start does
+      restart <= write_div && n_legal && state != IDLE;
+
       // status: a set wins over a clear in the same cycle
       if (write_status && pwdata[1])
         lost_lock <= 1'b0;
@@ -260,15 +273,21 @@ module clockgen_ctrl (
       if (!enable) begin
         state  <= IDLE;
         locked <= 1'b0;
-      end else if (start) begin
-        state         <= BIAS;
-        timer         <= BIAS_TIMER;
+      end else if (start || restart) begin
         cal_done      <= 1'b0;
         cal_fail      <= 1'b0;
         locked        <= 1'b0;
         recalibrating <= 1'b0;
-        if (force_enable)
-          band <= force_band;
+        if (state == RUN || state == GATE_OFF) begin
+          // clk_out's gate closes before the loop is opened
+          state <= GATE_OFF;
+          timer <= GUARD_TIMER;
+        end else begin
+          state <= BIAS;
+          timer <= BIAS_TIMER;
+          if (force_enable)
+            band <= force_band;
+        end
       end else begin
         case (state)
           BIAS:
@@ -280,6 +299,8 @@ module clockgen_ctrl (
               state         <= RUN;
               lock_expected <= div_count + 1'b1;
               lock_run      <= '0;
+              if (recalibrating && force_band == previous_band)
+                auto_recal <= 1'b0;
             end else begin
               state  <= SETTLE;
               timer  <= GUARD_TIMER;
@@ -330,31 +351,36 @@ module clockgen_ctrl (
               end
             end
 
+          // clk_out's gate closes, then the bias and preset phase is repeated, so that Cint meets vmid with
+          // the tail filter shorted and no trial band reaches the system
+          GATE_OFF:
+            if (timer != '0)
+              timer <= timer - 1'b1;
+            else begin
+              state <= BIAS;
+              timer <= BIAS_TIMER;
+            end
+
           RUN:
             if (recal_request) begin
               recalibrating <= 1'b1;
               previous_band <= band;
               locked        <= 1'b0;
               cal_done      <= 1'b0;
-              if (!lock_within)
+              if (!lock_within || wide_synced)
                 lost_lock <= 1'b1;
-              if (force_enable) begin
-                band          <= force_band;
-                cal_done      <= 1'b1;
-                lock_expected <= div_count + 1'b1;
-                lock_run      <= '0;
-                if (force_band == band)
-                  auto_recal <= 1'b0;
-              end else begin
-                state  <= SETTLE;
-                timer  <= GUARD_TIMER;
-                step   <= '0;
-                result <= '0;
-                band   <= 6'b100000;
-              end
+              state <= GATE_OFF;
+              timer <= GUARD_TIMER;
             end else if (!lock_within) begin
               // both counts restart from the present sample
               lock_expected <= div_count + 1'b1;
+              lock_run      <= '0;
+              locked        <= 1'b0;
+              if (locked)
+                lost_lock <= 1'b1;
+            end else if (wide_synced) begin
+              // the detector's pulse outlasted its window: the lock run restarts, the count goes on
+              lock_expected <= lock_expected + 1'b1;
               lock_run      <= '0;
               locked        <= 1'b0;
               if (locked)
@@ -375,15 +401,21 @@ module clockgen_ctrl (
   // analog controls from flops
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      en     <= 1'b0;
-      bypass <= 1'b0;
-      preset <= 1'b1;
-      pd_rst <= 1'b1;
+      en       <= 1'b0;
+      bypass   <= 1'b0;
+      preset   <= 1'b1;
+      pd_rst   <= 1'b1;
+      clk_gate <= 1'b0;
+      n        <= N_RESET;
     end else begin
-      en     <= state != IDLE;
-      bypass <= state == BIAS;
-      preset <= state != RUN;
-      pd_rst <= state != RUN;
+      en       <= state != IDLE;
+      bypass   <= state == BIAS;
+      preset   <= state != RUN && state != GATE_OFF;
+      pd_rst   <= state != RUN && state != GATE_OFF;
+      clk_gate <= state == RUN && locked;
+      // a new N reaches the divider only once the loop is open
+      if (state != RUN && state != GATE_OFF)
+        n <= divide;
     end
 
   // read back
@@ -395,7 +427,7 @@ module clockgen_ctrl (
         prdata[2] = auto_recal;
       end
       DIV_ADDRESS:
-        prdata[4:0] = n;
+        prdata[4:0] = divide;
       PUMP_ADDRESS: begin
         prdata[4:0]  = prop_code;
         prdata[12:8] = int_code;

@@ -17,11 +17,13 @@ extern "C" {
 /* plan bits: which cases the test program runs */
 #define BRINGUP_PLAN_LOCK        1u
 #define BRINGUP_PLAN_UNREACHABLE 2u
+#define BRINGUP_PLAN_DEAD        4u
 
 /* cases, as the bench sees them on the bus master's mark */
 #define BRINGUP_CASE_LOCK        1u
 #define BRINGUP_CASE_ILLEGAL_N   2u
 #define BRINGUP_CASE_UNREACHABLE 3u
+#define BRINGUP_CASE_DEAD        4u
 
 /* for the test program */
 uint32_t bringup_cycle(void);

@@ -110,6 +110,25 @@ static void unreachable_case(void)
            clockgen_result_name(result), band, (unsigned)status, (unsigned)cycles, cycles * REFERENCE_US, verdict());
 }
 
+/* both pumps dead and the band 0.2 % off (set by the bench on this case's mark): never ok */
+static void dead_case(void)
+{
+    clockgen_result result;
+    uint32_t status;
+    unsigned band;
+
+    begin_case(BRINGUP_CASE_DEAD);
+    clockgen_clear(CLOCKGEN_STATUS_STICKY);
+    result = clockgen_start(16u, POLL_LIMIT);
+    status = clockgen_status();
+    band = clockgen_band();
+    check(result == CLOCKGEN_TIMEOUT, "clockgen_start times out");
+    check(!(status & CLOCKGEN_STATUS_CAL_FAIL), "the search itself succeeds");
+    clockgen_stop();
+    printf("case 4, a dead loop 0.2 %% off at N = 16: %s, band %u, STATUS 0x%02x: %s\n", clockgen_result_name(result),
+           band, (unsigned)status, verdict());
+}
+
 unsigned bringup_main(unsigned plan)
 {
     if (plan & BRINGUP_PLAN_LOCK) {
@@ -118,6 +137,8 @@ unsigned bringup_main(unsigned plan)
     }
     if (plan & BRINGUP_PLAN_UNREACHABLE)
         unreachable_case();
+    if (plan & BRINGUP_PLAN_DEAD)
+        dead_case();
     if (cases == 0) {
         printf("    FAIL: the plan holds no case\n");
         failures++;

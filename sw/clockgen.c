@@ -27,13 +27,20 @@ clockgen_result clockgen_start(unsigned n, unsigned poll_limit)
     ctrl = clockgen_read(CLOCKGEN_CTRL) & CLOCKGEN_CTRL_AUTO_RECAL;
     clockgen_write(CLOCKGEN_CTRL, ctrl | CLOCKGEN_CTRL_ENABLE | CLOCKGEN_CTRL_START);
 
-    /* start clears locked and cal_fail one cycle after the write, so each poll waits before it reads */
+    /* start clears locked and cal_fail one cycle after the write, so each poll waits before it reads. Lock counts
+       only when a second poll a lock run later still reads locked, with lost_lock clear: lost_lock is cleared at
+       the first locked poll and sets if locked falls in between. */
     for (poll = 0; poll < poll_limit; poll++) {
         clockgen_wait_cycles(CLOCKGEN_POLL_CYCLES);
         status = clockgen_read(CLOCKGEN_STATUS);
         if (status & CLOCKGEN_STATUS_CAL_FAIL)
             return CLOCKGEN_CAL_FAIL;
-        if (status & CLOCKGEN_STATUS_LOCKED)
+        if (!(status & CLOCKGEN_STATUS_LOCKED))
+            continue;
+        clockgen_write(CLOCKGEN_STATUS, CLOCKGEN_STATUS_LOST_LOCK);
+        clockgen_wait_cycles(CLOCKGEN_CONFIRM_CYCLES);
+        status = clockgen_read(CLOCKGEN_STATUS);
+        if ((status & CLOCKGEN_STATUS_LOCKED) && !(status & CLOCKGEN_STATUS_LOST_LOCK))
             return CLOCKGEN_OK;
     }
     return CLOCKGEN_TIMEOUT;

@@ -43,6 +43,8 @@ extern "C" {
 
 /* reference cycles between polls of STATUS */
 #define CLOCKGEN_POLL_CYCLES 16u
+/* reference cycles between the two polls that confirm lock: the lock detector's run */
+#define CLOCKGEN_CONFIRM_CYCLES 131u
 
 typedef enum {
     CLOCKGEN_OK = 0,

@@ -11,9 +11,11 @@ module analog_model (
   input  logic [4:0] n,
   input  logic [4:0] prop_code,
   input  logic [4:0] int_code,
+  input  logic       clk_gate,
   output logic       div_clk,
   output logic       lo,
-  output logic       hi
+  output logic       hi,
+  output logic       wide
 );
 
   `include "analog_model.svh"
@@ -33,6 +35,10 @@ module analog_model (
   int  pump_cycles;
   int  saturated_cycles;
   real last_large_error_ns;
+  real last_wide_ns;
+  // clk_out's cycles while its gate is open, and those while the logic reads not locked or a search runs
+  real clk_out_cycles;
+  logic gate_open;
 
   function automatic real settle(input real value, input real target, input real tau);
     return value + (target - value) * (1.0 - $exp(-REFERENCE_PERIOD / tau));
@@ -51,9 +57,13 @@ module analog_model (
     pump_cycles = 0;
     saturated_cycles = 0;
     last_large_error_ns = 0.0;
+    last_wide_ns = 0.0;
+    clk_out_cycles = 0.0;
+    gate_open = 1'b0;
     div_clk = 1'b0;
     lo = 1'b1;
     hi = 1'b0;
+    wide = 1'b0;
   endtask
 
   initial power_up();
@@ -66,6 +76,7 @@ module analog_model (
     real advance;
     real when_ns;
     real direction;
+    bit  outlasts;
     longint crossing;
 
     divide = (n == 5'd0) ? 1.0 : real'(n);
@@ -138,6 +149,18 @@ module analog_model (
         else
           div_clk <= #(when_ns) 1'b0;
       end
+
+    // the detector's pulse at the window after the edge: up after a late feedback edge, dn after an early one
+    outlasts = !pd_rst && en && (phase_error < 0.0 ? -phase_error : phase_error) * REFERENCE_PERIOD * 1.0e9
+               + DETECTOR_RESET_NS > PHASE_WINDOW_NS;
+    if (outlasts)
+      last_wide_ns = $realtime;
+    wide <= #(PHASE_WINDOW_NS) outlasts;
+
+    // clk_out: its gate follows clk_gate after the output domain's synchroniser
+    gate_open <= #(GATE_DELAY_NS) clk_gate;
+    if (gate_open)
+      clk_out_cycles = clk_out_cycles + output_hz * REFERENCE_PERIOD;
 
     lo <= #(WINDOW_DELAY_NS) vint < VMID - WINDOW;
     hi <= #(WINDOW_DELAY_NS) vint > VMID + WINDOW;

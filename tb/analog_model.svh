@@ -4,14 +4,12 @@
 localparam real REFERENCE_HZ = 50.0e6;
 localparam real REFERENCE_PERIOD = 1.0 / REFERENCE_HZ;
 
-// bands at vmid, f = f0 / (1 + k x)
-localparam int  BANDS = 64;
-localparam real BAND_FIRST_HZ = 1.9e9;
-localparam real BAND_LAST_HZ = 390.0e6;
-localparam real BAND_SLOPE = (BAND_FIRST_HZ / BAND_LAST_HZ - 1.0) / (BANDS - 1);
+// bands at vmid: the drawn ring's table from the typical fit
+`include "band_table.svh"
+localparam int BANDS = 64;
 
 function automatic real band_hz(input int code);
-  return BAND_FIRST_HZ / (1.0 + code * BAND_SLOPE);
+  return band_table_hz(code);
 endfunction
 
 // tuning
@@ -35,6 +33,13 @@ localparam real PRESET_TAU = 0.2e-6;
 localparam real BIAS_TAU_SHORTED = 0.4e-6;
 localparam real BIAS_TAU_FILTERED = 40.0e-6;
 localparam real BAND_TAU = 20.0e-9;
+
+// the phase check: lockdet reads wide when the detector's pulse outlasts its window after the edge
+localparam real DETECTOR_RESET_NS = 0.25;
+localparam real PHASE_WINDOW_NS = 1.0;
+
+// clk_out's gate: taken into clk_out's domain by two flip-flops at 800 MHz, in ns
+localparam real GATE_DELAY_NS = 2.5;
 
 // divider output to the logic, and comparator output delay, in ns
 localparam real DIVIDER_DELAY_NS = 0.6;

@@ -9,6 +9,9 @@ module bringup_tb;
   // case 3: every band 70 % slow, the fastest at 570 MHz against the 800 MHz target
   localparam real UNREACHABLE_PCT = -70.0;
   localparam logic [3:0] CASE_UNREACHABLE = 4'd3;
+  // case 4: both pumps dead, the nearest band to 800 MHz 0.2 % fast
+  localparam logic [3:0] CASE_DEAD = 4'd4;
+  localparam real DEAD_OFFSET = 0.002;
 
   logic        tick = 1'b0;
   logic        rst_n = 1'b0;
@@ -32,6 +35,8 @@ module bringup_tb;
   logic        model_div_clk;
   logic        lo;
   logic        hi;
+  logic        wide;
+  logic        clk_gate;
   logic [3:0]  mark;
   logic        done;
   logic [7:0]  failures;
@@ -44,6 +49,7 @@ module bringup_tb;
     .div_clk  (div_clk),
     .lo       (lo),
     .hi       (hi),
+    .wide     (wide),
     .psel     (psel),
     .penable  (penable),
     .pwrite   (pwrite),
@@ -56,6 +62,7 @@ module bringup_tb;
     .bypass   (bypass),
     .preset   (preset),
     .pd_rst   (pd_rst),
+    .clk_gate (clk_gate),
     .band     (band),
     .n        (n),
     .prop_code(prop_code),
@@ -73,9 +80,11 @@ module bringup_tb;
     .n                (n),
     .prop_code        (prop_code),
     .int_code         (int_code),
+    .clk_gate         (clk_gate),
     .div_clk          (model_div_clk),
     .lo               (lo),
-    .hi               (hi)
+    .hi               (hi),
+    .wide             (wide)
   );
 
   // The model's div_clk loses its edges here: it is scheduled by several intra-assignment delays a cycle from one
@@ -117,7 +126,7 @@ module bringup_tb;
   bus_master master (
     .ref_clk (tick),
     .rst_n   (rst_n),
-    .plan    (2'b11),
+    .plan    (3'b111),
     .psel    (psel),
     .penable (penable),
     .pwrite  (pwrite),
@@ -130,9 +139,22 @@ module bringup_tb;
   );
 
   // the target put out of reach for case 3, before its start
+  function automatic int nearest_band(input real target_hz);
+    int best;
+    best = 0;
+    for (int code = 1; code < BANDS; code++)
+      if ((band_hz(code) - target_hz) ** 2 < (band_hz(best) - target_hz) ** 2)
+        best = code;
+    return best;
+  endfunction
+
   always @(posedge tick)
     if (mark == CASE_UNREACHABLE)
       model.temperature_pct = UNREACHABLE_PCT;
+    else if (mark == CASE_DEAD) begin
+      model.pumps_live = 1'b0;
+      model.temperature_pct = 100.0 * ((1.0 + DEAD_OFFSET) * 16 * REFERENCE_HZ / band_hz(nearest_band(16 * REFERENCE_HZ)) - 1.0);
+    end
 
   logic unused_bus;
   assign unused_bus = &{1'b0, pready, pslverr, model_div_clk};

@@ -4,7 +4,7 @@
 module bus_master (
   input  logic        ref_clk,
   input  logic        rst_n,
-  input  logic [1:0]  plan,
+  input  logic [2:0]  plan,
 
   output logic        psel,
   output logic        penable,

@@ -9,6 +9,8 @@ module clockgen_ctrl_tb;
   // one count of the neighbour check
   localparam real COUNT_RESOLUTION = 1.0 / 128.0;
   localparam int LOCK_CYCLES = 128;
+  // lockdet's flop and the logic's synchroniser
+  localparam int PHASE_LATENCY = 3;
   localparam int BIAS_CYCLES = 150;
 
   localparam logic [4:0] CTRL = 5'h00;
@@ -47,6 +49,8 @@ module clockgen_ctrl_tb;
   wire         div_clk;
   wire         lo;
   wire         hi;
+  wire         wide;
+  wire         clk_gate;
 
   always #(REFERENCE_PERIOD * 0.5e9) tick = ~tick;
 
@@ -59,6 +63,7 @@ module clockgen_ctrl_tb;
     .div_clk  (div_clk),
     .lo       (lo),
     .hi       (hi),
+    .wide     (wide),
     .psel     (psel),
     .penable  (penable),
     .pwrite   (pwrite),
@@ -71,6 +76,7 @@ module clockgen_ctrl_tb;
     .bypass   (bypass),
     .preset   (preset),
     .pd_rst   (pd_rst),
+    .clk_gate (clk_gate),
     .band     (band),
     .n        (n),
     .prop_code(prop_code),
@@ -88,9 +94,11 @@ module clockgen_ctrl_tb;
     .n                (n),
     .prop_code        (prop_code),
     .int_code         (int_code),
+    .clk_gate         (clk_gate),
     .div_clk          (div_clk),
     .lo               (lo),
-    .hi               (hi)
+    .hi               (hi),
+    .wide             (wide)
   );
 
   int  failures = 0;
@@ -101,6 +109,32 @@ module clockgen_ctrl_tb;
 
   always @(posedge preset)
     searches++;
+
+  // clk_out's gate: open only after a cycle that read locked, and closed for at least two cycles before the
+  // band, N or preset moves; sampled mid-cycle
+  int         gate_faults = 0;
+  logic       gate_before = 1'b0;
+  logic       locked_before = 1'b0;
+  logic       preset_before = 1'b1;
+  logic [5:0] band_before = '0;
+  logic [4:0] n_before = '0;
+
+  always @(negedge tick) begin
+    if (!rst_n) begin
+      // a reset clears the gate at once
+    end else if (clk_gate && !locked_before) begin
+      gate_faults++;
+      $display("    gate open without lock at %.0f ns", $realtime);
+    end else if ((band != band_before || n != n_before || (preset && !preset_before)) && (clk_gate || gate_before)) begin
+      gate_faults++;
+      $display("    band, N or preset moved with the gate open at %.0f ns", $realtime);
+    end
+    gate_before = clk_gate;
+    locked_before = dut.locked;
+    preset_before = preset;
+    band_before = band;
+    n_before = n;
+  end
 
   task automatic check(input bit condition, input string what);
     if (!condition) begin
@@ -296,14 +330,16 @@ module clockgen_ctrl_tb;
     bit   held;
     bit   lo_seen;
     int   never_locked;
+    real  temperature;
     begin_case("a calibration that cannot succeed (N = 8, every band 30 % fast)");
+    temperature = 100.0 * (1.3 * 8 * REFERENCE_HZ / band_hz(BANDS - 1) - 1.0);
     reset_loop();
-    model.temperature_pct = 30.0;
+    model.temperature_pct = temperature;
     start_loop(8, 1'b0, 1'b0, 0);
     wait_calibration(BUDGET_CYCLES, held, lo_seen);
     bus_read(STATUS, value);
     check(value[CAL_DONE] && value[CAL_FAIL], "cal_done and cal_fail set");
-    $display("  band %0d, %.1f %% fast at vmid: cal_done %0d, cal_fail %0d", band, 100.0 * band_miss(band, 8 * REFERENCE_HZ, 30.0),
+    $display("  band %0d, %.1f %% fast at vmid: cal_done %0d, cal_fail %0d", band, 100.0 * band_miss(band, 8 * REFERENCE_HZ, temperature),
              value[CAL_DONE], value[CAL_FAIL]);
     check(band == 6'd63, "the slowest band is the best");
     never_locked = 1;
@@ -342,9 +378,12 @@ module clockgen_ctrl_tb;
     check(value == 32'd12 && n == 5'd12, "N = 17 refused, N = 12 kept");
     bus_read(STATUS, value);
     check(value[BAD_N], "bad_n set by N = 17");
+    // the divider's N is a flop after the register
     bus_write(DIV, 32'd8);
+    cycles(2);
     check(n == 5'd8, "N = 8 accepted");
     bus_write(DIV, 32'd16);
+    cycles(2);
     check(n == 5'd16, "N = 16 accepted");
     bus_read(STATUS, value);
     check(value[BAD_N], "bad_n stays set until cleared");
@@ -374,12 +413,13 @@ module clockgen_ctrl_tb;
     end
     check(fell, "locked falls after the slip");
     wait_locked(2000, waited);
-    recovered_ns = model.last_large_error_ns;
-    $display("  locked again %.0f cycles after the reference returned, %.0f after the loop recovered",
+    // recovered: the phase error back inside the detector's window for good
+    recovered_ns = model.last_wide_ns;
+    $display("  locked again %.0f cycles after the reference returned, %.0f after the phase error last outlasted the window",
              ($realtime - resume_ns) / (REFERENCE_PERIOD * 1.0e9), ($realtime - recovered_ns) / (REFERENCE_PERIOD * 1.0e9));
     check(dut.locked, "locked returns");
-    check(($realtime - recovered_ns) <= (LOCK_CYCLES + 16) * REFERENCE_PERIOD * 1.0e9,
-          "locked returns within about 128 cycles of recovery");
+    check(($realtime - recovered_ns) <= (LOCK_CYCLES + PHASE_LATENCY + 16) * REFERENCE_PERIOD * 1.0e9,
+          "locked returns within about 131 cycles of recovery");
     check(searches == previous, "no search without auto_recal");
     bus_read(STATUS, value);
     check(value[LOST_LOCK] && value[LOCKED], "lost_lock sticky after relock");
@@ -580,27 +620,41 @@ module clockgen_ctrl_tb;
       check(!preset && lock_seen == 0, $sformatf("%.0f %% off: never locked", 100.0 * offsets[k]));
     end
 
-    // the same open loop on frequency does lock, so the detector is not merely deaf
+    // the same open loop on frequency keeps the phase it was released with: it reads locked exactly when that
+    // phase lies inside the detector's window, so the detector is not merely deaf
     reset_loop();
     model.pumps_live = 1'b0;
     model.temperature_pct = 100.0 * (16 * REFERENCE_HZ / band_hz(best) - 1.0);
     start_loop(16, 1'b0, 1'b1, best);
     cycles(BIAS_CYCLES);
     wait_locked(500, waited);
-    check(dut.locked, "on frequency: locked");
-    hold_locked(1, held);
+    $display("  on frequency: phase %.0f ps, locked %0d", 1.0e12 * model.phase_error * REFERENCE_PERIOD, dut.locked);
+    check(dut.locked == ((model.phase_error < 0.0 ? -model.phase_error : model.phase_error) * REFERENCE_PERIOD * 1.0e9
+                         + DETECTOR_RESET_NS <= PHASE_WINDOW_NS), "on frequency: locked exactly when in phase");
+    // settled and brought into phase, the same dead loop reads locked: neither check can tell it from a live one
+    model.bias_level = 1.0;
+    model.divider_phase = model.divider_phase + model.phase_error;
+    wait_locked(500, waited);
+    $display("  brought into phase: locked %0d after %0d cycles", dut.locked, waited);
+    check(dut.locked, "on frequency and in phase: locked");
     end_case();
   endtask
 
-  // at the fast end, where a step is 6 %: the search lands on band 0, 3.9 % fast, and band 1 is 2 % slow
+  // at the table's largest step: the search lands on the faster band of the pair, and the slower one, 2 % slow, is
+  // nearer
   task automatic pair_case;
     logic [31:0] value;
     bit   held;
     bit   lo_seen;
     int   waited;
+    int   slower;
     real  temperature;
-    begin_case("the neighbour check keeps the closer band of the pair (N = 16)");
-    temperature = 100.0 * (0.98 * 16 * REFERENCE_HZ / band_hz(1) - 1.0);
+    slower = 1;
+    for (int code = 2; code < BANDS; code++)
+      if (band_hz(code - 1) / band_hz(code) > band_hz(slower - 1) / band_hz(slower))
+        slower = code;
+    begin_case($sformatf("the neighbour check keeps the closer band of the pair (N = 16, bands %0d and %0d)", slower - 1, slower));
+    temperature = 100.0 * (0.98 * 16 * REFERENCE_HZ / band_hz(slower) - 1.0);
     reset_loop();
     model.temperature_pct = temperature;
     start_loop(16, 1'b0, 1'b0, 0);
@@ -608,9 +662,9 @@ module clockgen_ctrl_tb;
     bus_read(STATUS, value);
     check(value[CAL_DONE] && !value[CAL_FAIL], "cal_done and no cal_fail");
     check_band(16 * REFERENCE_HZ, temperature);
-    check(band == 6'd1, "band 1 is kept over band 0");
+    check(band == 6'(slower), "the slower band is kept over the faster");
     wait_locked(BUDGET_CYCLES, waited);
-    check(dut.locked, "locks on band 1");
+    check(dut.locked, "locks on the slower band");
     end_case();
   endtask
 
@@ -654,6 +708,107 @@ module clockgen_ctrl_tb;
     end_case();
   endtask
 
+  // both pumps dead and the ring a little off: the count alone passes 0.2 %, the phase check must not
+  task automatic dead_pumps_case;
+    int   best;
+    int   lock_seen;
+    int   wide_seen;
+    real  offsets[4];
+    begin_case("both pumps dead, the ring 0.2 % and 1 % off, never reads locked (N = 16)");
+    best = nearest_band(16 * REFERENCE_HZ, 0.0);
+    offsets[0] = 0.002;
+    offsets[1] = -0.002;
+    offsets[2] = 0.01;
+    offsets[3] = -0.01;
+    foreach (offsets[k]) begin
+      reset_loop();
+      model.pumps_live = 1'b0;
+      model.temperature_pct = 100.0 * ((1.0 + offsets[k]) * 16 * REFERENCE_HZ / band_hz(best) - 1.0);
+      start_loop(16, 1'b0, 1'b1, best);
+      lock_seen = 0;
+      wide_seen = 0;
+      repeat (BIAS_CYCLES + 3000) begin
+        @(posedge tick);
+        if (dut.locked)
+          lock_seen = 1;
+        if (wide)
+          wide_seen = 1;
+      end
+      $display("  %.1f %% off: released %0d, wide seen %0d, locked seen %0d, clk_out cycles %.0f over 3000 cycles",
+               100.0 * offsets[k], !preset, wide_seen, lock_seen, model.clk_out_cycles);
+      check(!preset && lock_seen == 0, $sformatf("%.1f %% off: never locked", 100.0 * offsets[k]));
+      check(model.clk_out_cycles == 0.0, $sformatf("%.1f %% off: no clk_out cycle", 100.0 * offsets[k]));
+    end
+    end_case();
+  endtask
+
+  // auto_recal moves the band: clk_out closes before the loop opens and stays low until lock returns
+  task automatic gate_case;
+    bit   ok;
+    int   first;
+    int   previous;
+    int   waited;
+    int   open_in_search;
+    int   faults_before;
+    real  cycles_locked;
+    begin_case("clk_out stays low through an auto_recal search (N = 16)");
+    faults_before = gate_faults;
+    lock_at(16, 1'b1, ok);
+    cycles(20);
+    check(clk_gate && model.gate_open && model.clk_out_cycles > 0.0, "clk_out runs once locked");
+    first = band;
+    previous = searches;
+    model.temperature_pct = 100.0 * (16 * REFERENCE_HZ / band_hz(first + 4) - 1.0);
+    open_in_search = 0;
+    waited = 0;
+    while (!(searches == previous + 1 && dut.locked) && waited < 2 * BUDGET_CYCLES) begin
+      @(posedge tick);
+      waited++;
+      if (searches != previous && !dut.locked && model.gate_open && (preset || band != first))
+        open_in_search++;
+    end
+    cycles_locked = model.clk_out_cycles;
+    cycles(20);
+    $display("  band %0d, then %0d; gate open in %0d cycles of the search", first, band, open_in_search);
+    check(searches == previous + 1 && dut.locked, "the search runs and the loop relocks");
+    check(open_in_search == 0, "no clk_out cycle while the search runs");
+    check(clk_gate && model.clk_out_cycles > cycles_locked, "clk_out runs again once locked");
+    check(gate_faults == faults_before, "the gate closes before the band, N or preset moves");
+    end_case();
+  endtask
+
+  // a DIV write while locked opens the loop through the gate and searches again with the new codes
+  task automatic divide_write_case;
+    bit   ok;
+    bit   held;
+    bit   lo_seen;
+    int   previous;
+    int   waited;
+    int   faults_before;
+    begin_case("a DIV write while locked starts a new search with the new codes (N = 16, then 12)");
+    faults_before = gate_faults;
+    lock_at(16, 1'b0, ok);
+    previous = searches;
+    bus_write(DIV, 32'd12);
+    bus_write(PUMP, 32'd12 | (32'd12 << 8));
+    cycles(20);
+    check(searches == previous + 1, "the write starts a search");
+    wait_calibration(BUDGET_CYCLES, held, lo_seen);
+    check_band(12 * REFERENCE_HZ, 0.0);
+    wait_locked(BUDGET_CYCLES, waited);
+    check(dut.locked && n == 5'd12 && prop_code == 5'd12 && int_code == 5'd12, "locks at N = 12 with codes 12");
+    check(gate_faults == faults_before, "the gate closes before N moves");
+    end_case();
+  endtask
+
+  // every case above ran under the gate monitor
+  task automatic gate_monitor_case;
+    begin_case("clk_out's gate over every case: open only in lock, closed before any move");
+    $display("  %0d gate faults", gate_faults);
+    check(gate_faults == 0, "no gate fault in any case");
+    end_case();
+  endtask
+
   initial begin
     lock_case(8);
     lock_case(12);
@@ -669,6 +824,10 @@ module clockgen_ctrl_tb;
     band_end_case("band ends, a 4 % miss is accepted", 0.04, 1'b0);
     band_end_case("band ends, a 7 % miss is refused", 0.07, 1'b1);
     pair_case();
+    dead_pumps_case();
+    gate_case();
+    divide_write_case();
+    gate_monitor_case();
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
     $finish;

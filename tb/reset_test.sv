@@ -7,6 +7,7 @@ module reset_test;
   logic        rst_n = 1'b1;
   logic        lo = 1'b1;
   logic        hi = 1'b0;
+  logic        wide = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
@@ -19,6 +20,7 @@ module reset_test;
   wire         bypass;
   wire         preset;
   wire         pd_rst;
+  wire         clk_gate;
   wire  [5:0]  band;
   wire  [4:0]  n;
   wire  [4:0]  prop_code;
@@ -36,6 +38,7 @@ module reset_test;
     .div_clk  (div_clk),
     .lo       (lo),
     .hi       (hi),
+    .wide     (wide),
     .psel     (psel),
     .penable  (penable),
     .pwrite   (pwrite),
@@ -48,6 +51,7 @@ module reset_test;
     .bypass   (bypass),
     .preset   (preset),
     .pd_rst   (pd_rst),
+    .clk_gate (clk_gate),
     .band     (band),
     .n        (n),
     .prop_code(prop_code),
@@ -88,6 +92,7 @@ module reset_test;
     count("bypass", {31'b0, bypass}, 1);
     count("preset", {31'b0, preset}, 1);
     count("pd_rst", {31'b0, pd_rst}, 1);
+    count("clk_gate", {31'b0, clk_gate}, 1);
     count("band", {26'b0, band}, 6);
     count("n", {27'b0, n}, 5);
     count("prop_code", {27'b0, prop_code}, 5);

@@ -295,7 +295,7 @@ def test_lock_time():
     assert result["lock_time_us"] == approx(sum(result[part] for part in parts), rel=1e-5)
     assert result["lock_bias_us"] == approx(3.0)  # 150 cycles, longer than the 2.2 us bias settling
     assert result["lock_search_us"] == approx((6 * 68 + 2 * 132) * 0.02)
-    assert result["lock_detect_us"] == approx(128 * 0.02)
+    assert result["lock_detect_us"] == approx((128 + 3) * 0.02)  # the lock run and the phase samples in flight
     assert 0.5 < result["lock_settle_us"] < 10
 
 

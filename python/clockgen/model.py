@@ -529,7 +529,8 @@ def acquisition(loops, phases, reset_delay, mismatch, compliance=(-np.inf, np.in
 def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12):
     t_ref = 1 / positive(params, "f_ref_hz")
     logic = {key: number(params, f"logic.{key}") for key in
-             ("bias_cycles", "search_steps", "count_cycles", "neighbour_cycles", "lock_cycles", "guard_cycles")}
+             ("bias_cycles", "search_steps", "count_cycles", "neighbour_cycles", "lock_cycles", "phase_latency",
+              "guard_cycles")}
     # the sequencer waits bias_cycles, and the search cannot start before the bias has settled
     bias_settle = positive(params, "bias.settle_s")
     bias = max(bias_settle, logic["bias_cycles"] * t_ref)
@@ -538,7 +539,9 @@ def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12):
               f"{logic['bias_cycles'] * t_ref:g} s wait", file=sys.stderr)
     search = (logic["search_steps"] * (logic["count_cycles"] + logic["guard_cycles"])
               + 2 * (logic["neighbour_cycles"] + logic["guard_cycles"])) * t_ref
-    detect = logic["lock_cycles"] * t_ref
+    # the lock run: lock_cycles of clean count and phase, plus the phase samples in flight when it starts; the
+    # settle time ends well inside the phase check's window (SETTLED_ERROR_S), so the run starts no later
+    detect = (logic["lock_cycles"] + logic["phase_latency"]) * t_ref
 
     # every band the search accepts, from every divider phase
     loops, phases, labels = [], [], []
