@@ -363,7 +363,7 @@ tests alone.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | one schematic for each analog block: bias, pfd, cp_prop, cp_int, filter, gm, ring, window, div, outbuf |
+| `xschem/` | one schematic for each analog block: bias, pfd, cp_prop, cp_int, filter, gm, ring, window, div, outbuf, lockdet |
 | `spice/clockgen.spice` | the loop, which only instantiates blocks |
 | `spice/clockgen_behav.spice`, `behav/` | the behavioural loop: Verilog-A ring (OpenVAF), XSPICE divider and their fits at each corner |
 | `flow/` | the logic's flow script and its constraints |
