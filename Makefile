@@ -1,5 +1,5 @@
 # every view, the typical runs and their plots
-BLOCKS := bias pfd cp_prop cp_int filter gm ring window div outbuf lockdet
+BLOCKS := bias pfd lockdet cp_prop cp_int filter gm ring window div outbuf clkgate
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)

@@ -4,7 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
-set blocks {bias pfd cp_prop cp_int filter gm window ring div outbuf lockdet}
+set blocks {bias pfd lockdet cp_prop cp_int filter gm window ring div outbuf clkgate}
 # a drawn block runs as its merged extraction, as in signoff/clockgen.toml
 set drawn [dict create ring [file join $root build layout ring_sim.spice]]
 

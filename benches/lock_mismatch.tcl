@@ -16,27 +16,6 @@ proc tuning_run {name band vint vcm stop} {
     return [list [expr {[dict get $found frequency_mhz] * 1e6}] $seconds]
 }
 
-proc mean_of {file node from to} {
-    set data [open $file]
-    gets $data header
-    set column [lsearch -exact $header $node]
-    set sum 0.0
-    set count 0
-    while {[gets $data line] >= 0} {
-        set time [lindex $line 0]
-        if {$time >= $from && $time <= $to} {
-            set sum [expr {$sum + [lindex $line $column]}]
-            incr count
-        }
-    }
-    close $data
-    if {$column < 0 || $count == 0} {
-        puts stderr "bench: no $node between $from and $to s in $file"
-        exit 1
-    }
-    return [expr {$sum / $count}]
-}
-
 proc lock_mismatch_bench {} {
     set tune_stop 45e-9
     set release 40e-9

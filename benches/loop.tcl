@@ -3,9 +3,9 @@
 source [file join $::root benches characterise.tcl]
 
 # settings: name, stop, release, shift, step_at; vint and vprop start the loop there with preset low,
-# hold keeps rst high
+# hold keeps rst high; clk_out's gate opens at gate_at, or is open throughout
 proc loop_deck {view band settings} {
-    set settings [dict merge {shift 0 step_at 1 release 100e-9 vint {} vprop {} hold 0 saves {}} $settings]
+    set settings [dict merge {shift 0 step_at 1 release 100e-9 vint {} vprop {} hold 0 saves {} gate_at {}} $settings]
     dict with settings {}
     set deck [deck_head "closed loop ($view), N = $::divide, band $band"]
     if {$view eq "transistor"} {
@@ -48,13 +48,18 @@ proc loop_deck {view band settings} {
     }
     # the tail filter is in from the start: the loop starts from the operating point, settled
     append deck "vbypass bypass 0 0\n"
+    if {$gate_at eq ""} {
+        append deck "vgate gate 0 {vdd}\n"
+    } else {
+        append deck "vgate gate 0 pwl(0 0 $gate_at 0 [expr {$gate_at + 1e-9}] {vdd})\n"
+    }
     append deck [bus_sources band $band 6]\n
     append deck [bus_sources n $::divide 5]\n
     append deck [bus_sources prop $::divide 5]\n
     append deck [bus_sources int $::divide 5]\n
     append deck [reference $stop $shift $step_at 1e-9]
     append deck "xdut vdd 0 ref_in en rst preset bypass band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4\n"
-    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
+    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi gate wide $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
     # 35 ps steps at most at every corner, 36 a cycle at 800 MHz: at 50 ps the detector read 3.3 ps rms of the
@@ -237,6 +242,57 @@ proc model_figures {command path arguments} {
     return $found
 }
 
+# the mean of a saved vector over a time span
+proc mean_of {file node from to} {
+    set data [open $file]
+    gets $data header
+    set column [lsearch -exact $header $node]
+    set sum 0.0
+    set count 0
+    while {[gets $data line] >= 0} {
+        set time [lindex $line 0]
+        if {$time >= $from && $time <= $to} {
+            set sum [expr {$sum + [lindex $line $column]}]
+            incr count
+        }
+    }
+    close $data
+    if {$column < 0 || $count == 0} {
+        puts stderr "bench: no $node between $from and $to s in $file"
+        exit 1
+    }
+    return [expr {$sum / $count}]
+}
+
+# clk_out's gate and the phase check in the loop run: no clk_out edge while the gate is closed, edges at the
+# output rate once open, and no phase-check edge (wide) in the settled window; each miss fails the bench
+proc gate_figures {file release gate_at settle_from step_at} {
+    set closed [llength [edge_times $file v(clk_out) 0 $gate_at]]
+    set open [llength [edge_times $file v(clk_out) $settle_from $step_at]]
+    set expected [expr {($step_at - $settle_from) * $::target_hz}]
+    set acquiring [llength [edge_times $file v(wide) $release $settle_from]]
+    set settled [llength [edge_times $file v(wide) $settle_from $step_at]]
+    set level [mean_of $file v(wide) $settle_from $step_at]
+    figure gate_at_us [expr {$gate_at * 1e6}]
+    figure clk_out_edges_gated $closed
+    figure clk_out_edges_window $open
+    figure wide_rises_acquiring $acquiring
+    figure wide_rises_window $settled
+    figure wide_mean_window_v $level
+    if {$closed != 0} {
+        puts stderr "bench: clk_out gave $closed edges while its gate was closed"
+        exit 1
+    }
+    if {abs($open - $expected) > 2} {
+        puts stderr "bench: clk_out gave $open edges in the window where its gate was open, not about [format %.0f $expected]"
+        exit 1
+    }
+    if {$settled != 0 || $level > 0.1 * $::vdd} {
+        puts stderr "bench: the phase check (wide) rose $settled times in the settled window, mean [format %.3f $level] V"
+        exit 1
+    }
+}
+
 proc loop_bench {{view transistor}} {
     if {$view eq "transistor"} {
         lassign [coarse_band $::target_hz] band curve seconds
@@ -339,8 +395,11 @@ proc loop_bench {{view transistor}} {
     set step_at [expr {2e-9 + $shift + $::t_ref * (round(($step_near - 2e-9 - $shift) / $::t_ref) - 0.5)}]
     set stop [expr {$step_at + ($step_cycles + 1.5) * $::t_ref}]
 
+    # clk_out's gate opens halfway from release to the settled window, as the logic's would once locked
+    set gate_at [expr {$release + ($settle_from - $release) / 2}]
     set seconds [expr {$seconds + [loop_deck $view $band [dict create name loop stop $stop release $release \
-        shift $shift step_at $step_at]]}]
+        shift $shift step_at $step_at gate_at $gate_at saves v(wide)]]}]
+    gate_figures [file join $::dir loop.dat] $release $gate_at $settle_from $step_at
     set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
         --vint v(xdut.vint) --out v(clk_out) --supply i(vdd) --vdd $::vdd --release $release \
         --settle-from $settle_from --settle-to [expr {$step_at - 1e-9}] --end [expr {$stop - 0.5e-9}] \

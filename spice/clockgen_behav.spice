@@ -7,13 +7,14 @@
 + n0 n1 n2 n3 n4
 + prop0 prop1 prop2 prop3 prop4
 + int0 int1 int2 int3 int4
-+ clk_out div_out lo hi
++ clk_out div_out lo hi gate wide
 
 * bias and references
 xbias vdd vss en bypass ibn0 ibn1 ibn2 ibn3 itail vsw vcm vmid vth_lo vth_hi bias
 
 * detector and pumps
 xpfd vdd vss ref_in div_out rst up upb dn dnb pfd
+xlockdet vdd vss ref_in div_out up dn rst wide lockdet
 xcpp vdd vss ibn0 up upb dn dnb prop0 prop1 prop2 prop3 prop4 vprop cp_prop
 xcpi vdd vss ibn1 up upb dn dnb int0 int1 int2 int3 int4 vint cp_int
 xfilter vdd vss vint vprop vcm vmid preset filter
@@ -28,7 +29,10 @@ nring vdd vss itail vsw ictl vprop vcm band0 band1 band2 band3 band4 band5 en by
 
 * equal loads on the last stage
 xbuf_div vdd vss p3 q3 fclk outbuf
-xbuf_out vdd vss p3 q3 clk_out outbuf
+xbuf_out vdd vss p3 q3 clk_ungated outbuf
+
+* clk_out low while the logic reads not locked
+xclkgate vdd vss clk_ungated gate clk_out clkgate
 
 * feedback, fitted to the divider bench at the corner
 xdiv vdd vss fclk n0 n1 n2 n3 n4 div_out div_behav

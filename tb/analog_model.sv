@@ -152,10 +152,10 @@ module analog_model (
 
     // the detector's pulse at the window after the edge: up after a late feedback edge, dn after an early one
     outlasts = !pd_rst && en && (phase_error < 0.0 ? -phase_error : phase_error) * REFERENCE_PERIOD * 1.0e9
-               + DETECTOR_RESET_NS > PHASE_WINDOW_NS;
+               > PHASE_ZONE_NS;
     if (outlasts)
       last_wide_ns = $realtime;
-    wide <= #(PHASE_WINDOW_NS) outlasts;
+    wide <= #(PHASE_SAMPLE_NS) outlasts;
 
     // clk_out: its gate follows clk_gate after the output domain's synchroniser
     gate_open <= #(GATE_DELAY_NS) clk_gate;

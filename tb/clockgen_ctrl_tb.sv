@@ -630,7 +630,7 @@ module clockgen_ctrl_tb;
     wait_locked(500, waited);
     $display("  on frequency: phase %.0f ps, locked %0d", 1.0e12 * model.phase_error * REFERENCE_PERIOD, dut.locked);
     check(dut.locked == ((model.phase_error < 0.0 ? -model.phase_error : model.phase_error) * REFERENCE_PERIOD * 1.0e9
-                         + DETECTOR_RESET_NS <= PHASE_WINDOW_NS), "on frequency: locked exactly when in phase");
+                         <= PHASE_ZONE_NS), "on frequency: locked exactly when in phase");
     // settled and brought into phase, the same dead loop reads locked: neither check can tell it from a live one
     model.bias_level = 1.0;
     model.divider_phase = model.divider_phase + model.phase_error;
