@@ -442,8 +442,8 @@ proc nearest_period {curve period} {
 }
 
 
-proc edge_times {file node from to} {
-    set found [measure edges $file --node $node --vdd $::vdd --from $from --to $to]
+proc edge_times {file node from to args} {
+    set found [measure edges $file --node $node --vdd $::vdd --from $from --to $to {*}$args]
     set times {}
     for {set k 0} {$k < [dict get $found edge_count]} {incr k} {
         lappend times [dict get $found edge${k}_s]

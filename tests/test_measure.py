@@ -627,3 +627,12 @@ def test_cli_edges(tmp_path, capsys):
     assert out["edge_count"] == 4
     assert [out[f"edge{k}_s"] for k in range(4)] == pytest.approx([23e-9, 43e-9, 63e-9, 83e-9], abs=1 * PS)
     assert measure.main(["edges", str(path), "--node", "v(fb)", "--vdd", "1.8", "--from", "0", "--to", "2e-9"]) != 0
+
+
+def test_cli_edges_none_allowed(tmp_path, capsys):
+    # a gated clock or a clean phase check has no edge in its window: counted as 0 only when asked
+    t = times(100e-9, 20 * PS)
+    path = write_wrdata(tmp_path / "clock.txt", {"time": t, "v(fb)": clock(t, 50e6, delay=3e-9)})
+    assert measure.main(["edges", str(path), "--node", "v(fb)", "--vdd", "1.8", "--from", "0", "--to", "2e-9",
+                         "--none-allowed"]) == 0
+    assert figures(capsys.readouterr().out)["edge_count"] == 0

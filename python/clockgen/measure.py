@@ -524,7 +524,7 @@ def _edges(args):
     data = read_wrdata(args.file, ["time", args.node])
     found = edges(data["time"], data[args.node], args.vdd / 2, margin=0.1 * args.vdd)
     found = found[(found >= args.t_from) & (found <= args.t_to)]
-    if not len(found):
+    if not len(found) and not args.none_allowed:
         raise ValueError(f"no rising edge of {args.node} between {args.t_from:g} and {args.t_to:g} s")
     print(f"edge_count = {len(found)}")
     for k, time in enumerate(found):
@@ -566,6 +566,7 @@ def main(argv=None):
     rising.add_argument("--vdd", type=float, required=True)
     rising.add_argument("--from", dest="t_from", type=float, required=True)
     rising.add_argument("--to", dest="t_to", type=float, required=True)
+    rising.add_argument("--none-allowed", action="store_true", help="print edge_count = 0 where there is no edge")
     rising.set_defaults(run=_edges)
     args = parser.parse_args(argv)
     try:
