@@ -205,17 +205,36 @@ $(BRINGUP_LIB): tb/bringup_cosim.sv tb/bus_master.sv $(BRINGUP_RTL) $(BRINGUP_SW
 	g++ --shared $(addprefix $(@D)/_obj_dir/,verilator_shim.o verilated.o verilated_dpi.o verilated_threads.o \
 	    clockgen.o bringup_sim.o bringup_test.o Vlng__ALL.a) -pthread -o $@
 
-# the behavioural loop at tt around it, with the tt fit, outside CI; its own header and start-up file
-bringup-behav: netlists behav behav/fit_tt.spice $(BRINGUP_LIB)
+# The behavioural loop at tt around it, with the tt fit, outside CI, both plans; and the lock plan around the
+# transistor loop at tt, beside the model bench's lock time at tt. Both take behav-fit's header, start-up file and
+# cells (signoff's for the loop bench: the drawn ring's merged extraction, every other block's schematic).
+# BRINGUP_STOP_US cuts a run short (a check of its start, reported as not run beyond it); BRINGUP_PLANS picks
+# the behavioural plans (lock, unreachable).
+BRINGUP_TRANSISTOR := build/bringup_transistor
+BRINGUP_STOP_US ?=
+BRINGUP_PLANS ?=
+bringup_env = SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HEADER=$(CURDIR)/$(BEHAV)/header_tt.spice \
+    SIGNOFF_NETLIST=$(CURDIR)/$(BEHAV)/cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
+    SIGNOFF_VDD=$(word 2,$(BEHAV_tt)) SIGNOFF_TEMP=$(word 3,$(BEHAV_tt)) CLOCKGEN_BRINGUP_LIB=$(CURDIR)/$(BRINGUP_LIB) \
+    CLOCKGEN_BRINGUP_STOP_US=$(BRINGUP_STOP_US) CLOCKGEN_BRINGUP_PLANS='$(BRINGUP_PLANS)'
+
+.PHONY: bringup-transistor
+
+bringup-behav: $(BEHAV_INPUTS) $(BEHAV)/header_tt.spice behav/fit_tt.spice $(BRINGUP_LIB)
 	@mkdir -p $(BRINGUP_BEHAV)/tt
-	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' > $(BRINGUP_BEHAV)/header.spice
-	printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $(BRINGUP_BEHAV)/cells.spice
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $(NETLISTS) >> $(BRINGUP_BEHAV)/cells.spice
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n' > $(BRINGUP_BEHAV)/.spiceinit
-	cd $(BRINGUP_BEHAV)/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(BRINGUP_BEHAV) SIGNOFF_HEADER=../header.spice \
-	    SIGNOFF_NETLIST=../cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
-	    CLOCKGEN_OSDI=$(CURDIR)/build/behav/ring_osc.osdi CLOCKGEN_BRINGUP_LIB=$(CURDIR)/$(BRINGUP_LIB) \
+	cd $(BRINGUP_BEHAV)/tt && $(bringup_env) CLOCKGEN_OSDI=$(CURDIR)/$(BEHAV)/ring_osc.osdi \
 	    tclsh $(CURDIR)/benches/bench.tcl bringup > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
+
+# the model bench at tt, for its lock time
+$(BRINGUP_TRANSISTOR)/model_tt.txt: $(NETLISTS) build/layout/ring_sim.spice
+	@mkdir -p $(@D)
+	signoff sim signoff/clockgen.toml model --corner tt > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+bringup-transistor: $(BEHAV_INPUTS) $(BEHAV)/header_tt.spice behav/fit_tt.spice $(BRINGUP_LIB) $(BRINGUP_TRANSISTOR)/model_tt.txt
+	@mkdir -p $(BRINGUP_TRANSISTOR)/tt
+	cd $(BRINGUP_TRANSISTOR)/tt && $(bringup_env) CLOCKGEN_MODEL_FIGURES=$(CURDIR)/$(BRINGUP_TRANSISTOR)/model_tt.txt \
+	    tclsh $(CURDIR)/benches/bench.tcl bringup_transistor > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
 # bring-up (end)
 
 # power (begin)

@@ -7,7 +7,9 @@
 //   T = t0 + c / (1 + (tsw / (t0 + c))^2),  fb = 1 / T
 // tuning through first-order lags, the gains following the band's frequency:
 //   tau_hi d(dhi)/dt + dhi = kv_hi (fb / f_fit)^kexp_hi (I(ictl) - i0)
-//   tau_lo d(dlo)/dt + dlo = kv_lo (fb / f_fit)^kexp_lo (V(vprop) - V(vcm))
+//   tau_lo d(dlo)/dt + dlo = kv_lo (fb / f_fit)^kexp_lo lim(V(vprop) - V(vcm))
+// lim is the low-gain pair's saturation, smooth and linear near zero, towards vlo_pos above and -vlo_neg below:
+//   lim(x) = x / (1 + (|x| / vlo)^lo_sharp)^(1 / lo_sharp),  vlo from vlo_neg to vlo_pos across x = 0
 //   f = fb + dhi + dlo, held above fmin
 // phase is an integrator state; outputs are smooth functions of it (continuous time only)
 
@@ -40,6 +42,10 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
   parameter real kexp_lo = 1;
   parameter real tau_hi = 0 from [0:inf);
   parameter real tau_lo = 0 from [0:inf);
+  // low-gain input's limits, V of vprop - vcm, and the knee's sharpness
+  parameter real vlo_pos = 10 from (0:inf);
+  parameter real vlo_neg = 10 from (0:inf);
+  parameter real lo_sharp = 2 from [1:inf);
   parameter real fmin = 1e6 from (0:inf);
   // input pins: diodes, smooth square law
   parameter real vt_ctl = 0.6;
@@ -57,7 +63,7 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
   parameter real sharp = 2.0 from (0:inf);
   parameter real rout = 500 from (0:inf);
 
-  real vh, c, period, fb, ens, ictl_i, itail_i, fa, f, run, ph, vp, vn, a;
+  real vh, c, period, fb, ens, ictl_i, itail_i, fa, f, run, ph, vp, vn, a, x, vlo, xlo;
 
   analog function real diode_i;
     input v, beta, vt, n;
@@ -89,11 +95,16 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
     period = t0 + c / (1 + pow(tsw / (t0 + c), 2));
     fb = 1 / period;
 
+    // the low-gain input through its limit; |x| smoothed below a millivolt, so that x = 0 has a derivative
+    x = V(vprop, vcm);
+    vlo = vlo_neg + (vlo_pos - vlo_neg) * 0.5 * (1 + tanh(x / 0.02));
+    xlo = x / pow(1 + pow(sqrt(x * x + 1e-6) / vlo, lo_sharp), 1 / lo_sharp);
+
     // lags in MHz
     I(dhi, vss) <+ 1e-9 * (tau_hi * ddt(V(dhi, vss)) + V(dhi, vss)
                  - 1e-6 * kv_hi * pow(fb / f_fit, kexp_hi) * (ictl_i - i0));
     I(dlo, vss) <+ 1e-9 * (tau_lo * ddt(V(dlo, vss)) + V(dlo, vss)
-                 - 1e-6 * kv_lo * pow(fb / f_fit, kexp_lo) * V(vprop, vcm));
+                 - 1e-6 * kv_lo * pow(fb / f_fit, kexp_lo) * xlo);
     fa = fb + 1e6 * (V(dhi, vss) + V(dlo, vss));
     f = 0.5 * (fa + sqrt(fa * fa + fmin * fmin)) * ens;
 
@@ -122,6 +133,6 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
     I(n3, vss) <+ (V(n3, vss) - vn) / rout;
 
     // supply current follows the stage current
-    I(vdd, vss) <+ (idd0 + gdd * (ictl_i - i0) + gdd_lo * V(vprop, vcm)) * ens;
+    I(vdd, vss) <+ (idd0 + gdd * (ictl_i - i0) + gdd_lo * xlo) * ens;
   end
 endmodule

@@ -204,6 +204,214 @@ proc fit_gains {band view f_expected} {
     return $result
 }
 
+# The low-gain input's limit: vprop - vcm stepped from lo_sweep_from to lo_sweep_to by lo_sweep_step at the fit band,
+# vint at vmid, the first level held lo_first and each later one lo_dwell, read over the last lo_read of each
+set lo_sweep_from -0.8
+set lo_sweep_to 0.8
+set lo_sweep_step 0.1
+set lo_first 100e-9
+set lo_dwell 70e-9
+set lo_read 30e-9
+
+proc lo_levels {} {
+    set levels {}
+    set count [expr {int(round(($::lo_sweep_to - $::lo_sweep_from) / $::lo_sweep_step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend levels [expr {round(1000 * ($::lo_sweep_from + $k * $::lo_sweep_step)) / 1000.0}]
+    }
+    return $levels
+}
+
+# each level's window: end of its dwell, and where the read starts
+proc lo_windows {} {
+    set windows {}
+    set end $::lo_first
+    foreach level [lo_levels] {
+        lappend windows [list $level [expr {$end - $::lo_read}] $end]
+        set end [expr {$end + $::lo_dwell}]
+    }
+    return $windows
+}
+
+# The ring's own frequency move at each level of vprop - vcm, against the level 0: the frequency less what gm's
+# current move gave through kv_hi (per A)
+proc fit_lo_sweep {band view f_expected kv_hi_per_a} {
+    set name lo_sweep_${view}_$band
+    set deck [fit_head "low-gain input swept at band $band ($view ring)" $view]
+    append deck [probed_oscillator vmid vprop $view]
+    append deck [bus_sources band $band 6]\n
+    set points ""
+    set last ""
+    foreach window [lo_windows] {
+        lassign $window level from to
+        if {$last eq ""} {
+            append points "0 $level"
+        } else {
+            append points [format " %.7g %s %.7g %s" [expr {$to - $::lo_dwell}] $last [expr {$to - $::lo_dwell + 1e-9}] $level]
+        }
+        set last $level
+        set stop $to
+    }
+    append deck "vprop vprop vcm pwl($points)\n"
+    set step [format %.3g [expr {1.0 / (50 * $f_expected)}]]
+    append deck ".tran $step $stop 0 $step\n"
+    append deck [fit_control $view]
+    append deck "save v(clk_out) i(victl) v(vprop) v(vcm)\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append deck "wrdata $name.dat v(clk_out)\n"
+    set names {}
+    set index 0
+    foreach window [lo_windows] {
+        lassign $window level from to
+        append deck "meas tran ictl_$index avg i(victl) from=$from to=$to\necho value ictl_$index = \$&ictl_$index\n"
+        lappend names ictl_$index
+        incr index
+    }
+    append deck "rusage\n.endc\n.end\n"
+    set found [characterise_run $name $deck $names]
+    set edges [edge_times [file join $::dir $name.dat] v(clk_out) 0 $stop]
+    set levels {}
+    set f {}
+    set ictl {}
+    set index 0
+    foreach window [lo_windows] {
+        lassign $window level from to
+        lappend levels $level
+        lappend f [mean_frequency $edges $from $to]
+        lappend ictl [dict get $found ictl_$index]
+        incr index
+    }
+    set zero [lsearch -exact -real $levels 0.0]
+    if {$zero < 0} {
+        puts stderr "bench: the low-gain sweep has no level at 0 V"
+        exit 2
+    }
+    set own [lmap level $levels value $f current $ictl {
+        expr {$value - [lindex $f $zero] - $kv_hi_per_a * ($current - [lindex $ictl $zero])}
+    }]
+    return [dict create levels $levels f_hz $f ictl_a $ictl own_hz $own cpu_s [dict get $found cpu_s]]
+}
+
+# the limit of behav/ring_osc.va
+proc lo_limit {x pos neg sharp} {
+    set vlo [expr {$neg + ($pos - $neg) * 0.5 * (1 + tanh($x / 0.02))}]
+    return [expr {$x / (1 + (sqrt($x * $x + 1e-6) / $vlo) ** $sharp) ** (1.0 / $sharp)}]
+}
+
+# squared misses of one side's levels against gain times the limit
+proc lo_cost {levels own gain pos neg sharp} {
+    set cost 0.0
+    foreach level $levels value $own {
+        set cost [expr {$cost + ($value - $gain * [lo_limit $level $pos $neg $sharp]) ** 2}]
+    }
+    return $cost
+}
+
+# golden-section search of one side's limit in 0.02 .. 3 V at a sharpness; side is pos or neg
+proc lo_side {levels own gain side sharp} {
+    set low 0.02
+    set high 3.0
+    set ratio [expr {(sqrt(5) - 1) / 2}]
+    set a [expr {$high - $ratio * ($high - $low)}]
+    set b [expr {$low + $ratio * ($high - $low)}]
+    set fa [lo_cost $levels $own $gain $a $a $sharp]
+    set fb [lo_cost $levels $own $gain $b $b $sharp]
+    for {set round 0} {$round < 60} {incr round} {
+        if {$fa < $fb} {
+            set high $b
+            set b $a
+            set fb $fa
+            set a [expr {$high - $ratio * ($high - $low)}]
+            set fa [lo_cost $levels $own $gain $a $a $sharp]
+        } else {
+            set low $a
+            set a $b
+            set fa $fb
+            set b [expr {$low + $ratio * ($high - $low)}]
+            set fb [lo_cost $levels $own $gain $b $b $sharp]
+        }
+    }
+    set limit [expr {($low + $high) / 2}]
+    return [list $limit [lo_cost $levels $own $gain $limit $limit $sharp]]
+}
+
+# The limit through the sweep, with the card's small-signal gain: each side's limit by golden-section search and
+# one sharpness for both on a grid. Fails where the drawn ring still follows at either end of the sweep (the
+# slope over its last step above half the gain), where a limit lands on its search's end, or where the fit misses
+# a level by more than a tenth of the largest move.
+proc fit_lo_limit {sweep gain} {
+    set levels [dict get $sweep levels]
+    set own [dict get $sweep own_hz]
+    set sides [dict create pos {} neg {}]
+    foreach level $levels value $own {
+        if {$level > 0} {
+            dict lappend sides pos [list $level $value]
+        } elseif {$level < 0} {
+            dict lappend sides neg [list $level $value]
+        }
+    }
+    set misses {}
+    foreach side {pos neg} {
+        set points [lsort -real -index 0 [dict get $sides $side]]
+        if {$side eq "neg"} {
+            set points [lreverse $points]
+        }
+        if {[llength $points] < 3} {
+            puts stderr "bench: the low-gain sweep has fewer than three levels on its $side side"
+            exit 2
+        }
+        lassign [lindex $points end-1] v1 f1
+        lassign [lindex $points end] v2 f2
+        set slope [expr {($f2 - $f1) / ($v2 - $v1)}]
+        dict set sides ${side}_end_slope $slope
+        if {abs($slope) > 0.5 * abs($gain)} {
+            lappend misses [format "the drawn ring still follows vprop - vcm at %+.2f V (%.3g of the gain): no limit there" \
+                $v2 [expr {$slope / $gain}]]
+        }
+    }
+    if {[llength $misses]} {
+        puts stderr "bench: the low-gain limit cannot be fitted: [join $misses {; }]"
+        exit 1
+    }
+    set best {}
+    for {set k 0} {$k <= 28} {incr k} {
+        set sharp [expr {1.0 + 0.25 * $k}]
+        set total 0.0
+        set found [dict create sharp $sharp]
+        foreach side {pos neg} {
+            set points [dict get $sides $side]
+            lassign [lo_side [lmap p $points {lindex $p 0}] [lmap p $points {lindex $p 1}] $gain $side $sharp] limit cost
+            dict set found $side $limit
+            set total [expr {$total + $cost}]
+        }
+        dict set found cost $total
+        if {$best eq "" || $total < [dict get $best cost]} {
+            set best $found
+        }
+    }
+    set pos [dict get $best pos]
+    set neg [dict get $best neg]
+    set sharp [dict get $best sharp]
+    set largest [tcl::mathfunc::max {*}[lmap value $own {expr {abs($value)}}]]
+    set worst 0.0
+    foreach level $levels value $own {
+        set worst [expr {max($worst, abs($value - $gain * [lo_limit $level $pos $neg $sharp]))}]
+    }
+    foreach side {pos neg} value [list $pos $neg] {
+        if {$value > 2.9 || $value < 0.03} {
+            lappend misses [format "the %s limit lands at the search's end, %.3g V" $side $value]
+        }
+    }
+    if {$worst > 0.1 * $largest} {
+        lappend misses [format "the fit misses a level by %.3g MHz of %.3g MHz" [expr {$worst * 1e-6}] [expr {$largest * 1e-6}]]
+    }
+    if {[llength $misses]} {
+        puts stderr "bench: the low-gain limit cannot be fitted: [join $misses {; }]"
+        exit 1
+    }
+    return [dict create vlo_pos $pos vlo_neg $neg lo_sharp $sharp worst_hz $worst largest_hz $largest \
+        pos_end_slope [dict get $sides pos_end_slope] neg_end_slope [dict get $sides neg_end_slope]]
+}
+
 # The first-order lag tau from an input x to the frequency: the lag whose output, through the line that best fits
 # it (least squares, in closed form), gives each cycle's frequency best; golden-section search on tau. x is sampled
 # at times, from before the step; cycles are {middle f ...}. gm's answer overshoots, so its current is used as it is.
@@ -646,7 +854,7 @@ proc read_fit {path} {
             dict set card $name $value
         }
     }
-    foreach name {t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw f_fit kv_hi kv_lo div_tdel} {
+    foreach name {t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw f_fit kv_hi kv_lo vlo_pos vlo_neg lo_sharp div_tdel} {
         if {![dict exists $card $name] || ![finite [dict get $card $name]]} {
             puts stderr "bench: $path gives no $name"
             exit 2
@@ -677,7 +885,7 @@ proc write_fit {path card bench model errors div} {
     puts $handle "* generated by make behav-fit (benches/behav_fit.tcl), do not edit; fitted to build/layout/ring_sim.spice"
     puts $handle "* (the drawn ring) with the schematics of bias, gm, outbuf, div and pfd (build/xschem)"
     puts $handle ".model ring_va ring_osc"
-    foreach group {{t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw} {f_fit i0 kv_hi kv_lo kexp_hi kexp_lo tau_hi tau_lo}
+    foreach group {{t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw} {f_fit i0 kv_hi kv_lo kexp_hi kexp_lo tau_hi tau_lo} {vlo_pos vlo_neg lo_sharp}
             {vt_ctl beta_ctl vt_tail beta_tail nvt} {idd0 gdd gdd_lo top swing}} {
         set pairs {}
         foreach name $group {
@@ -730,6 +938,12 @@ proc behav_fit_bench {} {
     }
     dict set card tau_hi [dict get $at lag_hi_s]
     dict set card tau_lo [dict get $at lag_lo_s]
+    # the low-gain input's limit at the fit band
+    set sweep [add_cpu [fit_lo_sweep $fit_band transistor [lindex $bench $fit_band] [dict get $at kv_hi_hz_per_a]]]
+    set limit [fit_lo_limit $sweep [dict get $card kv_lo]]
+    foreach name {vlo_pos vlo_neg lo_sharp} {
+        dict set card $name [dict get $limit $name]
+    }
     lassign [fit_diode [dict get $at vctl_low_v] [dict get $at ictl_low_a] [dict get $at vctl_high_v] \
         [dict get $at ictl_high_a]] vt_ctl beta_ctl
     dict set card vt_ctl $vt_ctl
@@ -760,6 +974,8 @@ proc behav_fit_bench {} {
         dict set checked $band [add_cpu [fit_gains $band behavioural [lindex $model $band]]]
     }
     set div_model [add_cpu [fit_divider behavioural [dict get $at high_v] [dict get $at low_v]]]
+    set sweep_model [add_cpu [fit_lo_sweep $fit_band behavioural [lindex $model $fit_band] \
+        [dict get $checked $fit_band kv_hi_hz_per_a]]]
 
     # figures
     set worst_pct 0
@@ -786,6 +1002,18 @@ proc behav_fit_bench {} {
             figure ${key}_error_pct_$band [expr {100 * ([dict get $va $key] / [dict get $entry $key] - 1)}]
         }
     }
+    set lo_worst 0.0
+    foreach level [dict get $sweep levels] value [dict get $sweep own_hz] other [dict get $sweep_model own_hz] {
+        set tag [format %s%03.0f [expr {$level < 0 ? "m" : "p"}] [expr {abs($level) * 1000}]]
+        figure lo_own_mhz_$tag [expr {$value * 1e-6}]
+        figure lo_own_mhz_behavioural_$tag [expr {$other * 1e-6}]
+        set lo_worst [expr {max($lo_worst, abs($other - $value))}]
+    }
+    figure lo_end_slope_pos_of_gain [expr {[dict get $limit pos_end_slope] / [dict get $card kv_lo]}]
+    figure lo_end_slope_neg_of_gain [expr {[dict get $limit neg_end_slope] / [dict get $card kv_lo]}]
+    figure lo_limit_fit_worst_mhz [expr {[dict get $limit worst_hz] * 1e-6}]
+    figure lo_largest_mhz [expr {[dict get $limit largest_hz] * 1e-6}]
+    figure lo_behavioural_worst_mhz [expr {$lo_worst * 1e-6}]
     foreach key {delay_s delay_spread_s rise_s cin_f} {
         figure div_$key [dict get $div $key]
         figure div_${key}_behavioural [dict get $div_model $key]
@@ -793,7 +1021,7 @@ proc behav_fit_bench {} {
     figure cpu_s $::cpu
 
     # the behavioural parts must answer their benches: every band within half a band step, the gains within
-    # 5 %, the divider's delay within 5 ps
+    # 5 %, the low-gain sweep within a tenth of its largest move, the divider's delay within 5 ps
     set misses {}
     if {$worst_steps > 0.5} {
         lappend misses "a band misses by [format %.2f $worst_steps] of its step"
@@ -805,6 +1033,10 @@ proc behav_fit_bench {} {
                 lappend misses "$key at band $band misses by [format %.1f [expr {100 * $error}]] %"
             }
         }
+    }
+    if {$lo_worst > 0.1 * [dict get $limit largest_hz]} {
+        lappend misses [format "the behavioural low-gain sweep misses by %.3g MHz of %.3g MHz" [expr {$lo_worst * 1e-6}] \
+            [expr {[dict get $limit largest_hz] * 1e-6}]]
     }
     if {abs([dict get $div_model delay_s] - [dict get $div delay_s]) > 5e-12} {
         lappend misses "the divider's delay misses by more than 5 ps"
