@@ -8,8 +8,9 @@
 // tuning through first-order lags, the gains following the band's frequency:
 //   tau_hi d(dhi)/dt + dhi = kv_hi (fb / f_fit)^kexp_hi (I(ictl) - i0)
 //   tau_lo d(dlo)/dt + dlo = kv_lo (fb / f_fit)^kexp_lo lim(V(vprop) - V(vcm))
-// lim is the low-gain pair's saturation, smooth and linear near zero, towards vlo_pos above and -vlo_neg below:
-//   lim(x) = x / (1 + (|x| / vlo)^lo_sharp)^(1 / lo_sharp),  vlo from vlo_neg to vlo_pos across x = 0
+// lim is the low-gain pair's saturation, smooth, of unit slope at zero: a clamp c towards vlo, then a bend as the
+// drawn ring's gain moves before it stops, each side with its own vlo, bend and sharpness (blended across zero):
+//   c = x / (1 + (|x| / vlo)^sharp)^(1 / sharp),  lim(x) = c + bend c |c|,  flat at vlo + bend vlo^2
 //   f = fb + dhi + dlo, held above fmin
 // phase is an integrator state; outputs are smooth functions of it (continuous time only)
 
@@ -42,10 +43,13 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
   parameter real kexp_lo = 1;
   parameter real tau_hi = 0 from [0:inf);
   parameter real tau_lo = 0 from [0:inf);
-  // low-gain input's limits, V of vprop - vcm, and the knee's sharpness
+  // low-gain input's clamps, V of vprop - vcm, their bends, 1/V (above -1 / (2 vlo): monotonic), and sharpness
   parameter real vlo_pos = 10 from (0:inf);
   parameter real vlo_neg = 10 from (0:inf);
-  parameter real lo_sharp = 2 from [1:inf);
+  parameter real lo_bend_pos = 0;
+  parameter real lo_bend_neg = 0;
+  parameter real lo_sharp_pos = 2 from [1:inf);
+  parameter real lo_sharp_neg = 2 from [1:inf);
   parameter real fmin = 1e6 from (0:inf);
   // input pins: diodes, smooth square law
   parameter real vt_ctl = 0.6;
@@ -63,7 +67,7 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
   parameter real sharp = 2.0 from (0:inf);
   parameter real rout = 500 from (0:inf);
 
-  real vh, c, period, fb, ens, ictl_i, itail_i, fa, f, run, ph, vp, vn, a, x, vlo, xlo;
+  real vh, c, period, fb, ens, ictl_i, itail_i, fa, f, run, ph, vp, vn, a, x, side, vlo, bend, knee, clo, xlo;
 
   analog function real diode_i;
     input v, beta, vt, n;
@@ -97,8 +101,12 @@ module ring_osc(vdd, vss, itail, vsw, ictl, vprop, vcm,
 
     // the low-gain input through its limit; |x| smoothed below a millivolt, so that x = 0 has a derivative
     x = V(vprop, vcm);
-    vlo = vlo_neg + (vlo_pos - vlo_neg) * 0.5 * (1 + tanh(x / 0.02));
-    xlo = x / pow(1 + pow(sqrt(x * x + 1e-6) / vlo, lo_sharp), 1 / lo_sharp);
+    side = 0.5 * (1 + tanh(x / 0.02));
+    vlo = vlo_neg + (vlo_pos - vlo_neg) * side;
+    bend = lo_bend_neg + (lo_bend_pos - lo_bend_neg) * side;
+    knee = lo_sharp_neg + (lo_sharp_pos - lo_sharp_neg) * side;
+    clo = x / pow(1 + pow(sqrt(x * x + 1e-6) / vlo, knee), 1 / knee);
+    xlo = clo + bend * clo * sqrt(clo * clo + 1e-6);
 
     // lags in MHz
     I(dhi, vss) <+ 1e-9 * (tau_hi * ddt(V(dhi, vss)) + V(dhi, vss)

@@ -204,20 +204,21 @@ proc fit_gains {band view f_expected} {
     return $result
 }
 
-# The low-gain input's limit: vprop - vcm stepped from lo_sweep_from to lo_sweep_to by lo_sweep_step at the fit band,
-# vint at vmid, the first level held lo_first and each later one lo_dwell, read over the last lo_read of each
-set lo_sweep_from -0.8
-set lo_sweep_to 0.8
-set lo_sweep_step 0.1
+# The low-gain input's limit: vprop - vcm stepped in lo_sweep_levels even steps from vprop at lo_sweep_margin
+# above vss to that below vdd (vcm at mid-supply), at the fit band with vint at vmid; the first level held
+# lo_first and each later one lo_dwell, read over the last lo_read of each
+set lo_sweep_levels 17
+set lo_sweep_margin 0.1
 set lo_first 100e-9
 set lo_dwell 70e-9
 set lo_read 30e-9
 
 proc lo_levels {} {
+    set reach [expr {$::vdd / 2.0 - $::lo_sweep_margin}]
+    set last [expr {$::lo_sweep_levels - 1}]
     set levels {}
-    set count [expr {int(round(($::lo_sweep_to - $::lo_sweep_from) / $::lo_sweep_step))}]
-    for {set k 0} {$k <= $count} {incr k} {
-        lappend levels [expr {round(1000 * ($::lo_sweep_from + $k * $::lo_sweep_step)) / 1000.0}]
+    for {set k 0} {$k <= $last} {incr k} {
+        lappend levels [expr {round(1e4 * $reach * (2.0 * $k / $last - 1)) / 1e4}]
     }
     return $levels
 }
@@ -256,7 +257,7 @@ proc fit_lo_sweep {band view f_expected kv_hi_per_a} {
     set step [format %.3g [expr {1.0 / (50 * $f_expected)}]]
     append deck ".tran $step $stop 0 $step\n"
     append deck [fit_control $view]
-    append deck "save v(clk_out) i(victl) v(vprop) v(vcm)\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append deck "save v(clk_out) i(victl)\nset wr_singlescale\nset wr_vecnames\nrun\n"
     append deck "wrdata $name.dat v(clk_out)\n"
     set names {}
     set index 0
@@ -291,114 +292,85 @@ proc fit_lo_sweep {band view f_expected kv_hi_per_a} {
     return [dict create levels $levels f_hz $f ictl_a $ictl own_hz $own cpu_s [dict get $found cpu_s]]
 }
 
-# the limit of behav/ring_osc.va
-proc lo_limit {x pos neg sharp} {
-    set vlo [expr {$neg + ($pos - $neg) * 0.5 * (1 + tanh($x / 0.02))}]
-    return [expr {$x / (1 + (sqrt($x * $x + 1e-6) / $vlo) ** $sharp) ** (1.0 / $sharp)}]
+# the limit of behav/ring_osc.va on one side (the blend across zero left out), and its flat value
+proc lo_limit {x vlo bend sharp} {
+    set c [expr {$x / (1 + (sqrt($x * $x + 1e-6) / $vlo) ** $sharp) ** (1.0 / $sharp)}]
+    return [expr {$c + $bend * $c * sqrt($c * $c + 1e-6)}]
 }
 
-# squared misses of one side's levels against gain times the limit
-proc lo_cost {levels own gain pos neg sharp} {
-    set cost 0.0
-    foreach level $levels value $own {
-        set cost [expr {$cost + ($value - $gain * [lo_limit $level $pos $neg $sharp]) ** 2}]
-    }
-    return $cost
-}
-
-# golden-section search of one side's limit in 0.02 .. 3 V at a sharpness; side is pos or neg
-proc lo_side {levels own gain side sharp} {
-    set low 0.02
-    set high 3.0
-    set ratio [expr {(sqrt(5) - 1) / 2}]
-    set a [expr {$high - $ratio * ($high - $low)}]
-    set b [expr {$low + $ratio * ($high - $low)}]
-    set fa [lo_cost $levels $own $gain $a $a $sharp]
-    set fb [lo_cost $levels $own $gain $b $b $sharp]
-    for {set round 0} {$round < 60} {incr round} {
-        if {$fa < $fb} {
-            set high $b
-            set b $a
-            set fb $fa
-            set a [expr {$high - $ratio * ($high - $low)}]
-            set fa [lo_cost $levels $own $gain $a $a $sharp]
-        } else {
-            set low $a
-            set a $b
-            set fa $fb
-            set b [expr {$low + $ratio * ($high - $low)}]
-            set fb [lo_cost $levels $own $gain $b $b $sharp]
+# One side's clamp, bend and sharpness through its levels (own moves over the gain, in V): on a grid of clamp
+# (10 mV steps to 1.5 V) and sharpness (1 to 16 by 0.5), the bend by least squares in closed form, kept above
+# -1 / (2 vlo) so that the limit stays monotonic; the least sum of squares wins.
+proc lo_side {levels moves} {
+    set best {}
+    for {set i 1} {$i <= 150} {incr i} {
+        set vlo [expr {0.01 * $i}]
+        for {set j 0} {$j <= 30} {incr j} {
+            set sharp [expr {1.0 + 0.5 * $j}]
+            set cs [lmap x $levels {lo_limit $x $vlo 0.0 $sharp}]
+            set num 0.0
+            set den 0.0
+            foreach c $cs y $moves {
+                set g [expr {$c * sqrt($c * $c + 1e-6)}]
+                set num [expr {$num + ($y - $c) * $g}]
+                set den [expr {$den + $g * $g}]
+            }
+            set bend [expr {max(-0.45 / $vlo, $num / $den)}]
+            set cost 0.0
+            foreach c $cs y $moves {
+                set cost [expr {$cost + ($y - $c - $bend * $c * sqrt($c * $c + 1e-6)) ** 2}]
+            }
+            if {$best eq "" || $cost < [lindex $best 3]} {
+                set best [list $vlo $bend $sharp $cost]
+            }
         }
     }
-    set limit [expr {($low + $high) / 2}]
-    return [list $limit [lo_cost $levels $own $gain $limit $limit $sharp]]
+    return $best
 }
 
-# The limit through the sweep, with the card's small-signal gain: each side's limit by golden-section search and
-# one sharpness for both on a grid. Fails where the drawn ring still follows at either end of the sweep (the
-# slope over its last step above half the gain), where a limit lands on its search's end, or where the fit misses
-# a level by more than a tenth of the largest move.
+# The limit through the sweep, with the card's small-signal gain, each side on its own. Fails where the drawn ring
+# still follows at either end of the sweep (the slope over its last step above half the gain), where a clamp lands
+# on its grid's end, or where the fit misses a level by more than a tenth of the largest move.
 proc fit_lo_limit {sweep gain} {
     set levels [dict get $sweep levels]
     set own [dict get $sweep own_hz]
-    set sides [dict create pos {} neg {}]
-    foreach level $levels value $own {
-        if {$level > 0} {
-            dict lappend sides pos [list $level $value]
-        } elseif {$level < 0} {
-            dict lappend sides neg [list $level $value]
-        }
-    }
     set misses {}
-    foreach side {pos neg} {
-        set points [lsort -real -index 0 [dict get $sides $side]]
-        if {$side eq "neg"} {
-            set points [lreverse $points]
-        }
-        if {[llength $points] < 3} {
-            puts stderr "bench: the low-gain sweep has fewer than three levels on its $side side"
-            exit 2
-        }
-        lassign [lindex $points end-1] v1 f1
-        lassign [lindex $points end] v2 f2
-        set slope [expr {($f2 - $f1) / ($v2 - $v1)}]
-        dict set sides ${side}_end_slope $slope
-        if {abs($slope) > 0.5 * abs($gain)} {
-            lappend misses [format "the drawn ring still follows vprop - vcm at %+.2f V (%.3g of the gain): no limit there" \
-                $v2 [expr {$slope / $gain}]]
-        }
-    }
-    if {[llength $misses]} {
-        puts stderr "bench: the low-gain limit cannot be fitted: [join $misses {; }]"
-        exit 1
-    }
-    set best {}
-    for {set k 0} {$k <= 28} {incr k} {
-        set sharp [expr {1.0 + 0.25 * $k}]
-        set total 0.0
-        set found [dict create sharp $sharp]
-        foreach side {pos neg} {
-            set points [dict get $sides $side]
-            lassign [lo_side [lmap p $points {lindex $p 0}] [lmap p $points {lindex $p 1}] $gain $side $sharp] limit cost
-            dict set found $side $limit
-            set total [expr {$total + $cost}]
-        }
-        dict set found cost $total
-        if {$best eq "" || $total < [dict get $best cost]} {
-            set best $found
-        }
-    }
-    set pos [dict get $best pos]
-    set neg [dict get $best neg]
-    set sharp [dict get $best sharp]
+    set card [dict create]
     set largest [tcl::mathfunc::max {*}[lmap value $own {expr {abs($value)}}]]
     set worst 0.0
-    foreach level $levels value $own {
-        set worst [expr {max($worst, abs($value - $gain * [lo_limit $level $pos $neg $sharp]))}]
-    }
-    foreach side {pos neg} value [list $pos $neg] {
-        if {$value > 2.9 || $value < 0.03} {
-            lappend misses [format "the %s limit lands at the search's end, %.3g V" $side $value]
+    foreach side {pos neg} {
+        set points {}
+        foreach level $levels value $own {
+            if {($side eq "pos" && $level > 0) || ($side eq "neg" && $level < 0)} {
+                lappend points [list [expr {abs($level)}] $level $value]
+            }
+        }
+        set points [lsort -real -index 0 $points]
+        if {[llength $points] < 4} {
+            puts stderr "bench: the low-gain sweep has fewer than four levels on its $side side"
+            exit 2
+        }
+        lassign [lindex $points end-1] -> v1 f1
+        lassign [lindex $points end] -> v2 f2
+        set slope [expr {($f2 - $f1) / ($v2 - $v1)}]
+        dict set card ${side}_end_slope $slope
+        if {abs($slope) > 0.5 * abs($gain)} {
+            lappend misses [format "the drawn ring still follows vprop - vcm at %+.3f V (%.3g of the gain): no limit there" \
+                $v2 [expr {$slope / $gain}]]
+            continue
+        }
+        set xs [lmap p $points {lindex $p 1}]
+        lassign [lo_side $xs [lmap p $points {expr {[lindex $p 2] / $gain}}]] vlo bend sharp
+        if {$vlo >= 1.5 || $vlo <= 0.01} {
+            lappend misses [format "the %s clamp lands at its grid's end, %.3g V" $side $vlo]
+        }
+        dict set card vlo_$side $vlo
+        dict set card lo_bend_$side $bend
+        dict set card lo_sharp_$side $sharp
+        dict set card ${side}_flat_hz [expr {$gain * ($vlo + $bend * $vlo * $vlo) * ($side eq "pos" ? 1 : -1)}]
+        foreach p $points {
+            lassign $p -> x value
+            set worst [expr {max($worst, abs($value - $gain * [lo_limit $x $vlo $bend $sharp]))}]
         }
     }
     if {$worst > 0.1 * $largest} {
@@ -408,8 +380,9 @@ proc fit_lo_limit {sweep gain} {
         puts stderr "bench: the low-gain limit cannot be fitted: [join $misses {; }]"
         exit 1
     }
-    return [dict create vlo_pos $pos vlo_neg $neg lo_sharp $sharp worst_hz $worst largest_hz $largest \
-        pos_end_slope [dict get $sides pos_end_slope] neg_end_slope [dict get $sides neg_end_slope]]
+    dict set card worst_hz $worst
+    dict set card largest_hz $largest
+    return $card
 }
 
 # The first-order lag tau from an input x to the frequency: the lag whose output, through the line that best fits
@@ -833,8 +806,8 @@ proc fit_diode {v1 i1 v2 i2} {
     return [list $vt [expr {$i1 / [diode_x $v1 $vt] ** 2}]]
 }
 
-# the model card's values from a fit file
-proc read_fit {path} {
+# the model card's values from a fit file: every name below, or those listed
+proc read_fit {path {names ""}} {
     if {[catch {open $path} handle]} {
         puts stderr "bench: cannot read the fit $path"
         exit 2
@@ -854,13 +827,22 @@ proc read_fit {path} {
             dict set card $name $value
         }
     }
-    foreach name {t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw f_fit kv_hi kv_lo vlo_pos vlo_neg lo_sharp div_tdel} {
+    if {$names eq ""} {
+        set names {t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw f_fit kv_hi kv_lo vlo_pos vlo_neg lo_bend_pos lo_bend_neg lo_sharp_pos
+            lo_sharp_neg div_tdel}
+    }
+    foreach name $names {
         if {![dict exists $card $name] || ![finite [dict get $card $name]]} {
             puts stderr "bench: $path gives no $name"
             exit 2
         }
     }
     return $card
+}
+
+# the band law alone, for a bench that reads only the bands at vmid
+proc read_law {path} {
+    return [read_fit $path $::law_names]
 }
 
 # the behavioural ring's bands from its law, as periods (coarse_band's form), and the band nearest hz
@@ -885,7 +867,8 @@ proc write_fit {path card bench model errors div} {
     puts $handle "* generated by make behav-fit (benches/behav_fit.tcl), do not edit; fitted to build/layout/ring_sim.spice"
     puts $handle "* (the drawn ring) with the schematics of bias, gm, outbuf, div and pfd (build/xschem)"
     puts $handle ".model ring_va ring_osc"
-    foreach group {{t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw} {f_fit i0 kv_hi kv_lo kexp_hi kexp_lo tau_hi tau_lo} {vlo_pos vlo_neg lo_sharp}
+    foreach group {{t0 tb0 tb1 tb2 tb3 tb4 tb5 tsw} {f_fit i0 kv_hi kv_lo kexp_hi kexp_lo tau_hi tau_lo}
+            {vlo_pos vlo_neg lo_bend_pos lo_bend_neg lo_sharp_pos lo_sharp_neg}
             {vt_ctl beta_ctl vt_tail beta_tail nvt} {idd0 gdd gdd_lo top swing}} {
         set pairs {}
         foreach name $group {
@@ -940,8 +923,18 @@ proc behav_fit_bench {} {
     dict set card tau_lo [dict get $at lag_lo_s]
     # the low-gain input's limit at the fit band
     set sweep [add_cpu [fit_lo_sweep $fit_band transistor [lindex $bench $fit_band] [dict get $at kv_hi_hz_per_a]]]
+    # The gain steps read kv_lo as the secant over +-50 mV, which the drawn ring's bend already bends; the card's
+    # kv_lo is the slope at zero that gives that secant through the fitted limit (a few rounds, each a refit).
+    set secant [dict get $card kv_lo]
+    for {set round 0} {$round < 4} {incr round} {
+        set limit [fit_lo_limit $sweep [dict get $card kv_lo]]
+        set through [expr {([lo_limit 0.05 [dict get $limit vlo_pos] [dict get $limit lo_bend_pos] \
+            [dict get $limit lo_sharp_pos]] - [lo_limit -0.05 [dict get $limit vlo_neg] [dict get $limit lo_bend_neg] \
+            [dict get $limit lo_sharp_neg]]) / 0.1}]
+        dict set card kv_lo [expr {$secant / $through}]
+    }
     set limit [fit_lo_limit $sweep [dict get $card kv_lo]]
-    foreach name {vlo_pos vlo_neg lo_sharp} {
+    foreach name {vlo_pos vlo_neg lo_bend_pos lo_bend_neg lo_sharp_pos lo_sharp_neg} {
         dict set card $name [dict get $limit $name]
     }
     lassign [fit_diode [dict get $at vctl_low_v] [dict get $at ictl_low_a] [dict get $at vctl_high_v] \
@@ -1005,12 +998,15 @@ proc behav_fit_bench {} {
     set lo_worst 0.0
     foreach level [dict get $sweep levels] value [dict get $sweep own_hz] other [dict get $sweep_model own_hz] {
         set tag [format %s%03.0f [expr {$level < 0 ? "m" : "p"}] [expr {abs($level) * 1000}]]
+        figure lo_level_v_$tag $level
         figure lo_own_mhz_$tag [expr {$value * 1e-6}]
         figure lo_own_mhz_behavioural_$tag [expr {$other * 1e-6}]
         set lo_worst [expr {max($lo_worst, abs($other - $value))}]
     }
     figure lo_end_slope_pos_of_gain [expr {[dict get $limit pos_end_slope] / [dict get $card kv_lo]}]
     figure lo_end_slope_neg_of_gain [expr {[dict get $limit neg_end_slope] / [dict get $card kv_lo]}]
+    figure lo_flat_pos_mhz [expr {[dict get $limit pos_flat_hz] * 1e-6}]
+    figure lo_flat_neg_mhz [expr {[dict get $limit neg_flat_hz] * 1e-6}]
     figure lo_limit_fit_worst_mhz [expr {[dict get $limit worst_hz] * 1e-6}]
     figure lo_largest_mhz [expr {[dict get $limit largest_hz] * 1e-6}]
     figure lo_behavioural_worst_mhz [expr {$lo_worst * 1e-6}]

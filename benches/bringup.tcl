@@ -128,8 +128,8 @@ proc bringup_plans {known} {
 }
 
 # the logic's pins, most significant first as in tb/bringup_cosim.sv's vectors
-set logic_inputs {ref_in rst_n div_out lo hi plan1 plan0}
-set logic_outputs {en bypass preset rst band5 band4 band3 band2 band1 band0 n4 n3 n2 n1 n0
+set logic_inputs {ref_in rst_n div_out lo hi wide plan1 plan0}
+set logic_outputs {en bypass preset rst clk_gate band5 band4 band3 band2 band1 band0 n4 n3 n2 n1 n0
     prop4 prop3 prop2 prop1 prop0 int4 int3 int2 int1 int0 done failed}
 # the levels that the operating point and the search's end are read at
 set bringup_levels {vprop v(xdut.vprop) vcm v(xdut.vcm) vint v(xdut.vint) vmid v(xdut.vmid) rpm v(xdut.xfilter.rpm)}
@@ -167,6 +167,9 @@ proc bringup_deck {name view plan fit osdi stop} {
     append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
+    # The loop subcircuit has no lockdet output wide and no outbuf gate input yet: until they are integrated, the
+    # logic's wide input is held low by a source, and clk_gate ends at its dac bridge.
+    append deck "vwide wide 0 0\n"
 
     # The operating point: d_cosim holds every logic output at zero until the logic's first edge, so en, preset
     # and rst are low there and vprop floats; once Newton landed on the second root of Rp's resistor expression
@@ -186,7 +189,7 @@ proc bringup_deck {name view plan fit osdi stop} {
     }
 
     set step [dict get $::bringup_step $view]
-    set vectors {v(en) v(bypass) v(preset) v(rst) v(done) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)}
+    set vectors {v(en) v(bypass) v(preset) v(rst) v(clk_gate) v(done) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)}
     foreach vector [dict values $::bringup_levels] {
         lappend vectors $vector
     }
@@ -342,7 +345,7 @@ proc bringup_result {name text} {
 
 # the band of a fit's law nearest the target at vmid
 proc fit_nearest_band {fit} {
-    set card [read_fit $fit]
+    set card [read_law $fit]
     set curve {}
     for {set code 0} {$code < $::bands} {incr code} {
         lappend curve [law_period $card $code]
@@ -354,7 +357,7 @@ proc fit_nearest_band {fit} {
 # (the divided count over COUNT_CYCLES reference cycles against that many): a trial is fast, and the next one
 # slower, at or above the target count.
 proc law_trials {fit} {
-    set card [read_fit $fit]
+    set card [read_law $fit]
     set counts [logic_counts]
     set steps [dict get $counts search_steps]
     set cycles [dict get $counts count_cycles]
@@ -538,7 +541,7 @@ proc bringup_transistor_bench {} {
     }
     set text [read $handle]
     close $handle
-    if {![regexp -line {^\s*lock_time_us\s*=\s*([0-9.eE+-]+)\s*$} $text -> model_lock_us]} {
+    if {![regexp {\mlock_time_us\s*=\s*([0-9.eE+-]+)} $text -> model_lock_us] || ![finite $model_lock_us]} {
         puts stderr "bench: $model gives no lock_time_us"
         exit 1
     }
