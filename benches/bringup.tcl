@@ -189,7 +189,7 @@ proc bringup_deck {name view plan fit osdi stop} {
     }
 
     set step [dict get $::bringup_step $view]
-    set vectors {v(en) v(bypass) v(preset) v(rst) v(clk_gate) v(done) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)}
+    set vectors {v(en) v(bypass) v(preset) v(rst) v(clk_gate) v(done) v(div_out) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)}
     foreach vector [dict values $::bringup_levels] {
         lappend vectors $vector
     }
@@ -237,7 +237,7 @@ proc bringup_operating_point {name} {
 # at the search's end. The search's end is the last instant preset is high before it falls (lock) or before en
 # falls (cal_fail, where preset stays high); a run cut short before either is read at its last point.
 proc bringup_waveforms {name} {
-    set names [concat time [list v(en) v(bypass) v(preset)] [lmap bit {5 4 3 2 1 0} {set bit v(band$bit)}] \
+    set names [concat time [list v(en) v(bypass) v(preset) v(div_out)] [lmap bit {5 4 3 2 1 0} {set bit v(band$bit)}] \
         [dict values $::bringup_levels]]
     set columns [read_columns [file join $::dir $name.dat] $names]
     set half [expr {$::vdd / 2.0}]
@@ -246,6 +246,8 @@ proc bringup_waveforms {name} {
     set bypass [dict get $columns v(bypass)]
     set preset [dict get $columns v(preset)]
     set bits [lmap bit {5 4 3 2 1 0} {dict get $columns v(band$bit)}]
+    set divided [dict get $columns v(div_out)]
+    set div_edges {}
     set count [llength $times]
     if {$count < 10} {
         puts stderr "bench: $name wrote [llength $times] points"
@@ -257,6 +259,7 @@ proc bringup_waveforms {name} {
     set preset_fall ""
     set last_high ""
     set trials {}
+    set spans {}
     set band ""
     set band_since 0
     for {set k 0} {$k < $count} {incr k} {
@@ -273,6 +276,11 @@ proc bringup_waveforms {name} {
                     set last_high [lindex $times $k-1]
                     set end_index [expr {$k - 1}]
                 }
+            }
+            set d0 [lindex $divided $k-1]
+            set d1 [lindex $divided $k]
+            if {$d0 < $half && $d1 >= $half} {
+                lappend div_edges [expr {[lindex $times $k-1] + ($t - [lindex $times $k-1]) * ($half - $d0) / ($d1 - $d0)}]
             }
             if {[lindex $bypass $k] < $half && [lindex $bypass $k-1] >= $half && $en_rise ne ""} {
                 set bias_end $t
@@ -294,6 +302,7 @@ proc bringup_waveforms {name} {
             set band_listed 0
         } elseif {$bias_end ne "" && !$band_listed && $t - $band_since > 100e-9 && $t > $bias_end} {
             lappend trials $band
+            lappend spans $band_since
             set band_listed 1
         }
     }
@@ -310,7 +319,25 @@ proc bringup_waveforms {name} {
     dict for {label vector} $::bringup_levels {
         dict set levels $label [lindex [dict get $columns $vector] $end_index]
     }
-    return [dict create en_rise $en_rise bias_end $bias_end preset_fall $preset_fall en_fall $en_fall \
+    # each trial's frequency from the divided clock, from 100 ns after its band was set to the next band or the end
+    set trial_hz {}
+    foreach from $spans to [concat [lrange $spans 1 end] [lindex $times end]] {
+        set inside {}
+        foreach edge $div_edges {
+            if {$edge >= $from + 100e-9 && $edge <= $to} {
+                lappend inside $edge
+            }
+        }
+        if {$to - $from < 200e-9} {
+            # too short to read at the run's end
+            lappend trial_hz ""
+        } elseif {[llength $inside] < 3} {
+            lappend trial_hz 0
+        } else {
+            lappend trial_hz [expr {([llength $inside] - 1) * $::divide / ([lindex $inside end] - [lindex $inside 0])}]
+        }
+    }
+    return [dict create trial_hz $trial_hz en_rise $en_rise bias_end $bias_end preset_fall $preset_fall en_fall $en_fall \
         end_s $last_high cut $cut end_band $end_band trials $trials levels $levels stopped_s [lindex $times end] \
         preset_at_end [expr {[lindex $preset $end_index] > $half}]]
 }
@@ -404,6 +431,14 @@ proc bringup_run {name view plan fit osdi nearest} {
             break
         }
         figure ${name}_trial${index}_band $band
+        set hz [lindex [dict get $wave trial_hz] $index]
+        if {$hz eq ""} {
+        } elseif {$hz == 0} {
+            lappend misses "the divided clock gave fewer than three edges in trial $index (band $band): the ring does not run"
+        } else {
+            figure ${name}_trial${index}_mhz [expr {$hz * 1e-6}]
+            figure ${name}_trial${index}_fit_mhz [expr {1e-6 / [law_period [read_law $fit] $band]}]
+        }
         if {$expected ne ""} {
             lassign $expected want margin
             figure ${name}_trial${index}_fit_band $want
