@@ -337,7 +337,16 @@ proc bringup_waveforms {name} {
             lappend trial_hz [expr {([llength $inside] - 1) * $::divide / ([lindex $inside end] - [lindex $inside 0])}]
         }
     }
-    return [dict create trial_hz $trial_hz en_rise $en_rise bias_end $bias_end preset_fall $preset_fall en_fall $en_fall \
+    # the divided clock while the bias settles, from 300 ns after en rose to bias's end or the run's end
+    set bias_hz ""
+    if {$en_rise ne ""} {
+        set to [expr {$bias_end ne "" ? $bias_end : [lindex $times end]}]
+        set inside [lmap edge $div_edges {expr {$edge >= $en_rise + 300e-9 && $edge <= $to ? $edge : [continue]}}]
+        if {$to - $en_rise >= 500e-9} {
+            set bias_hz [expr {[llength $inside] < 3 ? 0 : ([llength $inside] - 1) * $::divide / ([lindex $inside end] - [lindex $inside 0])}]
+        }
+    }
+    return [dict create bias_hz $bias_hz trial_hz $trial_hz en_rise $en_rise bias_end $bias_end preset_fall $preset_fall en_fall $en_fall \
         end_s $last_high cut $cut end_band $end_band trials $trials levels $levels stopped_s [lindex $times end] \
         preset_at_end [expr {[lindex $preset $end_index] > $half}]]
 }
@@ -423,6 +432,14 @@ proc bringup_run {name view plan fit osdi nearest} {
             figure ${name}_${key}_us [expr {1e6 * [dict get $wave $key]}]
         }
     }
+    # the ring from power-up: the divided clock during bias (band 0 until the search)
+    if {[dict get $wave bias_hz] ne ""} {
+        figure ${name}_bias_mhz [expr {[dict get $wave bias_hz] * 1e-6}]
+        if {[dict get $wave bias_hz] == 0} {
+            lappend misses "the divided clock gave fewer than three edges during bias: the ring does not run"
+        }
+    }
+
     # the search's trials against the fit's, up to the first whose decision lies within the count's resolution
     set index 0
     set sure 1
