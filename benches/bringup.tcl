@@ -321,7 +321,8 @@ proc bringup_waveforms {name} {
     }
     # each trial's frequency from the divided clock, from 100 ns after its band was set to the next band or the end
     set trial_hz {}
-    foreach from $spans to [concat [lrange $spans 1 end] [lindex $times end]] {
+    set ends [concat [lrange $spans 1 end] [lindex $times end]]
+    foreach from $spans to [lrange $ends 0 [llength $spans]-1] {
         set inside {}
         foreach edge $div_edges {
             if {$edge >= $from + 100e-9 && $edge <= $to} {
