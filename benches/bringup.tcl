@@ -13,7 +13,9 @@ set bringup_hold_limit 10e-3
 # a trial's count margin from its decision beyond which the search must follow the fit's law
 set bringup_trial_margin 0.05
 # largest time step: the loop bench's on transistors (finding 37), 50 ps on the behavioural ring
-set bringup_step {transistor 35e-12 behavioural 50e-12}
+# 50 ps at most on both views: the search counts frequency and the lock check's zone is 1 ns, where the loop
+# bench's 35 ps serves its phase figures; 35 ps would take the transistor start-up past 4 CPU-hours
+set bringup_step {transistor 50e-12 behavioural 50e-12}
 # the fastest band at vmid, as a fraction of the target, in the unreachable run
 set bringup_unreachable 0.7
 
@@ -164,12 +166,9 @@ proc bringup_deck {name view plan fit osdi stop} {
     append deck ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)\n"
 
     append deck "xdut vdd 0 ref_in en rst preset bypass band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4\n"
-    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi $top\n"
+    append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi clk_gate wide $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
     append deck "cload clk_load 0 20f\n"
-    # The loop subcircuit has no lockdet output wide and no outbuf gate input yet: until they are integrated, the
-    # logic's wide input is held low by a source, and clk_gate ends at its dac bridge.
-    append deck "vwide wide 0 0\n"
 
     # The operating point: d_cosim holds every logic output at zero until the logic's first edge, so en, preset
     # and rst are low there and vprop floats; once Newton landed on the second root of Rp's resistor expression
@@ -189,7 +188,7 @@ proc bringup_deck {name view plan fit osdi stop} {
     }
 
     set step [dict get $::bringup_step $view]
-    set vectors {v(en) v(bypass) v(preset) v(rst) v(clk_gate) v(done) v(div_out) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)}
+    set vectors {v(en) v(bypass) v(preset) v(rst) v(clk_gate) v(wide) v(clk_out) v(done) v(div_out) v(band5) v(band4) v(band3) v(band2) v(band1) v(band0)}
     foreach vector [dict values $::bringup_levels] {
         lappend vectors $vector
     }
@@ -515,6 +514,24 @@ proc bringup_run {name view plan fit osdi nearest} {
     } else {
         puts stderr "bench: the program did not finish in $name within [format %g [expr {$stop * 1e6}]] us: see [file join $::dir $name.log]"
         exit 1
+    }
+    # clk_out's gate: no clk_out edge from power-up until the logic opens the gate, and edges once it has
+    set file [file join $::dir $name.dat]
+    set opened [edge_times $file v(clk_gate) 0 [dict get $wave stopped_s] --none-allowed]
+    set closed_to [expr {[llength $opened] ? [lindex $opened 0] : [dict get $wave stopped_s]}]
+    set gated [llength [edge_times $file v(clk_out) 0 $closed_to --none-allowed]]
+    figure ${name}_clk_out_edges_gated $gated
+    figure ${name}_wide_rises [llength [edge_times $file v(wide) 0 [dict get $wave stopped_s] --none-allowed]]
+    if {$gated != 0} {
+        lappend misses "clk_out gave $gated edges before the logic opened its gate"
+    }
+    if {[llength $opened]} {
+        figure ${name}_gate_open_us [expr {1e6 * [lindex $opened 0]}]
+        set running [llength [edge_times $file v(clk_out) [lindex $opened 0] [dict get $wave stopped_s] --none-allowed]]
+        figure ${name}_clk_out_edges_open $running
+        if {$running == 0} {
+            lappend misses "clk_out gave no edge after the logic opened its gate"
+        }
     }
     foreach miss $misses {
         puts "    FAIL: $name: $miss"

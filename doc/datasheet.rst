@@ -8,7 +8,8 @@ drives the ring's low-gain input through Rp, so a phase error moves the frequenc
 pump charges a MIM capacitor whose voltage reaches the ring's high-gain input through a source-degenerated
 transconductor. The ring's tail current is a Vsw/R current taken from the voltage that sets its replica swing,
 so the band frequencies follow 1/(R·C). Control logic on the reference clock starts the loop, searches the band
-by counting the divided clock, and watches lock and drift.
+by counting the divided clock, watches lock by count and phase, and drift, and keeps clk_out low until the loop
+is locked.
 
 Block diagram
 -------------
@@ -16,16 +17,19 @@ Block diagram
 ::
 
    ref_in ─ square ─┐        ┌─ cp_prop ─ vprop (Rp ∥ Cp to vcm) ─────────┐ low gain
-                    ├─ pfd ──┤                                            ring ─ outbuf ─ clk_out
-           fb ──────┘   rst  └─ cp_int ── vint (Cint) ─ gm ─ ictl ────────┘ high gain
-           │                                └─ window ─ lo, hi              │
+                    ├─ pfd ──┤                                            ring ─ outbuf ─ clkgate ─ clk_out
+           fb ──────┘   rst  └─ cp_int ── vint (Cint) ─ gm ─ ictl ────────┘ high gain       └ gate
+           │          │ up, dn                  └─ window ─ lo, hi              │
+           │          └─ lockdet ─ wide                                        │
            └──────────────── div (÷N, TSPC 2/3) ─ outbuf ───────────────────┘
    bias: Vsw/R currents, vcm, vmid (MIM), window thresholds; ring tail filtered on its own gate line (bypass)
-   clockgen_ctrl (50 MHz): sequencer, band search, lock and drift, registers
+   clockgen_ctrl (50 MHz): sequencer, band search, lock by count and phase, drift, clk_out's gate, registers
 
-The analog core is one macro (``clockgen``) of ten blocks: bias, pfd, cp_prop, cp_int, filter, gm, window, ring,
-two outbuf instances and div. Both outbuf instances hang on the ring's last stage, one feeding the divider and
-one driving clk_out, so the ring sees equal loads. The control logic, ``clockgen_ctrl``, is synthesisable
+The analog core is one macro (``clockgen``) of twelve blocks: bias, pfd, lockdet, cp_prop, cp_int, filter, gm,
+window, ring, two outbuf instances, div and clkgate. Both outbuf instances hang on the ring's last stage, one
+feeding the divider and one driving clk_out through clkgate, so the ring sees equal loads. lockdet reads the
+detector's pulses a window after each edge (the phase check of lock); clkgate holds clk_out low while its gate
+pin is low, glitch-free, with gate taken into clk_out's own clock domain. The control logic, ``clockgen_ctrl``, is synthesisable
 SystemVerilog for sky130_fd_sc_hd.
 
 Operating conditions
@@ -106,6 +110,13 @@ Analog macro ``clockgen``:
    * - lo, hi
      - out
      - vint below vth_lo, vint above vth_hi
+   * - gate
+     - in
+     - clk_out runs while high; low holds clk_out low within two clk_out cycles, without a runt pulse
+   * - wide
+     - out
+     - the detector's up or dn pulse still high about 2.1 ns after its edge in the last cycle (phase error
+       beyond 1.0 ns at tt, 0.7 to 1.4 ns over the crossings); low while rst is high
 
 Control logic ``clockgen_ctrl``:
 
@@ -128,10 +139,10 @@ Control logic ``clockgen_ctrl``:
      - in
      - 1
      - divided clock (div_out), clocks a Gray counter only
-   * - lo, hi
+   * - lo, hi, wide
      - in
      - 1 each
-     - window comparators, asynchronous, synchronised by two flip-flops
+     - window comparators and the phase check, asynchronous, synchronised by two flip-flops
    * - psel, penable, pwrite
      - in
      - 1 each
@@ -152,10 +163,10 @@ Control logic ``clockgen_ctrl``:
      - out
      - 1 each
      - tied to 1 and 0
-   * - en, bypass, preset, pd_rst
+   * - en, bypass, preset, pd_rst, clk_gate
      - out
      - 1 each
-     - to the macro pins of the same names (pd_rst to rst), each from a flip-flop
+     - to the macro pins of the same names (pd_rst to rst, clk_gate to gate), each from a flip-flop
    * - band, n, prop_code, int_code
      - out
      - 6, 5, 5, 5
@@ -208,7 +219,8 @@ bits read 0.
      - n
      - RW
      - 16
-     - N from 8 to 16; another value is refused, N is kept and bad_n is set
+     - N from 8 to 16; another value is refused, N is kept and bad_n is set. A legal write while the logic
+       is not idle starts a new search; the divider takes the new N only once the loop is open
    * - 0x08
      - PUMP
      - 4:0
@@ -250,14 +262,14 @@ bits read 0.
      - locked
      - RO
      - 0
-     - divided count within ±1 of the reference count over 128 cycles
+     - divided count within ±1 of the reference count and wide low, over 131 cycles
    * -
      -
      - 1
      - lost_lock
      - sticky, write 1 to clear
      - 0
-     - the count difference reached 2 while locked
+     - the count difference reached 2, or wide was read, while locked
    * -
      -
      - 2
@@ -303,10 +315,12 @@ characteristics hold with prop_code = int_code = N, the setting that keeps the l
 #. Write CTRL with 0x3 (enable and start), or 0x7 to start with auto_recal set.
 #. Poll STATUS until cal_done. If cal_fail is set, the band search cannot reach the target and preset and rst
    stay held.
-#. Poll STATUS until locked. The logic bench reaches locked 950 reference cycles (19.0 µs) after the start.
+#. Poll STATUS until locked, then write 0x2 to clear lost_lock, wait one lock run (131 reference cycles) and
+   read STATUS again: the loop is locked when locked is still set and lost_lock clear. The driver does this.
 #. Write 0x6 to STATUS to clear lost_lock and drift before monitoring them.
 
-clk_out runs through the trial bands while the search runs, so it should clock nothing before locked is set.
+clk_out is held low by clkgate whenever the logic does not read locked, so no trial band of a search reaches
+the system; it starts within three clk_out cycles of clk_gate rising, one reference cycle after locked.
 
 Sequence after a start
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -346,11 +360,18 @@ Sequence after a start
      - counts the searched band and its neighbour on the other side of the target over 128 cycles each,
        and keeps the closer
    * - run
-     - 128 to locked
+     - 131 to locked
      - 1
      - 0
      - 0
-     - pumps live; locked after 128 cycles within ±1
+     - pumps live; locked after 131 cycles within ±1 and with wide low; clk_gate follows locked
+   * - gate off
+     - 4
+     - 1
+     - 0
+     - 0
+     - entered from run by a start, a DIV write or an auto_recal request: locked and clk_gate fall while the
+       loop still runs on its band, then the bias phase follows
    * - hold
      -
      - 1
@@ -362,11 +383,15 @@ A count at or above the target means the band is fast, so the search moves to sl
 force set, the bias phase is followed directly by run in force_band, and cal_done is set. The analog controls
 follow the phase one reference cycle later, each from a flip-flop.
 
-In run, locked is asserted when the divided count since release stays within ±1 of the reference count for 128
-cycles. When the difference reaches 2, locked falls, lost_lock is set if locked was asserted, and both counts
-restart from the present sample, so locked returns about 128 cycles after the loop recovers. A synchronised lo
-or hi sets drift only while locked. With auto_recal set, either event while locked starts a new search (or
-reloads force_band when force is set), and auto_recal clears itself when that search returns the same band.
+In run, locked is asserted when the divided count since release stays within ±1 of the reference count, and the
+synchronised wide stays low, for 131 cycles: 128 of both and the three phase samples still in flight when the
+run starts. When the difference reaches 2, locked falls, lost_lock is set if locked was asserted, and both
+counts restart from the present sample; a wide cycle restarts the run alike, the count going on. locked returns
+about 131 cycles after the phase error last left lockdet's clean zone. A dead loop cannot hold that zone for
+131 cycles unless it is within about 0.08 % of its target. A synchronised lo or hi sets drift only while
+locked. With auto_recal set, any of these events while locked starts a new search through the gate-off and
+bias phases, so Cint meets vmid with the tail filter shorted (or reloads force_band when force is set), and
+auto_recal clears itself when that search returns the same band.
 
 Electrical characteristics
 --------------------------
@@ -790,7 +815,8 @@ core and in simulation.
      - supplied by the system: waits that many reference cycles
    * - ``clockgen_start(n, poll_limit)``
      - clears bad_n, writes N and reads it back, writes prop_code = int_code = N, clears force, starts the
-       search with auto_recal kept, then polls STATUS every 16 reference cycles
+       search with auto_recal kept, then polls STATUS every 16 reference cycles; at the first locked poll it
+       clears lost_lock and reads STATUS again 131 cycles later
    * - ``clockgen_status()``, ``clockgen_band()``, ``clockgen_divide()``
      - STATUS, the band in use and N
    * - ``clockgen_clear(bits)``, ``clockgen_auto_recal(on)``, ``clockgen_stop()``
@@ -802,14 +828,14 @@ core and in simulation.
    * - Return of ``clockgen_start``
      - Meaning
    * - ``CLOCKGEN_OK``
-     - locked read as 1
+     - locked read on two polls a lock run apart, with lost_lock clear at the second
    * - ``CLOCKGEN_BAD_N``
      - the logic refused N (bad_n set, N kept), or N does not fit the five-bit field, which the driver refuses
        itself because the logic would take its low bits
    * - ``CLOCKGEN_CAL_FAIL``
      - the band search could not reach the target; preset and the detector reset stay held
    * - ``CLOCKGEN_TIMEOUT``
-     - neither locked nor cal_fail within poll_limit polls
+     - neither a confirmed lock nor cal_fail within poll_limit polls (a dead loop ends here)
 
 In simulation a bus master on ref_clk (``tb/bus_master.sv``) carries out the driver's accesses through DPI.
 The C program runs in a thread of its own and hands one operation at a time through a mailbox, because

@@ -1051,6 +1051,83 @@ deck, 184 devices and 23 ports matched, 41 888 µm², 2 999 fF of wiring, ring_a
 - Ring tracks the length of the row gave 129 fF a node, 29 fF of it to other ring nodes, and ring_alone
   1020 MHz at tt, 125 °C (extracted). Stages placed 0, 1, 3, 2 shorten each track to 91 µm: 110 fF a node.
 
+Lock that sees phase (lockdet)
+------------------------------
+
+The lock detector counted frequency only: the count since release within ±1 of the reference count over 128
+cycles passes a frequency error under about 1.6 %, and the search leaves the free-running ring within half a
+band step of its target, so a loop with both pumps dead could read locked and the driver returned ok on its
+first locked poll (design review, finding 32).
+
+- ``lockdet`` delays ref_in and div_out by matched chains of five clkdlybuf4s50_1 and one clkdlybuf4s25_1
+  (2.09 ns at tt), which clock two dfrtp_1 sampling up and dn; wide is their or, reset while rst is high. wide is
+  high in a cycle where the detector's pulse outlasts the chain, whichever input leads. Only the square waves
+  are delayed: a delay chain swallows a pulse of the detector's reset width, and a flip-flop left without its
+  clock would hold its last reading for good.
+- The detector's pulse at zero offset is 437 ps at tt, 330 ps at ff and 622 ps at ss (the reset cell is only
+  250 ps of it), so the chain is compared with the whole pulse. clkdlybuf4s cells track the detector's gates
+  over corners (ss/tt 1.29, ff/tt 0.78, against 1.42 and 0.74 for the pulse); dlygate4sd3_1 reads 404 ps at tt
+  and 333 ps at ss, 125 °C, which would shrink the margin where the pulse is widest, and was not used.
+- First attempt, five clkdlybuf4s50_1: clean zone 0.80 ns at tt, under the 1 ns aimed at. The sixth, shorter
+  cell gives 1.0 ns. By lockdet's crossing deck (schematic, the schematic pfd driving it, commit cbc9b55): clean
+  zone 1.0 ns at tt, 1.2 at ss, 0.7 at ff and 0.7 to 1.4 ns over the four crossings, equal on both sides; wide
+  clears 250 to 490 ps after rst rises and stays low while it is high. About 130 CPU-s a corner.
+- In the logic, wide enters through the comparators' two-flip-flop synchroniser. A wide cycle restarts the lock
+  run (the count goes on), clears locked and sets lost_lock if locked was set; with auto_recal it starts a
+  search. The run is 131 cycles: 128 of clean count and phase, and the 3 samples still in flight when it starts
+  (lockdet's flip-flop and the synchroniser). The loop model's lock time adds the 3 cycles.
+- A dead loop crosses the clean zone (2.0 ns wide at tt, 2.8 ns at its widest) in under 131 cycles unless it is
+  within about 0.08 % of its target (0.11 % at the widest); 0.2 % off walks 40 ps a cycle, about 50 cycles at
+  tt. The logic bench's dead-pump cases at ±0.2 % and ±1 % never read locked; with the phase check left out of
+  the lock run (the planted fault logic_phase_check), all four read locked and clk_out ran.
+- The logic bench's on-frequency dead loop used to read locked; with the phase check it reads locked only when
+  its release phase lies in the zone (6.5 ns out, it did not), and brought into phase it locks after 134
+  cycles, as a live loop would: neither check can tell them apart there.
+- The driver now takes lock on two polls a lock run apart: it clears lost_lock at the first locked poll and
+  returns ok only if the second still reads locked with lost_lock clear. In Verilator against the logic bench's
+  model, a dead loop 0.2 % off returns timeout.
+
+clk_out's gate (clkgate)
+------------------------
+
+auto_recal moved the band in the same cycle that locked fell, so clk_out ran through the trial bands, up to
+45 % above the target, with one reference cycle of warning (finding 33). ``clkgate`` sits behind outbuf's
+clk_out instance: two dfrtp_1 clocked by the converted clock take gate into its domain, and the kit's clock gate
+dlclkp_4, whose latch is open only while the clock is low, drives clk_out.
+
+- First attempt, both flip-flops cleared by gate: it passed the crossing deck's eight gate phases, but a sweep
+  of gate's fall in 12.5 ps steps at tt found a runt of 0.33 period. Clearing the second flip-flop at once let
+  en fall just before the clock's rise, where the latch closes while its output still falls. Kept: only the
+  first flip-flop is cleared by gate, the second samples it, so en moves a clock-to-q after the rise (0.12 to
+  0.24 period over the crossings). gate low stops clk_out after at most the next pulse (1.3 periods), gate high
+  starts it on the third rising edge (3.0 periods). The deck checks en's phase at every gate edge, since eight
+  phases cannot find a 12 ps window; on the first attempt's netlist that check fails.
+- The gate was first drawn inside outbuf, in both instances. The ring sees only outbuf's input pair, so the
+  loads stay equal without it in the divider's instance; there it added 82 transistors to every deck with the
+  oscillator (the ring bench printed about 20 % more CPU) and its delay and noise to the feedback path. It now
+  is a block of its own in the clk_out path only, and outbuf is unchanged.
+- By clkgate's crossing deck (outbuf and clkgate schematics, clkbuf_4 and 20 fF as load, 800 MHz, commit
+  7527481): duty 49.0 to 54.5 % (54.5 % at ss, −40 °C), swing 1.80 to 2.04 V, narrowest pulse 0.49 period,
+  clk_out at most 1 mV while gated, at every corner and crossing; outbuf and clkgate draw 240 µA at tt, 43 µA
+  of it clkgate's. With the ring stopped, the converted clock rests near the converter's trip point and clkgate
+  cannot promise a low output; this was not simulated.
+- In the logic, clk_gate is a flip-flop high only in run while locked. A start, a DIV write or an auto_recal
+  request from run passes a gate-off phase of 4 cycles (preset and rst still low, band and N kept) before the
+  bias phase, so the gate has closed before the loop opens; the search then repeats the bias and preset phase
+  of a start, so Cint meets vmid with the tail filter shorted. N reaches the divider only outside run. The logic
+  bench's gate monitor (the gate open only after a cycle read locked, closed for two cycles before any move of
+  band, N or preset) found no fault over its eighteen cases.
+
+Logic bench's band table
+------------------------
+
+The loop model of the logic bench took its bands from a smooth law (1.9 GHz to 390 MHz). It now takes the drawn
+ring's table from the typical fit (``tb/band_table.svh``, written by ``make band-table`` from the fit's comment
+table; a test compares the two). Two cases were written around the law and were rewritten with it: the failing
+calibration now makes the slowest band 30 % fast (with the table, 30 % over every band at N = 8 left band 50
+within reach), and the neighbour check is exercised at the table's largest step (bands 15 and 16, 7.8 %), where
+the law's fast end had 6 %.
+
 Loop bench, two-run form (not in this release)
 ----------------------------------------------
 

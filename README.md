@@ -292,8 +292,11 @@ file marks it out of reach, which the project's copy does not, so the release ru
 | clk_out | out | output clock, full swing |
 | div_out | out | divided clock, to the logic |
 | lo, hi | out | vint below vth_lo, above vth_hi |
+| gate | in | clk_out runs while high; low holds clk_out low (clkgate), glitch-free |
+| wide | out | the detector's pulse outlasted lockdet's window in the last cycle (phase error beyond 1.0 ns at tt) |
 
-`clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), the band and the codes. The analog benches
+`clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), gate (its `clk_gate`), the band and the codes,
+and reads div_out, lo, hi and wide. The analog benches
 drive these pins as sources; the logic and the bring-up code join the behavioural loop in `make bringup-behav`.
 
 ## Control logic
@@ -306,10 +309,10 @@ domain, sampled through two flip-flops, and lo and hi are synchronised the same 
 | ref_clk | in | 1 | 50 MHz reference, the logic's clock |
 | rst_n | in | 1 | power-on reset, asserted asynchronously, released synchronously |
 | div_clk | in | 1 | divided clock, clocks the Gray counter only |
-| lo, hi | in | 1 each | window comparators, asynchronous |
+| lo, hi, wide | in | 1 each | window comparators and the phase check, asynchronous |
 | psel, penable, pwrite, paddr[4:0], pwdata[31:0] | in | | APB-style bus on ref_clk |
 | prdata[31:0], pready, pslverr | out | | read data; pready is 1 and pslverr 0 |
-| en, bypass, preset, pd_rst | out | 1 each | to the analog pins of the same names (pd_rst to rst), each from a flip-flop |
+| en, bypass, preset, pd_rst, clk_gate | out | 1 each | to the analog pins of the same names (pd_rst to rst, clk_gate to gate), each from a flip-flop |
 | band[5:0], n[4:0], prop_code[4:0], int_code[4:0] | out | | band and codes |
 
 | Offset | Register | Bits | Field | Access | Reset |
@@ -335,10 +338,13 @@ cycles, then releases bypass and searches the band. Six binary steps count the d
 after a guard of 4, and a neighbour check counts the best two bands over 128 cycles each and keeps the closer.
 cal_fail is set when that band's count misses 128 by more than 6 (the usable half-window less the drift budget),
 and preset and rst then stay held. Otherwise both are released together. locked asserts when the divided count
-since release stays within ±1 of the reference count over 128 cycles; lost_lock sets when the difference
-reaches 2, and both counts then restart from the present sample. A synchronised lo or hi sets drift only while
-locked. With auto_recal set, drift or lost_lock starts a new search, and auto_recal clears when a search returns
-the same band. The whole sequence is 950 reference cycles (19.0 µs) to locked in the logic bench.
+since release stays within ±1 of the reference count, and the synchronised wide stays low, over 131 cycles (128
+and the three phase samples in flight); lost_lock sets when the difference reaches 2 or wide is read, and the
+run restarts. A synchronised lo or hi sets drift only while locked. clk_gate follows locked, one cycle later.
+A start, a legal DIV write or, with auto_recal set, drift or lost_lock, ends a run through a gate-off phase of
+4 cycles (clk_gate low, the loop still closed on its band) and then repeats the bias phase before the search;
+the divider takes a new N only outside run. auto_recal clears when a search returns the same band. The logic
+bench's lock at N = 16 takes 19.2 µs (960 reference cycles) from the start.
 
 ## Loop model
 
