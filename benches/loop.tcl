@@ -265,15 +265,19 @@ proc mean_of {file node from to} {
 }
 
 # clk_out's gate and the phase check in the loop run: no clk_out edge while the gate is closed, edges at the
-# output rate once open, and no phase-check edge (wide) in the settled window; each miss fails the bench
+# output rate once open, and no phase-check edge (wide) in the settled window; each miss fails the bench.
+# The deck starts from an operating point with en high and the ring kicked, where clkgate's second flip-flop
+# may sit at either state (at power-up en holds it clear), so the first 20 ns are counted apart.
 proc gate_figures {file release gate_at settle_from step_at} {
-    set closed [llength [edge_times $file v(clk_out) 0 $gate_at --none-allowed]]
+    set startup [llength [edge_times $file v(clk_out) 0 20e-9 --none-allowed]]
+    set closed [llength [edge_times $file v(clk_out) 20e-9 $gate_at --none-allowed]]
     set open [llength [edge_times $file v(clk_out) $settle_from $step_at --none-allowed]]
     set expected [expr {($step_at - $settle_from) * $::target_hz}]
     set acquiring [llength [edge_times $file v(wide) $release $settle_from --none-allowed]]
     set settled [llength [edge_times $file v(wide) $settle_from $step_at --none-allowed]]
     set level [mean_of $file v(wide) $settle_from $step_at]
     figure gate_at_us [expr {$gate_at * 1e6}]
+    figure clk_out_edges_first_20ns $startup
     figure clk_out_edges_gated $closed
     figure clk_out_edges_window $open
     figure wide_rises_acquiring $acquiring

@@ -270,7 +270,12 @@ module clockgen_ctrl (
       if (write_ctrl)
         auto_recal <= pwdata[2];
 
-      if (!enable) begin
+      if (!enable && state == RUN) begin
+        // clk_out's gate closes before en falls
+        state  <= GATE_OFF;
+        timer  <= GUARD_TIMER;
+        locked <= 1'b0;
+      end else if (!enable && state != GATE_OFF) begin
         state  <= IDLE;
         locked <= 1'b0;
       end else if (start || restart) begin
@@ -352,10 +357,12 @@ module clockgen_ctrl (
             end
 
           // clk_out's gate closes, then the bias and preset phase is repeated, so that Cint meets vmid with
-          // the tail filter shorted and no trial band reaches the system
+          // the tail filter shorted and no trial band reaches the system; a cleared enable ends in idle
           GATE_OFF:
             if (timer != '0)
               timer <= timer - 1'b1;
+            else if (!enable)
+              state <= IDLE;
             else begin
               state <= BIAS;
               timer <= BIAS_TIMER;

@@ -32,7 +32,7 @@ xbuf_div vdd vss p3 q3 fclk outbuf
 xbuf_out vdd vss p3 q3 clk_ungated outbuf
 
 * clk_out low while the logic reads not locked
-xclkgate vdd vss clk_ungated gate clk_out clkgate
+xclkgate vdd vss clk_ungated gate en clk_out clkgate
 
 * feedback, fitted to the divider bench at the corner
 xdiv vdd vss fclk n0 n1 n2 n3 n4 div_out div_behav

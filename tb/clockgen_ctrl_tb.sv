@@ -111,11 +111,12 @@ module clockgen_ctrl_tb;
     searches++;
 
   // clk_out's gate: open only after a cycle that read locked, and closed for at least two cycles before the
-  // band, N or preset moves; sampled mid-cycle
+  // band, N or preset moves or en falls; sampled mid-cycle
   int         gate_faults = 0;
   logic       gate_before = 1'b0;
   logic       locked_before = 1'b0;
   logic       preset_before = 1'b1;
+  logic       en_before = 1'b0;
   logic [5:0] band_before = '0;
   logic [4:0] n_before = '0;
 
@@ -125,13 +126,15 @@ module clockgen_ctrl_tb;
     end else if (clk_gate && !locked_before) begin
       gate_faults++;
       $display("    gate open without lock at %.0f ns", $realtime);
-    end else if ((band != band_before || n != n_before || (preset && !preset_before)) && (clk_gate || gate_before)) begin
+    end else if ((band != band_before || n != n_before || (preset && !preset_before) || (!en && en_before))
+                 && (clk_gate || gate_before)) begin
       gate_faults++;
-      $display("    band, N or preset moved with the gate open at %.0f ns", $realtime);
+      $display("    band, N, preset or en moved with the gate open at %.0f ns", $realtime);
     end
     gate_before = clk_gate;
     locked_before = dut.locked;
     preset_before = preset;
+    en_before = en;
     band_before = band;
     n_before = n;
   end
@@ -751,7 +754,7 @@ module clockgen_ctrl_tb;
     int   open_in_search;
     int   faults_before;
     real  cycles_locked;
-    begin_case("clk_out stays low through an auto_recal search (N = 16)");
+    begin_case("clk_out stays low through an auto_recal search, and stops before en falls (N = 16)");
     faults_before = gate_faults;
     lock_at(16, 1'b1, ok);
     cycles(20);
@@ -773,7 +776,11 @@ module clockgen_ctrl_tb;
     check(searches == previous + 1 && dut.locked, "the search runs and the loop relocks");
     check(open_in_search == 0, "no clk_out cycle while the search runs");
     check(clk_gate && model.clk_out_cycles > cycles_locked, "clk_out runs again once locked");
-    check(gate_faults == faults_before, "the gate closes before the band, N or preset moves");
+    // enable cleared while locked: the gate closes before en falls
+    bus_write(CTRL, 32'h0);
+    cycles(10);
+    check(!en && !clk_gate && !model.gate_open, "a cleared enable stops clk_out and the loop");
+    check(gate_faults == faults_before, "the gate closes before the band, N, preset or en moves");
     end_case();
   endtask
 

@@ -6,7 +6,7 @@ set clkgate_phases 8
 # last pulse at most this many rising edges after gate falls, first pulse at most this many after it rises
 set clkgate_off_edges 2
 set clkgate_on_edges 4
-# en may move this late in ck's period, leaving the gating latch its setup before the next rise
+# ge, the synchronised gate, may move this late in ck's period, leaving the gating latch its setup before the next rise
 set clkgate_en_latest 0.75
 
 # gate's rising and falling edges: the first high window is long for duty, swing and supply current
@@ -54,19 +54,20 @@ proc clkgate_deck {vdd} {
                 "echo \"figure ${name}_$k = \$&${name}_$k\""
         }
     }
-    # out's highest level in each low window after the allowed edges, the first window from the judged start
-    set windows [list $judged [lindex $edges 0]]
+    # out's highest level in each low window after the allowed edges; the first window from 0.5 ns, since en, the
+    # macro's enable, is low for the first 2 ns as at power-up
+    set windows [list 0.5e-9 [lindex $edges 0]]
     foreach {rise fall} $edges next [concat [clkgate_later_rises $edges] $stop] {
         lappend windows [expr {$fall + ($::clkgate_off_edges + 1) * $t}] $next
     }
-    # the synchronised enable's edges against ck's rise: the gating latch closes as ck rises, so en must move
+    # the synchronised gate's edges against ck's rise: the gating latch closes as ck rises, so ge must move
     # only in the settled part of the cycle after it
     lappend lines [format "meas tran ck_rise when v(ck)=%.6g rise=1 from=%.6g" $half $judged] \
         "echo \"figure ck_rise = \$&ck_rise\""
     set index 0
     foreach edge $edges {
         lappend lines "let en_$index = -1" \
-            [format "meas tran en_$index when v(xgate.en)=%.6g cross=1 from=%.6g" $half $edge] \
+            [format "meas tran en_$index when v(xgate.ge)=%.6g cross=1 from=%.6g" $half $edge] \
             "echo \"figure en_$index = \$&en_$index\""
         incr index
     }
@@ -85,6 +86,7 @@ vdd vdd 0 {vdd}
 vinp inp 0 sin({vdd-0.19} 0.145 800meg)
 vinn inn 0 sin({vdd-0.19} -0.145 800meg)
 vgate gate 0 pwl(@POINTS)
+ven en 0 pwl(0 0 2n 0 2.05n {vdd})
 @BUFFER
 vload vdd_load 0 {vdd}
 xload out 0 0 vdd_load vdd_load load_out sky130_fd_sc_hd__clkbuf_4
@@ -174,14 +176,14 @@ proc clkgate_judge {found} {
     set en_latest 0
     for {set index 0} {$index < [llength $edges]} {incr index} {
         if {![dict exists $found en_$index] || [dict get $found en_$index] < [lindex $edges $index]} {
-            lappend misses "en did not follow gate's edge $index"
+            lappend misses "ge did not follow gate's edge $index"
             continue
         }
         set phase [expr {fmod([dict get $found en_$index] - [dict get $found ck_rise], $t) / $t}]
         set en_latest [expr {max($en_latest, $phase)}]
     }
     if {$en_latest > $::clkgate_en_latest} {
-        lappend misses [format "en moves %.2f periods after ck rises" $en_latest]
+        lappend misses [format "ge moves %.2f periods after ck rises" $en_latest]
     }
     if {$on_most > $::clkgate_on_edges} {
         lappend misses "late enable"
@@ -200,7 +202,7 @@ proc clkgate_judge {found} {
         lappend misses [format "out reaches %.2f V while gated off" $off_high]
     }
     set text [format "duty %.1f %%, swing %.2f V at 800 MHz; gate on after %.2f, off after %.2f periods\
-        (allowed %d and %d); en at most %.2f periods after ck rises; narrowest pulse %.2f periods; out at most %.3f V while off; supply %.0f uA on,\
+        (allowed %d and %d); ge at most %.2f periods after ck rises; narrowest pulse %.2f periods; out at most %.3f V while off; supply %.0f uA on,\
         %.0f uA off" [dict get $found duty_pct] [dict get $found swing] $on_most $off_most $::clkgate_on_edges \
         $::clkgate_off_edges $en_latest $narrowest $off_high [dict get $found current_on_ua] [dict get $found current_off_ua]]
     if {[llength $misses]} {
