@@ -875,20 +875,11 @@ Each item below stands in the project's pending list, and no release is cut whil
        attempts of this release are recorded in the design notes ("Jitter: this release's three attempts"):
        the 3 MHz loop (kept), six layouts of the ring's lines and gm's gate filters (neither kept).
    * - bringup_behav
-     - The d_cosim run of the bring-up code in the behavioural loop (``make bringup-behav``) takes about
-       0.3 CPU-seconds a nanosecond of loop time. Its lock plan returned ok (locked at N = 16 after 19.76 µs,
-       illegal N refused), but the search kept band 19 where the band nearest 800 MHz at vmid is 11, and
-       drift was set in lock. Its unreachable plan failed: with the ring scaled so that no band reaches 800 MHz
-       at vmid, the loop read locked in band 5. The design review traced both to the deck: its operating point
-       lands on a false root of Rp, which preset never breaks. The deck is not repaired yet. The Verilator run
-       of the same code reports every case right.
-   * - lock_phase_check
-     - The lock detector counts the divided clock only, so a loop with both pumps dead can read locked when
-       the search leaves the free-running ring within about 1.6 % of its target. A phase check is not built
-       yet; until it is, software should not take locked alone as proof that the loop is closed.
-   * - clk_out_gate
-     - clk_out is not gated while the loop is unlocked, so the trial bands of a search that auto_recal starts
-       reach the system, up to about 45 % above the target.
+     - The d_cosim runs of the bring-up code, around the behavioural loop at tt (``make bringup-behav``, both
+       plans) and around the transistor loop from power-up (``make bringup-transistor``), start from a steered
+       operating point and check vprop and vint at the search's end, the band kept, and clk_out gated until the
+       logic opens it. Their results are in the README; a plan that has not finished on the present logic keeps
+       this item open. The Verilator run of the same code against the logic bench's model passes its four cases.
    * - loop_step_25ps
      - The loop bench steps 35 ps, 36 points a cycle at 800 MHz, where 50 are asked for. At 25 ps a corner
        would pass the 30 CPU-minutes that one run may take (loop bench runs on commits c7cf3f5 and d6afe60,
@@ -897,6 +888,11 @@ Each item below stands in the project's pending list, and no release is cut whil
      - The step between the two bands nearest 800 MHz is 5.1 % at tt, −40 °C (bands 11 and 12, ring bench on
        commit 408b89b, extracted ring) against the
        plan's 4 %. Bits 0 and 1 are short of their binary weight; they are not redrawn yet.
+   * - clkgate_noise
+     - The jitter estimate ends at the feedback path. The timing noise that clkgate adds to clk_out, outside
+       the loop, is not estimated.
+   * - plot_title_noise
+     - The phase-noise plot's title does not name the netlist it came from.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

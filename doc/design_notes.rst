@@ -1128,6 +1128,38 @@ calibration now makes the slowest band 30 % fast (with the table, 30 % over ever
 within reach), and the neighbour check is exercised at the table's largest step (bands 15 and 16, 7.8 %), where
 the law's fast end had 6 %.
 
+Bring-up deck repaired
+----------------------
+
+The first d_cosim run of the bring-up code kept band 19 where band 11 is nearest 800 MHz, and read locked in a
+band out of reach. d_cosim holds every logic output at zero until the logic's first edge, so at the operating
+point en, preset and rst are low and vprop floats: Newton landed on the second root of Rp's resistor expression
+(vprop 2.69 V, vcm −0.88 V, Rp's midpoint −46.7 V), which preset never broke, and the Verilog-A ring added
+kv_lo·(vprop − vcm) without limit, +197 MHz (design review, finding 31).
+
+- The deck is steered as the loop deck is: gmin stepping in steps of 2 with 1 TΩ from every node, gm's
+  nodeset, vmid and vint from mid-supply, and vprop, vcm and Rp's midpoint set there. It fails when the
+  operating point puts vprop − vcm or vint − vmid beyond 30 mV or any level, Rp's midpoint among them, outside
+  the rails; at the search's end (the last instant preset is high) when vprop − vcm or vint − vmid exceeds
+  10 mV, or the band kept is not within one of the fit's nearest band; when a trial of the search differs from
+  the binary search on the fit's law while the count decides clearly; and when clk_out gives an edge before the
+  logic opens its gate. In the short runs of the repaired deck the operating point read vprop − vcm 0 mV, vint −
+  vmid 1.5 mV and Rp's midpoint 0.90 V.
+- The behavioural ring's low-gain input is limited as the drawn pair saturates. Stepped over ±0.8 V at tt, the
+  drawn ring stops following at about −0.45 V (where the pair's vprop side turns off), with its gain rising to
+  about 1.8 times the small-signal gain on the way, and compresses slowly to a stop at about +0.65 V: +57 and
+  −76 MHz at most. A plain clamp missed the sweep by 20 to 25 MHz, because of that rise; a clamp with a bend
+  per side fits within 1.5 to 3.5 MHz. With the bend in, the card's kv_lo at the ±50 mV secant counted the
+  bend twice and the behavioural gain read 5.0 to 5.6 % high; the card now holds the slope at zero that gives
+  the measured secant through the limit (+1.3 to +2.5 %). The fit bench fails where the drawn ring still
+  follows at either end of the sweep, where a clamp lands on its grid's end, or where the limit misses a level
+  by more than a tenth of the largest move. Fits of 23 December (drawn ring's merged extraction, every other
+  block's schematic): worst band error 1.09, 0.62 and 1.07 % at tt, ss and ff, 630 to 700 CPU-s each.
+- The transistor ring does not start by itself from the operating point, so the deck carries the power-up
+  bench's steady 0.2 µA pull on one ring node.
+- Two make runs started together once rewrote the shared header while the other read it; the headers,
+  start-up file and cells are now built before the runs start.
+
 Loop bench, two-run form (not in this release)
 ----------------------------------------------
 

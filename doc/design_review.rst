@@ -283,21 +283,28 @@ free-running drawn ring. Three closed-loop runs outside CI's set locked with no 
      - The deck's operating point steered as in the analog decks (gmin stepping, gm's nodeset, initial
        conditions on vprop, vcm and Rp's midpoint), a check of vprop − vcm and vint − vmid and of the kept band
        at the search's end, and the behavioural low-gain input limited as the drawn pair saturates.
-     - Open, with the logic's next part: the bring-up deck is not repaired yet (``bringup_behav`` in the
-       pending list).
+     - The deck is repaired and checks the operating point, the search's end, its trials and clk_out's gate;
+       its full runs are recorded in the README, and ``bringup_behav`` stays in the pending list until both
+       plans and the transistor start-up pass on the present logic.
    * - 32
      - The lock detector counts frequency only, blind to an error under about 1.6 %, and the search leaves the
        free-running ring within 0.2 %, so a loop with both pumps dead reads locked and the driver returns OK.
      - serious
      - A phase check beside the count (up or dn sampled at a delayed reference edge, clean over a run of
        cycles), lost_lock on either check, and the driver taking locked only on two polls a window apart.
-     - Open, with the logic's next part (``lock_phase_check`` in the pending list).
+     - Built: ``lockdet`` samples up and dn about 2.1 ns after each edge, and the logic restarts its lock run
+       on a wide cycle. The logic bench's dead-pump cases (±0.2 % and ±1 %), the planted fault
+       ``logic_phase_check``, lockdet's crossing deck, the ``loop`` bench (wide clean in the settled window), and
+       the driver's case of a dead loop in ``make bringup``.
    * - 33
      - auto_recal moves the band to 32 in the cycle that locked falls, so trial bands run clk_out up to 45 %
        above its target with one reference cycle of warning.
      - serious
      - clk_out held low by a glitch-free gate in its own clock domain whenever the loop is not locked.
-     - Open, with the logic's next part (``clk_out_gate`` in the pending list).
+     - Built: ``clkgate`` behind outbuf's clk_out instance, driven by the logic's clk_gate; the logic closes
+       it for four cycles before it moves the band, N, preset or en. The logic bench's gate monitor and its
+       auto_recal case, clkgate's crossing deck at every corner and crossing, the ``loop`` bench (no clk_out
+       edge while the gate is closed) and the bring-up deck.
    * - 34
      - The jitter bench's stage search took any two-node element as a channel, so on the extracted ring it
        walked through 961 wire capacitors and booked the replica's and the ictl line's devices as stage 0's own
@@ -336,8 +343,10 @@ free-running drawn ring. Three closed-loop runs outside CI's set locked with no 
 
 Minor items of that review: a search after auto_recal skips the bias phase, so preset dumps a window-edge Cint
 onto vmid; a DIV write while running takes effect at once with no search and the old pump codes; the logic
-bench's model uses a smooth band law, not the drawn ring's table; the bring-up bench accepted any band. These go
-with findings 31 to 33. The tt fit showed a 5.0 % step between bands 11 and 12, above the plan's 4 %;
+bench's model uses a smooth band law, not the drawn ring's table; the bring-up bench accepted any band. The
+first three are mended in the logic (a search from run passes the gate-off and bias phases, a DIV write starts
+a new search and N reaches the divider only outside run, the band table comes from the typical fit), the fourth
+in the repaired bring-up deck. The tt fit showed a 5.0 % step between bands 11 and 12, above the plan's 4 %;
 band_gains read Kv_hi 25 to 40 ns after a step while gm still crept (442 against 413 MHz/V settled at ss); the
 plot titles read "schematic" for the drawn ring; the static phase error's charge-balance correction assumed a
 slope of 1 where per-cycle fits gave 1.36 to 1.55; the loop bench did not measure the band it kept. band_gains
