@@ -1160,6 +1160,23 @@ kv_lo·(vprop − vcm) without limit, +197 MHz (design review, finding 31).
 - Two make runs started together once rewrote the shared header while the other read it; the headers,
   start-up file and cells are now built before the runs start.
 
+CI with lockdet and clkgate
+---------------------------
+
+- The clean-clone CI of fc14247 failed on lock_mismatch's sample 4: both tuning trials found the ring in a slow
+  state (461 and 507 MHz where about 800 MHz was due), and the bench stopped on the tuning gain it read. lockdet
+  had been placed after the detector and clkgate after outbuf, so every device after them drew other mismatch
+  values from the same seed. Both now come last in the loop subcircuit, every other device draws what it drew
+  before, and the bench alone (``signoff sim``, tt, five samples) gave 40.9, 50.3, 82.3, 41.0 and 113.4 ps
+  against 43.8, 47.2, 86.8, 43.1 and 109.1 ps in the run of dc0f02f. The ring's slow state at a tuning trial's
+  operating point, met before at sample 5, is a weakness of that deck's start, not mended.
+- The loop decks grew by 242 transistors (lockdet 160, clkgate 82) beside about 700, and with three long
+  bring-up runs beside the CI its loop bench printed 1946, 3086 and 1882 s at tt, ss and ff. The ss figure
+  passes the 30 minutes a corner. lockdet's chains (96 transistors) are the part to cut; an RC delay of kit
+  parts would take about a tenth of them. Not done in this release (ci_cpu_budget in the pending list).
+- Trying to speed the model bench's pump-compliance sweep at ff (181 s, against 16 s at tt, with 381 fallbacks
+  to gmin stepping) by a larger DC iteration limit (itl2 300) made it slower (430 s); not kept.
+
 Loop bench, two-run form (not in this release)
 ----------------------------------------------
 

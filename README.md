@@ -26,8 +26,9 @@ every item left open, with its reason.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit dc0f02f on 23 December (`signoff run`, four
-benches at once on eight cores). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+Every figure below comes from the clean-clone `.ci/run` of commit fc14247 on 23 December (`signoff run`, four
+benches at once on eight cores), except static_phase_error_mismatch, whose sample 4 failed in that run (see
+"CPU time of the benches" and `signoff/pending`). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
 every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
 model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
@@ -40,29 +41,32 @@ model with parameters that the same bench characterised at that corner on those 
 | bandwidth_low | ≥ 0.6 MHz | 1.496 | 1.631 | 1.495 | model, `model` |
 | bandwidth_high | ≤ 4 MHz | 3.116 | 3.113 | 2.923 | model, `model` |
 | phase_margin | ≥ 50° | 69.5 | 69.4 | 64.9 | model, `model` |
-| lock_time | ≤ 30 µs | 21.16 | 21.64 | 21.42 | model, `model` |
+| lock_time | ≤ 30 µs | 21.22 | 21.70 | 21.48 | model, `model`, with the phase check's 3 cycles |
 | drift_margin | ≥ 0 mV | 141.5 | 121.6 | 144.4 | model, `drift` |
 | drift_lock | held | held | held | held | model, `drift` |
 | jitter | ≤ 15 ps | 19.1, missed | 21.2, missed | 18.5, missed | estimate, `jitter` |
 | jitter_stretch | ≤ 12 ps | 19.1 | 21.2 | 18.5 | stretch, gates nothing |
 | lock | locked | locked, no slip | locked, no slip | locked, no slip | extracted ring, `loop` |
-| ref_spur | ≤ −32 dBc | −62.0 | −67.2 | −50.3 | extracted ring, `loop` |
-| static_phase_error | ≤ 150 ps | 37.1 | 31.1 | 34.0 | extracted ring, `loop` |
-| power | ≤ 16 mW | 9.36 | (7.13) | (12.29) | extracted ring, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 9.86 | 10.30 | 11.83 | model against the transistor loop, `loop` |
-| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 109.1 ps (seeds 1 to 5: 43.8, 47.2, 86.8, 43.1, 109.1) | | | extracted ring, `lock_mismatch` |
-| logic_failures | 0 | 0 of 14 cases | | | RTL, `logic` |
-| logic_cases | ≥ 5 | 14 | | | RTL, `logic` |
+| ref_spur | ≤ −32 dBc | −56.8 | −65.9 | −53.9 | extracted ring, `loop` |
+| static_phase_error | ≤ 150 ps | 44.0 | 30.9 | 30.8 | extracted ring, `loop` |
+| power | ≤ 16 mW | 9.48 | (7.24) | (12.43) | extracted ring, `loop`, bound at tt |
+| model_agreement | ≤ 20 % | 10.20 | 11.21 | 12.56 | model against the transistor loop, `loop` |
+| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 113.4 ps (seeds 1 to 5: 40.9, 50.3, 82.3, 41.0, 113.4), `signoff sim` after lockdet and clkgate were placed last in the loop; in the CI run sample 4 failed | | | extracted ring, `lock_mismatch` |
+| logic_failures | 0 | 0 of 18 cases | | | RTL, `logic` |
+| logic_cases | ≥ 5 | 18 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
-| flow_setup_slack | ≥ 0 ns | 1.300 (worst of slow and fast) | | | routed logic, `flow` |
-| flow_hold_slack | ≥ 0 ns | 0.092 (worst of slow and fast) | | | routed logic, `flow` |
+| flow_setup_slack | ≥ 0 ns | 1.484 (worst of slow and fast) | | | routed logic, `flow` |
+| flow_hold_slack | ≥ 0 ns | 0.091 (worst of slow and fast) | | | routed logic, `flow` |
 | flow_violations | 0 | 0 | | | routed logic, `flow` |
 | flow_derate | ≥ 5 % | 5 | | | the flow's timing, `flow` |
 
 The model rows cover N = 8 to 16 at every corner. The loop crosses over at about 3 MHz at N = 16: the model
 bench's greatest bandwidth, always at N = 16, is 3.12 MHz at tt, 3.11 at ss and 2.92 at ff, and the least, at
 N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MHz) and the lock test's phase
-drift at ff (19.5 ps against 20 ps).
+drift at tt (17.2 ps against 20 ps; 9.8 at ss and 1.3 at ff). In the same loop runs clk_out gave no edge while
+its gate was closed (the gate opens halfway from release to the settled window; at tt one edge in the deck's
+first 20 ns, where it starts with en high and clkgate's second flip-flop at either state), 520 to 522 edges in
+the settled window, and lockdet's wide rose once while the loop acquired and never in the settled window.
 
 The jitter row is missed at every corner. It is an estimate from simulated impulse sensitivity functions and
 device noise, never the jitter of a noiseless transient. By line at tt (same run, N = 16, band 10): the ring's
@@ -212,60 +216,62 @@ buffers stay on transistors and the XSPICE divider's events cut the steps at eve
 
 `sw/clockgen.c` is the driver (API and return codes in the datasheet). `clockgen_start(n, poll_limit)` writes N
 and reads it back with bad_n, writes prop_code = int_code = N, starts the search and polls STATUS every 16
-reference cycles until locked or cal_fail. A bus master on ref_clk (`tb/bus_master.sv`) carries out its accesses
-through DPI; the C program runs in a thread of its own and hands one access at a time through a mailbox, because
-Verilator cannot suspend an imported function across clock edges.
+reference cycles; at the first locked poll it clears lost_lock and reads STATUS again a lock run (131 cycles)
+later, and returns ok only if locked is still set and lost_lock clear. A bus master on ref_clk
+(`tb/bus_master.sv`) carries out its accesses through DPI; the C program runs in a thread of its own and hands one
+access at a time through a mailbox, because Verilator cannot suspend an imported function across clock edges.
 
 `make bringup`, part of `make check`, builds the driver (also checked as C99 and C++11), its test program, the
-bus master and `clockgen_ctrl` with the logic bench's loop model in Verilator, in under a second:
+bus master and `clockgen_ctrl` with the logic bench's loop model in Verilator, in under a second (commit
+aac44ce):
 
 | Case | Result |
 |---|---|
-| lock at N = 16 | ok, band 22, locked 970 reference cycles (19.40 µs) after the start |
+| lock at N = 16 | ok, band 11, confirmed 1123 reference cycles (22.46 µs) after the start |
 | illegal N: 7, 20, 40 | bad_n for each, N read back 16 (40 is refused by the driver, the others by the logic) |
 | unreachable target at N = 16 | cal_fail, band 0, 844 reference cycles (16.88 µs) after the start |
+| both pumps dead, the band 0.2 % off | timeout: never locked, where the count alone read locked before the phase check |
 
 `make bringup-behav` builds the same program, bus master and logic with `ngspice vlnggen` into one d_cosim model
-with one input and one output vector, and runs it in the behavioural loop at tt with the tt fit, through bridges
-with 100 ps edges and a 50 Ω reference. Its lock case runs from reset to locked, about 22 µs of loop time at
-about 0.3 CPU-seconds a nanosecond. One run of its lock plan (22 December, commit 0317a87 with the bring-up
-code and the tt fit, 5804 CPU seconds, stopped at 20.7 µs when the program ended):
+with one input and one output vector and runs it in the behavioural loop at tt with the tt fit (both plans, or
+one with `BRINGUP_PLANS`); `make bringup-transistor` runs the lock plan around the transistor loop (the drawn
+ring's merged extraction, every other block's schematic) from power-up. Both step 50 ps and start from a steered
+operating point; the bench checks the operating point, the search's trials against the fit's law, vprop − vcm
+and vint − vmid within 10 mV at the search's end, the band kept against the fit's nearest, and that clk_out gives
+no edge before the logic opens its gate. Runs of 23 December on commit aac44ce,
+started together at 13:09 beside other work:
 
-| Case | Result |
+| Run | Result |
 |---|---|
-| lock at N = 16 | ok, band 19, locked 988 reference cycles (19.76 µs) after the start; STATUS 0x0d, so drift was also set, which the test program now counts as a failure (it did not then) |
-| illegal N: 7, 20, 40 | bad_n for each, N read back 16 |
-| unreachable target | FAIL: with the fit scaled so that band 0 gives 560 MHz at vmid, the search kept band 5 and the loop read locked 1078 reference cycles (21.56 µs) after the start, STATUS 0x09, where cal_fail was due (plan 2 run on its own, 5929 CPU seconds) |
+| behavioural, unreachable plan (fit scaled so that band 0 gives 560 MHz at vmid) | pass: operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; the six trials (32, 16, 8, 4, 2, 1, then band 0) each the fit's, their frequencies within 0.04 MHz of the fit's; cal_fail at band 0, 844 reference cycles (16.88 µs) after the start; at the search's end vprop − vcm 0.0002 mV and vint − vmid 0.00003 mV; no clk_out edge, wide never set; 17.34 µs of loop time, 6314 CPU-s (0.36 a ns) |
+| behavioural, lock plan | not finished when this was written (2 h 30 min of CPU at 15:45) |
+| transistor, lock plan from power-up | not finished when this was written (2 h 30 min of CPU at 15:45); at about 0.5 CPU-s a nanosecond it needs 3 to 4 CPU-hours |
 
-In the transistor and behavioural benches the band nearest 800 MHz at vmid is 11 at tt. The search in the lock
-run kept band 19, and the loop pulled in with vint far enough from vmid to trip a window comparator; in the
-unreachable run a band at about 480 MHz by the fit read locked at 800 MHz. Both point at the loop being pulled
-while the search counts, as if preset or the detector reset did not hold it in this deck, but the cause was not
-analysed (listed in `signoff/pending`, bringup_behav). The Verilator run of the same code, with the logic
-bench's model, gives every case right.
+The lock plan and the transistor start-up stay open (bringup_behav in `signoff/pending`) until their runs are
+recorded here.
 
 ### CPU time of the benches
 
-Seconds printed by each bench in the CI run of dc0f02f (ngspice's analysis time, which follows wall time when the
-machine is shared, so these read high against process CPU; the flow bench prints its children's CPU time).
+Seconds printed by each bench in the clean-clone CI run of fc14247 (23 December; ngspice's analysis time, which
+follows wall time when the machine is shared). Three bring-up runs of 1.5 to 4 CPU-hours ran beside it on the
+same eight cores, seven ngspice processes at once, so these read high against the run of dc0f02f before them
+(loop 1200 / 1696 / 1205 s then).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring (−40 / 125 °C) | 190 / 192 | 185 / 169 | 200 / 168 |
-| model | 180 | 235 | 499 |
-| drift | 186 | 179 | 224 |
-| jitter | 224 | 201 | 228 |
-| loop | 1200 | 1696 | 1205 |
-| lock_mismatch (5 samples at tt) | 261, 240, 235, 270, 202 | | |
-| logic (no corner) | about 2 | | |
-| flow (no corner, one core) | 317 | | |
-| ring_alone (signoff/ring.toml, −40 / 125 °C) | 4 / 4 | 5 / 4 | 5 / 4 |
-| faults: pump_reference_fingers (model) and window_upper_tap (drift) | 179 and 189 | 213 and 177 | 479 and 204 |
+| ring (−40 / 125 °C) | 192 / 181 | 200 / 175 | 211 / 181 |
+| model | 195 | 246 | 542 |
+| drift | 195 | 189 | 235 |
+| jitter | 241 | 242 | 257 |
+| loop | 1946 | 3086 | 1882 |
+| lock_mismatch (5 samples at tt) | 443, 399, 345, failed, 390 | | |
+| flow (no corner, one core) | 369 | | |
 
-The benches print 148 minutes in all; the faults rerun the model and drift benches at every corner and the logic bench, 24 minutes more, and `signoff/ring.toml` under a minute, so `signoff run` comes to about 173 printed minutes, within the 180 CPU-minutes that let CI finish within 120 minutes on two cores. The loop steps 35 ps at every corner; the wider loop settles
-from its preset in 1.2 to 3.4 µs, and the longest corner, ss, where the preset error is largest (1.66 %), printed
-1696 s, within the specification's 30 minutes a corner. On this machine's eight cores, with four benches at once,
-the whole `.ci/run` took 59 minutes.
+The loop decks carry lockdet and clkgate now, 242 transistors beside about 700, and printed 1.4 to 1.8 times
+the earlier figures; the loop at ss passed the specification's 30 minutes a corner, and `signoff run` passed the
+180 CPU-minutes of the budget (listed as ci_cpu_budget). How much of the rise is the new devices and how much
+the shared machine was not separated: the loop bench alone at tt and ff on commit aac44ce, beside five other
+runs, printed 1584 and 1463 s.
 
 ### Release check
 
