@@ -268,8 +268,10 @@ same eight cores, seven ngspice processes at once, so these read high against th
 | flow (no corner, one core) | 369 | | |
 
 The loop decks carry lockdet and clkgate now, 242 transistors beside about 700, and printed 1.4 to 1.8 times
-the earlier figures; the loop at ss passed the specification's 30 minutes a corner, and `signoff run` passed the
-180 CPU-minutes of the budget (listed as ci_cpu_budget). How much of the rise is the new devices and how much
+the earlier figures; the loop at ss passed the specification's 30 minutes a corner, and `signoff run` printed
+about 233 minutes (206 for the benches, 27 for the four faults, all caught), past the 180 CPU-minutes of the
+budget (listed as ci_cpu_budget). That run ended SIGNOFF FAIL with exit 2: jitter missed as listed, and
+lock_mismatch's sample 4 stopped on its tuning (design notes, "CI with lockdet and clkgate"). How much of the rise is the new devices and how much
 the shared machine was not separated: the loop bench alone at tt and ff on commit aac44ce, beside five other
 runs, printed 1584 and 1463 s.
 
