@@ -1174,6 +1174,10 @@ CI with lockdet and clkgate
   bring-up runs beside the CI its loop bench printed 1946, 3086 and 1882 s at tt, ss and ff. The ss figure
   passes the 30 minutes a corner. lockdet's chains (96 transistors) are the part to cut; an RC delay of kit
   parts would take about a tenth of them. Not done in this release (ci_cpu_budget in the pending list).
+- The first loop run with the gate (commit 7527481, tt) stopped after its 1284 s transient: the bench asked
+  for wide's rising edges in the settled window, and the edge finder fails where there is none, which is the
+  wanted case. ``measure edges --none-allowed`` now prints a count of 0 there, and only the gate and phase-check
+  counts use it; a missing clock elsewhere still fails.
 - Trying to speed the model bench's pump-compliance sweep at ff (181 s, against 16 s at tt, with 381 fallbacks
   to gmin stepping) by a larger DC iteration limit (itl2 300) made it slower (430 s); not kept.
 
