@@ -124,6 +124,45 @@ proc op_lines {vectors {point 1}} {
     return $lines
 }
 
+# nodes of a transient's initial solution, printed in the deck's log, that lie beyond the rails by more than
+# margin: a false root of the kit's resistor expressions puts some at thousands of volts while vmid, vcm, vint
+# and vprop read right. Fails where the log holds no initial solution.
+proc op_off_rails {name {margin 0.3}} {
+    set path [file join $::dir $name.log]
+    if {[catch {open $path} handle]} {
+        puts stderr "bench: cannot read $path"
+        exit 1
+    }
+    set text [read $handle]
+    close $handle
+    set start [string first "Initial Transient Solution" $text]
+    if {$start < 0} {
+        puts stderr "bench: $path holds no initial transient solution"
+        exit 1
+    }
+    set off {}
+    set count 0
+    foreach line [split [string range $text $start end] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || [string first # [lindex $fields 0]] >= 0} {
+            continue
+        }
+        lassign $fields node value
+        if {![string is double -strict $value]} {
+            continue
+        }
+        incr count
+        if {$value < -$margin || $value > $::vdd + $margin} {
+            lappend off $node $value
+        }
+    }
+    if {$count == 0} {
+        puts stderr "bench: no node in the initial transient solution of $path"
+        exit 1
+    }
+    return $off
+}
+
 # the values that op_lines echoed into a deck's log
 proc op_values {name labels} {
     set path [file join $::dir $name.log]

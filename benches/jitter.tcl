@@ -535,7 +535,7 @@ proc jitter_bench {} {
     set command [list python3 -m clockgen.model jitter [file join $::dir params.json] --band $band --n $::divide \
         --table [file join $::dir phase_noise.txt]]
     if {$::corner eq "tt"} {
-        lappend command --plot [file join $::dir phase_noise_tt.png]
+        lappend command --plot [file join $::dir phase_noise_tt.png] --source "[netlist_origin], $::corner"
     }
     if {[catch {exec env PYTHONPATH=[file join $::root python] {*}$command 2>@ stderr} output]} {
         puts stderr "bench: the model's jitter failed: $output"

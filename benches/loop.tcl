@@ -84,6 +84,22 @@ proc loop_deck {view band settings} {
     append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\n[op_lines $levels]"
     append deck "wrdata $name.dat $vectors\nrusage\n.endc\n.end\n"
     set seconds [run_ngspice $name $deck]
+    # A false root of the resistor expressions (sample 1 of lock_mismatch at tt, its preset deck at band 11: nodes
+    # of the bias block at -14.6 kV, the ring's low-gain line at 215 V) leaves the transient to recover in the
+    # window that the deck measures. gmin steps of 3 found the true root there; the deck runs once more with them.
+    if {$view eq "transistor"} {
+        set off [op_off_rails $name]
+        if {$off ne ""} {
+            puts stderr "bench: $name started on a false root ([lrange $off 0 1] V and [expr {[llength $off] / 2 - 1}] more); run again with gmin steps of 3"
+            set deck [string map {gminfactor=2 gminfactor=3} $deck]
+            set seconds [expr {$seconds + [run_ngspice $name $deck]}]
+            set off [op_off_rails $name]
+        }
+        if {$off ne ""} {
+            puts stderr "bench: $name started on a false root: [lrange $off 0 1] V and [expr {[llength $off] / 2 - 1}] more nodes beyond the rails"
+            exit 1
+        }
+    }
     check_operating_point $name [op_values $name [dict keys $levels]] $design
     return $seconds
 }
@@ -108,9 +124,13 @@ proc reference_shift {file edge lag} {
 # 0.49 (tt) and 0.43 (ff) of the model's time, and windows from 0.42 and 0.47 of it held (drift 9.4 and -7.2 ps).
 # The 3 MHz loop, its lag clamped, keeps a slow tail toward a balance about 40 ps off: at ff a window from 0.5 of
 # the model's time drifted 32.8 ps, and from 0.75 of it 23.0 ps (24.3 ps at tt), so the window opens at the
-# model's whole time.
+# model's whole time. The transistor loop's balance still sits 30 to 40 ps from the linear loop's, and the phase
+# error closes that gap on the slow root, Ki/Kp: at tt (the CI run of 5d38df7 and the same bench alone) it moved
+# from 12 to 31 ps in the window's first 0.2 us and drifted 21.8 ps across it, flat from 0.3 us on. The window
+# therefore opens settle_slow slow time constants (Kp/Ki, 0.5 us at tt) after the model's time.
 set settle_error 5e-12
 set settle_scale 1.0
+set settle_slow 0.7
 set window_s 0.67e-6
 set past_peak 6
 
@@ -375,7 +395,8 @@ proc loop_bench {{view transistor}} {
     # part of the slow mode is left and the window starts later for it (ss on the drawn ring: wanted -5.2 ns,
     # the phase still drifting 26.6 ps over a window from 2.3 us).
     set linear [linear_settle $kp $ki $error $lag $::settle_error]
-    set settle_from [expr {$release + $::t_ref * ceil($::settle_scale * $linear / $::t_ref)}]
+    set slow [expr {$kp / $ki}]
+    set settle_from [expr {$release + $::t_ref * ceil(($::settle_scale * $linear + $::settle_slow * $slow) / $::t_ref)}]
     set step_near [expr {$settle_from + $::window_s}]
     set peak [overshoot_time $kp $ki]
     set step_cycles [expr {max(22, int(ceil($peak / $::t_ref)) + $::past_peak)}]

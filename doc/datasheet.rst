@@ -28,7 +28,7 @@ Block diagram
 The analog core is one macro (``clockgen``) of twelve blocks: bias, pfd, lockdet, cp_prop, cp_int, filter, gm,
 window, ring, two outbuf instances, div and clkgate. Both outbuf instances hang on the ring's last stage, one
 feeding the divider and one driving clk_out through clkgate, so the ring sees equal loads. lockdet reads the
-detector's pulses a window after each edge (the phase check of lock); clkgate holds clk_out low while its gate
+detector's pulse a window after the earlier edge (the phase check of lock); clkgate holds clk_out low while its gate
 pin is low, glitch-free, with gate taken into clk_out's own clock domain. The control logic, ``clockgen_ctrl``, is synthesisable
 SystemVerilog for sky130_fd_sc_hd.
 
@@ -115,8 +115,8 @@ Analog macro ``clockgen``:
      - clk_out runs while high; low holds clk_out low within two clk_out cycles, without a runt pulse
    * - wide
      - out
-     - the detector's up or dn pulse still high about 2.1 ns after its edge in the last cycle (phase error
-       beyond 1.0 ns at tt, 0.7 to 1.4 ns over the crossings); low while rst is high
+     - the detector's up or dn pulse still high about 2.1 ns after the earlier of the two edges in the last
+       cycle (phase error beyond 0.9 ns at tt, 0.7 to 1.2 ns over the crossings); low while rst is high
 
 Control logic ``clockgen_ctrl``:
 
@@ -388,7 +388,7 @@ synchronised wide stays low, for 131 cycles: 128 of both and the three phase sam
 run starts. When the difference reaches 2, locked falls, lost_lock is set if locked was asserted, and both
 counts restart from the present sample; a wide cycle restarts the run alike, the count going on. locked returns
 about 131 cycles after the phase error last left lockdet's clean zone. A dead loop cannot hold that zone for
-131 cycles unless it is within about 0.08 % of its target. A synchronised lo or hi sets drift only while
+131 cycles unless it is within about 0.07 % of its target. A synchronised lo or hi sets drift only while
 locked. With auto_recal set, any of these events while locked starts a new search through the gate-off and
 bias phases, so Cint meets vmid with the tail filter shorted (or reloads force_band when force is set), and
 auto_recal clears itself when that search returns the same band.
@@ -623,9 +623,9 @@ devices and 23 ports (same CI run).
 Plots
 -----
 
-All plots are at tt, from the same CI run, except the layout, which ``make plots/layout_ring.png`` renders from
-the ring's GDS. The tuning and lock plots' titles name the netlist they came from; the phase-noise plot's does
-not, and it too comes from the extracted ring.
+All plots are at tt, from the same CI run, except the phase noise, from the jitter bench alone on this release's
+tree (the same 19.13 ps), and the layout, which ``make plots/layout_ring.png`` renders from the ring's GDS. Each
+title names the netlist that the plot came from.
 
 .. figure:: ../plots/tuning_tt_cold.png
 
@@ -891,8 +891,10 @@ Each item below stands in the project's pending list, and no release is cut whil
    * - clkgate_noise
      - The jitter estimate ends at the feedback path. The timing noise that clkgate adds to clk_out, outside
        the loop, is not estimated.
-   * - plot_title_noise
-     - The phase-noise plot's title does not name the netlist it came from.
+   * - ci_cpu_budget
+     - The transistor loop bench takes 2232, 3107 and 2000 CPU-s at tt, ss and ff (the bench alone, 23
+       December), past the 30 minutes a corner and two thirds of the 180 CPU-minutes of the whole sign-off run.
+       The specification's two-run form missed the drift test at ff and is not in this release.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

@@ -1059,8 +1059,8 @@ cycles passes a frequency error under about 1.6 %, and the search leaves the fre
 band step of its target, so a loop with both pumps dead could read locked and the driver returned ok on its
 first locked poll (design review, finding 32).
 
-- ``lockdet`` delays ref_in and div_out by matched chains of five clkdlybuf4s50_1 and one clkdlybuf4s25_1
-  (2.09 ns at tt), which clock two dfrtp_1 sampling up and dn; wide is their or, reset while rst is high. wide is
+- ``lockdet`` first delayed ref_in and div_out by matched chains of five clkdlybuf4s50_1 and one clkdlybuf4s25_1
+  (2.09 ns at tt), which clocked two dfrtp_1 sampling up and dn; wide is their or, reset while rst is high. wide is
   high in a cycle where the detector's pulse outlasts the chain, whichever input leads. Only the square waves
   are delayed: a delay chain swallows a pulse of the detector's reset width, and a flip-flop left without its
   clock would hold its last reading for good.
@@ -1076,9 +1076,9 @@ first locked poll (design review, finding 32).
   run (the count goes on), clears locked and sets lost_lock if locked was set; with auto_recal it starts a
   search. The run is 131 cycles: 128 of clean count and phase, and the 3 samples still in flight when it starts
   (lockdet's flip-flop and the synchroniser). The loop model's lock time adds the 3 cycles.
-- A dead loop crosses the clean zone (2.0 ns wide at tt, 2.8 ns at its widest) in under 131 cycles unless it is
-  within about 0.08 % of its target (0.11 % at the widest); 0.2 % off walks 40 ps a cycle, about 50 cycles at
-  tt. The logic bench's dead-pump cases at ±0.2 % and ±1 % never read locked; with the phase check left out of
+- A dead loop crosses the clean zone (1.8 ns wide at tt, 2.4 ns at its widest, with the shared chain below) in
+  under 131 cycles unless it is within about 0.07 % of its target (0.09 % at the widest); 0.2 % off walks 40 ps
+  a cycle, about 45 cycles at tt. The logic bench's dead-pump cases at ±0.2 % and ±1 % never read locked; with the phase check left out of
   the lock run (the planted fault logic_phase_check), all four read locked and clk_out ran.
 - The logic bench's on-frequency dead loop used to read locked; with the phase check it reads locked only when
   its release phase lies in the zone (6.5 ns out, it did not), and brought into phase it locks after 134
@@ -1172,14 +1172,47 @@ CI with lockdet and clkgate
   operating point, met before at sample 5, is a weakness of that deck's start, not mended.
 - The loop decks grew by 242 transistors (lockdet 160, clkgate 82) beside about 700, and with three long
   bring-up runs beside the CI its loop bench printed 1946, 3086 and 1882 s at tt, ss and ff. The ss figure
-  passes the 30 minutes a corner. lockdet's chains (96 transistors) are the part to cut; an RC delay of kit
-  parts would take about a tenth of them. Not done in this release (ci_cpu_budget in the pending list).
+  passes the 30 minutes a corner. lockdet's chains (96 transistors) were the part to cut (below).
+- Alone on the machine the loop bench at tt still took 2382 CPU-s (commit 5d38df7). Four 300 ns copies of the
+  loop deck run side by side gave 215 CPU-s as built, 172 without lockdet, 212 without clkgate and 145 without
+  either: lockdet cost about a fifth of the deck.
+- Two delays with fewer devices were tried in lockdet's crossing deck at all seven corners and crossings. A slow
+  inverter (an nfet of L 1.9 µm into 39 fF of MIM, then inv_1; four transistors a path) spread from 1.10 ns
+  (ff, -40 °C) to 3.78 ns (ss, 125 °C) against 1.60 to 2.74 ns for the cells, and missed the 0.5 to 1.9 ns zone
+  at both ends (0.15 and 2.30 ns). An RC of high_po and MIM was judged from the kit's corner cards: R moves
+  ±14 % and C about ±15 % with the low and high passives, more than the 1.5 : 1 that the zone allows between
+  fast_high_passives and slow_low_passives; it was not drawn.
+- Kept: one chain for both inputs. The or of ref and div_out rises at the earlier edge; the chain delays it, and
+  one dfrtp_1 samples the or of up and dn there. The pulse starts at the earlier edge too, so wide is set when it
+  outlasts the chain, whichever input leads, as before. 88 transistors where there were 160, the cells' tracking
+  kept. By the crossing deck (schematic): clean zone 0.9 ns at tt, 1.1 at ss, 0.7 at ff, 0.8 to 1.2 ns over
+  the crossings, equal on both sides, wide clearing 120 to 232 ps after rst. The logic bench's zone is 0.9 ns
+  with it.
 - The first loop run with the gate (commit 7527481, tt) stopped after its 1284 s transient: the bench asked
   for wide's rising edges in the settled window, and the edge finder fails where there is none, which is the
   wanted case. ``measure edges --none-allowed`` now prints a count of 0 there, and only the gate and phase-check
   counts use it; a missing clock elsewhere still fails.
 - Trying to speed the model bench's pump-compliance sweep at ff (181 s, against 16 s at tt, with 381 fallbacks
   to gmin stepping) by a larger DC iteration limit (itl2 300) made it slower (430 s); not kept.
+
+- The clean-clone CI of 5d38df7 failed the lock at tt: the loop bench read a phase drift of 21.8 ps over its
+  window (20 ps allowed), and so printed no spur, static phase error or power there. The bench alone repeated it
+  to the digit. Cycle by cycle, the phase error sat near 5 ps from 0.5 to 1.0 µs after release, climbed to
+  12 ps by the window's start at 1.5 µs, jumped to 31 ps within its first 0.2 µs and stayed flat from 1.8 µs on;
+  the integral path's balance lies 30 to 40 ps from the linear loop's, and the gap closes on the slow root,
+  Kp/Ki = 0.51 µs at tt. The window now opens 0.7 of that time later than the linear loop's settling time. With
+  it (and lockdet's shared chain) the bench alone gave a drift of 5.2 ps at tt (window from 1.82 µs), 6.2 ps at
+  ss (3.86 µs) and 1.1 ps at ff (1.38 µs), in 2232, 3107 and 2000 CPU-s.
+- In the next lock_mismatch run (the same changes, tt) sample 1 stopped: both tuning trials read about 520 MHz
+  where 800 MHz was due. The preset deck's operating point at band 11 lay on a false root of the kit's resistor
+  expressions, the bias block's divider at -14.6 kV and the ring's low-gain line at 215 V, while vmid, vcm, vint
+  and vprop, which the deck checks, read right. Its transient recovered within a few nanoseconds to a ring too
+  fast by a third, so the bench moved to band 26, whose preset deck met the same false root and read 796 MHz;
+  the trials then started sound and found band 26 at 520 MHz. Direct Newton, or gmin steps of 3 or 10, found
+  the true root. Every transistor loop deck now reads its initial solution from the log and runs once more with
+  gmin steps of 3 if any node lies beyond the rails by 0.3 V, and stops if one still does. The slow states met
+  before, at sample 5 and at sample 4 in the CI run of fc14247, bore the same sign (trials about a third slow),
+  but their logs were not kept, so whether they began on the same false root was not checked.
 
 Loop bench, two-run form (not in this release)
 ----------------------------------------------

@@ -41,7 +41,7 @@ proc lockdet_deck {vdd} {
             [expr {$aligned - 1}]]
     }
     lappend measures "let pulse_up = (up_fall - up_rise) * 1e12" "let pulse_dn = (dn_fall - dn_rise) * 1e12"
-    lappend measures [format "meas tran chain when v(xlockdet.refw)=%g rise=1 td=%.5gn" $half [expr {$aligned - 1}]] \
+    lappend measures [format "meas tran chain when v(xlockdet.earlyw)=%g rise=1 td=%.5gn" $half [expr {$aligned - 1}]] \
         [format "let chain = (chain - %.5gn) * 1e9 - 0.1" $aligned]
     # rst rises 16 ns after the first of the three last edges, once wide has been read set
     set last [expr {10.0 + $period * ($count + 1)}]

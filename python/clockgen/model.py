@@ -827,7 +827,8 @@ def _jitter(params, args):
                 file.write(f"{offset:.6e} " + " ".join(f"{level[k]:.3f}" for level in curves.values()) + "\n")
     if args.plot:
         from . import plots
-        plots.phase_noise(f, curves, args.plot, f"phase noise by block, N = {args.n}, band {args.band}")
+        source = f"{args.source}, " if args.source else ""
+        plots.phase_noise(f, curves, args.plot, f"phase noise by block, {source}N = {args.n}, band {args.band}")
 
 
 def main(argv=None):
@@ -854,6 +855,7 @@ def main(argv=None):
     noise.add_argument("--n", type=int, default=16)
     noise.add_argument("--plot", help="PNG of L(f) by block")
     noise.add_argument("--table", help="text table of L(f) by block, dBc/Hz")
+    noise.add_argument("--source", default="", help="the netlist and corner the parameters came from, for the plot's title")
     noise.set_defaults(run=_jitter)
     for command in commands.choices.values():
         command.add_argument("params")

@@ -100,7 +100,10 @@ with a phase error placed from the measured preset frequency error, and judges l
 preset frequency the bench measured before release. Every deck first checks its operating point: vmid, vcm, vint
 and vprop within 30 mV of their design values, or the bench fails naming the node. The lock window opens at the
 time that the linear loop, with the Kp and Ki characterised in the same run and started from its preset
-error and release lag, takes to come within 5 ps of balance. The static phase error is the integral path's balance
+error and release lag, takes to come within 5 ps of balance, plus 0.7 of the slow root's time constant Kp/Ki
+(0.51 µs at tt), over which the transistor loop closes the 30 to 40 ps between its balance and the linear
+loop's. Every transistor deck reads its initial solution from its log; if a node lies beyond the rails (a false
+root of the kit's resistor expressions) it runs once more with gmin steps of 3, and stops if one still does. The static phase error is the integral path's balance
 point over that window, with the charge's slope against phase error fitted cycle by cycle on the run, printed with
 its evidence (phase drift, charge slope, charge-balance correction, drift of the balance point), beside the
 reference's own period spread at the detector's pin (the simulator's timing noise). Where the placed phase error
@@ -135,10 +138,10 @@ via joining stage 1's p half to its ring track left out) fails lvs. All four wer
 
 Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
-(`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning, lock and phase-noise
-plots were copied from the CI run's folders of dc0f02f, as `make plots` copies them from its own runs. The tuning
-and lock plots' titles name the netlist they came from; the phase-noise plot's title does not, and it too comes
-from the extracted ring. `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with
+(`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning and lock plots were
+copied from the CI run's folders of dc0f02f, as `make plots` copies them from its own runs; the phase-noise plot
+from `signoff sim` of the jitter bench at tt on the tree of this release (19.13 ps, as in that CI run). Each
+plot's title names the netlist it came from (extracted ring, other blocks schematic). `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with
 the fit of 22 December, on the loop before it was widened.
 
 ### Ring layout
@@ -301,7 +304,7 @@ file marks it out of reach, which the project's copy does not, so the release ru
 | div_out | out | divided clock, to the logic |
 | lo, hi | out | vint below vth_lo, above vth_hi |
 | gate | in | clk_out runs while high; low holds clk_out low (clkgate), glitch-free |
-| wide | out | the detector's pulse outlasted lockdet's window in the last cycle (phase error beyond 1.0 ns at tt) |
+| wide | out | the detector's pulse outlasted lockdet's window in the last cycle (phase error beyond 0.9 ns at tt) |
 
 `clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), gate (its `clk_gate`), the band and the codes,
 and reads div_out, lo, hi and wide. The analog benches
