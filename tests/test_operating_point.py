@@ -7,7 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # The driver sourced by itself defines its procedures only. ngspice is stood in for by a procedure that keeps the
-# deck and writes a log holding the planted operating point, as op_lines makes ngspice echo it.
+# deck and writes a log holding the planted operating point, as op_lines makes ngspice echo it, and the initial
+# transient solution as ngspice prints it in batch mode: table2 for a deck with gmin steps of 2, table3 for one
+# with steps of 3, none at all when the table is "none". Each run's deck name is appended to runs.txt.
 HARNESS = r"""
 source [file join {root} benches bench.tcl]
 source [file join $::root benches loop.tcl]
@@ -22,8 +24,20 @@ proc run_ngspice {{name deck}} {{
     set handle [open [file join $::dir $name.sp] w]
     puts $handle $deck
     close $handle
+    set handle [open [file join $::dir runs.txt] a]
+    puts $handle $name
+    close $handle
+    set table [expr {{[string first gminfactor=3 $deck] >= 0 ? $::table3 : $::table2}}]
     set handle [open [file join $::dir $name.log] w]
     puts $handle "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+    if {{$table ne "none"}} {{
+        puts $handle "Initial Transient Solution\n--------------------------\n\nNode                                   Voltage"
+        puts $handle "----                                   -------"
+        foreach {{node value}} $table {{
+            puts $handle [format "%-38s %s" $node $value]
+        }}
+        puts $handle "\nSource  Current\n------  -------\n\nvdd#branch  -0.005"
+    }}
     dict for {{label value}} $::planted {{
         puts $handle "value op_$label = $value"
     }}
@@ -31,6 +45,8 @@ proc run_ngspice {{name deck}} {{
     return 1.0
 }}
 set ::planted {{{planted}}}
+set ::table2 {{{table2}}}
+set ::table3 {{{table3}}}
 {call}
 puts "passed the operating-point check"
 """
@@ -38,13 +54,17 @@ puts "passed the operating-point check"
 START = "loop_deck transistor 11 {name start stop 100e-9 release 100e-9}"
 IN_LOCK = "loop_deck transistor 11 {name lock stop 400e-9 release 40e-9 vint 0.93 vprop 0.9}"
 TRUE = "vmid 0.8985 vcm 0.8984 vint 0.8985 vprop 0.8984"
+# an initial solution within the rails, and one on the false root that lock_mismatch's sample 1 met at tt
+SOUND = "vdd 1.8 rst 1.8 xdut.vmid 0.8985 xdut.xbias.x 0.4541 xdut.xring.losm 0.3131"
+FALSE = "vdd 1.8 rst 1.8 xdut.vmid 0.8985 xdut.xbias.x -14546.7 xdut.xring.losm 215.082"
 
 
-def run(tmp_path, planted, call=START):
+def run(tmp_path, planted, call=START, table2=SOUND, table3=SOUND):
     if shutil.which("tclsh") is None:
         pytest.fail("tclsh is not installed")
     script = tmp_path / "harness.tcl"
-    script.write_text(HARNESS.format(root=ROOT, dir=tmp_path, planted=planted, call=call))
+    script.write_text(HARNESS.format(root=ROOT, dir=tmp_path, planted=planted, call=call, table2=table2,
+                                     table3=table3))
     return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
 
 
@@ -100,3 +120,31 @@ def test_oscillator_deck_checks_before_it_measures(tmp_path):
     assert done.returncode == 1
     assert "bands started from a false operating point: vmid at -1.07 V" in done.stderr
     assert "measurement" not in done.stderr
+
+
+def test_a_false_root_runs_again_with_gmin_steps_of_3(tmp_path):
+    done = run(tmp_path, TRUE, table2=FALSE)
+    assert done.returncode == 0, done.stderr
+    assert "start started on a false root (xdut.xbias.x -14546.7 V and 1 more); run again with gmin steps of 3" \
+        in done.stderr
+    assert (tmp_path / "runs.txt").read_text().split() == ["start", "start"]
+    assert "gminfactor=3" in (tmp_path / "start.sp").read_text()
+
+
+def test_a_sound_start_runs_once_with_gmin_steps_of_2(tmp_path):
+    done = run(tmp_path, TRUE, table3=FALSE)
+    assert done.returncode == 0, done.stderr
+    assert "false root" not in done.stderr
+    assert (tmp_path / "runs.txt").read_text().split() == ["start"]
+    assert "gminfactor=2" in (tmp_path / "start.sp").read_text()
+
+
+def test_a_false_root_on_both_runs_fails(tmp_path):
+    done = run(tmp_path, TRUE, table2=FALSE, table3=FALSE)
+    assert done.returncode == 1 and "passed" not in done.stdout
+    assert "start started on a false root: xdut.xbias.x -14546.7 V and 1 more nodes beyond the rails" in done.stderr
+
+
+def test_a_log_without_an_initial_solution_fails(tmp_path):
+    done = run(tmp_path, TRUE, table2="none")
+    assert done.returncode == 1 and "holds no initial transient solution" in done.stderr
