@@ -396,7 +396,7 @@ auto_recal clears itself when that search returns the same band.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit dc0f02f on 23 December (``signoff run`` on
+Every figure below comes from the clean-clone CI run of commit 8a411ed on 23 December (``signoff run`` on
 both configurations in ``signoff/``), whose figures the project overview records under "Results". Rows with two figures give −40 / 125 °C at that
 corner. The source column names the view behind each figure.
 
@@ -433,189 +433,189 @@ corner. The source column names the view behind each figure.
      - 185.4 / 179.7
      - 338.6 / 325.1
      - extracted, ring bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - range_high
      - ≥ 800 MHz
      - 1301 / 1144
      - 1112 / 977
      - 1545 / 1371
      - extracted, ring bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - band_overlap
      - ≥ 0 MHz
      - 13.5 / 14.8
      - 8.2 / 9.7
      - 19.9 / 21.6
      - extracted, ring bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - ring_alone_high
      - ≥ 800 MHz
      - 1242 / 1093
      - 1061 / 934
      - 1475 / 1309
      - extracted ring alone, ring configuration
-     - CI dc0f02f
+     - CI 8a411ed
    * - drift_margin
      - ≥ 0 mV
      - 141.5
      - 121.6
      - 144.4
      - model, drift bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - drift_lock
      - held
      - held
      - held
      - held
      - model, drift bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - bandwidth_low
      - ≥ 0.6 MHz
      - 1.496
      - 1.631
      - 1.495
      - model, model bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - bandwidth_high
      - ≤ 4 MHz
      - 3.116
      - 3.113
      - 2.923
      - model, model bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - phase_margin
      - ≥ 50°
      - 69.5
      - 69.4
      - 64.9
      - model, model bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - lock_time
      - ≤ 30 µs
-     - 21.16
-     - 21.64
-     - 21.42
+     - 21.22
+     - 21.70
+     - 21.48
      - model, model bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - jitter
      - ≤ 15 ps
      - 19.1, missed
      - 21.2, missed
      - 18.5, missed
      - estimate, jitter bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - jitter_stretch
      - ≤ 12 ps, stretch
      - 19.1
      - 21.2
      - 18.5
      - estimate, jitter bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - lock_tt
      - locked
      - locked, no slip
      - tt only
      - tt only
      - extracted, loop bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - lock
      - locked
      - locked, no slip
      - locked, no slip
      - locked, no slip
      - extracted, loop bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - ref_spur
      - ≤ −32 dBc
-     - −62.0
-     - −67.2
-     - −50.3
+     - −52.6
+     - −67.4
+     - −55.0
      - extracted, loop bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - static_phase_error
      - ≤ 150 ps
-     - 37.1
-     - 31.1
-     - 34.0
+     - 49.2
+     - 31.8
+     - 27.4
      - extracted, loop bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - static_phase_error_mismatch
      - ≤ 150 ps
-     - 109.1, worst of 5 samples (43.8, 47.2, 86.8, 43.1, 109.1)
+     - 111.1, worst of 5 samples (44.3, 50.4, 82.5, 44.7, 111.1)
      - tt only
      - tt only
      - extracted, lock_mismatch bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - power
      - ≤ 16 mW at tt
-     - 9.36
-     - 7.13, not bound
-     - 12.29, not bound
+     - 9.47
+     - 7.22, not bound
+     - 12.41, not bound
      - extracted, loop bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - model_agreement
      - ≤ 20 %
-     - 9.86
-     - 10.30
-     - 11.83
+     - 10.07
+     - 10.10
+     - 13.29
      - model against extracted, loop bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - logic_failures
      - 0
-     - 0 of 14 cases
+     - 0 of 18 cases
      - tt only
      - tt only
      - RTL, logic bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - logic_cases
      - ≥ 5
-     - 14
+     - 18
      - tt only
      - tt only
      - RTL, logic bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - logic_reset_unknowns
      - 0
      - 0
      - tt only
      - tt only
      - RTL in Icarus, logic bench
-     - CI dc0f02f
+     - CI 8a411ed
    * - flow_setup_slack
      - ≥ 0 ns
-     - 1.300 (worst of slow and fast)
+     - 1.484 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI dc0f02f
+     - CI 8a411ed
    * - flow_hold_slack
      - ≥ 0 ns
-     - 0.092 (worst of slow and fast)
+     - 0.091 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI dc0f02f
+     - CI 8a411ed
    * - flow_violations
      - 0
      - 0
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI dc0f02f
+     - CI 8a411ed
    * - flow_derate
      - ≥ 5 %
      - 5
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI dc0f02f
+     - CI 8a411ed
 
 The lock, spur, static phase error and power rows come from the whole transistor loop at N = 16 (800 MHz),
 started from the searched band with preset released at a placed phase error and judged cycle by cycle at the
 detector over at least 32 reference cycles once settled. The mismatch row starts the loop in lock for each of
 five fixed seeds at tt. The loop crosses over at about 3 MHz at N = 16 (the model bench's greatest bandwidth,
-at N = 16, is 3.12 MHz at tt). The thinnest margins are the band overlap at ss (8.2 MHz) and the lock test's
-phase drift at ff (19.5 ps against 20 ps).
+at N = 16, is 3.12 MHz at tt). The thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold
+slack (0.091 ns); the lock test's phase drift reads 5.2, 6.2 and 1.1 ps at tt, ss and ff against 20 ps.
 
 The ring's drawn layout passes DRC in Magic's full rules and the kit's KLayout deck, and LVS matches 184
 devices and 23 ports (same CI run).
@@ -623,8 +623,9 @@ devices and 23 ports (same CI run).
 Plots
 -----
 
-All plots are at tt, from the same CI run, except the phase noise, from the jitter bench alone on this release's
-tree (the same 19.13 ps), and the layout, which ``make plots/layout_ring.png`` renders from the ring's GDS. Each
+All plots are at tt: the lock transient from the same CI run, the tuning curves from the CI run of dc0f02f (the
+ring is unchanged since), the phase noise from the jitter bench alone on the tree of 0189408 (the same 19.13 ps),
+and the layout, which ``make plots/layout_ring.png`` renders from the ring's GDS. Each
 title names the netlist that the plot came from.
 
 .. figure:: ../plots/tuning_tt_cold.png
@@ -654,7 +655,7 @@ Jitter budget
 
 The jitter row is an estimate from the ring's simulated impulse sensitivity functions and the blocks' device
 noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz, never the jitter of a noiseless transient
-(CI run of dc0f02f, jitter bench, tt, N = 16, band 10). The contributions add as a root sum of squares. The
+(CI runs of dc0f02f and 8a411ed, the same to the printed digit, jitter bench, tt, N = 16, band 10). The contributions add as a root sum of squares. The
 ring's devices are booked by line: a stage's own devices as independent noise at its nodes through the ISF,
 and every device on a shared line through that line's measured sensitivity.
 
@@ -870,7 +871,7 @@ Each item below stands in the project's pending list, and no release is cut whil
    * - Item
      - Status
    * - jitter
-     - Missed at every corner: 19.1 ps at tt, 21.2 ps at ss and 18.5 ps at ff against 15 ps (CI run of dc0f02f). The ring's own shared lines
+     - Missed at every corner: 19.1 ps at tt, 21.2 ps at ss and 18.5 ps at ff against 15 ps (CI runs of dc0f02f and 8a411ed). The ring's own shared lines
        set it, the ictl diode into the stage tails and the replica's tails into the loads, with gm. Three
        attempts of this release are recorded in the design notes ("Jitter: this release's three attempts"):
        the 3 MHz loop (kept), six layouts of the ring's lines and gm's gate filters (neither kept).
@@ -892,9 +893,9 @@ Each item below stands in the project's pending list, and no release is cut whil
      - The jitter estimate ends at the feedback path. The timing noise that clkgate adds to clk_out, outside
        the loop, is not estimated.
    * - ci_cpu_budget
-     - The transistor loop bench takes 2232, 3107 and 2000 CPU-s at tt, ss and ff (the bench alone, 23
-       December), past the 30 minutes a corner and two thirds of the 180 CPU-minutes of the whole sign-off run.
-       The specification's two-run form missed the drift test at ff and is not in this release.
+     - The whole sign-off run printed 292 CPU-minutes against 180 (CI run of 8a411ed), 141 of them the
+       transistor loop bench (2592, 3407 and 2476 CPU-s at tt, ss and ff), past the 30 minutes a corner. The
+       specification's two-run form missed the drift test at ff and is not in this release.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

@@ -1213,6 +1213,10 @@ CI with lockdet and clkgate
   gmin steps of 3 if any node lies beyond the rails by 0.3 V, and stops if one still does. The slow states met
   before, at sample 5 and at sample 4 in the CI run of fc14247, bore the same sign (trials about a third slow),
   but their logs were not kept, so whether they began on the same false root was not checked.
+- The first clean-clone CI with that check (commit 0189408) stopped in pytest: the operating-point tests stand
+  in for ngspice with a log that held no initial solution, and the new check fails on such a log, as it should.
+  The stand-in now prints one; four cases cover a false root run again, a sound start run once, a false root
+  on both runs, and a log with no solution.
 
 Loop bench, two-run form (not in this release)
 ----------------------------------------------

@@ -26,9 +26,8 @@ every item left open, with its reason.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit fc14247 on 23 December (`signoff run`, four
-benches at once on eight cores), except static_phase_error_mismatch, whose sample 4 failed in that run (see
-"CPU time of the benches" and `signoff/pending`). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+Every figure below comes from the clean-clone `.ci/run` of commit 8a411ed on 23 December (`signoff run`, four
+benches at once on eight cores, nothing else running). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
 every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
 model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
@@ -47,11 +46,11 @@ model with parameters that the same bench characterised at that corner on those 
 | jitter | ≤ 15 ps | 19.1, missed | 21.2, missed | 18.5, missed | estimate, `jitter` |
 | jitter_stretch | ≤ 12 ps | 19.1 | 21.2 | 18.5 | stretch, gates nothing |
 | lock | locked | locked, no slip | locked, no slip | locked, no slip | extracted ring, `loop` |
-| ref_spur | ≤ −32 dBc | −56.8 | −65.9 | −53.9 | extracted ring, `loop` |
-| static_phase_error | ≤ 150 ps | 44.0 | 30.9 | 30.8 | extracted ring, `loop` |
-| power | ≤ 16 mW | 9.48 | (7.24) | (12.43) | extracted ring, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 10.20 | 11.21 | 12.56 | model against the transistor loop, `loop` |
-| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 113.4 ps (seeds 1 to 5: 40.9, 50.3, 82.3, 41.0, 113.4), `signoff sim` after lockdet and clkgate were placed last in the loop; in the CI run sample 4 failed | | | extracted ring, `lock_mismatch` |
+| ref_spur | ≤ −32 dBc | −52.6 | −67.4 | −55.0 | extracted ring, `loop` |
+| static_phase_error | ≤ 150 ps | 49.2 | 31.8 | 27.4 | extracted ring, `loop` |
+| power | ≤ 16 mW | 9.47 | (7.22) | (12.41) | extracted ring, `loop`, bound at tt |
+| model_agreement | ≤ 20 % | 10.07 | 10.10 | 13.29 | model against the transistor loop, `loop` |
+| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 111.1 ps (seeds 1 to 5: 44.3, 50.4, 82.5, 44.7, 111.1; sample 1's preset decks met a false root and ran again) | | | extracted ring, `lock_mismatch` |
 | logic_failures | 0 | 0 of 18 cases | | | RTL, `logic` |
 | logic_cases | ≥ 5 | 18 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
@@ -62,11 +61,12 @@ model with parameters that the same bench characterised at that corner on those 
 
 The model rows cover N = 8 to 16 at every corner. The loop crosses over at about 3 MHz at N = 16: the model
 bench's greatest bandwidth, always at N = 16, is 3.12 MHz at tt, 3.11 at ss and 2.92 at ff, and the least, at
-N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MHz) and the lock test's phase
-drift at tt (17.2 ps against 20 ps; 9.8 at ss and 1.3 at ff). In the same loop runs clk_out gave no edge while
-its gate was closed (the gate opens halfway from release to the settled window; at tt one edge in the deck's
-first 20 ns, where it starts with en high and clkgate's second flip-flop at either state), 520 to 522 edges in
-the settled window, and lockdet's wide rose once while the loop acquired and never in the settled window.
+N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold slack
+(0.091 ns); the lock test's phase drift is 5.2, 6.2 and 1.1 ps at tt, ss and ff against 20 ps, its windows
+opening at 1.82, 3.86 and 1.38 µs after release. In the same loop runs clk_out gave no edge while its gate was
+closed (the gate opens halfway from release to the settled window; at tt one edge in the deck's first 20 ns,
+where it starts with en high and clkgate's second flip-flop at either state), 520 to 522 edges in the settled
+window, and lockdet's wide rose once while the loop acquired and never in the settled window.
 
 The jitter row is missed at every corner. It is an estimate from simulated impulse sensitivity functions and
 device noise, never the jitter of a noiseless transient. By line at tt (same run, N = 16, band 10): the ring's
@@ -113,22 +113,25 @@ at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 
 CPU-s a simulated ns, and a corner would then pass the 30 CPU-minutes that one run may take, so the bench steps
 35 ps (listed in `signoff/pending`, loop_step_25ps).
 
-Evidence of the settled window (same run, extracted ring, other blocks schematic): at tt from 1.46 µs, worst cycle 26.6 ps, phase drift 0.2 ps, charge
-slope 1.046, charge-balance correction −17.5 ps, balance drift −1.6 ps (preset error 0.47 %, lag −1500 ps, 1200
-CPU-s); at ss from 3.40 µs, worst cycle 10.5 ps, phase drift 8.3 ps, charge slope 1.019, correction −24.8 ps,
-balance drift 0.7 ps (preset error 1.66 %, 1696 CPU-s); at ff from 1.16 µs, worst cycle 25.0 ps, phase drift
-19.5 ps, charge slope 1.055, correction −21.5 ps, balance drift −4.8 ps (preset error 0.72 %, 1205 CPU-s). The
-reference's period spread at the detector's pin reads 2.8 ps rms at tt, under 0.001 ps at ss and 1.8 ps at ff,
-the simulator's own timing noise at 35 ps steps. The step comparison runs 23 to 26 cycles, six past the
-overshoot's peak. Against the 1.4 MHz loop the static phase error rose from 8 to 26 ps to 31 to 37 ps, and the
-step agreement from 2 to 4 % to 10 to 12 %, which was not analysed; one suspect, not checked, is that the loop
+Evidence of the settled window (same run, extracted ring, other blocks schematic): at tt from 1.82 µs, worst cycle
+35.5 ps, phase drift 5.2 ps, charge slope 1.041, charge-balance correction −15.7 ps, balance drift 0.3 ps (preset
+error 0.47 %, lag −1500 ps, 2592 CPU-s); at ss from 3.86 µs, worst cycle 14.7 ps, phase drift 6.2 ps, charge
+slope 1.022, correction −19.9 ps, balance drift 0.2 ps (preset error 1.66 %, 3407 CPU-s); at ff from 1.38 µs,
+worst cycle 10.4 ps, phase drift 1.1 ps, charge slope 1.031, correction −17.7 ps, balance drift −3.9 ps (preset
+error 0.70 %, 2476 CPU-s). The reference's period spread at the detector's pin reads under 0.0001 ps rms at
+every corner. The step comparison runs 23 to 26 cycles, six past the
+overshoot's peak. Against the 1.4 MHz loop the static phase error rose from 8 to 26 ps to 27 to 49 ps, and the
+step agreement from 2 to 4 % to 10 to 13 %, which was not analysed; one suspect, not checked, is that the loop
 bench gives the model no pump compliance while a 1 ns step drives the 224 µA pump into 0.31 pF.
 
-The logic bench (Icarus, 1.2 s) runs 14 self-checking cases around a behavioural model of the analog with the
-loop model's typical parameters: lock at N = 8, 12 and 16 (19.0 µs from start to locked), a calibration that
-cannot succeed, an illegal N, a slip of three reference pulses and its recovery, drift under a temperature
-ramp, a forced band, auto_recal stopping on the same band, a neighbour band that live pumps would pull into
-lock, a loop 2% off that never reads locked, and both band ends at 4% and 7% residual. Verilator lint is clean.
+The logic bench (Icarus) runs 18 self-checking cases around a behavioural model of the analog with the loop
+model's typical parameters and the drawn ring's band table: lock at N = 8, 12 and 16 (20.67, 19.93 and 19.23 µs
+from start to locked), a calibration that cannot succeed, an illegal N, a slip of three reference pulses and its
+recovery, drift under a temperature ramp, a forced band, auto_recal stopping on the same band, a neighbour band
+that live pumps would pull into lock, a loop 2% off that never reads locked, both band ends at 4% and 7%
+residual, the neighbour check keeping the closer band, both pumps dead at 0.2% and 1% off (never locked),
+clk_out low through an auto_recal search and before en falls, a DIV write while locked, and a monitor of clk_out's
+gate over every case. Its phase check reads wide past 0.9 ns, lockdet's clean zone at tt. Verilator lint is clean.
 
 Planted faults, each a patch that signoff applies to a copy: `logic_restart` (the lock counts do not restart
 after lost_lock) fails logic_failures; `pump_reference_fingers` (cp_prop's reference diode drawn with fifteen
@@ -138,9 +141,10 @@ via joining stage 1's p half to its ring track left out) fails lvs. All four wer
 
 Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
-(`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning and lock plots were
-copied from the CI run's folders of dc0f02f, as `make plots` copies them from its own runs; the phase-noise plot
-from `signoff sim` of the jitter bench at tt on the tree of this release (19.13 ps, as in that CI run). Each
+(`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning plots were copied
+from the CI run's folders of dc0f02f and the lock plot from those of 8a411ed, as `make plots` copies them from its
+own runs; the phase-noise plot from `signoff sim` of the jitter bench at tt on the tree of 0189408 (19.13 ps, as
+in both CI runs). Each
 plot's title names the netlist it came from (extracted ring, other blocks schematic). `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with
 the fit of 22 December, on the loop before it was widened.
 
@@ -255,28 +259,27 @@ recorded here.
 
 ### CPU time of the benches
 
-Seconds printed by each bench in the clean-clone CI run of fc14247 (23 December; ngspice's analysis time, which
-follows wall time when the machine is shared). Three bring-up runs of 1.5 to 4 CPU-hours ran beside it on the
-same eight cores, seven ngspice processes at once, so these read high against the run of dc0f02f before them
-(loop 1200 / 1696 / 1205 s then).
+Seconds printed by each bench in the clean-clone CI run of 8a411ed (23 December; ngspice's analysis time, four
+benches at once on eight cores, nothing else running).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring (−40 / 125 °C) | 192 / 181 | 200 / 175 | 211 / 181 |
-| model | 195 | 246 | 542 |
-| drift | 195 | 189 | 235 |
-| jitter | 241 | 242 | 257 |
-| loop | 1946 | 3086 | 1882 |
-| lock_mismatch (5 samples at tt) | 443, 399, 345, failed, 390 | | |
-| flow (no corner, one core) | 369 | | |
+| ring (−40 / 125 °C) | 247 / 221 | 228 / 212 | 241 / 218 |
+| model | 262 | 324 | 687 |
+| drift | 227 | 224 | 300 |
+| jitter | 334 | 299 | 340 |
+| loop | 2592 | 3407 | 2476 |
+| lock_mismatch (5 samples at tt) | 606, 497, 371, 505, 448 | | |
+| flow (no corner, one core) | 505 | | |
 
-The loop decks carry lockdet and clkgate now, 242 transistors beside about 700, and printed 1.4 to 1.8 times
-the earlier figures; the loop at ss passed the specification's 30 minutes a corner, and `signoff run` printed
-about 233 minutes (206 for the benches, 27 for the four faults, all caught), past the 180 CPU-minutes of the
-budget (listed as ci_cpu_budget). That run ended SIGNOFF FAIL with exit 2: jitter missed as listed, and
-lock_mismatch's sample 4 stopped on its tuning (design notes, "CI with lockdet and clkgate"). How much of the rise is the new devices and how much
-the shared machine was not separated: the loop bench alone at tt and ff on commit aac44ce, beside five other
-runs, printed 1584 and 1463 s.
+The benches printed about 263 minutes in all, and the four faults (all caught) 29 more: 292 against the 180
+CPU-minutes of the budget (listed as ci_cpu_budget). The whole `.ci/run` took 97 minutes of wall time here, and
+ended SIGNOFF OPEN (exit 0), jitter the one row missed, as listed; the ring's configuration SIGNOFF PASS. The loop bench alone is 141 of them and passes the specification's 30 minutes a corner at every
+corner. Four runs side by side read higher than one alone: the loop bench on the same tree, four runs on eight
+cores, printed 2232, 3107 and 2000 s, and ring, model, drift and flow read 15 to 35 % above the CI run of
+fc14247 on unchanged decks. In a 300 ns copy of the loop deck the old lockdet cost 43 of 215 CPU-s; its shared
+chain takes it from 160 to 88 transistors (the copy was not run again with it). The window's later start added
+0.3 to 0.5 µs of loop time a corner.
 
 ### Release check
 
