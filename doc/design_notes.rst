@@ -1185,7 +1185,7 @@ CI with lockdet and clkgate
 - Kept: one chain for both inputs. The or of ref and div_out rises at the earlier edge; the chain delays it, and
   one dfrtp_1 samples the or of up and dn there. The pulse starts at the earlier edge too, so wide is set when it
   outlasts the chain, whichever input leads, as before. 88 transistors where there were 160, the cells' tracking
-  kept. By the crossing deck (schematic): clean zone 0.9 ns at tt, 1.1 at ss, 0.7 at ff, 0.8 to 1.2 ns over
+  kept. By the crossing deck (schematic, the schematic pfd driving it, tree of 0189408): clean zone 0.9 ns at tt, 1.1 at ss, 0.7 at ff, 0.8 to 1.2 ns over
   the crossings, equal on both sides, wide clearing 120 to 232 ps after rst. The logic bench's zone is 0.9 ns
   with it.
 - The first loop run with the gate (commit 7527481, tt) stopped after its 1284 s transient: the bench asked
@@ -1201,8 +1201,10 @@ CI with lockdet and clkgate
   12 ps by the window's start at 1.5 µs, jumped to 31 ps within its first 0.2 µs and stayed flat from 1.8 µs on;
   the integral path's balance lies 30 to 40 ps from the linear loop's, and the gap closes on the slow root,
   Kp/Ki = 0.51 µs at tt. The window now opens 0.7 of that time later than the linear loop's settling time. With
-  it (and lockdet's shared chain) the bench alone gave a drift of 5.2 ps at tt (window from 1.82 µs), 6.2 ps at
-  ss (3.86 µs) and 1.1 ps at ff (1.38 µs), in 2232, 3107 and 2000 CPU-s.
+  it (and lockdet's shared chain) the bench alone (``signoff sim`` on the tree of 0189408 before its
+  operating-point check; extracted ring, other blocks schematic) gave a drift of 5.2 ps at tt (window from
+  1.82 µs), 6.2 ps at ss (3.86 µs) and 1.1 ps at ff (1.38 µs), in 2232, 3107 and 2000 CPU-s; the CI run of
+  8a411ed printed the same figures.
 - In the next lock_mismatch run (the same changes, tt) sample 1 stopped: both tuning trials read about 520 MHz
   where 800 MHz was due. The preset deck's operating point at band 11 lay on a false root of the kit's resistor
   expressions, the bias block's divider at -14.6 kV and the ring's low-gain line at 215 V, while vmid, vcm, vint
