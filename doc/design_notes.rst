@@ -1173,10 +1173,11 @@ CI with lockdet and clkgate
 - The loop decks grew by 242 transistors (lockdet 160, clkgate 82) beside about 700, and with three long
   bring-up runs beside the CI its loop bench printed 1946, 3086 and 1882 s at tt, ss and ff. The ss figure
   passes the 30 minutes a corner. lockdet's chains (96 transistors) were the part to cut (below).
-- Alone on the machine the loop bench at tt still took 2382 CPU-s (commit 5d38df7). Four 300 ns copies of the
-  loop deck run side by side gave 215 CPU-s as built, 172 without lockdet, 212 without clkgate and 145 without
+- Alone on the machine the loop bench at tt still took 2382 CPU-s (commit 5d38df7, extracted ring, other blocks
+  schematic). Four 300 ns copies of that loop deck run side by side gave 215 CPU-s as built, 172 without lockdet, 212 without clkgate and 145 without
   either: lockdet cost about a fifth of the deck.
-- Two delays with fewer devices were tried in lockdet's crossing deck at all seven corners and crossings. A slow
+- Two delays with fewer devices were tried in lockdet's crossing deck (schematic, the schematic pfd driving it)
+  at all seven corners and crossings. A slow
   inverter (an nfet of L 1.9 µm into 39 fF of MIM, then inv_1; four transistors a path) spread from 1.10 ns
   (ff, -40 °C) to 3.78 ns (ss, 125 °C) against 1.60 to 2.74 ns for the cells, and missed the 0.5 to 1.9 ns zone
   at both ends (0.15 and 2.30 ns). An RC of high_po and MIM was judged from the kit's corner cards: R moves

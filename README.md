@@ -124,7 +124,7 @@ overshoot's peak. Against the 1.4 MHz loop the static phase error rose from 8 to
 step agreement from 2 to 4 % to 10 to 13 %, which was not analysed; one suspect, not checked, is that the loop
 bench gives the model no pump compliance while a 1 ns step drives the 224 µA pump into 0.31 pF.
 
-The logic bench (Icarus) runs 18 self-checking cases around a behavioural model of the analog with the loop
+The logic bench (Icarus; RTL, the CI run of 8a411ed) runs 18 self-checking cases around a behavioural model of the analog with the loop
 model's typical parameters and the drawn ring's band table: lock at N = 8, 12 and 16 (20.67, 19.93 and 19.23 µs
 from start to locked), a calibration that cannot succeed, an illegal N, a slip of three reference pulses and its
 recovery, drift under a temperature ramp, a forced band, auto_recal stopping on the same band, a neighbour band
