@@ -896,43 +896,69 @@ proc loop_params {pumps filter window curve gains {bias_settle ""}} {
     return $params
 }
 
-# The proportional pump's output range: vprop swept by a source with up, then down, held on at code N. Each
+# The proportional pump's output range: vprop driven by a source with up, then down, held on at code N. Each
 # edge is where that current falls to 90 % of its value at vcm, returned relative to vcm; the model stops a
 # pump that would drive vprop past it.
+# The source ramps vprop from 0 to vdd and back at 1 V/ms, read every 10 mV. Each point is the mean of the two
+# passes, and the bench fails where they differ by more than ramp_tolerance of the current at vcm (0.03 % at
+# ff). reltol 1e-4 keeps the ramp within 0.01 % of a DC sweep at the 90 % line. A DC sweep fell back to gmin
+# stepping at every point at ff (design notes).
+set ramp_tolerance 0.002
 proc pump_compliance {code} {
     set name pump_compliance
     set step 0.01
+    set points_up [expr {round($::vdd / $step)}]
+    set dt 1e-5
+    set ramp [format %g [expr {$points_up * $dt}]]
     set deck [deck_head "proportional pump compliance, code $code"]
     # With vint and vprop on sources and nodesets on the ladder, direct Newton finds the bias; skipping it, as
-    # the loads' other decks do, puts every point of the sweep through gmin stepping (56 s at tt).
+    # the loads' other decks do, put every point of the former DC sweep through gmin stepping (56 s at tt).
     append deck [string map [list ".option noopiter\n" ""] [pump_loads vint vprop]]
     append deck [bus_sources prop $code 5]\n
     append deck [bus_sources int $code 5]\n
     # the integral pump into a stiff vint: into vmid's ladder tap it pulled vmid to 1.73 V at tt
-    append deck "vup up 0 {vdd}\nvupb upb 0 0\nvdn dn 0 0\nvdnb dnb 0 {vdd}\nvforce vprop 0 0\nvhold vint 0 {vdd/2}\n"
+    append deck "vup up 0 {vdd}\nvupb upb 0 0\nvdn dn 0 0\nvdnb dnb 0 {vdd}\n"
+    append deck "vforce vprop 0 pwl(0 0 $ramp {vdd} [format %g [expr {2 * $ramp}]] 0)\nvhold vint 0 {vdd/2}\n"
     append deck "xcpp vdd 0 ibn0 up upb dn dnb prop0 prop1 prop2 prop3 prop4 vprop cp_prop\n"
     append deck "xcpi vdd 0 ibn1 up upb dn dnb int0 int1 int2 int3 int4 vint cp_int\n"
     append deck "xwindow vdd 0 vint ibn3 vth_lo vth_hi lo hi window\n"
-    append deck ".nodeset v(vmid)={vdd/2} v(vcm)={vdd/2}\n"
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\nop\nlet op_vcm = v(vcm)\necho value vcm = \$&op_vcm\n"
-    append deck [op_lines {vmid v(vmid)} 0]
-    append deck "dc vforce 0 $::vdd $step\nlet iout = i(vforce)\nwrdata ${name}_up.dat iout\n"
-    append deck "alter vup = 0\nalter vupb = $::vdd\nalter vdn = $::vdd\nalter vdnb = 0\n"
-    append deck "dc vforce 0 $::vdd $step\nlet iout = -i(vforce)\nwrdata ${name}_down.dat iout\nrusage\n.endc\n.end\n"
+    append deck ".nodeset v(vmid)={vdd/2} v(vcm)={vdd/2}\n.option reltol=1e-4\n"
+    set run "tran $dt [format %g [expr {2 * $ramp}]] 0 $dt\n"
+    # the first time point is the operating point; linearize leaves one point every 10 mV
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n$run"
+    append deck "let op_vcm = v(vcm)\[0\]\necho value vcm = \$&op_vcm\n"
+    append deck [op_lines {vmid v(vmid)}]
+    append deck "linearize v(vprop) i(vforce)\nlet vp = v(vprop)\nlet iout = i(vforce)\nwrdata ${name}_up.dat vp iout\n"
+    append deck "alter vup = 0\nalter vupb = $::vdd\nalter vdn = $::vdd\nalter vdnb = 0\n$run"
+    append deck "linearize v(vprop) i(vforce)\nlet vp = v(vprop)\nlet iout = -i(vforce)\nwrdata ${name}_down.dat vp iout\n"
+    append deck "rusage\n.endc\n.end\n"
     set found [characterise_run $name $deck vcm]
     set vcm [dict get $found vcm]
     check_operating_point $name [dict merge [dict create vcm $vcm] [op_values $name vmid]] [mid_levels {vmid vcm}]
     foreach side {up down} {
-        set points {}
+        set rows {}
         set data [open [file join $::dir ${name}_$side.dat]]
         gets $data
         while {[gets $data line] >= 0} {
-            lappend points [lindex $line 0] [lindex $line 1]
+            lappend rows [lrange $line 1 2]
         }
         close $data
-        if {[llength $points] < 20} {
-            puts stderr "bench: $name gave too few points for $side: see [file join $::dir $name.log]"
+        if {[llength $rows] != 2 * $points_up + 1} {
+            puts stderr "bench: $name gave [llength $rows] points for $side, not [expr {2 * $points_up + 1}]: see [file join $::dir $name.log]"
             exit 1
+        }
+        # point k of the rising pass and point k of the falling pass lie at the same vprop
+        set points {}
+        set spread 0
+        for {set k 0} {$k <= $points_up} {incr k} {
+            lassign [lindex $rows $k] v rise
+            lassign [lindex $rows end-$k] v_fall fall
+            if {abs($v - $v_fall) > 1e-6} {
+                puts stderr "bench: $name: the $side passes do not meet at $v V ($v_fall V)"
+                exit 1
+            }
+            lappend points $v [expr {($rise + $fall) / 2}]
+            set spread [expr {max($spread, abs($rise - $fall))}]
         }
         # current at vcm, then the last point either way that still holds 90 % of it
         set at_vcm 0
@@ -943,6 +969,10 @@ proc pump_compliance {code} {
         }
         if {$at_vcm <= 0} {
             puts stderr "bench: $name: the $side current at vcm is $at_vcm A, not into the pump's direction"
+            exit 1
+        }
+        if {$spread > $::ramp_tolerance * $at_vcm} {
+            puts stderr "bench: $name: the $side ramp's passes differ by $spread A, more than [expr {100 * $::ramp_tolerance}] % of $at_vcm A: the ramp is not slow enough"
             exit 1
         }
         set low $vcm
@@ -956,6 +986,7 @@ proc pump_compliance {code} {
         dict set found ${side}_a $at_vcm
         dict set found ${side}_low_v $low
         dict set found ${side}_high_v $high
+        dict set found ${side}_pass_spread_a $spread
     }
     # up charges vprop, so its limit is the top edge; down's is the bottom one
     dict set found compliance_high_v [expr {[dict get $found up_high_v] - $vcm}]

@@ -370,6 +370,20 @@ Model and drift benches
   it left out (``n_without_band``); the gap itself is range_low's.
 - ngspice's "Total analysis time", which the driver reads as CPU seconds, follows wall time on a loaded
   machine: one drift run at tt printed 296 s while the process used 195 s of CPU.
+- The pump-compliance DC sweep took 17 s at tt and 238 s at ff (analysis time, model bench of 883bcb5 beside
+  other jobs). At ff each of its 380 points failed direct Newton and fell back to gmin stepping (5 fell back
+  at tt). It comes with the compatibility mode of signoff's start-up file (``ngbehavior=hsa``): without it
+  the up sweep at ff took 6 s and fell back only at its start, but read currents 0.1 % apart, so it is no
+  way out. The bias block with the window alone, pumps and gm taken out, still fell back at every point, so
+  vprop is not the cause; why that mode makes them fail was not found. A transient ramp of vforce replaces
+  the sweep: 0 to vdd and back at 1 V/ms, read every 10 mV, each point the mean of the two passes, reltol
+  1e-4. At ff a single pass read up to 16 % off the sweep at 1 V/µs, 1.4 % at 0.1 V/µs, 0.16 % at 10 V/ms
+  and 0.07 % at 1 V/ms; the bench fails where the passes differ by more than 0.2 % of the current at vcm
+  (0.03 % at tt and ff). At the default reltol one point at tt read 0.03 % high, crossed the 90 % line and
+  moved down's low edge by 10 mV. As kept, every figure matched the sweep: at tt up 222.316 µA, down
+  226.085 µA, edges +0.682 and -0.658 V from vcm; at ff up 275.244 µA, down 282.419 µA (282.417), edges
+  +0.737 and -0.703 V. The deck took 1.4 s at tt and 2.2 s at ff, and the model bench's cpu_s fell from 572
+  to 343 s at ff (188 and 187 s at tt) with every printed figure the same.
 
 Loop bench
 ----------
