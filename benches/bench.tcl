@@ -83,13 +83,22 @@ proc band_sources {} {
     return [join $lines \n]
 }
 
-proc run_ngspice {name deck} {
+# With rails set (a margin in volts), the run stops as soon as ngspice has printed its transient's initial
+# solution if a node of it lies beyond the rails by more than that margin: a start on a false root (op_off_rails)
+# is then run again by its caller without first paying for the whole transient. Such a run returns the CPU
+# seconds it had used.
+proc run_ngspice {name deck {rails ""}} {
     set path [file join $::dir $name.sp]
     set log [file join $::dir $name.log]
     set handle [open $path w]
     puts $handle $deck
     close $handle
-    if {[catch {exec ngspice -b $path >& $log} message]} {
+    if {$rails ne ""} {
+        set stopped [watched_ngspice $path $log $rails]
+        if {$stopped ne ""} {
+            return $stopped
+        }
+    } elseif {[catch {exec ngspice -b $path >& $log} message]} {
         # ngspice exits non-zero on some warnings too; the log decides below
     }
     set handle [open $log]
@@ -105,6 +114,58 @@ proc run_ngspice {name deck} {
         puts stderr "bench: $name printed no CPU time: see $log"
         exit 1
     }
+    return $seconds
+}
+
+# ngspice with its output line by line into log; stops it at an initial solution with a node beyond the rails
+# by more than margin and returns the CPU seconds it had used, or returns "" once ngspice has ended by itself
+proc watched_ngspice {path log margin} {
+    set out [open $log w]
+    set chan [open |[list stdbuf -oL ngspice -b $path 2>@1] r]
+    set child [pid $chan]
+    set state before
+    set off {}
+    while {[gets $chan line] >= 0} {
+        puts $out $line
+        if {$state eq "before"} {
+            if {[string first "Initial Transient Solution" $line] >= 0} {
+                set state header
+            }
+        } elseif {$state eq "header"} {
+            if {[regexp {^----\s+-------\s*$} $line]} {
+                set state nodes
+            }
+        } elseif {$state eq "nodes"} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] == 0} {
+                set state after
+                if {$off ne ""} {
+                    break
+                }
+            } elseif {[llength $fields] == 2 && [string is double -strict [lindex $fields 1]]} {
+                set value [lindex $fields 1]
+                if {$value < -$margin || $value > $::vdd + $margin} {
+                    lappend off {*}$fields
+                }
+            }
+        }
+    }
+    if {$off eq ""} {
+        close $out
+        # ngspice exits non-zero on some warnings too; the log decides
+        catch {close $chan}
+        return ""
+    }
+    # utime and stime, the 14th and 15th fields of the child's stat line, in clock ticks
+    set handle [open /proc/[lindex $child 0]/stat]
+    set stat [read $handle]
+    close $handle
+    set fields [split [string trim [string range $stat [string last ")" $stat]+1 end]]]
+    set seconds [expr {double([lindex $fields 11] + [lindex $fields 12]) / [exec getconf CLK_TCK]}]
+    exec kill {*}$child
+    catch {close $chan}
+    puts $out "bench: stopped after the initial transient solution, [expr {[llength $off] / 2}] nodes beyond the rails"
+    close $out
     return $seconds
 }
 
@@ -124,10 +185,13 @@ proc op_lines {vectors {point 1}} {
     return $lines
 }
 
+# beyond the rails by more than this a node is taken for a false root's
+set rails_margin 0.3
+
 # nodes of a transient's initial solution, printed in the deck's log, that lie beyond the rails by more than
 # margin: a false root of the kit's resistor expressions puts some at thousands of volts while vmid, vcm, vint
 # and vprop read right. Fails where the log holds no initial solution.
-proc op_off_rails {name {margin 0.3}} {
+proc op_off_rails {name margin} {
     set path [file join $::dir $name.log]
     if {[catch {open $path} handle]} {
         puts stderr "bench: cannot read $path"

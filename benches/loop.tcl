@@ -16,8 +16,9 @@ proc loop_deck {view band settings} {
         # finish. It draws under 2 pA from vint, a femtosecond of static phase error. As in the driver's
         # oscillator, gm's pair sources get a nodeset and direct Newton is skipped (gm_nodeset).
         # gmin steps of 2, as the pump deck takes: with a 224 uA proportional pump, steps of 10 found Rp's false
-        # root there at four of five crossings.
-        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12 noopiter gminfactor=2\n"
+        # root there at four of five crossings. KLU: the 300 ns loop deck at tt took 105 CPU-s against 129 with
+        # Sparse 1.3, the same operating point and within 0.1 % of the iterations; these decks have no .noise.
+        append deck ".ic v(xdut.p0)={vdd-0.05} v(xdut.q0)={vdd-0.25}\n.option rshunt=1e12 noopiter gminfactor=2 klu\n"
         append deck [gm_nodeset xdut.]\n
         set control ""
     } else {
@@ -83,17 +84,19 @@ proc loop_deck {view band settings} {
     append deck ".save $kept\n"
     append deck ".control\n${control}set wr_singlescale\nset wr_vecnames\nrun\n[op_lines $levels]"
     append deck "wrdata $name.dat $vectors\nrusage\n.endc\n.end\n"
-    set seconds [run_ngspice $name $deck]
     # A false root of the resistor expressions (sample 1 of lock_mismatch at tt, its preset deck at band 11: nodes
     # of the bias block at -14.6 kV, the ring's low-gain line at 215 V) leaves the transient to recover in the
-    # window that the deck measures. gmin steps of 3 found the true root there; the deck runs once more with them.
+    # window that the deck measures. gmin steps of 3 found the true root there; the deck is stopped at its initial
+    # solution and runs once more with them.
+    set rails [expr {$view eq "transistor" ? $::rails_margin : ""}]
+    set seconds [run_ngspice $name $deck $rails]
     if {$view eq "transistor"} {
-        set off [op_off_rails $name]
+        set off [op_off_rails $name $::rails_margin]
         if {$off ne ""} {
             puts stderr "bench: $name started on a false root ([lrange $off 0 1] V and [expr {[llength $off] / 2 - 1}] more); run again with gmin steps of 3"
             set deck [string map {gminfactor=2 gminfactor=3} $deck]
-            set seconds [expr {$seconds + [run_ngspice $name $deck]}]
-            set off [op_off_rails $name]
+            set seconds [expr {$seconds + [run_ngspice $name $deck $rails]}]
+            set off [op_off_rails $name $::rails_margin]
         }
         if {$off ne ""} {
             puts stderr "bench: $name started on a false root: [lrange $off 0 1] V and [expr {[llength $off] / 2 - 1}] more nodes beyond the rails"
@@ -118,8 +121,9 @@ proc reference_shift {file edge lag} {
 
 # The linear loop s^2 + Kp s + Ki, with Kp and Ki of the relative frequency per second of phase error, sets the
 # run's windows. The lock window opens where the linear loop, started from this run's preset error and release
-# lag, has come within settle_error of its balance for good, times settle_scale, and lasts window_s (33 or 34
-# reference cycles); the step comparison runs past_peak reference cycles beyond the overshoot's peak.
+# lag, has come within settle_error of its balance for good, plus settle_slow slow time constants (below), and
+# lasts window_s (33 or 34 reference cycles); the step comparison runs past_peak reference cycles beyond the
+# overshoot's peak.
 # The transistor loop settles faster than this model of it: at 25 ps steps the 1.4 MHz loop came within 5 ps at
 # 0.49 (tt) and 0.43 (ff) of the model's time, and windows from 0.42 and 0.47 of it held (drift 9.4 and -7.2 ps).
 # The 3 MHz loop, its lag clamped, keeps a slow tail toward a balance about 40 ps off: at ff a window from 0.5 of
@@ -129,10 +133,14 @@ proc reference_shift {file edge lag} {
 # from 12 to 31 ps in the window's first 0.2 us and drifted 21.8 ps across it, flat from 0.3 us on. The window
 # therefore opens settle_slow slow time constants (Kp/Ki, 0.5 us at tt) after the model's time.
 set settle_error 5e-12
-set settle_scale 1.0
 set settle_slow 0.7
 set window_s 0.67e-6
 set past_peak 6
+# the release lag's limit: a 2 ns pulse of the proportional pump (16 codes, 115 uA of charge gain) into Rp || Cp
+# (18.3 kohm, 0.31 pF) lifts vprop about 0.63 V, inside the 0.68 V of its compliance at tt; 1.5 ns was the first
+# loop's limit. tt and ff want 1.96 and 1.82 ns, and within 2 ns their windows open at 1.02 and 1.04 us, not
+# 1.82 and 1.38 (signoff sim on the tree of 883bcb5 with this change)
+set lag_limit 2e-9
 
 # time after release from which the phase error of the linear loop stays within threshold:
 # e' = -(x + Kp e + y), y' = Ki e from e = lag, y = 0, with x the preset error (ring fast positive) and e the
@@ -377,8 +385,8 @@ proc loop_bench {{view transistor}} {
 
     # The preset frequency error x leaves a slow mode of the loop, decaying with the zero, unless the phase error
     # at release is x*lambda/Ki, with lambda the fast root of s^2 + Kp s + Ki (Kp, Ki of the relative frequency per
-    # second of phase error). The feedback is placed there, within 1.5 ns: a longer pulse drives vprop out of the
-    # pump's compliance, where the loop slows down.
+    # second of phase error). The feedback is placed there, within lag_limit: a longer pulse drives vprop out of
+    # the pump's compliance, where the loop slows down.
     set error [expr {1.0 / ($measured * $::target_hz) - 1}]
     set ii [expr {$::divide * [dict get $pumps ii_unit_a] * [dict get $pumps int_charge_gain]}]
     set ip [expr {$::divide * [dict get $pumps ip_unit_a] * [dict get $pumps prop_charge_gain]}]
@@ -387,7 +395,7 @@ proc loop_bench {{view transistor}} {
     set ki [expr {$ii * [dict get $gains kv_hi_hz_per_v] / ([dict get $filter cint_f] * $per_cycle)}]
     set root [expr {-($kp + sqrt(max(0.0, $kp * $kp - 4 * $ki))) / 2}]
     set wanted [expr {$error * $root / $ki}]
-    set lag [expr {max(-1.5e-9, min(1.5e-9, $wanted))}]
+    set lag [expr {max(-$::lag_limit, min($::lag_limit, $wanted))}]
     figure preset_error_pct [expr {100 * $error}]
     figure release_lag_ps [expr {$lag * 1e12}]
 
@@ -396,7 +404,7 @@ proc loop_bench {{view transistor}} {
     # the phase still drifting 26.6 ps over a window from 2.3 us).
     set linear [linear_settle $kp $ki $error $lag $::settle_error]
     set slow [expr {$kp / $ki}]
-    set settle_from [expr {$release + $::t_ref * ceil(($::settle_scale * $linear + $::settle_slow * $slow) / $::t_ref)}]
+    set settle_from [expr {$release + $::t_ref * ceil(($linear + $::settle_slow * $slow) / $::t_ref)}]
     set step_near [expr {$settle_from + $::window_s}]
     set peak [overshoot_time $kp $ki]
     set step_cycles [expr {max(22, int(ceil($peak / $::t_ref)) + $::past_peak)}]

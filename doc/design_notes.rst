@@ -1252,3 +1252,31 @@ schematic, but its settling run missed the 20 ps drift test at ff, so it is not 
   transistor loop's window (2.3 to 2.97 µs) carried up to ±50 ps from it. It now writes 12 digits. At ss on
   the drawn ring this was not what failed the lock test: the phase still drifted 26.6 ps over the window
   (27.9 ps before).
+
+CPU of the loop decks (this release)
+------------------------------------
+
+The clean-clone CI run of 8a411ed printed 292 CPU-minutes against the budget's 180, the loop bench 141 of them.
+Three changes, each run with ``signoff sim`` on the tree of 883bcb5 with them (loop at tt, ss and ff and
+lock_mismatch at tt, four benches and two bring-up runs at once on eight cores):
+
+- The release lag's limit rises from 1.5 to 2 ns. A 2 ns pulse of the proportional pump at N = 16 (115 µA after
+  its charge gain) into Rp ‖ Cp (18.3 kΩ, 0.31 pF) lifts vprop about 0.63 V, an estimate from those values,
+  inside the 0.68 V of the pump's compliance at tt. tt and ff want 1.96 and 1.82 ns, so their slow mode is no
+  longer excited: the windows open at 1.02 and 1.04 µs, not 1.82 and 1.38. tt: locked, drift 2.3 ps, static
+  phase error 48.6 ps, spur −54.3 dBc, power 9.47 mW, agreement 9.6 %, 1453 CPU-s (2592 in the CI run). ff:
+  drift 1.2 ps, 31.0 ps, −56.0 dBc, 13.4 %, 1534 CPU-s (2476). ss wants 9.7 ns and stays clamped (window from
+  3.82 µs, drift 6.3 ps, 31.7 ps, −63.4 dBc, 10.1 %, 2543 CPU-s against 3407).
+- The transistor loop decks use KLU. A 300 ns copy of the loop deck at tt took 105 CPU-s against 129 with
+  Sparse 1.3, with the same operating point and 47,223 against 47,202 iterations. Device loading is three
+  quarters of either, so the solver cannot give more. The decks have no .noise, which KLU breaks.
+- The false-root check moved to the right depth. The deck was read only after its whole transient had run, so
+  where it fired (lock_mismatch sample 1 at tt) the transient ran twice. ngspice now runs line-buffered under
+  the bench, which stops it as soon as its initial solution shows a node beyond the rails. Such a run counts
+  the CPU it had used. With KLU, sample 1 at tt did not meet the false root in this run (46.3 ps, no rerun), so
+  the stop was seen only on a test deck (a node held at 5 V) and in the tests' stand-in.
+
+lock_mismatch at tt printed 519 to 548 CPU-s a sample (371 to 606 in the CI run), its static phase errors
+46.3, 49.8, 81.7, 44.9 and 111.2 ps. The machine's load moves these figures: lock_mismatch's coarse search, a
+deck that did not change, read 34 to 42 s a sample here against 22 to 33 s in the CI run, so the CI run of this
+release is the measure of the budget.

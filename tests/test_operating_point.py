@@ -20,7 +20,7 @@ set ::env(SIGNOFF_TEMP) 27
 set ::header header.spice
 set ::netlist cells.spice
 proc deck_head {{title}} {{ return "* $title\n" }}
-proc run_ngspice {{name deck}} {{
+proc run_ngspice {{name deck {{rails ""}}}} {{
     set handle [open [file join $::dir $name.sp] w]
     puts $handle $deck
     close $handle

@@ -102,12 +102,14 @@ and vprop within 30 mV of their design values, or the bench fails naming the nod
 time that the linear loop, with the Kp and Ki characterised in the same run and started from its preset
 error and release lag, takes to come within 5 ps of balance, plus 0.7 of the slow root's time constant Kp/Ki
 (0.51 µs at tt), over which the transistor loop closes the 30 to 40 ps between its balance and the linear
-loop's. Every transistor deck reads its initial solution from its log; if a node lies beyond the rails (a false
-root of the kit's resistor expressions) it runs once more with gmin steps of 3, and stops if one still does. The static phase error is the integral path's balance
+loop's. Every transistor loop deck is watched as it runs: once ngspice has printed its initial solution, a node
+beyond the rails by 0.3 V (a false root of the kit's resistor expressions) stops it, and it runs once more with
+gmin steps of 3; the bench stops if one still does. The static phase error is the integral path's balance
 point over that window, with the charge's slope against phase error fitted cycle by cycle on the run, printed with
 its evidence (phase drift, charge slope, charge-balance correction, drift of the balance point), beside the
 reference's own period spread at the detector's pin (the simulator's timing noise). Where the placed phase error
-is clamped at ±1.5 ns, the slow mode left makes that time longer (design notes, "Loop bench"). A 1 ns reference
+is clamped at ±2 ns (a pulse that long lifts vprop about 0.63 V, inside the pump's 0.68 V compliance at tt), the
+slow mode left makes that time longer (design notes, "Loop bench"); tt and ff want under 2 ns, ss 9.7 ns. A 1 ns reference
 step follows, and its response, to six cycles past the overshoot's peak, is compared with the discrete-time model
 at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 a cycle, would cost 0.7 to 0.8
 CPU-s a simulated ns, and a corner would then pass the 30 CPU-minutes that one run may take, so the bench steps
