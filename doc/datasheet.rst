@@ -396,7 +396,7 @@ auto_recal clears itself when that search returns the same band.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 8a411ed on 23 December (``signoff run`` on
+Every figure below comes from the clean-clone CI run of commit 6698448 on 24 December (``signoff run`` on
 both configurations in ``signoff/``), whose figures the project overview records under "Results". Rows with two figures give −40 / 125 °C at that
 corner. The source column names the view behind each figure.
 
@@ -433,182 +433,182 @@ corner. The source column names the view behind each figure.
      - 185.4 / 179.7
      - 338.6 / 325.1
      - extracted, ring bench
-     - CI 8a411ed
+     - CI 6698448
    * - range_high
      - ≥ 800 MHz
      - 1301 / 1144
      - 1112 / 977
      - 1545 / 1371
      - extracted, ring bench
-     - CI 8a411ed
+     - CI 6698448
    * - band_overlap
      - ≥ 0 MHz
      - 13.5 / 14.8
      - 8.2 / 9.7
      - 19.9 / 21.6
      - extracted, ring bench
-     - CI 8a411ed
+     - CI 6698448
    * - ring_alone_high
      - ≥ 800 MHz
      - 1242 / 1093
      - 1061 / 934
      - 1475 / 1309
      - extracted ring alone, ring configuration
-     - CI 8a411ed
+     - CI 6698448
    * - drift_margin
      - ≥ 0 mV
      - 141.5
      - 121.6
      - 144.4
      - model, drift bench
-     - CI 8a411ed
+     - CI 6698448
    * - drift_lock
      - held
      - held
      - held
      - held
      - model, drift bench
-     - CI 8a411ed
+     - CI 6698448
    * - bandwidth_low
      - ≥ 0.6 MHz
      - 1.496
      - 1.631
      - 1.495
      - model, model bench
-     - CI 8a411ed
+     - CI 6698448
    * - bandwidth_high
      - ≤ 4 MHz
      - 3.116
      - 3.113
      - 2.923
      - model, model bench
-     - CI 8a411ed
+     - CI 6698448
    * - phase_margin
      - ≥ 50°
      - 69.5
      - 69.4
      - 64.9
      - model, model bench
-     - CI 8a411ed
+     - CI 6698448
    * - lock_time
      - ≤ 30 µs
      - 21.22
      - 21.70
      - 21.48
      - model, model bench
-     - CI 8a411ed
+     - CI 6698448
    * - jitter
      - ≤ 15 ps
      - 19.1, missed
      - 21.2, missed
      - 18.5, missed
      - estimate, jitter bench
-     - CI 8a411ed
+     - CI 6698448
    * - jitter_stretch
      - ≤ 12 ps, stretch
      - 19.1
      - 21.2
      - 18.5
      - estimate, jitter bench
-     - CI 8a411ed
+     - CI 6698448
    * - lock_tt
      - locked
      - locked, no slip
      - tt only
      - tt only
      - extracted, loop bench
-     - CI 8a411ed
+     - CI 6698448
    * - lock
      - locked
      - locked, no slip
      - locked, no slip
      - locked, no slip
      - extracted, loop bench
-     - CI 8a411ed
+     - CI 6698448
    * - ref_spur
      - ≤ −32 dBc
-     - −52.6
-     - −67.4
-     - −55.0
+     - −54.3
+     - −63.4
+     - −56.0
      - extracted, loop bench
-     - CI 8a411ed
+     - CI 6698448
    * - static_phase_error
      - ≤ 150 ps
-     - 49.2
-     - 31.8
-     - 27.4
+     - 48.6
+     - 31.7
+     - 31.0
      - extracted, loop bench
-     - CI 8a411ed
+     - CI 6698448
    * - static_phase_error_mismatch
      - ≤ 150 ps
-     - 111.1, worst of 5 samples (44.3, 50.4, 82.5, 44.7, 111.1)
+     - 111.2, worst of 5 samples (46.3, 49.8, 81.7, 44.9, 111.2)
      - tt only
      - tt only
      - extracted, lock_mismatch bench
-     - CI 8a411ed
+     - CI 6698448
    * - power
      - ≤ 16 mW at tt
      - 9.47
      - 7.22, not bound
      - 12.41, not bound
      - extracted, loop bench
-     - CI 8a411ed
+     - CI 6698448
    * - model_agreement
      - ≤ 20 %
-     - 10.07
-     - 10.10
-     - 13.29
+     - 9.63
+     - 10.14
+     - 13.42
      - model against extracted, loop bench
-     - CI 8a411ed
+     - CI 6698448
    * - logic_failures
      - 0
      - 0 of 18 cases
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 8a411ed
+     - CI 6698448
    * - logic_cases
      - ≥ 5
      - 18
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 8a411ed
+     - CI 6698448
    * - logic_reset_unknowns
      - 0
      - 0
      - tt only
      - tt only
      - RTL in Icarus, logic bench
-     - CI 8a411ed
+     - CI 6698448
    * - flow_setup_slack
      - ≥ 0 ns
      - 1.484 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 8a411ed
+     - CI 6698448
    * - flow_hold_slack
      - ≥ 0 ns
      - 0.091 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 8a411ed
+     - CI 6698448
    * - flow_violations
      - 0
      - 0
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 8a411ed
+     - CI 6698448
    * - flow_derate
      - ≥ 5 %
      - 5
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 8a411ed
+     - CI 6698448
 
 The lock, spur, static phase error and power rows come from the whole transistor loop at N = 16 (800 MHz),
 started from the searched band with preset released at a placed phase error and judged cycle by cycle at the
@@ -893,9 +893,10 @@ Each item below stands in the project's pending list, and no release is cut whil
      - The jitter estimate ends at the feedback path. The timing noise that clkgate adds to clk_out, outside
        the loop, is not estimated.
    * - ci_cpu_budget
-     - The whole sign-off run printed 292 CPU-minutes against 180 (CI run of 8a411ed), 141 of them the
-       transistor loop bench (2592, 3407 and 2476 CPU-s at tt, ss and ff), past the 30 minutes a corner. The
-       specification's two-run form missed the drift test at ff and is not in this release.
+     - The whole sign-off run printed 219 CPU-minutes against 180 (CI run of 6698448; 292 in that of
+       8a411ed), 100 of them the transistor loop bench (1541, 2770 and 1691 CPU-s at tt, ss and ff). tt and ff
+       keep within the 30 minutes a corner; ss, whose preset error wants a 9.7 ns lag against the 2 ns limit,
+       does not. The specification's two-run form missed the drift test at ff and is not in this release.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

@@ -1274,9 +1274,13 @@ lock_mismatch at tt, four benches and two bring-up runs at once on eight cores):
   where it fired (lock_mismatch sample 1 at tt) the transient ran twice. ngspice now runs line-buffered under
   the bench, which stops it as soon as its initial solution shows a node beyond the rails. Such a run counts
   the CPU it had used. With KLU, sample 1 at tt did not meet the false root in this run (46.3 ps, no rerun), so
-  the stop was seen only on a test deck (a node held at 5 V) and in the tests' stand-in.
+  the stop was seen only on a test deck (a node held at 5 V) and in the tests' stand-in. In the clean-clone CI
+  run of 6698448 no loop deck met a false root either. Its lock plot shows vprop pulled 0.6 V below vcm by the
+  first pulses after release at tt, against the pump's −0.66 V compliance on that side.
 
 lock_mismatch at tt printed 519 to 548 CPU-s a sample (371 to 606 in the CI run), its static phase errors
 46.3, 49.8, 81.7, 44.9 and 111.2 ps. The machine's load moves these figures: lock_mismatch's coarse search, a
 deck that did not change, read 34 to 42 s a sample here against 22 to 33 s in the CI run, so the CI run of this
-release is the measure of the budget.
+release is the measure of the budget. That run (clean clone of 6698448, beside the two bring-up runs) printed
+219 CPU-minutes (189 for the benches, 30 for the faults), against 292 in that of 8a411ed; the loop bench 1541,
+2770 and 1691 CPU-s at tt, ss and ff.

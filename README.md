@@ -26,8 +26,8 @@ every item left open, with its reason.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 8a411ed on 23 December (`signoff run`, four
-benches at once on eight cores, nothing else running). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+Every figure below comes from the clean-clone `.ci/run` of commit 6698448 on 24 December (`signoff run`, four
+benches at once on eight cores, beside the two bring-up runs of `make bringup-behav` and `make bringup-transistor`). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
 every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
 model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
@@ -46,11 +46,11 @@ model with parameters that the same bench characterised at that corner on those 
 | jitter | ≤ 15 ps | 19.1, missed | 21.2, missed | 18.5, missed | estimate, `jitter` |
 | jitter_stretch | ≤ 12 ps | 19.1 | 21.2 | 18.5 | stretch, gates nothing |
 | lock | locked | locked, no slip | locked, no slip | locked, no slip | extracted ring, `loop` |
-| ref_spur | ≤ −32 dBc | −52.6 | −67.4 | −55.0 | extracted ring, `loop` |
-| static_phase_error | ≤ 150 ps | 49.2 | 31.8 | 27.4 | extracted ring, `loop` |
+| ref_spur | ≤ −32 dBc | −54.3 | −63.4 | −56.0 | extracted ring, `loop` |
+| static_phase_error | ≤ 150 ps | 48.6 | 31.7 | 31.0 | extracted ring, `loop` |
 | power | ≤ 16 mW | 9.47 | (7.22) | (12.41) | extracted ring, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 10.07 | 10.10 | 13.29 | model against the transistor loop, `loop` |
-| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 111.1 ps (seeds 1 to 5: 44.3, 50.4, 82.5, 44.7, 111.1; sample 1's preset decks met a false root and ran again) | | | extracted ring, `lock_mismatch` |
+| model_agreement | ≤ 20 % | 9.63 | 10.14 | 13.42 | model against the transistor loop, `loop` |
+| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 111.2 ps (seeds 1 to 5: 46.3, 49.8, 81.7, 44.9, 111.2; no deck met a false root) | | | extracted ring, `lock_mismatch` |
 | logic_failures | 0 | 0 of 18 cases | | | RTL, `logic` |
 | logic_cases | ≥ 5 | 18 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
@@ -62,10 +62,10 @@ model with parameters that the same bench characterised at that corner on those 
 The model rows cover N = 8 to 16 at every corner. The loop crosses over at about 3 MHz at N = 16: the model
 bench's greatest bandwidth, always at N = 16, is 3.12 MHz at tt, 3.11 at ss and 2.92 at ff, and the least, at
 N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold slack
-(0.091 ns); the lock test's phase drift is 5.2, 6.2 and 1.1 ps at tt, ss and ff against 20 ps, its windows
-opening at 1.82, 3.86 and 1.38 µs after release. In the same loop runs clk_out gave no edge while its gate was
-closed (the gate opens halfway from release to the settled window; at tt one edge in the deck's first 20 ns,
-where it starts with en high and clkgate's second flip-flop at either state), 520 to 522 edges in the settled
+(0.091 ns); the lock test's phase drift is 2.3, 6.3 and 1.2 ps at tt, ss and ff against 20 ps, its windows
+opening at 1.02, 3.82 and 1.04 µs after release. In the same loop runs clk_out gave no edge while its gate was
+closed (the gate opens halfway from release to the settled window; at ff one edge in the deck's first 20 ns,
+where it starts with en high and clkgate's second flip-flop at either state), 521 to 522 edges in the settled
 window, and lockdet's wide rose once while the loop acquired and never in the settled window.
 
 The jitter row is missed at every corner. It is an estimate from simulated impulse sensitivity functions and
@@ -115,18 +115,18 @@ at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 
 CPU-s a simulated ns, and a corner would then pass the 30 CPU-minutes that one run may take, so the bench steps
 35 ps (listed in `signoff/pending`, loop_step_25ps).
 
-Evidence of the settled window (same run, extracted ring, other blocks schematic): at tt from 1.82 µs, worst cycle
-35.5 ps, phase drift 5.2 ps, charge slope 1.041, charge-balance correction −15.7 ps, balance drift 0.3 ps (preset
-error 0.47 %, lag −1500 ps, 2592 CPU-s); at ss from 3.86 µs, worst cycle 14.7 ps, phase drift 6.2 ps, charge
-slope 1.022, correction −19.9 ps, balance drift 0.2 ps (preset error 1.66 %, 3407 CPU-s); at ff from 1.38 µs,
-worst cycle 10.4 ps, phase drift 1.1 ps, charge slope 1.031, correction −17.7 ps, balance drift −3.9 ps (preset
-error 0.70 %, 2476 CPU-s). The reference's period spread at the detector's pin reads under 0.0001 ps rms at
+Evidence of the settled window (same run, extracted ring, other blocks schematic): at tt from 1.02 µs, worst cycle
+32.8 ps, phase drift 2.3 ps, charge slope 1.049, charge-balance correction −17.4 ps, balance drift 0.5 ps (preset
+error 0.47 %, lag −1957 ps, 1541 CPU-s); at ss from 3.82 µs, worst cycle 14.5 ps, phase drift 6.3 ps, charge
+slope 1.022, correction −20.1 ps, balance drift 0.2 ps (preset error 1.66 %, lag −2000 ps, 2770 CPU-s); at ff
+from 1.04 µs, worst cycle 9.8 ps, phase drift 1.2 ps, charge slope 1.019, correction −21.7 ps, balance drift
+−5.0 ps (preset error 0.70 %, lag −1816 ps, 1691 CPU-s). The reference's period spread at the detector's pin reads under 0.0001 ps rms at
 every corner. The step comparison runs 23 to 26 cycles, six past the
 overshoot's peak. Against the 1.4 MHz loop the static phase error rose from 8 to 26 ps to 27 to 49 ps, and the
 step agreement from 2 to 4 % to 10 to 13 %, which was not analysed; one suspect, not checked, is that the loop
 bench gives the model no pump compliance while a 1 ns step drives the 224 µA pump into 0.31 pF.
 
-The logic bench (Icarus; RTL, the CI run of 8a411ed) runs 18 self-checking cases around a behavioural model of the analog with the loop
+The logic bench (Icarus; RTL, the CI run of 8a411ed; 18 cases and no failure again in that of 6698448) runs 18 self-checking cases around a behavioural model of the analog with the loop
 model's typical parameters and the drawn ring's band table: lock at N = 8, 12 and 16 (20.67, 19.93 and 19.23 µs
 from start to locked), a calibration that cannot succeed, an illegal N, a slip of three reference pulses and its
 recovery, drift under a temperature ramp, a forced band, auto_recal stopping on the same band, a neighbour band
@@ -144,7 +144,7 @@ via joining stage 1's p half to its ring track left out) fails lvs. All four wer
 Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
 (`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning plots were copied
-from the CI run's folders of dc0f02f and the lock plot from those of 8a411ed, as `make plots` copies them from its
+from the CI run's folders of dc0f02f and the lock plot from those of 6698448, as `make plots` copies them from its
 own runs; the phase-noise plot from `signoff sim` of the jitter bench at tt on the tree of 0189408 (19.13 ps, as
 in both CI runs). Each
 plot's title names the netlist it came from (extracted ring, other blocks schematic). `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with
@@ -261,27 +261,30 @@ recorded here.
 
 ### CPU time of the benches
 
-Seconds printed by each bench in the clean-clone CI run of 8a411ed (23 December; ngspice's analysis time, four
-benches at once on eight cores, nothing else running).
+Seconds printed by each bench in the clean-clone CI run of 6698448 (24 December; ngspice's analysis time, four
+benches at once on eight cores, beside two single-threaded bring-up runs).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring (−40 / 125 °C) | 247 / 221 | 228 / 212 | 241 / 218 |
-| model | 262 | 324 | 687 |
-| drift | 227 | 224 | 300 |
-| jitter | 334 | 299 | 340 |
-| loop | 2592 | 3407 | 2476 |
-| lock_mismatch (5 samples at tt) | 606, 497, 371, 505, 448 | | |
-| flow (no corner, one core) | 505 | | |
+| ring (−40 / 125 °C) | 179 / 166 | 176 / 167 | 175 / 149 |
+| model | 198 | 170 | 383 |
+| drift | 187 | 178 | 264 |
+| jitter | 268 | 249 | 284 |
+| loop | 1541 | 2770 | 1691 |
+| lock_mismatch (5 samples at tt) | 279, 334, 334, 305, 355 | | |
+| flow (no corner, one core) | 537 | | |
 
-The benches printed about 263 minutes in all, and the four faults (all caught) 29 more: 292 against the 180
-CPU-minutes of the budget (listed as ci_cpu_budget). The whole `.ci/run` took 97 minutes of wall time here, and
-ended SIGNOFF OPEN (exit 0), jitter the one row missed, as listed; the ring's configuration SIGNOFF PASS. The loop bench alone is 141 of them and passes the specification's 30 minutes a corner at every
-corner. Four runs side by side read higher than one alone: the loop bench on the same tree, four runs on eight
-cores, printed 2232, 3107 and 2000 s, and ring, model, drift and flow read 15 to 35 % above the CI run of
-fc14247 on unchanged decks. In a 300 ns copy of the loop deck the old lockdet cost 43 of 215 CPU-s; its shared
-chain takes it from 160 to 88 transistors (the copy was not run again with it). The window's later start added
-0.3 to 0.5 µs of loop time a corner.
+The benches printed 189 minutes in all, and the four faults (all caught) 30 more: 219 against the 180
+CPU-minutes of the budget (listed as ci_cpu_budget), down from 292 in the CI run of 8a411ed. The whole
+`.ci/run` took 81 minutes of wall time here and ended SIGNOFF OPEN (exit 0), jitter the one row missed, as
+listed; the ring's configuration SIGNOFF PASS. The loop bench is 100 of those minutes; tt and ff now keep within
+the specification's 30 minutes a corner, ss does not (46 minutes). What changed (design notes, "CPU of the loop
+decks"): the release lag's limit rose from 1.5 to 2 ns, so tt and ff no longer excite the slow mode and their
+windows open at about 1.0 µs, not 1.82 and 1.38; the transistor loop decks use KLU; and the model bench's pump
+compliance is a slow ramp (2 s at ff, where the DC sweep took 238 to 277 s). Figures printed by the same bench on
+unchanged decks move with the machine's load: ring, drift and jitter read 12 to 32 % below the CI run of 8a411ed,
+the faults' model and drift reruns 14 to 49 % above this run's own. The ss loop, whose preset error (1.66 %)
+wants a 9.7 ns lag, and the model bench's power-up run at ff (bias_settle, 183 s against 46 s at tt) are the largest items left.
 
 ### Release check
 
