@@ -1261,8 +1261,8 @@ Three changes, each run with ``signoff sim`` on the tree of 883bcb5 with them (l
 lock_mismatch at tt, four benches and two bring-up runs at once on eight cores):
 
 - The release lag's limit rises from 1.5 to 2 ns. A 2 ns pulse of the proportional pump at N = 16 (115 µA after
-  its charge gain) into Rp ‖ Cp (18.3 kΩ, 0.31 pF) lifts vprop about 0.63 V, an estimate from those values,
-  inside the 0.68 V of the pump's compliance at tt. tt and ff want 1.96 and 1.82 ns, so their slow mode is no
+  its charge gain) into Rp ‖ Cp (18.3 kΩ, 0.31 pF) moves vprop about 0.63 V, an estimate from those values,
+  inside the pump's compliance at tt (0.68 V up, 0.66 V down). tt and ff want 1.96 and 1.82 ns, so their slow mode is no
   longer excited: the windows open at 1.02 and 1.04 µs, not 1.82 and 1.38. tt: locked, drift 2.3 ps, static
   phase error 48.6 ps, spur −54.3 dBc, power 9.47 mW, agreement 9.6 %, 1453 CPU-s (2592 in the CI run). ff:
   drift 1.2 ps, 31.0 ps, −56.0 dBc, 13.4 %, 1534 CPU-s (2476). ss wants 9.7 ns and stays clamped (window from

@@ -108,7 +108,7 @@ gmin steps of 3; the bench stops if one still does. The static phase error is th
 point over that window, with the charge's slope against phase error fitted cycle by cycle on the run, printed with
 its evidence (phase drift, charge slope, charge-balance correction, drift of the balance point), beside the
 reference's own period spread at the detector's pin (the simulator's timing noise). Where the placed phase error
-is clamped at ±2 ns (a pulse that long lifts vprop about 0.63 V, inside the pump's 0.68 V compliance at tt), the
+is clamped at ±2 ns (a pulse that long moves vprop about 0.63 V, inside the pump's compliance of 0.68 V up and 0.66 V down at tt), the
 slow mode left makes that time longer (design notes, "Loop bench"); tt and ff want under 2 ns, ss 9.7 ns. A 1 ns reference
 step follows, and its response, to six cycles past the overshoot's peak, is compared with the discrete-time model
 at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 a cycle, would cost 0.7 to 0.8
