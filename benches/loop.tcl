@@ -137,9 +137,9 @@ set settle_slow 0.7
 set window_s 0.67e-6
 set past_peak 6
 # the release lag's limit: a 2 ns pulse of the proportional pump (16 codes, 115 uA of charge gain) into Rp || Cp
-# (18.3 kohm, 0.31 pF) lifts vprop about 0.63 V, inside the 0.68 V of its compliance at tt; 1.5 ns was the first
-# loop's limit. tt and ff want 1.96 and 1.82 ns, and within 2 ns their windows open at 1.02 and 1.04 us, not
-# 1.82 and 1.38 (signoff sim on the tree of 883bcb5 with this change)
+# (18.3 kohm, 0.31 pF) moves vprop about 0.63 V, inside its compliance at tt (0.68 V up, 0.66 V down); 1.5 ns
+# was the first loop's limit. tt and ff want 1.96 and 1.82 ns, and within 2 ns their windows open at 1.02 and
+# 1.04 us, not 1.82 and 1.38 (signoff sim on the tree of 883bcb5 with this change, and the CI run of 6698448)
 set lag_limit 2e-9
 
 # time after release from which the phase error of the linear loop stays within threshold:
