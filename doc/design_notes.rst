@@ -384,6 +384,44 @@ Model and drift benches
   226.085 µA, edges +0.682 and -0.658 V from vcm; at ff up 275.244 µA, down 282.419 µA (282.417), edges
   +0.737 and -0.703 V. The deck took 1.4 s at tt and 2.2 s at ff, and the model bench's cpu_s fell from 572
   to 343 s at ff (188 and 187 s at tt) with every printed figure the same.
+- The power-up deck (``bias_settle``) took 183 s at ff in CI against 46 s at tt and 29 s at ss. Rerun
+  alone from the model bench of 074a103 with signoff's start-up file, the ff deck took 18535 time points
+  (3314 rejected) and 202817 Newton iterations, 10.9 a point; tt took 10138 points (1502 rejected) and 48592
+  iterations, 4.8 a point. The step limit, 1/15 of band 63's cycle (187 ps at ff, 260 ps at tt), explains
+  1.4 of the 1.8 times the points, and the iterations a point give another 2.3 times. They come with the
+  ring's steady running, not the power-up: 5.8 a point over the first 0.2 µs at ff, 10.0 from 0.2 to 0.6 µs
+  and 11.7 after. The cause is ff's temperature, -40 °C. Over the first 0.6 µs:
+
+  ==============  =====  ==========  =========
+  deck            temp   iter/point  analysis
+  ==============  =====  ==========  =========
+  ff              -40    8.9         46 s
+  ff              27     4.5         19 s
+  tt              27     4.3         15 s
+  tt              -40    6.9         25 s
+  ==============  =====  ==========  =========
+
+  It is not the compatibility mode (without ``ngbehavior=hsa`` the whole ff deck took 203791 iterations),
+  not the loads (without the clkbuf load 6 % fewer, without the second outbuf 2 %), and not a floating
+  node (``gshunt=1e-12``: 1 % fewer). A truncation tolerance of 1 cut the iterations to 4.3 a point but took
+  2.3 times the points and 20 % more time, which points to the cold ring's edges being short against the
+  step. The node that converges slowly was not found: ngspice reports none outside a
+  failure, and ``.option delmin`` (to force one) is overwritten by the transient's setup.
+- KLU keeps the iterations and takes about 10 % off the ff deck (first 0.6 µs 40.8 s against 46.2 s; whole
+  deck 171 s against 188 s in the bench) and 29 % at ss. It moves the 100 ns windows' frequencies by up to
+  0.3 % at tt and ss and 0.1 % at ff. ff and tt read within 0.15 % (ff 0.7595 µs and 349.418 MHz both ways;
+  tt 1.0784 against 1.0800 µs, 252.60 against 252.45 MHz), but at ss the window from 1.5 µs read 0.32 %
+  below the last 0.5 µs mean, past the 0.3 % hold, and the bench would double the run. The ss run holds by
+  0.01 % as it is (-0.29 %): the ring still creeps there at 2 µs (184.1 to 185.9 MHz over the last 0.6 µs).
+  KLU is therefore not taken, and the deck is unchanged:
+
+  ======  ===========  ==========  ===========
+  corner  analysis     settle      f_final
+  ======  ===========  ==========  ===========
+  tt      45.4 s       1.0800 µs   252.452 MHz
+  ss      39.1 s       1.3577 µs   185.475 MHz
+  ff      187.5 s      0.7594 µs   349.418 MHz
+  ======  ===========  ==========  ===========
 
 Loop bench
 ----------
