@@ -1295,8 +1295,9 @@ CPU of the loop decks (this release)
 ------------------------------------
 
 The clean-clone CI run of 8a411ed printed 292 CPU-minutes against the budget's 180, the loop bench 141 of them.
-Three changes, each run with ``signoff sim`` on the tree of 883bcb5 with them (loop at tt, ss and ff and
-lock_mismatch at tt, four benches and two bring-up runs at once on eight cores):
+Three changes, each run with ``signoff sim`` on the tree of 883bcb5 with them (extracted ring, other blocks
+schematic; loop at tt, ss and ff and lock_mismatch at tt, four benches and two bring-up runs at once on eight
+cores):
 
 - The release lag's limit rises from 1.5 to 2 ns. A 2 ns pulse of the proportional pump at N = 16 (115 µA after
   its charge gain) into Rp ‖ Cp (18.3 kΩ, 0.31 pF) moves vprop about 0.63 V, an estimate from those values,
@@ -1322,3 +1323,8 @@ deck that did not change, read 34 to 42 s a sample here against 22 to 33 s in th
 release is the measure of the budget. That run (clean clone of 6698448, beside the two bring-up runs) printed
 219 CPU-minutes (189 for the benches, 30 for the faults), against 292 in that of 8a411ed; the loop bench 1541,
 2770 and 1691 CPU-s at tt, ss and ff.
+
+- Two bring-up targets started at once (``make bringup-behav`` and ``make bringup-transistor``) both rebuilt
+  ``build/behav/cells.spice`` through the same ``.part`` file; one deck read a half-written netlist and ngspice
+  stopped on "Missing }". Fix: the shared prerequisites (the cells, the d_cosim library, the model's lock time)
+  are built by one make call first, then the two targets run. The Makefile still shares that ``.part`` name.
