@@ -56,29 +56,32 @@ behav_env = cd $(BEHAV)/$(2) && SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HE
 
 .PHONY: behav-fit behav-fit-tt behav-fit-ss behav-fit-ff
 
-# each file is written whole and then moved in place, so that a run starting meanwhile never reads half of it
+# each file is written whole under a name of its own process and then moved in place, so that a run starting
+# meanwhile never reads half of it and two runs started together never write the same part file
 $(BEHAV)/header_%.spice: Makefile
 	@mkdir -p $(@D)
 	@test -n "$(BEHAV_$*)" || { echo "no corner $*"; exit 2; }
-	printf '* $*\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n' > $@.part
-	printf '.include $(KIT)/continuous/parameters_fet_%s.spice\n' $(word 1,$(BEHAV_$*)) >> $@.part
-	printf '.include $(KIT)/continuous/parameters_%s_%s.spice\n' res $(word 4,$(BEHAV_$*)) cap $(word 4,$(BEHAV_$*)) >> $@.part
-	printf '.include $(KIT)/continuous/models_%s.spice\n' global fet bjt diodes resistors capacitors >> $@.part
-	printf '.include $(KIT)/corners/%s.spice\n.include $(KIT)/corners/%s/specialized_cells.spice\n' $(word 1,$(BEHAV_$*)) $(word 1,$(BEHAV_$*)) >> $@.part
-	printf '.include $(KIT)/rescap/res_%s__cap_%s%s.spice\n' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) '' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) __lin >> $@.part
-	printf '.option seed=1\n.temp %s\n.param vdd=%s\n' $(word 3,$(BEHAV_$*)) $(word 2,$(BEHAV_$*)) >> $@.part
-	mv $@.part $@
+	part=$@.$$$$.part; { \
+	    printf '* $*\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
+	    printf '.include $(KIT)/continuous/parameters_fet_%s.spice\n' $(word 1,$(BEHAV_$*)); \
+	    printf '.include $(KIT)/continuous/parameters_%s_%s.spice\n' res $(word 4,$(BEHAV_$*)) cap $(word 4,$(BEHAV_$*)); \
+	    printf '.include $(KIT)/continuous/models_%s.spice\n' global fet bjt diodes resistors capacitors; \
+	    printf '.include $(KIT)/corners/%s.spice\n.include $(KIT)/corners/%s/specialized_cells.spice\n' $(word 1,$(BEHAV_$*)) $(word 1,$(BEHAV_$*)); \
+	    printf '.include $(KIT)/rescap/res_%s__cap_%s%s.spice\n' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) '' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) __lin; \
+	    printf '.option seed=1\n.temp %s\n.param vdd=%s\n' $(word 3,$(BEHAV_$*)) $(word 2,$(BEHAV_$*)); \
+	} > $$part && mv $$part $@
 
 $(BEHAV)/cells.spice: $(BEHAV_CELLS)
 	@mkdir -p $(@D)
-	printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $@.part
-	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $^ >> $@.part
-	mv $@.part $@
+	part=$@.$$$$.part; \
+	    printf '.include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n' > $$part && \
+	    sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' $^ >> $$part && \
+	    mv $$part $@
 
 $(BEHAV)/.spiceinit: Makefile
 	@mkdir -p $(@D)
-	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $@.part
-	mv $@.part $@
+	part=$@.$$$$.part; printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > $$part && \
+	    mv $$part $@
 
 BEHAV_INPUTS := netlists layout behav $(BEHAV)/cells.spice $(BEHAV)/.spiceinit
 

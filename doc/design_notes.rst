@@ -1327,4 +1327,8 @@ release is the measure of the budget. That run (clean clone of 6698448, beside t
 - Two bring-up targets started at once (``make bringup-behav`` and ``make bringup-transistor``) both rebuilt
   ``build/behav/cells.spice`` through the same ``.part`` file; one deck read a half-written netlist and ngspice
   stopped on "Missing }". Fix: the shared prerequisites (the cells, the d_cosim library, the model's lock time)
-  are built by one make call first, then the two targets run. The Makefile still shares that ``.part`` name.
+  are built by one make call first, then the two targets run. Since 24 December each of the behavioural loop's
+  shared files (the cells, the corner headers, the start-up file) is written under a part name of its own
+  process and moved in place, so two targets started at once no longer write the same file; the headers and the
+  start-up file it writes are byte for byte those of the recipe before (compared at tt, ss and ff), and so are
+  the cells (compared on the bring-up run's inputs).
