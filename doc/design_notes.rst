@@ -1332,3 +1332,22 @@ release is the measure of the budget. That run (clean clone of 6698448, beside t
   process and moved in place, so two targets started at once no longer write the same file; the headers and the
   start-up file it writes are byte for byte those of the recipe before (compared at tt, ss and ff), and so are
   the cells (compared on the bring-up run's inputs).
+
+ss loop with the lag unclamped (tried, not kept)
+------------------------------------------------
+
+The ss loop is the largest item of the CPU budget because its preset error (1.66 % in band 5) wants a release
+lag of 9.65 ns and the 2 ns limit leaves the slow mode to decay before the window (from 3.82 µs). One run tried
+the wanted lag in full (``signoff sim`` of the loop bench at ss on the tree of 9382568 with the limit at 10 ns,
+extracted ring, other blocks schematic, beside a clean-clone CI run and the transistor bring-up; 1679 CPU-s):
+
+- The proportional pump left its compliance at once: vprop fell from 0.853 V to 0.089 V within the first
+  0.1 µs and came back by 0.35 µs, where the phase error crossed zero.
+- The phase then overshot to +172 ps at 0.43 µs and decayed on the slow root, 169, 122, 89, 56, 41 and 18 ps at
+  0.51, 0.75, 0.99, 1.23, 1.55 and 1.79 µs, a time constant of about 0.6 µs against Kp/Ki = 0.67 µs. The
+  saturated pulse leaves the slow mode that the lag was meant to avoid.
+- The window the linear loop gave (from 1.24 µs) drifted −42.6 ps, so the run read not locked; spur, static
+  phase error and power were not printed. The step comparison read 11.5 %.
+
+A lag past the pump's compliance does not shorten the ss run: the window would have to open near 2 µs, and the
+linear loop cannot say when. This is the first recorded attempt at the ss loop's CPU; the 2 ns limit stays.
