@@ -1351,3 +1351,15 @@ extracted ring, other blocks schematic, beside a clean-clone CI run and the tran
 
 A lag past the pump's compliance does not shorten the ss run: the window would have to open near 2 µs, and the
 linear loop cannot say when. This is the first recorded attempt at the ss loop's CPU; the 2 ns limit stays.
+
+ss loop with a 4 ns lag (tried, not kept)
+-----------------------------------------
+
+A second run put the limit at 4 ns, twice the pump's compliance at tt by the estimate from Ip, Rp and Cp
+(``signoff sim`` of the loop bench at ss on the tree of 9382568 with that limit, extracted ring, other blocks
+schematic, beside the same runs; 2650 CPU-s against 2830 for the 2 ns limit in the CI run beside it). The
+linear loop's window opened at 3.66 µs (3.82 µs at 2 ns): locked with no slip, drift 6.4 ps, static phase error
+31.7 ps, spur −65.1 dBc, power 7.22 mW, step agreement 10.3 %. The pulse saves 0.16 µs of 5 µs, about 6 % of
+the corner's CPU, while the pump runs past its compliance, where the linear loop that sets the window no
+longer holds. Not kept: the slow mode is the loop's own (Kp/Ki = 0.67 µs at ss), and the release lag cannot
+remove it within the compliance. This is the second recorded attempt at the ss loop's CPU.

@@ -27,7 +27,9 @@ every item left open, with its reason.
 ## Results
 
 Every figure below comes from the clean-clone `.ci/run` of commit 6698448 on 24 December (`signoff run`, four
-benches at once on eight cores, beside the two bring-up runs of `make bringup-behav` and `make bringup-transistor`). The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+benches at once on eight cores, beside the two bring-up runs of `make bringup-behav` and `make bringup-transistor`).
+The clean-clone `.ci/run` of commit 9382568 (24 December, beside the transistor bring-up and two loop runs at ss)
+printed every row below again to the printed digit and ended SIGNOFF OPEN, jitter the one miss. The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
 every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
 model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
@@ -254,11 +256,13 @@ started together at 13:09 beside other work:
 |---|---|
 | behavioural, unreachable plan (fit scaled so that band 0 gives 560 MHz at vmid) | pass: operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; the six trials (32, 16, 8, 4, 2, 1, then band 0) each the fit's, their frequencies within 0.04 MHz of the fit's; cal_fail at band 0, 844 reference cycles (16.88 µs) after the start; at the search's end vprop − vcm 0.0002 mV and vint − vmid 0.00003 mV; no clk_out edge, wide never set; 17.34 µs of loop time, 6314 CPU-s (0.36 a ns) |
 | behavioural, lock plan (run of 24 December on the tree of 883bcb5, `make bringup-behav BRINGUP_PLANS=lock`, beside the CI run of 6698448 and other runs) | pass: operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; trials 32, 16, 8, 12, 10, 11 each the fit's band, within 0.04 MHz of the fit's frequency, then the neighbour check (12, 11) keeps band 11; at the search's end (17.10 µs) vprop − vcm −6.6 mV and vint − vmid 0.6 mV; ok at band 11, STATUS 0x09, locked 1123 reference cycles (22.46 µs) after the start; illegal N 7, 20 and 40 each bad_n, N read back 16; no clk_out edge before the gate opened at 19.84 µs, 2862 edges after; wide rose once; stopped at 23.42 µs, 12956 CPU-s (0.55 a ns) |
-| transistor, lock plan from power-up | not finished at 16:19, after 3 h 10 min of CPU; at about 0.5 CPU-s a nanosecond it needs 3 to 4 CPU-hours |
+| transistor, lock plan from power-up | not finished: the run on the tree of 409f943 (24 December, started at 12:26, beside the CI run of 9382568 and two loop runs) had used 3 h 35 min of CPU at 16:05 without a verdict |
 
-The transistor start-up stays open (bringup_behav in `signoff/pending`) until its run is recorded here; a run of
-24 December on the tree of 883bcb5, started at 01:54 beside the behavioural lock plan, had passed 4 h of CPU
-without finishing when this was written.
+The transistor start-up stays open (bringup_behav in `signoff/pending`) until its run is recorded here. Three runs
+have been started and none has finished within the session that started it: one of 23 December on commit
+aac44ce (3 h 10 min of CPU when read), one of 24 December on the tree of 883bcb5 (over 4 h) and the one above.
+ngspice prints nothing of a transient's progress in batch mode, so how far each had come is not known. The run
+needs a session of its own, started first and alone.
 
 ### CPU time of the benches
 
@@ -286,6 +290,14 @@ compliance is a slow ramp (2 s at ff, where the DC sweep took 238 to 277 s). Fig
 unchanged decks move with the machine's load: ring, drift and jitter read 12 to 32 % below the CI run of 8a411ed,
 the faults' model and drift reruns 14 to 49 % above this run's own. The ss loop, whose preset error (1.66 %)
 wants a 9.7 ns lag, and the model bench's power-up run at ff (bias_settle, 183 s against 46 s at tt) are the largest items left.
+
+The clean-clone CI run of 9382568 (24 December, 80 minutes of wall time, beside three single-threaded runs: the
+transistor bring-up and two loop runs at ss) printed 205 CPU-minutes for the benches and 23 for the faults' benches,
+228 in all. The loop bench printed 1583, 2830 and 1660 s, within 3 % of the run of 6698448; the ring's six runs, 199 to
+275 s, read 19 to 57 % above that run's on decks that did not change, and lock_mismatch 317 to 435 s a sample
+(0 to 56 % above), so the heavier load beside this run, not the tree, made most of the rise. Two
+attempts at the ss loop's slow mode are recorded in the design notes ("ss loop with the lag unclamped", "ss loop
+with a 4 ns lag"); neither is kept.
 
 ### Release check
 
