@@ -897,6 +897,8 @@ Each item below stands in the project's pending list, and no release is cut whil
        8a411ed), 100 of them the transistor loop bench (1541, 2770 and 1691 CPU-s at tt, ss and ff). tt and ff
        keep within the 30 minutes a corner; ss, whose preset error wants a 9.7 ns lag against the 2 ns limit,
        does not. The specification's two-run form missed the drift test at ff and is not in this release.
+       The CI run of 9382568, beside three other runs, printed 228 (loop 1583, 2830 and 1660 CPU-s). A release
+       lag past the pump's compliance at ss (9.65 ns, and 4 ns) did not remove the slow mode (design notes).
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly
