@@ -62,12 +62,12 @@ $(BEHAV)/header_%.spice: Makefile
 	@mkdir -p $(@D)
 	@test -n "$(BEHAV_$*)" || { echo "no corner $*"; exit 2; }
 	part=$@.$$$$.part; { \
-	    printf '* $*\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
-	    printf '.include $(KIT)/continuous/parameters_fet_%s.spice\n' $(word 1,$(BEHAV_$*)); \
-	    printf '.include $(KIT)/continuous/parameters_%s_%s.spice\n' res $(word 4,$(BEHAV_$*)) cap $(word 4,$(BEHAV_$*)); \
-	    printf '.include $(KIT)/continuous/models_%s.spice\n' global fet bjt diodes resistors capacitors; \
-	    printf '.include $(KIT)/corners/%s.spice\n.include $(KIT)/corners/%s/specialized_cells.spice\n' $(word 1,$(BEHAV_$*)) $(word 1,$(BEHAV_$*)); \
-	    printf '.include $(KIT)/rescap/res_%s__cap_%s%s.spice\n' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) '' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) __lin; \
+	    printf '* $*\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n' && \
+	    printf '.include $(KIT)/continuous/parameters_fet_%s.spice\n' $(word 1,$(BEHAV_$*)) && \
+	    printf '.include $(KIT)/continuous/parameters_%s_%s.spice\n' res $(word 4,$(BEHAV_$*)) cap $(word 4,$(BEHAV_$*)) && \
+	    printf '.include $(KIT)/continuous/models_%s.spice\n' global fet bjt diodes resistors capacitors && \
+	    printf '.include $(KIT)/corners/%s.spice\n.include $(KIT)/corners/%s/specialized_cells.spice\n' $(word 1,$(BEHAV_$*)) $(word 1,$(BEHAV_$*)) && \
+	    printf '.include $(KIT)/rescap/res_%s__cap_%s%s.spice\n' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) '' $(word 5,$(BEHAV_$*)) $(word 5,$(BEHAV_$*)) __lin && \
 	    printf '.option seed=1\n.temp %s\n.param vdd=%s\n' $(word 3,$(BEHAV_$*)) $(word 2,$(BEHAV_$*)); \
 	} > $$part && mv $$part $@
 
