@@ -465,13 +465,22 @@ proc plot {kind data png title} {
 
 # reference through 50 ohm with 0.5 ns edges, rising at 2 ns + shift + k T, delayed by step_size from step_at on
 proc reference {stop shift step_at step_size} {
-    set points "0 0"
-    set edge 0.5e-9
+    set rises {}
     for {set cycle 0} {$cycle * $::t_ref < $stop} {incr cycle} {
         set start [expr {$cycle * $::t_ref + 2e-9 + $shift}]
         if {$start >= $step_at} {
             set start [expr {$start + $step_size}]
         }
+        lappend rises $start
+    }
+    return [reference_edges $rises]
+}
+
+# the same source rising at the given times, high for half of the nominal reference period
+proc reference_edges {rises} {
+    set points "0 0"
+    set edge 0.5e-9
+    foreach start $rises {
         set fall [expr {$start + $::t_ref / 2}]
         append points [format " %.12g 0 %.12g {vdd} %.12g {vdd} %.12g 0" \
             $start [expr {$start + $edge}] $fall [expr {$fall + $edge}]]

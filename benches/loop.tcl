@@ -3,9 +3,11 @@
 source [file join $::root benches characterise.tcl]
 
 # settings: name, stop, release, shift, step_at; vint and vprop start the loop there with preset low,
-# hold keeps rst high; clk_out's gate opens at gate_at, or is open throughout
+# hold keeps rst high; clk_out's gate opens at gate_at, or is open throughout; codes sets both pump codes
+# (N by default); rises, where given, are the reference's rising edges in place of shift and step_at
 proc loop_deck {view band settings} {
-    set settings [dict merge {shift 0 step_at 1 release 100e-9 vint {} vprop {} hold 0 saves {} gate_at {}} $settings]
+    set settings [dict merge {shift 0 step_at 1 release 100e-9 vint {} vprop {} hold 0 saves {} gate_at {}
+        codes {} rises {}} $settings]
     dict with settings {}
     set deck [deck_head "closed loop ($view), N = $::divide, band $band"]
     if {$view eq "transistor"} {
@@ -56,9 +58,16 @@ proc loop_deck {view band settings} {
     }
     append deck [bus_sources band $band 6]\n
     append deck [bus_sources n $::divide 5]\n
-    append deck [bus_sources prop $::divide 5]\n
-    append deck [bus_sources int $::divide 5]\n
-    append deck [reference $stop $shift $step_at 1e-9]
+    if {$codes eq ""} {
+        set codes $::divide
+    }
+    append deck [bus_sources prop $codes 5]\n
+    append deck [bus_sources int $codes 5]\n
+    if {$rises eq ""} {
+        append deck [reference $stop $shift $step_at 1e-9]
+    } else {
+        append deck [reference_edges $rises]
+    }
     append deck "xdut vdd 0 ref_in en rst preset bypass band0 band1 band2 band3 band4 band5 n0 n1 n2 n3 n4\n"
     append deck "+ prop0 prop1 prop2 prop3 prop4 int0 int1 int2 int3 int4 clk_out div_out lo hi gate wide $top\n"
     append deck "vload vdd_load 0 {vdd}\nxload clk_out 0 0 vdd_load vdd_load clk_load sky130_fd_sc_hd__clkbuf_4\n"
