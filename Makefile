@@ -272,13 +272,30 @@ JITTER_CHECK := build/jitter_check
 
 .PHONY: jitter-check
 
+# signoff's environment for a bench at tt, with behav-fit's header and start-up file
+tt_env = SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HEADER=$(CURDIR)/$(BEHAV)/header_tt.spice \
+    SIGNOFF_NETLIST=$(CURDIR)/$(BEHAV)/cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
+    SIGNOFF_VDD=$(word 2,$(BEHAV_tt)) SIGNOFF_TEMP=$(word 3,$(BEHAV_tt))
+
 jitter-check: netlists layout $(BEHAV)/cells.spice $(BEHAV)/.spiceinit $(BEHAV)/header_tt.spice
 	@mkdir -p $(JITTER_CHECK)/tt
-	cd $(JITTER_CHECK)/tt && SPICE_USERINIT_DIR=$(CURDIR)/$(BEHAV) SIGNOFF_HEADER=$(CURDIR)/$(BEHAV)/header_tt.spice \
-	    SIGNOFF_NETLIST=$(CURDIR)/$(BEHAV)/cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt \
-	    SIGNOFF_VDD=$(word 2,$(BEHAV_tt)) SIGNOFF_TEMP=$(word 3,$(BEHAV_tt)) \
+	cd $(JITTER_CHECK)/tt && $(tt_env) \
 	    tclsh $(CURDIR)/benches/bench.tcl jitter_check > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
 # jitter check (end)
+
+# dead loop (begin)
+# the transistor loop at tt with both pump codes at 0 and a reference that walks the phase through the cycle,
+# outside CI; its cells are signoff's for the loop bench (the drawn ring's merged extraction, every other block's
+# schematic); figures in build/dead_loop/tt/figures.txt
+DEAD_LOOP := build/dead_loop
+
+.PHONY: dead-loop
+
+dead-loop: netlists layout $(BEHAV)/cells.spice $(BEHAV)/.spiceinit $(BEHAV)/header_tt.spice
+	@mkdir -p $(DEAD_LOOP)/tt
+	cd $(DEAD_LOOP)/tt && $(tt_env) \
+	    tclsh $(CURDIR)/benches/bench.tcl dead_loop > figures.txt; status=$$?; cat figures.txt; test $$status -eq 0
+# dead loop (end)
 
 # flow (begin)
 # clockgen_ctrl through the stock OpenROAD flow at the slow and fast corners; figures in build/flow/figures.txt

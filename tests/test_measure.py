@@ -636,3 +636,61 @@ def test_cli_edges_none_allowed(tmp_path, capsys):
     assert measure.main(["edges", str(path), "--node", "v(fb)", "--vdd", "1.8", "--from", "0", "--to", "2e-9",
                          "--none-allowed"]) == 0
     assert figures(capsys.readouterr().out)["edge_count"] == 0
+
+
+# the phase check read at the logic's sample
+
+
+def pulses(t, rises, widths, vdd=1.8):
+    # high from each rise for its width
+    v = np.zeros_like(t)
+    for rise, width in zip(rises, np.broadcast_to(widths, len(rises))):
+        v[(t >= rise) & (t < rise + width)] = vdd
+    return v
+
+
+def dead_loop(tmp_path, offset_per_cycle, blind=None, cycles=220, zone=0.9e-9, chain=2.2e-9):
+    # a reference at 20 ns and fb walking by offset_per_cycle a cycle; the window opens at the earlier edge,
+    # closes a chain later, and wide follows |offset| > zone there unless the offset lies in blind
+    t = np.arange(0, cycles * T_REF, 20 * PS)
+    ref = 5e-9 + T_REF * np.arange(cycles)
+    offsets = (np.arange(cycles) * offset_per_cycle + T_REF / 2) % T_REF - T_REF / 2
+    fb = ref + offsets
+    opens = np.minimum(ref, fb)
+    closes = opens + chain
+    levels = np.abs(offsets) > zone
+    if blind is not None:
+        levels &= ~((offsets > blind[0]) & (offsets < blind[1]))
+    wide = np.zeros_like(t)
+    for k, close in enumerate(closes):
+        wide[t >= close + 0.1e-9] = 1.8 if levels[k] else 0.0
+    columns = {"time": t, "ref": pulses(t, ref, 3e-9), "fb": pulses(t, np.sort(fb), 3e-9),
+               "wide": wide, "pulse": pulses(t, opens, 1e-9), "window": pulses(t, closes, 1e-9)}
+    path = write_wrdata(tmp_path / "dead.txt", columns)
+    return ["phase-check", str(path), "--ref", "ref", "--fb", "fb", "--wide", "wide", "--opens", "pulse",
+            "--closes", "window", "--vdd", "1.8", "--from", "0", "--to", str(cycles * T_REF),
+            "--lag-zone", "0.9e-9", "--lead-zone", "0.9e-9"]
+
+
+@pytest.mark.parametrize("walk", [0.2e-9, -0.2e-9])
+def test_phase_check_of_a_walking_dead_loop(tmp_path, capsys, walk):
+    assert measure.main(dead_loop(tmp_path, walk)) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["misses_beyond"] == 0 and found["undecided"] == 0
+    assert found["samples"] > 200 and found["samples_beyond"] > 150
+    assert found["lag_max_ns"] > 9.5 and found["lead_max_ns"] > 9.5
+    assert found["longest_clean_run"] <= 10
+    assert found["clean_lag_max_ns"] <= 0.9 and found["clean_lead_max_ns"] <= 0.9
+
+
+def test_phase_check_finds_a_blind_stretch(tmp_path, capsys):
+    # the fault of one window from the OR of ref and fb: lags of 10 to 18 ns read clean
+    assert measure.main(dead_loop(tmp_path, 0.2e-9, blind=(-10e-9, -2e-9))) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["misses_beyond"] >= 35
+    assert found["clean_lead_max_ns"] > 9
+
+
+def test_phase_check_without_windows_fails(tmp_path, capsys):
+    arguments = dead_loop(tmp_path, 0.2e-9, cycles=3)
+    assert measure.main(arguments[:-4] + ["--lag-zone", "0.9e-9", "--lead-zone", "0.9e-9", "--from", "1"]) == 1

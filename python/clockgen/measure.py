@@ -495,6 +495,78 @@ def _loop(args):
     return 1 if failures else 0
 
 
+class PhaseCheck(NamedTuple):
+    samples: np.ndarray  # the logic's sample of each decided window: the first reference edge after it
+    offsets: np.ndarray  # fb minus ref of the pair that opened the window, wrapped into half a cycle each side
+    levels: np.ndarray  # wide at the sample, as a fraction of the supply
+
+
+def phase_check(t, wide, vdd, ref_edges, fb_edges, opens, closes, settle=0.5e-9):
+    """Each window of the phase check: opened by the detector's pulse (its rise), closed by the window's end,
+    which clocks the flip-flop that drives wide. The logic takes wide at the next reference edge at least
+    settle after the window closed; the window's pair is the reference and fb edge nearest its opening."""
+    ref, fb = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    opens, closes = np.asarray(opens, float), np.asarray(closes, float)
+    if len(ref) < 3 or len(fb) < 2 or not len(closes):
+        raise ValueError("too few edges for the phase check")
+    period = float(np.median(np.diff(ref)))
+    samples, offsets, levels = [], [], []
+    for close in closes:
+        started = opens[opens < close]
+        after = ref[ref >= close + settle]
+        if not len(started) or not len(after):
+            continue
+        start = started[-1]
+        r = ref[np.argmin(np.abs(ref - start))]
+        f = fb[np.argmin(np.abs(fb - start))]
+        offset = (f - r + period / 2) % period - period / 2
+        samples.append(after[0])
+        offsets.append(offset)
+        levels.append(np.interp(after[0], t, wide) / vdd)
+    if not samples:
+        raise ValueError("no window of the phase check was closed before a later reference edge")
+    return PhaseCheck(np.array(samples), np.array(offsets), np.array(levels))
+
+
+def _phase_check(args):
+    nodes = [args.ref, args.fb, args.wide, args.opens, args.closes]
+    data = read_wrdata(args.file, ["time", *nodes])
+    t = data["time"]
+    span = (t >= args.t_from) & (t <= args.t_to)
+
+    def rises(node):
+        found = edges(t, data[node], args.vdd / 2, margin=0.1 * args.vdd)
+        return found[(found >= args.t_from) & (found <= args.t_to)]
+
+    check = phase_check(t[span], data[args.wide][span], args.vdd, rises(args.ref), rises(args.fb),
+                        rises(args.opens), rises(args.closes))
+    beyond = (check.offsets > args.lag_zone + args.margin) | (-check.offsets > args.lead_zone + args.margin)
+    wide = check.levels >= 0.5
+    undecided = int(np.count_nonzero((check.levels > 0.2) & (check.levels < 0.8)))
+    clean_run = longest = 0
+    for level in wide:
+        clean_run = 0 if level else clean_run + 1
+        longest = max(longest, clean_run)
+    print(f"samples = {len(check.samples)}")
+    print(f"samples_beyond = {int(np.count_nonzero(beyond))}")
+    print(f"misses_beyond = {int(np.count_nonzero(beyond & ~wide))}")
+    print(f"undecided = {undecided}")
+    print(f"clean_samples = {int(np.count_nonzero(~wide))}")
+    print(f"longest_clean_run = {longest}")
+    print(f"lag_max_ns = {max(0.0, float(check.offsets.max())) * 1e9:.4g}")
+    print(f"lead_max_ns = {max(0.0, float(-check.offsets.min())) * 1e9:.4g}")
+    inside = ~wide
+    if inside.any():
+        print(f"clean_lag_max_ns = {max(0.0, float(check.offsets[inside].max())) * 1e9:.4g}")
+        print(f"clean_lead_max_ns = {max(0.0, float(-check.offsets[inside].min())) * 1e9:.4g}")
+    if args.table:
+        with open(args.table, "w") as table:
+            table.write("sample_s offset_s wide\n")
+            for row in zip(check.samples, check.offsets, check.levels):
+                table.write("%.9e %.6e %.4f\n" % row)
+    return 0
+
+
 def _frequency(args):
     data = read_wrdata(args.file, ["time", args.node])
     f = frequency(data["time"], data[args.node], args.t_from, args.t_to)
@@ -568,6 +640,21 @@ def main(argv=None):
     rising.add_argument("--to", dest="t_to", type=float, required=True)
     rising.add_argument("--none-allowed", action="store_true", help="print edge_count = 0 where there is no edge")
     rising.set_defaults(run=_edges)
+    check = commands.add_parser("phase-check", help="the phase check's level at the logic's sample, window by window")
+    check.add_argument("file")
+    check.add_argument("--ref", required=True, help="reference at the detector")
+    check.add_argument("--fb", required=True, help="divided clock at the detector")
+    check.add_argument("--wide", required=True, help="the phase check's output")
+    check.add_argument("--opens", required=True, help="the node whose rise opens a window (the detector's pulse)")
+    check.add_argument("--closes", required=True, help="the node whose rise ends a window (the flip-flop's clock)")
+    check.add_argument("--vdd", type=float, required=True)
+    check.add_argument("--from", dest="t_from", type=float, required=True)
+    check.add_argument("--to", dest="t_to", type=float, required=True)
+    check.add_argument("--lag-zone", type=float, required=True, help="clean zone with fb late, s")
+    check.add_argument("--lead-zone", type=float, required=True, help="clean zone with fb early, s")
+    check.add_argument("--margin", type=float, default=0.3e-9, help="beyond the zone by this, wide must read set, s")
+    check.add_argument("--table", help="file for each sample's time, offset and level")
+    check.set_defaults(run=_phase_check)
     args = parser.parse_args(argv)
     try:
         return args.run(args)
