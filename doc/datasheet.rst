@@ -322,6 +322,58 @@ characteristics hold with prop_code = int_code = N, the setting that keeps the l
 clk_out is held low by clkgate whenever the logic does not read locked, so no trial band of a search reaches
 the system; it starts within three clk_out cycles of clk_gate rising, one reference cycle after locked.
 
+clk_out
+~~~~~~~
+
+clk_out is clkgate's output. The figures below are from clkgate's crossing deck (``make crossings``, schematic,
+run on commit f46e0c4): outbuf driven from ideal 800 MHz sines at the ring's last-stage levels, clk_out loaded by
+a sky130_fd_sc_hd__clkbuf_4 with 20 fF on its output, as in the loop bench, and no wire load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - duty
+     - insertion delay, rise / fall
+     - edges 10-90 %, rise / fall
+   * - tt, 27 °C, 1.8 V
+     - 49.6 %
+     - 99.6 / 116.6 ps
+     - 33.4 / 29.2 ps
+   * - ss, 125 °C, 1.71 V
+     - 49.0 %
+     - 142.2 / 141.7 ps
+     - 47.2 / 35.9 ps
+   * - ff, -40 °C, 1.89 V
+     - 49.6 %
+     - 72.8 / 101.0 ps
+     - 26.2 / 26.4 ps
+   * - ss, -40 °C, 1.71 V
+     - 54.5 %
+     - 125.8 / 173.6 ps
+     - 37.3 / 34.5 ps
+   * - ff, 125 °C, 1.71 V
+     - 50.4 %
+     - 97.3 / 114.1 ps
+     - 38.3 / 33.4 ps
+   * - ss, 27 °C, 1.8 V, passives low
+     - 50.3 %
+     - 121.0 / 141.7 ps
+     - 37.8 / 32.7 ps
+   * - ff, 27 °C, 1.8 V, passives high
+     - 50.1 %
+     - 82.8 / 104.3 ps
+     - 30.9 / 28.6 ps
+
+The insertion delay runs from the clock at clkgate's input to clk_out at vdd/2 with gate high. At ss, -40 °C
+the duty is 54.5 % against the 45 to 55 % limit: the clock at clkgate's input reads 50.6 %, and the gate's
+falling delay, 47.8 ps longer than its rising delay, adds 3.9 points. gate enters clkgate on the asynchronous
+reset of its first flip-flop, so a rise of gate is a recovery event: a rise near that flip-flop's sampling point
+(between 18 ps before and 264 ps after a clk_out rising edge, by corner) may leave it metastable, with one clk_out
+period to resolve before the second flip-flop samples it. In the deck's eight phases of gate, 156 ps apart, it
+settled with at least 982 ps of that period left; a finer sweep and the flip-flop's settling from a metastable
+state were not run.
+
 Sequence after a start
 ~~~~~~~~~~~~~~~~~~~~~~
 
