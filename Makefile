@@ -198,7 +198,7 @@ bringup: $(BRINGUP_SW) $(BRINGUP_HEADERS) tb/bringup_tb.sv tb/bus_master.sv tb/a
 	    > $(BRINGUP_OUT)/build.log 2>&1 || { cat $(BRINGUP_OUT)/build.log; exit 1; }
 	$(BRINGUP_OUT)/obj/bringup_tb > $(BRINGUP_OUT)/bringup.log 2>&1; status=$$?; cat $(BRINGUP_OUT)/bringup.log; test $$status -eq 0
 	grep -qx 'bringup_failures = 0' $(BRINGUP_OUT)/bringup.log
-	grep -qx 'bringup_cases = 4' $(BRINGUP_OUT)/bringup.log
+	grep -qx 'bringup_cases = 5' $(BRINGUP_OUT)/bringup.log
 
 # The same program, shim and logic as one d_cosim model. vlnggen links only Verilator's own objects into its
 # library, so the library is linked again with the driver's.

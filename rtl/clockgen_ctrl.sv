@@ -36,10 +36,14 @@ module clockgen_ctrl (
   localparam int ACCEPT_COUNTS = 6;
   // the phase check's sample reaches the sequencer through lockdet's flop and a two-flop synchroniser
   localparam int PHASE_LATENCY = 3;
+  // once locked, lock is lost when wide is read in this many of the last PERSIST_CYCLES cycles
+  localparam int PERSIST_CYCLES = 16;
+  localparam int PERSIST_LIMIT = 8;
 
   // ten bits hold a 128-cycle count of a divided clock up to 400 MHz
   localparam int COUNT_WIDTH = 10;
   localparam int TIMER_WIDTH = 8;
+  localparam int PERSIST_WIDTH = $clog2(PERSIST_CYCLES + 1);
 
   localparam logic [4:0] CTRL_ADDRESS   = 5'h00;
   localparam logic [4:0] DIV_ADDRESS    = 5'h04;
@@ -60,6 +64,7 @@ module clockgen_ctrl (
   localparam logic [COUNT_WIDTH-1:0] COUNT_TARGET     = COUNT_WIDTH'(COUNT_CYCLES);
   localparam logic [COUNT_WIDTH-1:0] NEIGHBOUR_TARGET = COUNT_WIDTH'(NEIGHBOUR_CYCLES);
   localparam logic [COUNT_WIDTH-1:0] ACCEPT_LIMIT     = COUNT_WIDTH'(ACCEPT_COUNTS);
+  localparam logic [PERSIST_WIDTH-1:0] PERSIST_THRESHOLD = PERSIST_WIDTH'(PERSIST_LIMIT);
   localparam logic [2:0] LAST_STEP  = 3'(SEARCH_STEPS - 1);
   localparam logic [2:0] FIRST_PAIR = 3'(SEARCH_STEPS);
 
@@ -188,7 +193,7 @@ module clockgen_ctrl (
   logic [5:0]             first_band;
   logic [COUNT_WIDTH-1:0] first_error;
   logic [COUNT_WIDTH-1:0] window_start;
-  logic                   recalibrating;
+  logic                   drift_search;
   logic [5:0]             previous_band;
   logic [COUNT_WIDTH-1:0] lock_expected;
   logic [TIMER_WIDTH-1:0] lock_run;
@@ -205,7 +210,12 @@ module clockgen_ctrl (
   logic [COUNT_WIDTH-1:0] lock_difference;
   logic                   lock_within;
   logic                   window_event;
+  logic                   drift_request;
   logic                   recal_request;
+  logic [PERSIST_CYCLES-1:0] wide_history;
+  logic [PERSIST_WIDTH-1:0]  wide_count;
+  logic [PERSIST_WIDTH-1:0]  wide_recent;
+  logic                      wide_persists;
   logic [5:0]             decided;
   logic [5:0]             next_trial;
   logic [5:0]             second_band;
@@ -217,7 +227,25 @@ module clockgen_ctrl (
   assign lock_difference = div_count - lock_expected;
   assign lock_within     = lock_difference == '0 || lock_difference == COUNT_WIDTH'(1) || lock_difference == '1;
   assign window_event    = locked && (lo_synced || hi_synced);
-  assign recal_request   = auto_recal && locked && (!lock_within || wide_synced || lo_synced || hi_synced);
+  assign drift_request   = lo_synced || hi_synced;
+  assign recal_request   = auto_recal && locked && (!lock_within || wide_persists || drift_request);
+
+  // the phase check's persistence: wide_history holds the previous samples in run (newest in bit 0) and
+  // wide_count its ones, so wide_recent counts wide over the last PERSIST_CYCLES samples, this one included
+  assign wide_recent   = wide_count - PERSIST_WIDTH'(wide_history[PERSIST_CYCLES-1]) + PERSIST_WIDTH'(wide_synced);
+  assign wide_persists = wide_recent >= PERSIST_THRESHOLD;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      wide_history <= '0;
+      wide_count   <= '0;
+    end else if (state == RUN) begin
+      wide_history <= {wide_history[PERSIST_CYCLES-2:0], wide_synced};
+      wide_count   <= wide_recent;
+    end else begin
+      wide_history <= '0;
+      wide_count   <= '0;
+    end
 
   // binary search: a band at or above the target count is fast, so the next trial is slower
   assign decided    = (window_count >= COUNT_TARGET) ? band : result;
@@ -245,7 +273,7 @@ module clockgen_ctrl (
       first_band    <= '0;
       first_error   <= '0;
       window_start  <= '0;
-      recalibrating <= 1'b0;
+      drift_search  <= 1'b0;
       previous_band <= '0;
       lock_expected <= '0;
       lock_run      <= '0;
@@ -282,7 +310,7 @@ module clockgen_ctrl (
         cal_done      <= 1'b0;
         cal_fail      <= 1'b0;
         locked        <= 1'b0;
-        recalibrating <= 1'b0;
+        drift_search  <= 1'b0;
         if (state == RUN || state == GATE_OFF) begin
           // clk_out's gate closes before the loop is opened
           state <= GATE_OFF;
@@ -304,7 +332,7 @@ module clockgen_ctrl (
               state         <= RUN;
               lock_expected <= div_count + 1'b1;
               lock_run      <= '0;
-              if (recalibrating && force_band == previous_band)
+              if (drift_search && force_band == previous_band)
                 auto_recal <= 1'b0;
             end else begin
               state  <= SETTLE;
@@ -344,7 +372,7 @@ module clockgen_ctrl (
                 band     <= best_band;
                 cal_done <= 1'b1;
                 cal_fail <= best_error > ACCEPT_LIMIT;
-                if (recalibrating && best_band == previous_band)
+                if (drift_search && best_band == previous_band)
                   auto_recal <= 1'b0;
                 if (best_error > ACCEPT_LIMIT)
                   state <= HOLD;
@@ -368,13 +396,17 @@ module clockgen_ctrl (
               timer <= BIAS_TIMER;
             end
 
+          // Before lock, the lock run needs the phase check clean throughout. Once locked, only a count
+          // difference of 2 or wide in PERSIST_LIMIT of the last PERSIST_CYCLES samples loses lock; a lone
+          // wide sample changes nothing.
           RUN:
             if (recal_request) begin
-              recalibrating <= 1'b1;
+              // only a search that lo or hi asked for may clear auto_recal by returning the same band
+              drift_search  <= drift_request;
               previous_band <= band;
               locked        <= 1'b0;
               cal_done      <= 1'b0;
-              if (!lock_within || wide_synced)
+              if (!lock_within || wide_persists)
                 lost_lock <= 1'b1;
               state <= GATE_OFF;
               timer <= GUARD_TIMER;
@@ -385,13 +417,17 @@ module clockgen_ctrl (
               locked        <= 1'b0;
               if (locked)
                 lost_lock <= 1'b1;
-            end else if (wide_synced) begin
-              // the detector's pulse outlasted its window: the lock run restarts, the count goes on
+            end else if (locked && wide_persists) begin
+              // the detector's pulse outlasted its window persistently: lock is lost, the run restarts, the count
+              // goes on
               lock_expected <= lock_expected + 1'b1;
               lock_run      <= '0;
               locked        <= 1'b0;
-              if (locked)
-                lost_lock <= 1'b1;
+              lost_lock     <= 1'b1;
+            end else if (!locked && wide_synced) begin
+              // the detector's pulse outlasted its window before lock: the lock run restarts, the count goes on
+              lock_expected <= lock_expected + 1'b1;
+              lock_run      <= '0;
             end else begin
               lock_expected <= lock_expected + 1'b1;
               if (lock_run == LOCK_TIMER)

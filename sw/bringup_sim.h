@@ -24,6 +24,7 @@ extern "C" {
 #define BRINGUP_CASE_ILLEGAL_N   2u
 #define BRINGUP_CASE_UNREACHABLE 3u
 #define BRINGUP_CASE_DEAD        4u
+#define BRINGUP_CASE_DEAD_SLOW   5u
 
 /* for the test program */
 uint32_t bringup_cycle(void);

@@ -110,14 +110,15 @@ static void unreachable_case(void)
            clockgen_result_name(result), band, (unsigned)status, (unsigned)cycles, cycles * REFERENCE_US, verdict());
 }
 
-/* both pumps dead and the band 0.2 % off (set by the bench on this case's mark): never ok */
-static void dead_case(void)
+/* both pumps dead and the band 0.2 % or 0.1 % off (set by the bench on the case's mark): never ok. The polls
+   span about 3600 reference cycles, over which the phase walks through the whole cycle about three times at 0.1 %. */
+static void dead_case(unsigned id, const char *offset)
 {
     clockgen_result result;
     uint32_t status;
     unsigned band;
 
-    begin_case(BRINGUP_CASE_DEAD);
+    begin_case(id);
     clockgen_clear(CLOCKGEN_STATUS_STICKY);
     result = clockgen_start(16u, POLL_LIMIT);
     status = clockgen_status();
@@ -125,8 +126,8 @@ static void dead_case(void)
     check(result == CLOCKGEN_TIMEOUT, "clockgen_start times out");
     check(!(status & CLOCKGEN_STATUS_CAL_FAIL), "the search itself succeeds");
     clockgen_stop();
-    printf("case 4, a dead loop 0.2 %% off at N = 16: %s, band %u, STATUS 0x%02x: %s\n", clockgen_result_name(result),
-           band, (unsigned)status, verdict());
+    printf("case %u, a dead loop %s %% off at N = 16: %s, band %u, STATUS 0x%02x: %s\n", id, offset,
+           clockgen_result_name(result), band, (unsigned)status, verdict());
 }
 
 unsigned bringup_main(unsigned plan)
@@ -137,8 +138,10 @@ unsigned bringup_main(unsigned plan)
     }
     if (plan & BRINGUP_PLAN_UNREACHABLE)
         unreachable_case();
-    if (plan & BRINGUP_PLAN_DEAD)
-        dead_case();
+    if (plan & BRINGUP_PLAN_DEAD) {
+        dead_case(BRINGUP_CASE_DEAD, "0.2");
+        dead_case(BRINGUP_CASE_DEAD_SLOW, "0.1");
+    }
     if (cases == 0) {
         printf("    FAIL: the plan holds no case\n");
         failures++;

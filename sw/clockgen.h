@@ -32,7 +32,15 @@ extern "C" {
 #define CLOCKGEN_BAND_FORCE       (1u << 8)
 #define CLOCKGEN_BAND_FORCE_SHIFT 16
 
-/* STATUS */
+/* STATUS
+   locked sets once the loop has run 131 reference cycles after release with the divided count within one of the
+   reference count and the phase check clean in every cycle. Once set, it stays set until a new search, a stop,
+   a count difference of two (a slip) or the phase check failing in 8 of the last 16 cycles (a persistent phase
+   fault); a lone failing cycle, such as a 1 ns phase step, leaves locked set and clk_out running. The last two
+   set lost_lock, which stays set until written. clk_out runs only while locked. With auto_recal set, lost lock,
+   or lo or hi while locked, starts a new search; auto_recal clears when a search that lo or hi asked for returns
+   the same band, not after a lost-lock search. clockgen_start takes lock only when two polls a lock run apart
+   read locked, with lost_lock cleared at the first and still clear at the second. */
 #define CLOCKGEN_STATUS_LOCKED    (1u << 0)
 #define CLOCKGEN_STATUS_LOST_LOCK (1u << 1)
 #define CLOCKGEN_STATUS_DRIFT     (1u << 2)

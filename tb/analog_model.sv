@@ -20,9 +20,12 @@ module analog_model (
 
   `include "analog_model.svh"
 
-  // set by the bench
+  // set by the bench: the bands' offset, live pumps, a current drawn from Cint (an integral pump's mismatch or a
+  // leaky Cint, which holds a live loop at a static phase error), and lockdet's corner; power_up leaves the corner
   real temperature_pct;
   bit  pumps_live;
+  real leak_a;
+  int  zone_corner = CORNER_TT;
 
   // loop state
   real vint;
@@ -33,7 +36,8 @@ module analog_model (
   real reference_phase;
   real phase_error;
   int  pump_cycles;
-  int  saturated_cycles;
+  // edges the detector lost because its pulse was still on: one for each whole cycle the phase walked
+  int  lost_edges;
   real last_large_error_ns;
   real last_wide_ns;
   // clk_out's cycles while its gate is open, and those while the logic reads not locked or a search runs
@@ -47,6 +51,7 @@ module analog_model (
   task automatic power_up;
     temperature_pct = 0.0;
     pumps_live = 1'b1;
+    leak_a = 0.0;
     vint = 0.0;
     bias_level = 0.0;
     ring_hz = band_hz(32);
@@ -55,7 +60,7 @@ module analog_model (
     reference_phase = 0.0;
     phase_error = 0.0;
     pump_cycles = 0;
-    saturated_cycles = 0;
+    lost_edges = 0;
     last_large_error_ns = 0.0;
     last_wide_ns = 0.0;
     clk_out_cycles = 0.0;
@@ -68,6 +73,11 @@ module analog_model (
 
   initial power_up();
 
+  // a step of the reference's phase at the detector, in ns: positive moves the reference edge earlier, so fb lags
+  task automatic reference_step(input real step_ns);
+    reference_phase = reference_phase + step_ns * 1.0e-9 * output_hz / ((n == 5'd0) ? 1.0 : real'(n));
+  endtask
+
   always @(posedge tick) begin : cycle
     real divide;
     real on_time;
@@ -76,6 +86,8 @@ module analog_model (
     real advance;
     real when_ns;
     real direction;
+    real pulse_ns;
+    bit  stays_on;
     bit  outlasts;
     longint crossing;
 
@@ -97,20 +109,34 @@ module analog_model (
     if (output_hz < 0.0)
       output_hz = 0.0;
 
-    // tristate detector: a reset detector starts on the divider's next edge
+    // Tristate detector: a reset detector starts on the divider's next edge. phase_error is the later edge's delay
+    // after the earlier one, in divided cycles, positive when fb follows ref (a lag, up). An edge that arrives while
+    // the detector's pulse from that same input is still on is lost: the pulse stays on through the cycle, and the
+    // phase error wraps by a whole cycle, so under a frequency offset it walks through the whole cycle again and
+    // again. Without a reference edge the divider's edges hold dn on.
+    stays_on = 1'b0;
     if (pd_rst || !en)
       reference_phase = $ceil(divider_phase);
     else if (reference_present)
       reference_phase = reference_phase + 1.0;
     phase_error = reference_phase - divider_phase;
-    if (phase_error > 1.0) begin
-      reference_phase = divider_phase + 1.0;
-      phase_error = 1.0;
-      saturated_cycles++;
-    end else if (phase_error < -1.0) begin
-      reference_phase = divider_phase - 1.0;
-      phase_error = -1.0;
-      saturated_cycles++;
+    if (!pd_rst && en) begin
+      if (!reference_present)
+        stays_on = 1'b1;
+      else begin
+        while (phase_error >= 1.0) begin
+          reference_phase = reference_phase - 1.0;
+          phase_error = phase_error - 1.0;
+          stays_on = 1'b1;
+          lost_edges++;
+        end
+        while (phase_error <= -1.0) begin
+          reference_phase = reference_phase + 1.0;
+          phase_error = phase_error + 1.0;
+          stays_on = 1'b1;
+          lost_edges++;
+        end
+      end
     end
     if (phase_error > 0.5 || phase_error < -0.5)
       last_large_error_ns = $realtime;
@@ -129,6 +155,8 @@ module analog_model (
                * on_time / divide;
       end
     end
+    if (en && !preset)
+      vint = vint - leak_a * REFERENCE_PERIOD / CINT;
     if (vint < 0.0)
       vint = 0.0;
     if (vint > VDD)
@@ -150,9 +178,18 @@ module analog_model (
           div_clk <= #(when_ns) 1'b0;
       end
 
-    // the detector's pulse at the window after the edge: up after a late feedback edge, dn after an early one
-    outlasts = !pd_rst && en && (phase_error < 0.0 ? -phase_error : phase_error) * REFERENCE_PERIOD * 1.0e9
-               > PHASE_ZONE_NS;
+    // lockdet: one window a cycle from the pulse's rise; wide when the pulse outlasts the lag zone (up, fb late)
+    // or the lead zone (dn, fb early), and whenever the pulse stays on through the cycle
+    pulse_ns = (phase_error < 0.0 ? -phase_error : phase_error) * divide
+               / ((output_hz > 0.0) ? output_hz : 1.0) * 1.0e9;
+    if (pd_rst || !en)
+      outlasts = 1'b0;
+    else if (stays_on || output_hz <= 0.0)
+      outlasts = 1'b1;
+    else if (phase_error > 0.0)
+      outlasts = pulse_ns > lag_zone_ns(zone_corner);
+    else
+      outlasts = pulse_ns > lead_zone_ns(zone_corner);
     if (outlasts)
       last_wide_ns = $realtime;
     wide <= #(PHASE_SAMPLE_NS) outlasts;

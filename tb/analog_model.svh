@@ -34,9 +34,9 @@ localparam real BIAS_TAU_SHORTED = 0.4e-6;
 localparam real BIAS_TAU_FILTERED = 40.0e-6;
 localparam real BAND_TAU = 20.0e-9;
 
-// the phase check: lockdet reads wide, about 2.1 ns after the earlier edge, when the phase error passes its clean
-// zone (0.9 ns either way at tt by lockdet's crossing deck, one shared delay chain)
-localparam real PHASE_ZONE_NS = 0.9;
+// the phase check: lockdet opens one window a cycle at the detector pulse's rise (the earlier edge) and reads wide,
+// about 2.1 ns after that edge, when the pulse outlasts the corner's lag or lead zone
+`include "lockdet_zones.svh"
 localparam real PHASE_SAMPLE_NS = 2.1;
 
 // clk_out's gate: taken into clk_out's domain by two flip-flops at 800 MHz, in ns

@@ -4,7 +4,7 @@ module bringup_tb;
 
   `include "analog_model.svh"
 
-  // the program's three cases take about 2100 reference cycles
+  // the program's five cases take about 9300 reference cycles, each dead loop's 200 polls about 3600
   localparam int CYCLE_LIMIT = 20000;
   // case 3: every band 70 % slow, the fastest at 570 MHz against the 800 MHz target
   localparam real UNREACHABLE_PCT = -70.0;
@@ -12,6 +12,9 @@ module bringup_tb;
   // case 4: both pumps dead, the nearest band to 800 MHz 0.2 % fast
   localparam logic [3:0] CASE_DEAD = 4'd4;
   localparam real DEAD_OFFSET = 0.002;
+  // case 5: the same at 0.1 %, where the phase walks 20 ps a cycle through lockdet's clean zones
+  localparam logic [3:0] CASE_DEAD_SLOW = 4'd5;
+  localparam real DEAD_SLOW_OFFSET = 0.001;
 
   logic        tick = 1'b0;
   logic        rst_n = 1'b0;
@@ -154,10 +157,21 @@ module bringup_tb;
     else if (mark == CASE_DEAD) begin
       model.pumps_live = 1'b0;
       model.temperature_pct = 100.0 * ((1.0 + DEAD_OFFSET) * 16 * REFERENCE_HZ / band_hz(nearest_band(16 * REFERENCE_HZ)) - 1.0);
+    end else if (mark == CASE_DEAD_SLOW) begin
+      model.pumps_live = 1'b0;
+      model.temperature_pct = 100.0 * ((1.0 + DEAD_SLOW_OFFSET) * 16 * REFERENCE_HZ / band_hz(nearest_band(16 * REFERENCE_HZ))
+                                       - 1.0);
     end
 
   logic unused_bus;
   assign unused_bus = &{1'b0, pready, pslverr, model_div_clk};
+
+  // the logic itself, not only the driver's two polls, must never read locked in a dead loop
+  int dead_locked = 0;
+
+  always @(posedge tick)
+    if ((mark == CASE_DEAD || mark == CASE_DEAD_SLOW) && dut.locked)
+      dead_locked++;
 
   int waited;
 
@@ -174,7 +188,10 @@ module bringup_tb;
       $display("    FAIL: the program did not finish within %0d reference cycles", CYCLE_LIMIT);
       $fatal(1, "bringup: time-out");
     end
-    $display("bringup: %0d reference cycles, %.2f us simulated", waited, $realtime / 1000.0);
+    $display("bringup: %0d reference cycles, %.2f us simulated, locked read in %0d cycles of the dead loops", waited,
+             $realtime / 1000.0, dead_locked);
+    if (dead_locked != 0)
+      $fatal(1, "bringup: a dead loop read locked");
     if (failures != 0)
       $fatal(1, "bringup: %0d failures", failures);
     $finish;

@@ -12,6 +12,8 @@ module clockgen_ctrl_tb;
   // lockdet's flop and the logic's synchroniser
   localparam int PHASE_LATENCY = 3;
   localparam int BIAS_CYCLES = 150;
+  // the dead loops' runs after release: four whole walks of the cycle at 0.1 % off
+  localparam int DEAD_CYCLES = 4000;
 
   localparam logic [4:0] CTRL = 5'h00;
   localparam logic [4:0] DIV = 5'h04;
@@ -402,11 +404,13 @@ module clockgen_ctrl_tb;
     int   waited;
     real  resume_ns;
     real  recovered_ns;
-    begin_case("a slip of three reference pulses and its recovery (N = 16)");
+    begin_case("a slip of five reference pulses and its recovery (N = 16)");
     lock_at(16, 1'b0, ok);
     hold_locked(200, ok);
     previous = searches;
-    drop_pulses(3);
+    // the tristate detector pairs the divided clock's next edge with the returning reference, so the loop keeps a
+    // slip of one cycle fewer than the pulses dropped; five keep the counts well past ±1 apart
+    drop_pulses(5);
     resume_ns = $realtime;
     fell = 1'b0;
     repeat (8) begin
@@ -498,6 +502,8 @@ module clockgen_ctrl_tb;
     end_case();
   endtask
 
+  // auto_recal: a band change and a search that lost lock asked for keep it; a search that lo or hi asked for and
+  // that returns the same band clears it
   task automatic auto_recal_case;
     logic [31:0] value;
     bit   ok;
@@ -505,7 +511,7 @@ module clockgen_ctrl_tb;
     int   moved;
     int   previous;
     int   waited;
-    begin_case("auto_recal stops on the same band (N = 16)");
+    begin_case("auto_recal kept by a band change and a lost-lock search, cleared by a hi search on the same band (N = 16)");
     lock_at(16, 1'b1, ok);
     first = band;
     previous = searches;
@@ -526,7 +532,9 @@ module clockgen_ctrl_tb;
     check(dut.locked && moved == first + 8, "relocks on the new band");
     check(value[2], "auto_recal still set after a band change");
 
-    // a slip: the search returns the same band, and auto_recal stops
+    // a slip: lost lock asks for the search, which returns the same band, and auto_recal stays set
+    cycles(200);
+    bus_write(STATUS, 32'h6);
     previous = searches;
     drop_pulses(3);
     cycles(20);
@@ -534,10 +542,33 @@ module clockgen_ctrl_tb;
     wait_calibration(BUDGET_CYCLES, ok, ok);
     wait_locked(BUDGET_CYCLES, waited);
     bus_read(CTRL, value);
-    check(dut.locked && band == moved, "relocks on the same band");
-    check(!value[2], "auto_recal stops when the search returns the same band");
+    check(dut.locked && band == moved, "relocks on the same band after the slip");
+    check(value[2], "auto_recal still set after a lost-lock search that returned the same band");
+    bus_read(STATUS, value);
+    check(value[LOST_LOCK], "lost_lock set by the slip");
 
-    // another slip: no search
+    // charge dumped onto Cint takes vint past vth_hi with the bands unchanged: hi asks for the search, which
+    // returns the same band, and auto_recal clears
+    cycles(200);
+    bus_write(STATUS, 32'h6);
+    previous = searches;
+    model.vint = VMID + WINDOW + 0.05;
+    waited = 0;
+    while (searches == previous && waited < 200) begin
+      @(posedge tick);
+      waited++;
+    end
+    check(searches == previous + 1, "vint past vth_hi starts a new search");
+    wait_calibration(BUDGET_CYCLES, ok, ok);
+    wait_locked(BUDGET_CYCLES, waited);
+    bus_read(CTRL, value);
+    $display("  hi search: band %0d, locked %0d, auto_recal %0d", band, dut.locked, value[2]);
+    check(dut.locked && band == moved, "relocks on the same band after the hi search");
+    check(!value[2], "auto_recal clears when a search that hi asked for returns the same band");
+    bus_read(STATUS, value);
+    check(value[DRIFT] && !value[LOST_LOCK], "hi, not lost lock, asked for that search (drift set, lost_lock clear)");
+
+    // another slip: lost lock, no search
     previous = searches;
     drop_pulses(3);
     wait_locked(BUDGET_CYCLES, waited);
@@ -632,8 +663,9 @@ module clockgen_ctrl_tb;
     cycles(BIAS_CYCLES);
     wait_locked(500, waited);
     $display("  on frequency: phase %.0f ps, locked %0d", 1.0e12 * model.phase_error * REFERENCE_PERIOD, dut.locked);
-    check(dut.locked == ((model.phase_error < 0.0 ? -model.phase_error : model.phase_error) * REFERENCE_PERIOD * 1.0e9
-                         <= PHASE_ZONE_NS), "on frequency: locked exactly when in phase");
+    check(dut.locked == (model.phase_error >= 0.0 ? model.phase_error * REFERENCE_PERIOD * 1.0e9 <= lag_zone_ns(CORNER_TT)
+                                                   : -model.phase_error * REFERENCE_PERIOD * 1.0e9 <= lead_zone_ns(CORNER_TT)),
+          "on frequency: locked exactly when in phase");
     // settled and brought into phase, the same dead loop reads locked: neither check can tell it from a live one
     model.bias_level = 1.0;
     model.divider_phase = model.divider_phase + model.phase_error;
@@ -711,37 +743,194 @@ module clockgen_ctrl_tb;
     end_case();
   endtask
 
-  // both pumps dead and the ring a little off: the count alone passes 0.2 %, the phase check must not
+  // Both pumps dead and the ring a little off: the count alone passes these offsets, the phase check must not. The
+  // phase walks through the whole cycle, 20 ps a cycle at 0.1 % off (a walk in 1000 cycles, slower at first while
+  // the filtered bias still settles), so each run walks it several times; lockdet's zones of every corner. The
+  // longest clean run, printed, must stay under the 131 cycles that locked needs.
   task automatic dead_pumps_case;
     int   best;
     int   lock_seen;
-    int   wide_seen;
-    real  offsets[4];
-    begin_case("both pumps dead, the ring 0.2 % and 1 % off, never reads locked (N = 16)");
+    int   run;
+    int   longest;
+    int   walks;
+    int   length;
+    real  offsets[6];
+    begin_case("both pumps dead, the ring 0.1, 0.2 and 1 % off either way, never locked (N = 16, every corner's zones)");
     best = nearest_band(16 * REFERENCE_HZ, 0.0);
-    offsets[0] = 0.002;
-    offsets[1] = -0.002;
-    offsets[2] = 0.01;
-    offsets[3] = -0.01;
-    foreach (offsets[k]) begin
-      reset_loop();
-      model.pumps_live = 1'b0;
-      model.temperature_pct = 100.0 * ((1.0 + offsets[k]) * 16 * REFERENCE_HZ / band_hz(best) - 1.0);
-      start_loop(16, 1'b0, 1'b1, best);
-      lock_seen = 0;
-      wide_seen = 0;
-      repeat (BIAS_CYCLES + 3000) begin
-        @(posedge tick);
-        if (dut.locked)
-          lock_seen = 1;
-        if (wide)
-          wide_seen = 1;
+    offsets[0] = 0.001;
+    offsets[1] = -0.001;
+    offsets[2] = 0.002;
+    offsets[3] = -0.002;
+    offsets[4] = 0.01;
+    offsets[5] = -0.01;
+    for (int corner = 0; corner < CORNERS; corner++)
+      foreach (offsets[k]) begin
+        length = DEAD_CYCLES;
+        model.zone_corner = corner;
+        reset_loop();
+        model.pumps_live = 1'b0;
+        model.temperature_pct = 100.0 * ((1.0 + offsets[k]) * 16 * REFERENCE_HZ / band_hz(best) - 1.0);
+        start_loop(16, 1'b0, 1'b1, best);
+        cycles(BIAS_CYCLES);
+        lock_seen = 0;
+        run = 0;
+        longest = 0;
+        repeat (length) begin
+          @(posedge tick);
+          if (dut.locked)
+            lock_seen = 1;
+          if (dut.state == dut.RUN && !dut.wide_synced)
+            run++;
+          else
+            run = 0;
+          if (run > longest)
+            longest = run;
+        end
+        // one lost edge for each whole cycle walked
+        walks = model.lost_edges;
+        $display("  %s, %.1f %% off: released %0d, %0d whole cycles walked, longest clean run %0d cycles, locked seen %0d,",
+                 corner_name(corner), 100.0 * offsets[k], !preset, walks, longest, lock_seen);
+        $display("    clk_out cycles %.0f over %0d cycles", model.clk_out_cycles, length);
+        check(!preset && lock_seen == 0, $sformatf("%s, %.1f %% off: never locked", corner_name(corner), 100.0 * offsets[k]));
+        check(model.clk_out_cycles == 0.0, $sformatf("%s, %.1f %% off: no clk_out cycle", corner_name(corner), 100.0 * offsets[k]));
+        check(walks >= 2, $sformatf("%s, %.1f %% off: the phase walked through the whole cycle at least twice",
+                                    corner_name(corner), 100.0 * offsets[k]));
+        check(longest > 0, $sformatf("%s, %.1f %% off: the phase passed through the clean zone", corner_name(corner),
+                                     100.0 * offsets[k]));
       end
-      $display("  %.1f %% off: released %0d, wide seen %0d, locked seen %0d, clk_out cycles %.0f over 3000 cycles",
-               100.0 * offsets[k], !preset, wide_seen, lock_seen, model.clk_out_cycles);
-      check(!preset && lock_seen == 0, $sformatf("%.1f %% off: never locked", 100.0 * offsets[k]));
-      check(model.clk_out_cycles == 0.0, $sformatf("%.1f %% off: no clk_out cycle", 100.0 * offsets[k]));
+    model.zone_corner = CORNER_TT;
+    end_case();
+  endtask
+
+  // A lone 1 ns step of the reference's phase in lock, either way, with auto_recal set: wide is read for a cycle or
+  // two and nothing else happens. Every corner's zones.
+  task automatic phase_step_case;
+    logic [31:0] value;
+    bit   ok;
+    bit   held;
+    bit   gate_held;
+    int   previous;
+    int   wide_samples;
+    real  steps[2];
+    begin_case("a lone 1 ns reference phase step keeps locked and clk_out (N = 16, auto_recal, every corner's zones)");
+    steps[0] = 1.0;
+    steps[1] = -1.0;
+    for (int corner = 0; corner < CORNERS; corner++) begin
+      model.zone_corner = corner;
+      lock_at(16, 1'b1, ok);
+      foreach (steps[k]) begin
+        cycles(200);
+        bus_write(STATUS, 32'h6);
+        previous = searches;
+        model.reference_step(steps[k]);
+        held = 1'b1;
+        gate_held = 1'b1;
+        wide_samples = 0;
+        repeat (300) begin
+          @(posedge tick);
+          if (!dut.locked)
+            held = 1'b0;
+          if (!clk_gate || !model.gate_open)
+            gate_held = 1'b0;
+          if (dut.wide_synced)
+            wide_samples++;
+        end
+        bus_read(STATUS, value);
+        $display("  %s, %+.0f ns: wide read in %0d cycles, locked held %0d, gate held %0d, lost_lock %0d, searches %0d",
+                 corner_name(corner), steps[k], wide_samples, held, gate_held, value[LOST_LOCK], searches - previous);
+        check(wide_samples >= 1 && wide_samples < 8, $sformatf("%s, %+.0f ns: wide read in a lone cycle or a few",
+                                                               corner_name(corner), steps[k]));
+        check(held, $sformatf("%s, %+.0f ns: locked held", corner_name(corner), steps[k]));
+        check(gate_held, $sformatf("%s, %+.0f ns: clk_out kept running", corner_name(corner), steps[k]));
+        check(!value[LOST_LOCK] && value[LOCKED], $sformatf("%s, %+.0f ns: no lost_lock", corner_name(corner), steps[k]));
+        check(searches == previous, $sformatf("%s, %+.0f ns: no search", corner_name(corner), steps[k]));
+      end
     end
+    model.zone_corner = CORNER_TT;
+    end_case();
+  endtask
+
+  // A persistent phase fault in lock: a current drawn from Cint (or fed to it) holds the live loop 2 ns late (or
+  // early), beyond every zone; lock is lost, clk_out stops, and locked does not return while the fault lasts.
+  // Without auto_recal no search follows; with it, one search, which keeps auto_recal.
+  task automatic persistent_fault_case;
+    logic [31:0] value;
+    bit   ok;
+    bit   relocked;
+    int   previous;
+    int   waited;
+    int   fell;
+    real  offset_ns;
+    real  leaks[2];
+    begin_case("a persistent 2 ns phase fault loses lock and stops clk_out (N = 16, every corner's zones)");
+    offset_ns = 2.0;
+    // the integral pump's charge each cycle balances the leak: Ii x code x 2 ns = leak x T
+    leaks[0] = INTEGRAL_UNIT * 16 * offset_ns * 1.0e-9 / REFERENCE_PERIOD;
+    leaks[1] = -leaks[0];
+    for (int corner = 0; corner < CORNERS; corner++) begin
+      model.zone_corner = corner;
+      check(offset_ns > lag_zone_ns(corner) && offset_ns > lead_zone_ns(corner),
+            $sformatf("%s: the fault's 2 ns lies beyond both zones", corner_name(corner)));
+      foreach (leaks[k]) begin
+        lock_at(16, 1'b0, ok);
+        cycles(200);
+        bus_write(STATUS, 32'h6);
+        previous = searches;
+        model.leak_a = leaks[k];
+        fell = -1;
+        waited = 0;
+        while (fell < 0 && waited < 500) begin
+          @(posedge tick);
+          waited++;
+          if (!dut.locked)
+            fell = waited;
+        end
+        cycles(20);
+        check(fell > 0 && !clk_gate && !model.gate_open, $sformatf("%s, %s: lock lost and clk_out stopped",
+                                                                    corner_name(corner), k == 0 ? "late" : "early"));
+        relocked = 1'b0;
+        repeat (1500) begin
+          @(posedge tick);
+          if (dut.locked)
+            relocked = 1'b1;
+        end
+        bus_read(STATUS, value);
+        $display("  %s, %s: leak %.2f uA, lock lost %0d cycles after the fault, phase %.2f ns, lost_lock %0d,",
+                 corner_name(corner), k == 0 ? "late" : "early", 1.0e6 * leaks[k], fell,
+                 1.0e9 * model.phase_error * REFERENCE_PERIOD, value[LOST_LOCK]);
+        $display("    locked again %0d, searches %0d", relocked, searches - previous);
+        check(value[LOST_LOCK], $sformatf("%s, %s: lost_lock set", corner_name(corner), k == 0 ? "late" : "early"));
+        check(!relocked, $sformatf("%s, %s: locked does not return while the fault lasts", corner_name(corner),
+                                   k == 0 ? "late" : "early"));
+        check(searches == previous, $sformatf("%s, %s: no search without auto_recal", corner_name(corner),
+                                              k == 0 ? "late" : "early"));
+      end
+    end
+    model.zone_corner = CORNER_TT;
+
+    // with auto_recal: one search on the same band, auto_recal kept, no lock and no further search
+    lock_at(16, 1'b1, ok);
+    cycles(200);
+    previous = searches;
+    model.leak_a = leaks[0];
+    relocked = 1'b0;
+    waited = 0;
+    while (searches == previous && waited < 500) begin
+      @(posedge tick);
+      waited++;
+    end
+    wait_calibration(BUDGET_CYCLES, ok, ok);
+    repeat (2000) begin
+      @(posedge tick);
+      if (dut.locked)
+        relocked = 1'b1;
+    end
+    bus_read(CTRL, value);
+    $display("  auto_recal: %0d searches, band %0d, locked again %0d, auto_recal %0d", searches - previous, band, relocked,
+             value[2]);
+    check(searches == previous + 1, "auto_recal: the lost lock starts one search");
+    check(!relocked, "auto_recal: locked does not return while the fault lasts");
+    check(value[2], "auto_recal: a lost-lock search on the same band keeps auto_recal");
     end_case();
   endtask
 
@@ -832,6 +1021,8 @@ module clockgen_ctrl_tb;
     band_end_case("band ends, a 7 % miss is refused", 0.07, 1'b1);
     pair_case();
     dead_pumps_case();
+    phase_step_case();
+    persistent_fault_case();
     gate_case();
     divide_write_case();
     gate_monitor_case();
