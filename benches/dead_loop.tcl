@@ -11,6 +11,27 @@ set dead_cycles 105
 # the detector's pulse (up or dn) opens a window; the chain's end clocks wide's flip-flop
 set dead_nodes {opens v(xdut.xlockdet.pulse) closes v(xdut.xlockdet.window)}
 
+# lockdet's clean zones at the corner, in s, from the logic bench's table of them (tb/lockdet_zones.svh)
+proc lockdet_zone {corner} {
+    set path [file join $::root tb lockdet_zones.svh]
+    if {[catch {open $path} handle]} {
+        puts stderr "bench: cannot read $path"
+        exit 1
+    }
+    set text [read $handle]
+    close $handle
+    set zone [dict create]
+    foreach side {lag lead} {
+        if {![regexp "function automatic real ${side}_zone_ns\\((.*?)endfunction" $text -> body]
+                || ![regexp "CORNER_[string toupper $corner]:\\s*return\\s+(\[0-9.\]+);" $body -> value]} {
+            puts stderr "bench: $path gives no $side zone at $corner"
+            exit 1
+        }
+        dict set zone $side [expr {$value * 1e-9}]
+    }
+    return $zone
+}
+
 proc dead_loop_bench {} {
     lassign [coarse_band $::target_hz] band curve seconds
     set release 100e-9

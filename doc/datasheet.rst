@@ -211,8 +211,8 @@ bits read 0.
      - auto_recal
      - RW
      - 0
-     - a loss of lock or a window event starts a new search; cleared by the logic when a search returns the
-       same band
+     - a loss of lock or a window event starts a new search; cleared by the logic when a search that lo or hi
+       asked for returns the same band, not by a lost-lock search
    * - 0x04
      - DIV
      - 4:0
@@ -262,14 +262,15 @@ bits read 0.
      - locked
      - RO
      - 0
-     - divided count within ±1 of the reference count and wide low, over 131 cycles
+     - divided count within ±1 of the reference count and wide low in every cycle, over 131 cycles; once set,
+       cleared only by lost lock, a search or a stop
    * -
      -
      - 1
      - lost_lock
      - sticky, write 1 to clear
      - 0
-     - the count difference reached 2, or wide was read, while locked
+     - while locked, the count difference reached 2 or wide was read in 8 of the last 16 cycles
    * -
      -
      - 2
@@ -436,14 +437,18 @@ force set, the bias phase is followed directly by run in force_band, and cal_don
 follow the phase one reference cycle later, each from a flip-flop.
 
 In run, locked is asserted when the divided count since release stays within ±1 of the reference count, and the
-synchronised wide stays low, for 131 cycles: 128 of both and the three phase samples still in flight when the
-run starts. When the difference reaches 2, locked falls, lost_lock is set if locked was asserted, and both
-counts restart from the present sample; a wide cycle restarts the run alike, the count going on. locked returns
-about 131 cycles after the phase error last left lockdet's clean zone. A dead loop cannot hold that zone for
-131 cycles unless it is within about 0.07 % of its target. A synchronised lo or hi sets drift only while
-locked. With auto_recal set, any of these events while locked starts a new search through the gate-off and
-bias phases, so Cint meets vmid with the tail filter shorted (or reloads force_band when force is set), and
-auto_recal clears itself when that search returns the same band.
+synchronised wide stays low in every cycle, for 131 cycles: 128 of both and the three phase samples still in
+flight when the run starts. Until locked is first asserted, a difference of 2 restarts both counts from the
+present sample, and a wide cycle restarts the run, the count going on. Once locked, lock is lost only on a
+persistent condition: a count difference of 2 (a slip, after which both counts restart), or wide in 8 of the
+last 16 cycles, a sliding count. Either clears locked, sets lost_lock and closes clk_out's gate; locked returns
+after a new clean run. A lone wide cycle, such as a 1 ns reference phase step, leaves locked set and clk_out
+running and starts no search. A dead loop reads locked only if its phase stays within lockdet's two clean zones
+for 131 cycles, that is within about 0.07 % of its target at tt. A synchronised lo or hi sets drift only while
+locked. With auto_recal set, a lost lock, or lo or hi while locked, starts a new search through the gate-off and
+bias phases, so Cint meets vmid with the tail filter shorted (or reloads force_band when force is set). A search
+that lo or hi asked for and that returns the same band clears auto_recal; a lost-lock search does not, so later
+drift is still corrected.
 
 Electrical characteristics
 --------------------------

@@ -351,15 +351,15 @@ domain, sampled through two flip-flops, and lo and hi are synchronised the same 
 |---|---|---|---|---|---|
 | 0x00 | CTRL | 0 | enable | RW, clearing it returns to idle with en low | 0 |
 | | | 1 | start | W, self-clearing, acts only with enable = 1 | 0 |
-| | | 2 | auto_recal | RW, cleared when a new search returns the same band | 0 |
+| | | 2 | auto_recal | RW, cleared when a search that lo or hi asked for returns the same band (not by a lost-lock search) | 0 |
 | 0x04 | DIV | 4:0 | n, 8 to 16 | RW; another value is refused, N is kept and bad_n set | 16 |
 | 0x08 | PUMP | 4:0 | prop_code | RW | 16 |
 | | | 12:8 | int_code | RW | 16 |
 | 0x0C | BAND | 5:0 | band in use | RO | 0 |
 | | | 8 | force | RW | 0 |
 | | | 21:16 | force_band | RW | 0 |
-| 0x10 | STATUS | 0 | locked | RO | 0 |
-| | | 1 | lost_lock | sticky, write 1 to clear | 0 |
+| 0x10 | STATUS | 0 | locked | RO; sets after a clean lock run, clears on lost lock, a search or a stop | 0 |
+| | | 1 | lost_lock | sticky, write 1 to clear; set when locked clears on a count difference of 2 or wide in 8 of the last 16 cycles | 0 |
 | | | 2 | drift | sticky, write 1 to clear | 0 |
 | | | 3 | cal_done | RO, cleared at each search | 0 |
 | | | 4 | cal_fail | RO, cleared at each search | 0 |
@@ -370,12 +370,18 @@ cycles, then releases bypass and searches the band. Six binary steps count the d
 after a guard of 4, and a neighbour check counts the best two bands over 128 cycles each and keeps the closer.
 cal_fail is set when that band's count misses 128 by more than 6 (the usable half-window less the drift budget),
 and preset and rst then stay held. Otherwise both are released together. locked asserts when the divided count
-since release stays within ±1 of the reference count, and the synchronised wide stays low, over 131 cycles (128
-and the three phase samples in flight); lost_lock sets when the difference reaches 2 or wide is read, and the
-run restarts. A synchronised lo or hi sets drift only while locked. clk_gate follows locked, one cycle later.
-A start, a legal DIV write or, with auto_recal set, drift or lost_lock, ends a run through a gate-off phase of
-4 cycles (clk_gate low, the loop still closed on its band) and then repeats the bias phase before the search;
-the divider takes a new N only outside run. auto_recal clears when a search returns the same band. The logic
+since release stays within ±1 of the reference count, and the synchronised wide stays low in every cycle, over
+131 cycles (128 and the three phase samples in flight); until then a wide cycle restarts the run. Once locked,
+lock is lost only on a count difference of 2 (a slip; both counts then restart) or on wide in 8 of the last 16
+cycles, a sliding count (a persistent phase fault): either clears locked, sets lost_lock and closes clk_out's
+gate, and locked returns after a new clean run. A lone wide cycle, such as a 1 ns reference phase step, leaves
+locked set and clk_out running and starts no search. A synchronised lo or hi sets drift only while locked.
+clk_gate follows locked, one cycle later. A start, a legal DIV write or, with auto_recal set, drift or
+lost_lock, ends a run through a gate-off phase of 4 cycles (clk_gate low, the loop still closed on its band)
+and then repeats the bias phase before the search; the divider takes a new N only outside run. A search that lo
+or hi asked for and that returns the same band clears auto_recal; a lost-lock search does not. A dead loop
+never reads locked while its phase crosses lockdet's two clean zones in fewer than 131 cycles: at 0.1 % off
+that needs the two zones under 2.6 ns together (1.85 ns at tt). The logic
 bench's lock at N = 16 takes 19.2 µs (960 reference cycles) from the start.
 
 ## Loop model
