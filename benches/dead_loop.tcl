@@ -9,7 +9,7 @@ source [file join $::root benches loop.tcl]
 set dead_offset 0.01
 set dead_cycles 105
 # the detector's pulse (up or dn) opens a window; the chain's end clocks wide's flip-flop
-set dead_nodes {opens v(xdut.xlockdet.pulse) closes v(xdut.xlockdet.window)}
+set dead_nodes {opens v(xdut.xlockdet.pulse) closes v(xdut.xlockdet.sample)}
 
 # lockdet's clean zones at the corner, in s, from the logic bench's table of them (tb/lockdet_zones.svh)
 proc lockdet_zone {corner} {

@@ -1363,3 +1363,33 @@ linear loop's window opened at 3.66 µs (3.82 µs at 2 ns): locked with no slip,
 the corner's CPU, while the pump runs past its compliance, where the linear loop that sets the window no
 longer holds. Not kept: the slow mode is the loop's own (Kp/Ki = 0.67 µs at ss), and the release lag cannot
 remove it within the compliance. This is the second recorded attempt at the ss loop's CPU.
+
+ss loop in the two-run form with a phase-driven divider (tried, not kept)
+-------------------------------------------------------------------------
+
+The specification's two-run form at ss, on branch two-run (commit a71acd5, not in main): a settling run with the
+behavioural ring fitted at ss, its phase brought out as a pin, and a divider whose edge is a tanh of that phase,
+0.1 cycle wide, buffered by the divider's own output inverters (a sharp edge had cost 25 ps at 50 ps steps in
+the first two-run attempt, above); its lead fitted on a start run so that div_out rises the divider's delay
+after its clock at 800 MHz. Then the transistor loop started in lock (vint from lock_mismatch's tuning, the
+feedback placed at the settling run's mean phase error), whose 33-cycle window gave the rows, with the 1 ns step
+and the ten cycles after it for the count and the sign of the correction. The form is chosen where the one-run
+window would open more than 2 µs after release, so tt and ff keep the one-run form. Extracted ring, other
+blocks schematic. One ``signoff sim`` at ss ran the preliminaries and the settling run and then stopped at the
+divider's delay check (2 ps, too tight); the transistor half was then run alone with signoff's header, cells
+and start-up file, so the form has not run end to end in one bench.
+
+- Settling run: locked, no slip, 33 cycles, drift −5.8 ps, worst 33.5 ps, charge slope 1.03, window from
+  4.0 µs (the behavioural ring's preset error 1.77 % against 1.66 %), 1055 CPU-s for 4.69 µs at 50 ps steps
+  (0.225 CPU-s a simulated ns: both outbufs, clkgate and clk_out's load stay transistors at 800 MHz).
+- Run in lock: static phase error 30.5 ps (31.7 one-run), spur −64.8 dBc (−63.4), 7.23 mW (7.22), agreement
+  10.2 % (10.1), drift 4.5 ps; the ten cycles after the step held ten divided edges with a charge slope of
+  +0.97; 675 CPU-s for 1.48 µs. In lock div_out rose 6.7 ps later than the fit's delay, which is read with the
+  detector held in reset.
+- The corner's decks sum to about 2095 CPU-s against 2830, still past the 30 minutes. At ff the divider fit's
+  two start runs disagreed by 5.3 ps at 50 ps steps, so its settling run was not started.
+
+Not kept: the saving (about 12 CPU-minutes) leaves ss past 30 minutes and the budget past 180 CPU-minutes, and
+the form is not yet whole at ff. The behavioural view of ``make behav-loop`` was found to start on a false root
+at ss (vcm 0.33 V, vprop 2.62 V), which its operating-point check stops; it is unchanged. This is the third
+recorded attempt at the ss loop's CPU; ci_cpu_budget stays pending with both figures.

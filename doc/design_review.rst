@@ -354,3 +354,84 @@ now reads each gain 100 ns after its step, the plot titles name the netlist the 
 fitted on each run (1.00 to 1.08 in the loop bench's ``signoff sim`` runs on commits 2611024 to d6afe60 and
 1.02 to 1.05 in the CI run of dc0f02f, extracted ring), and every band the loop bench tries is measured
 before release. The band step near 800 MHz is not mended (listed as band_step_800).
+
+Review of the wider loop, the lock detector and the clock gate
+--------------------------------------------------------------
+
+One reviewer read the built design (lockdet, clkgate, the logic's lock and gate, the loop and jitter benches,
+the bring-up decks) in two passes and ran short decks of its own: the detector and lockdet on schematic at tt
+with a divided clock of its real duty, the bias and ring through the bypass release at ss, 125 °C on the
+extracted ring, and outbuf with clkgate at ss, -40 °C. A second worker ran the jitter bench at tt and ss and
+recomputed the estimate from its outputs with its own script and its own continuous-time loop (19.33 and
+21.29 ps against the bench's 19.13 and 21.22 ps). Findings 39, 41 and 42 belong to the jitter release that
+follows this one, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - lockdet clocked its window from the OR of ref and the divided clock, which is high for only 2 or 3 ring
+       cycles, so for lags past ref's 10 ns high time the OR rose twice a cycle and the second edge cleared
+       wide; leads of about 9.5 to 17.9 ns and lags of about 10.2 to 18.4 ns read clean. A dead loop under
+       about 0.36 % off read locked. The crossing deck used a 50 % fb and offsets to ±3 ns, and the logic
+       bench modelled wide as \|phase\| > 0.9 ns, so neither could show it.
+     - serious
+     - One window a cycle, opened by the detector's own pulse (up or dn, which rises once a cycle at the
+       earlier edge); the flip-flop samples that pulse at the window's end.
+     - lockdet's crossing deck at every crossing, with the divider's own fb and offsets from 0 to 19 ns each
+       side, read at the logic's sample; the logic bench's wide from the same per-cycle rule with the zones
+       that deck measures (``tb/lockdet_zones.svh``) and dead loops at ±0.1, ±0.2 and ±1 % at every corner;
+       the Verilator bring-up's dead loop at 0.1 %; and ``make dead-loop``, the transistor loop at tt with both
+       pump codes at 0 (its run is in the design notes).
+   * - 39
+     - On the extracted ring at ss, 125 °C the bypass release moved the frequency by -0.94 % over the first
+       search step's window and about -0.7 % over the neighbour check: the extraction couples bypass to
+       tail_gate by 6.3 fF.
+     - serious
+     - A release that moves tail_gate by well under half a count, and the power-up deck failing past ±0.39 %
+       over the search's windows. Part of the jitter release, with the ring redrawn; not built in this one.
+     - To be covered by the power-up deck at every corner (jitter release).
+   * - 40
+     - In run, a single synchronised wide cleared locked and closed clk_out for at least 131 cycles; with
+       auto_recal set the same cycle started a full search of about 19 µs without a clock, which returned the
+       same band and so cleared auto_recal. lockdet's clean zone is 0.9 ns at tt, so the loop bench's own 1 ns
+       step did it.
+     - serious
+     - Lost lock only on a persistent condition: a count difference of 2, or wide in 8 of the last 16 cycles.
+       A lone wide cycle keeps locked and the gate. auto_recal is cleared by a same-band result only when lo
+       or hi asked for the search.
+     - The logic bench's cases: a lone 1 ns reference phase step either way in lock with auto_recal set
+       (locked, clk_out running, no search), a persistent phase fault (gate closed, lost_lock set), and the
+       auto_recal case; the planted fault ``logic_lost_lock_single``.
+   * - 41
+     - The jitter bench booked a shared device by its path at 10 kHz alone: the bias ladder's resistors,
+       booked to the tail line, reach the load line 10³ to 10⁵ times more strongly above 1 MHz (+0.27 ps at tt,
+       +0.35 ps at ss).
+     - minor
+     - A shared device through every line it reaches, or the line with the larger transfer over the whole
+       band. Part of the jitter release; not built in this one.
+     - To be covered by the jitter row and a test of the booking on a small netlist (jitter release).
+   * - 42
+     - The load line, not the tail current, carries 70 to 80 % of the ring's tuning, and with it every shared
+       line's noise: the lines cost 12.4 dB of figure of merit at tt.
+     - serious
+     - The ring's eight loads on a low-pass of vbp, the pumps three to four times stronger, the model carrying
+       the pole-zero pair. Part of the jitter release; not built in this one (jitter stays pending).
+     - To be covered by the jitter row at every corner, the model's dynamics with the pair, and the loop
+       bench's settled window (jitter release).
+
+Minor items of that review, mended here: the datasheet now gives clk_out's duty at every crossing (54.5 % at
+ss, -40 °C in clkgate's crossing deck on commit f46e0c4), the gate's insertion delay and clk_out's edges at the
+bench's load, and that gate's rise is a recovery event of clkgate's first flip-flop; the logic bench's zones
+are by corner. Not mended: the loop bench still opens clk_out's gate at a fixed time (halfway from release to
+the settled window) and judges wide only in the settled window, because a gate opened by lockdet's clean run,
+as the logic opens it, needs 131 clean cycles (2.6 µs) where the loop run at tt ends about 1.7 µs after
+release; the proportional charge gain is still measured at code 16; the drift model still takes the nearest
+band with no count error; the extraction's coupling of ictl and vdd to tail_gate and the bit-4 band step are
+for the ring's redraw.
