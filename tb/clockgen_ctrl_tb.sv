@@ -746,7 +746,9 @@ module clockgen_ctrl_tb;
   // Both pumps dead and the ring a little off: the count alone passes these offsets, the phase check must not. The
   // phase walks through the whole cycle, 20 ps a cycle at 0.1 % off (a walk in 1000 cycles, slower at first while
   // the filtered bias still settles), so each run walks it several times; lockdet's zones of every corner. The
-  // longest clean run, printed, must stay under the 131 cycles that locked needs.
+  // case checks that locked is never seen; the longest clean run is printed, not judged: at ss, 0.1 % slow it
+  // reaches 153 cycles, past the 131 that locked needs, and locked is missed there only because the count since
+  // release reaches a difference of 2 inside that run (design notes, "Dead loop at ss, 0.1 % off").
   task automatic dead_pumps_case;
     int   best;
     int   lock_seen;
@@ -802,8 +804,9 @@ module clockgen_ctrl_tb;
     end_case();
   endtask
 
-  // A lone 1 ns step of the reference's phase in lock, either way, with auto_recal set: wide is read for a cycle or
-  // two and nothing else happens. Every corner's zones.
+  // A lone 1 ns step of the reference's phase in lock, either way, with auto_recal set, and a step 0.3 ns beyond
+  // the corner's wider zone, either way: wide is read for a cycle or a few (none where the 1 ns step stays inside
+  // the zone, as at ss) and nothing else happens. Every corner's zones.
   task automatic phase_step_case;
     logic [31:0] value;
     bit   ok;
@@ -811,12 +814,16 @@ module clockgen_ctrl_tb;
     bit   gate_held;
     int   previous;
     int   wide_samples;
-    real  steps[2];
+    real  steps[4];
+    real  beyond;
     begin_case("a lone 1 ns reference phase step keeps locked and clk_out (N = 16, auto_recal, every corner's zones)");
-    steps[0] = 1.0;
-    steps[1] = -1.0;
     for (int corner = 0; corner < CORNERS; corner++) begin
       model.zone_corner = corner;
+      beyond = (lag_zone_ns(corner) > lead_zone_ns(corner) ? lag_zone_ns(corner) : lead_zone_ns(corner)) + 0.3;
+      steps[0] = 1.0;
+      steps[1] = -1.0;
+      steps[2] = beyond;
+      steps[3] = -beyond;
       lock_at(16, 1'b1, ok);
       foreach (steps[k]) begin
         cycles(200);
@@ -836,14 +843,14 @@ module clockgen_ctrl_tb;
             wide_samples++;
         end
         bus_read(STATUS, value);
-        $display("  %s, %+.0f ns: wide read in %0d cycles, locked held %0d, gate held %0d, lost_lock %0d, searches %0d",
+        $display("  %s, %+.2f ns: wide read in %0d cycles, locked held %0d, gate held %0d, lost_lock %0d, searches %0d",
                  corner_name(corner), steps[k], wide_samples, held, gate_held, value[LOST_LOCK], searches - previous);
-        check(wide_samples >= 1 && wide_samples < 8, $sformatf("%s, %+.0f ns: wide read in a lone cycle or a few",
-                                                               corner_name(corner), steps[k]));
-        check(held, $sformatf("%s, %+.0f ns: locked held", corner_name(corner), steps[k]));
-        check(gate_held, $sformatf("%s, %+.0f ns: clk_out kept running", corner_name(corner), steps[k]));
-        check(!value[LOST_LOCK] && value[LOCKED], $sformatf("%s, %+.0f ns: no lost_lock", corner_name(corner), steps[k]));
-        check(searches == previous, $sformatf("%s, %+.0f ns: no search", corner_name(corner), steps[k]));
+        check((wide_samples >= 1 || k < 2) && wide_samples < 8,
+              $sformatf("%s, %+.2f ns: wide read in a lone cycle or a few", corner_name(corner), steps[k]));
+        check(held, $sformatf("%s, %+.2f ns: locked held", corner_name(corner), steps[k]));
+        check(gate_held, $sformatf("%s, %+.2f ns: clk_out kept running", corner_name(corner), steps[k]));
+        check(!value[LOST_LOCK] && value[LOCKED], $sformatf("%s, %+.2f ns: no lost_lock", corner_name(corner), steps[k]));
+        check(searches == previous, $sformatf("%s, %+.2f ns: no search", corner_name(corner), steps[k]));
       end
     end
     model.zone_corner = CORNER_TT;
