@@ -1393,3 +1393,43 @@ Not kept: the saving (about 12 CPU-minutes) leaves ss past 30 minutes and the bu
 the form is not yet whole at ff. The behavioural view of ``make behav-loop`` was found to start on a false root
 at ss (vcm 0.33 V, vprop 2.62 V), which its operating-point check stops; it is unchanged. This is the third
 recorded attempt at the ss loop's CPU; ci_cpu_budget stays pending with both figures.
+
+Phase check blind to lags (lockdet)
+-----------------------------------
+
+- lockdet clocked its flip-flop from the OR of ref_in and div_out, delayed by one chain. At N = 16 the divider's
+  output is high for only 2.45 ns (the divider schematic at 800 MHz, tt), so once fb lags by more than ref's
+  10 ns high time the OR rises twice a cycle and the second edge samples the ended pulse and clears wide; leads
+  have the same gap. The new crossing deck on the old block at tt read lags of 10.5 to 18.5 ns and leads of 10.0
+  to 18.0 ns clean, as the review found.
+- The window now opens at the rise of the detector's own pulse (up or dn), once a cycle at the earlier edge: a
+  dfrtp_1 clocked by the pulse raises ``open``, three clkdlybuf4s50_1 and one clkdlybuf4s25_1 delay it to
+  ``sample``, which clocks the dfrtp_1 that samples the pulse and clears ``open`` through an inv_1. The chain
+  carries a level, not the pulse: a clkdlybuf4s50_1 chain shrinks a pulse by 50 to 100 ps a cell, and three
+  cells swallowed 0.4 ns pulses at tt. ref and fb stay as ports, unused, so the loop's instance is unchanged; 98
+  transistors against 88.
+- The first trim (two 0.4 ns cells and one 0.25 ns) gave a 0.53 ns zone at tt; one more 0.4 ns cell gives 0.93 ns
+  lagging and 0.87 ns leading.
+- The crossing deck (``make crossings``; schematic pfd and lockdet, fb from the divider's output stage fed with
+  the high time that the divider schematic gives at that crossing, lags and leads from 0 to 19 ns in 0.05 ns
+  steps to 1.6 ns and 0.5 ns beyond, wide read 0.1 ns before the reference edge where the synchroniser samples;
+  tree of 7d4f0ad) gives zones of 0.93 / 0.87 ns at tt, 1.18 / 1.12 at ss (125 °C, 1.71 V), 0.72 / 0.68 at ff
+  (-40 °C, 1.89 V) and 0.78 to 1.29 ns over the four other crossings; everything beyond the zone reads wide out
+  to 19 ns on both sides, 180 to 220 CPU-s a crossing. At ss a 19 ns lead leaves fb 1 ns after the previous
+  reference edge, which falls in the detector's reset and is lost, so the detector reads a 1 ns lag: the same
+  phase seen round the cycle. The deck steps at most 200 ps with ``trtol=1``; with the default tolerance the pulse
+  read about 50 ps long, and with it the zones match a 20 ps-step run at tt.
+- The logic bench's model takes these six zones (``tb/lockdet_zones.svh``). Its lone-step case now adds a step
+  0.3 ns beyond each corner's wider zone, since the 1 ns step stays inside the ss zone and reads no wide there.
+
+Dead loop at ss, 0.1 % off
+--------------------------
+
+With the measured zones, the logic bench's dead loop 0.1 % slow at ss (zones 1.18 and 1.12 ns, 2.30 ns in all)
+has a longest clean run of 153 cycles (121 at tt, 93 at ff), past the 131 that locked needs (logic bench on
+commit after 7d4f0ad, ``signoff sim`` of the logic bench). locked was not seen, because the count since release
+reached a difference of 2 inside that run and restarted it; that depends on where the run falls against the
+count, so it is not a margin. The case judges only that locked is never seen, and prints the run. A zone sum
+under 2.6 ns is what 0.1 % needs (131 cycles of 20 ps), and the zone grows with the slow corner's cell delays.
+Not mended in this release: the fixes are a window that tracks the detector's reset pulse across corners, or a
+longer lock run (256 cycles would add 2.6 µs to the logic's lock time).
