@@ -115,8 +115,9 @@ Analog macro ``clockgen``:
      - clk_out runs while high; low holds clk_out low within two clk_out cycles, without a runt pulse
    * - wide
      - out
-     - the detector's up or dn pulse still high about 2.1 ns after the earlier of the two edges in the last
-       cycle (phase error beyond 0.9 ns at tt, 0.7 to 1.2 ns over the crossings); low while rst is high
+     - the detector's up or dn pulse still high at the end of a window that its own rise opened, once a cycle
+       (lag beyond 0.93 ns or lead beyond 0.87 ns at tt, 0.68 to 1.29 ns over the crossings); low while rst is
+       high
 
 Control logic ``clockgen_ctrl``:
 

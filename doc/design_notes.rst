@@ -1433,3 +1433,19 @@ count, so it is not a margin. The case judges only that locked is never seen, an
 under 2.6 ns is what 0.1 % needs (131 cycles of 20 ps), and the zone grows with the slow corner's cell delays.
 Not mended in this release: the fixes are a window that tracks the detector's reset pulse across corners, or a
 longer lock run (256 cycles would add 2.6 µs to the logic's lock time).
+
+Dead loop on transistors
+------------------------
+
+``make dead-loop`` runs the transistor loop at tt (the drawn ring's merged extraction, every other block's
+schematic) with both pump codes at 0, released from preset at 100 ns at band 10 (free-running 825.5 MHz), against
+a reference 1 % faster than the free-running divided clock for 105 cycles and then 1 % slower for 105, so that
+the phase walks 0.2 ns a cycle through the whole cycle, lagging and then leading. At each of the logic's samples
+(the first reference edge after a window of the phase check has closed) the bench reads wide and the offset of
+the pair that opened the window, wrapped into half a cycle each side, and fails if wide reads clean beyond the
+zone plus 0.3 ns, if a level lies between 0.2 and 0.8 of the supply, if the walk misses either half of the cycle,
+or if the longest clean run reaches the 128 cycles of the lock run. Run of 24 December on the tree of 6018678
+(lockdet of 7d4f0ad, zones 0.93 / 0.87 ns), beside the CI run of 2ef1228: 200 samples, offsets from −9.76 to
++9.73 ns; 175 beyond the zone plus 0.3 ns, every one wide; 19 clean, all between −0.90 and +0.94 ns; no level
+undecided; longest clean run 12 samples; 2220 CPU-s. The same deck on the old lockdet was not run; the old
+block's blind stretch was shown by lockdet's crossing deck.

@@ -388,7 +388,8 @@ follows this one, and their rows say so.
        side, read at the logic's sample; the logic bench's wide from the same per-cycle rule with the zones
        that deck measures (``tb/lockdet_zones.svh``) and dead loops at ±0.1, ±0.2 and ±1 % at every corner;
        the Verilator bring-up's dead loop at 0.1 %; and ``make dead-loop``, the transistor loop at tt with both
-       pump codes at 0 (its run is in the design notes).
+       pump codes at 0 (run of 24 December on the tree of 6018678: 175 of 200 samples beyond the zone plus 0.3 ns,
+       every one wide, longest clean run 12; design notes, "Dead loop on transistors").
    * - 39
      - On the extracted ring at ss, 125 °C the bypass release moved the frequency by -0.94 % over the first
        search step's window and about -0.7 % over the neighbour check: the extraction couples bypass to

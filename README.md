@@ -128,20 +128,28 @@ overshoot's peak. Against the 1.4 MHz loop the static phase error rose from 8 to
 step agreement from 2 to 4 % to 10 to 13 %, which was not analysed; one suspect, not checked, is that the loop
 bench gives the model no pump compliance while a 1 ns step drives the 224 µA pump into 0.31 pF.
 
-The logic bench (Icarus; RTL, the CI run of 8a411ed; 18 cases and no failure again in that of 6698448) runs 18 self-checking cases around a behavioural model of the analog with the loop
-model's typical parameters and the drawn ring's band table: lock at N = 8, 12 and 16 (20.67, 19.93 and 19.23 µs
-from start to locked), a calibration that cannot succeed, an illegal N, a slip of three reference pulses and its
-recovery, drift under a temperature ramp, a forced band, auto_recal stopping on the same band, a neighbour band
-that live pumps would pull into lock, a loop 2% off that never reads locked, both band ends at 4% and 7%
-residual, the neighbour check keeping the closer band, both pumps dead at 0.2% and 1% off (never locked),
-clk_out low through an auto_recal search and before en falls, a DIV write while locked, and a monitor of clk_out's
-gate over every case. Its phase check reads wide past 0.9 ns, lockdet's clean zone at tt. Verilator lint is clean.
+The logic bench (Icarus; RTL, `signoff sim` of the logic bench on the tree of 2ef1228) runs 20 self-checking
+cases around a behavioural model of the analog with the loop model's typical parameters and the drawn ring's band
+table: lock at N = 8, 12 and 16 (20.69, 19.95 and 19.23 µs from start to locked), a calibration that cannot
+succeed, an illegal N, a slip of five reference pulses and its recovery, drift under a temperature ramp, a forced
+band, auto_recal kept by a band change and by a lost-lock search and cleared by a hi search on the same band, a
+neighbour band that live pumps would pull into lock, a loop 2% off that never reads locked, both band ends at 4%
+and 7% residual, the neighbour check keeping the closer band, both pumps dead at ±0.1, ±0.2 and ±1% off at every
+corner's zones (never locked; longest clean run 153 cycles at ss, 0.1% slow, see the design notes), a lone 1 ns
+reference phase step and one 0.3 ns beyond each corner's wider zone (locked and clk_out held, no search), a
+persistent 2 ns phase fault (lock lost, clk_out stopped), clk_out low through an auto_recal search and before en
+falls, a DIV write while locked, and a monitor of clk_out's gate over every case. Its model reads wide once a cycle
+where the lag or the lead passes lockdet's zone at that corner (0.93 / 0.87 ns at tt, 1.18 / 1.12 at ss,
+0.72 / 0.68 at ff, from lockdet's crossing deck on the tree of 7d4f0ad), and its detector drops an edge and wraps
+as a tristate detector does. Verilator lint is clean.
 
 Planted faults, each a patch that signoff applies to a copy: `logic_restart` (the lock counts do not restart
-after lost_lock) fails logic_failures; `pump_reference_fingers` (cp_prop's reference diode drawn with fifteen
-fingers where five are due, so every proportional unit carries about a third of its current) fails phase_margin; `window_upper_tap` (the
-upper comparator's reference tied to vth_lo) fails drift_margin; `ring_track_via` (in `signoff/ring.toml`: the
-via joining stage 1's p half to its ring track left out) fails lvs. All four were caught in the CI run.
+after lost_lock), `logic_phase_check` (the phase check left out of lock) and `logic_lost_lock_single` (lost lock on
+a single wide cycle) each fail logic_failures; `pump_reference_fingers` (cp_prop's reference diode drawn with
+fifteen fingers where five are due, so every proportional unit carries about a third of its current) fails
+phase_margin; `window_upper_tap` (the upper comparator's reference tied to vth_lo) fails drift_margin;
+`ring_track_via` (in `signoff/ring.toml`: the via joining stage 1's p half to its ring track left out) fails lvs.
+CI_FAULTS_LINE
 
 Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
@@ -325,7 +333,7 @@ file marks it out of reach, which the project's copy does not, so the release ru
 | div_out | out | divided clock, to the logic |
 | lo, hi | out | vint below vth_lo, above vth_hi |
 | gate | in | clk_out runs while high; low holds clk_out low (clkgate), glitch-free |
-| wide | out | the detector's pulse outlasted lockdet's window in the last cycle (phase error beyond 0.9 ns at tt) |
+| wide | out | the detector's pulse outlasted lockdet's window, opened by its rise, in the last cycle (lag beyond 0.93 ns or lead beyond 0.87 ns at tt) |
 
 `clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), gate (its `clk_gate`), the band and the codes,
 and reads div_out, lo, hi and wide. The analog benches
