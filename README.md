@@ -89,6 +89,12 @@ gm 0.56, bias 0.42, the two outbufs 0.38 and 0.35, cp_prop 0.23, cp_int 0.10, di
 9.06 mW in all (one run of 22 December on commit 0317a87 with the bench, drawn ring, other blocks schematic,
 before the wider loop; the loop bench's power row of this release's CI run is in the table above).
 
+`make dead-loop` runs the transistor loop at tt with both pump codes at 0 against a reference 1 % off either way,
+so that the phase walks through the whole cycle, and reads wide at each of the logic's samples. Run of 24 December
+on the tree of 6018678 (drawn ring, other blocks schematic, lockdet of 7d4f0ad): 175 of 200 samples lay beyond the
+clean zone plus 0.3 ns and every one read wide; the 19 clean samples lay between −0.90 and +0.94 ns; the longest
+clean run was 12 samples against the lock run's 128; 2220 CPU-s.
+
 `make jitter-check` runs the jitter bench's tuning and kick transients at tt and injects small currents into
 the free-running drawn ring (one run on commit 133a2ec, drawn ring, other blocks schematic, 1077 CPU-s). A
 sine into ictl agrees with the bench's tuning sensitivity within 0.07 dB. Seeded white noise into p0 gives
@@ -456,5 +462,7 @@ means that everything that failed is on the pending list.
 | `make jitter-check` | the jitter bench's tuning sensitivity and ISF at tt against sine and seeded noise currents injected into the free-running drawn ring |
 | `make bringup` | the C driver through the bus master around the logic bench's loop model in Verilator (in `make check`) |
 | `make bringup-behav` | the same code and logic in d_cosim, in the behavioural loop at tt |
+| `make bringup-transistor` | the lock plan of the same code and logic around the transistor loop at tt, from power-up |
+| `make dead-loop` | the transistor loop at tt with both pump codes at 0 and the phase walked through the cycle, read at the logic's sample |
 
 `.ci/run` installs what these need and runs `make check`, then prints the pending list.
