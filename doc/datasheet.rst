@@ -938,7 +938,7 @@ Each item below stands in the project's pending list, and no release is cut whil
        plans) and around the transistor loop from power-up (``make bringup-transistor``), start from a steered
        operating point and check vprop and vint at the search's end, the band kept, and clk_out gated until the
        logic opens it. Their results are in the README; a plan that has not finished on the present logic keeps
-       this item open. The Verilator run of the same code against the logic bench's model passes its four cases.
+       this item open. The Verilator run of the same code against the logic bench's model passes its five cases.
    * - loop_step_25ps
      - The loop bench steps 35 ps, 36 points a cycle at 800 MHz, where 50 are asked for. At 25 ps a corner
        would pass the 30 CPU-minutes that one run may take (loop bench runs on commits c7cf3f5 and d6afe60,

@@ -248,7 +248,7 @@ access at a time through a mailbox, because Verilator cannot suspend an imported
 
 `make bringup`, part of `make check`, builds the driver (also checked as C99 and C++11), its test program, the
 bus master and `clockgen_ctrl` with the logic bench's loop model in Verilator, in under a second (commit
-aac44ce):
+aac44ce; the same figures in the CI run of 2ef1228, with the fifth case):
 
 | Case | Result |
 |---|---|
@@ -256,6 +256,7 @@ aac44ce):
 | illegal N: 7, 20, 40 | bad_n for each, N read back 16 (40 is refused by the driver, the others by the logic) |
 | unreachable target at N = 16 | cal_fail, band 0, 844 reference cycles (16.88 µs) after the start |
 | both pumps dead, the band 0.2 % off | timeout: never locked, where the count alone read locked before the phase check |
+| both pumps dead, the band 0.1 % off | timeout: never locked; the logic read locked in 0 cycles of either dead loop (CI run of 2ef1228) |
 
 `make bringup-behav` builds the same program, bus master and logic with `ngspice vlnggen` into one d_cosim model
 with one input and one output vector and runs it in the behavioural loop at tt with the tt fit (both plans, or
