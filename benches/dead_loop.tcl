@@ -8,30 +8,6 @@ source [file join $::root benches loop.tcl]
 
 set dead_offset 0.01
 set dead_cycles 105
-# the detector's pulse (up or dn) opens a window; the chain's end clocks wide's flip-flop
-set dead_nodes {opens v(xdut.xlockdet.pulse) closes v(xdut.xlockdet.sample)}
-
-# lockdet's clean zones at the corner, in s, from the logic bench's table of them (tb/lockdet_zones.svh)
-proc lockdet_zone {corner} {
-    set path [file join $::root tb lockdet_zones.svh]
-    if {[catch {open $path} handle]} {
-        puts stderr "bench: cannot read $path"
-        exit 1
-    }
-    set text [read $handle]
-    close $handle
-    set zone [dict create]
-    foreach side {lag lead} {
-        if {![regexp "function automatic real ${side}_zone_ns\\((.*?)endfunction" $text -> body]
-                || ![regexp "CORNER_[string toupper $corner]:\\s*return\\s+(\[0-9.\]+);" $body -> value]} {
-            puts stderr "bench: $path gives no $side zone at $corner"
-            exit 1
-        }
-        dict set zone $side [expr {$value * 1e-9}]
-    }
-    return $zone
-}
-
 proc dead_loop_bench {} {
     lassign [coarse_band $::target_hz] band curve seconds
     set release 100e-9
@@ -54,17 +30,17 @@ proc dead_loop_bench {} {
         }
     }
     set stop [expr {[lindex $rises end] + 1e-9}]
-    set saves [list v(wide) {*}[dict values $::dead_nodes]]
+    set saves [list v(wide) {*}[dict values $::phase_check_nodes]]
     set seconds [expr {$seconds + [loop_deck transistor $band [dict create name dead stop $stop release $release \
         rises $rises codes 0 saves $saves]]}]
 
     set zone [lockdet_zone $::corner]
     set found [measure phase-check [file join $::dir dead.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
-        --wide v(wide) --opens [dict get $::dead_nodes opens] --closes [dict get $::dead_nodes closes] \
+        --wide v(wide) --opens [dict get $::phase_check_nodes opens] --closes [dict get $::phase_check_nodes closes] \
         --vdd $::vdd --from [expr {$release + 3 * $::t_ref}] --to $stop --lag-zone [dict get $zone lag] \
         --lead-zone [dict get $zone lead] --margin 0.3e-9 --table [file join $::dir samples.txt]]
-    foreach name {samples samples_beyond misses_beyond undecided clean_samples longest_clean_run lag_max_ns
-            lead_max_ns} {
+    foreach name {samples samples_beyond misses_beyond samples_inside misses_inside undecided clean_samples
+            longest_clean_run lag_max_ns lead_max_ns} {
         if {![dict exists $found $name]} {
             puts stderr "bench: the phase-check measurement gave no $name"
             exit 1

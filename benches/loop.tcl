@@ -301,6 +301,30 @@ proc mean_of {file node from to} {
     return [expr {$sum / $count}]
 }
 
+# the detector's pulse (up or dn) opens a window of the phase check; the chain's end clocks wide's flip-flop
+set phase_check_nodes {opens v(xdut.xlockdet.pulse) closes v(xdut.xlockdet.sample)}
+
+# lockdet's clean zones at the corner, in s, from the logic bench's table of them (tb/lockdet_zones.svh)
+proc lockdet_zone {corner} {
+    set path [file join $::root tb lockdet_zones.svh]
+    if {[catch {open $path} handle]} {
+        puts stderr "bench: cannot read $path"
+        exit 1
+    }
+    set text [read $handle]
+    close $handle
+    set zone [dict create]
+    foreach side {lag lead} {
+        if {![regexp "function automatic real ${side}_zone_ns\\((.*?)endfunction" $text -> body]
+                || ![regexp "CORNER_[string toupper $corner]:\\s*return\\s+(\[0-9.\]+);" $body -> value]} {
+            puts stderr "bench: $path gives no $side zone at $corner"
+            exit 1
+        }
+        dict set zone $side [expr {$value * 1e-9}]
+    }
+    return $zone
+}
+
 # clk_out's gate and the phase check in the loop run: no clk_out edge while the gate is closed, edges at the
 # output rate once open, and no phase-check edge (wide) in the settled window; each miss fails the bench.
 # The deck starts from an operating point with en high and the ring kicked, where clkgate's second flip-flop
@@ -330,6 +354,39 @@ proc gate_figures {file release gate_at settle_from step_at} {
     }
     if {$settled != 0 || $level > 0.1 * $::vdd} {
         puts stderr "bench: the phase check (wide) rose $settled times in the settled window, mean [format %.3f $level] V"
+        exit 1
+    }
+}
+
+# The phase check over the whole run from release, at each of the logic's samples: a window whose pair lay
+# beyond lockdet's clean zone plus 0.3 ns must read wide, one inside the zone by 0.3 ns clean. The acquisition
+# carries errors of both kinds that the settled window does not.
+proc acquisition_phase_check {file release stop} {
+    set zone [lockdet_zone $::corner]
+    set found [measure phase-check $file --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) --wide v(wide) \
+        --opens [dict get $::phase_check_nodes opens] --closes [dict get $::phase_check_nodes closes] \
+        --vdd $::vdd --from $release --to $stop --lag-zone [dict get $zone lag] \
+        --lead-zone [dict get $zone lead] --margin 0.3e-9 --table [file join $::dir phase_check.txt]]
+    foreach name {samples samples_beyond misses_beyond samples_inside misses_inside undecided} {
+        if {![dict exists $found $name]} {
+            puts stderr "bench: the phase-check measurement gave no $name"
+            exit 1
+        }
+        figure wide_$name [dict get $found $name]
+    }
+    dict with found {}
+    set misses {}
+    if {$misses_beyond > 0} {
+        lappend misses "$misses_beyond of $samples_beyond samples beyond the zone read clean"
+    }
+    if {$misses_inside > 0} {
+        lappend misses "$misses_inside of $samples_inside samples inside the zone read wide"
+    }
+    if {$undecided > 0} {
+        lappend misses "$undecided samples between 0.2 and 0.8 of the supply"
+    }
+    if {[llength $misses]} {
+        puts stderr "bench: the phase check over the acquisition: [join $misses {; }]"
         exit 1
     }
 }
@@ -440,8 +497,9 @@ proc loop_bench {{view transistor}} {
     # clk_out's gate opens halfway from release to the settled window, as the logic's would once locked
     set gate_at [expr {$release + ($settle_from - $release) / 2}]
     set seconds [expr {$seconds + [loop_deck $view $band [dict create name loop stop $stop release $release \
-        shift $shift step_at $step_at gate_at $gate_at saves v(wide)]]}]
+        shift $shift step_at $step_at gate_at $gate_at saves [list v(wide) {*}[dict values $::phase_check_nodes]]]]}]
     gate_figures [file join $::dir loop.dat] $release $gate_at $settle_from $step_at
+    acquisition_phase_check [file join $::dir loop.dat] $release $stop
     set found [measure -partial loop [file join $::dir loop.dat] --ref v(xdut.xpfd.refclk) --fb v(xdut.xpfd.fbclk) \
         --vint v(xdut.vint) --out v(clk_out) --supply i(vdd) --vdd $::vdd --release $release \
         --settle-from $settle_from --settle-to [expr {$step_at - 1e-9}] --end [expr {$stop - 0.5e-9}] \

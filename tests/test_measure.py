@@ -649,7 +649,7 @@ def pulses(t, rises, widths, vdd=1.8):
     return v
 
 
-def dead_loop(tmp_path, offset_per_cycle, blind=None, cycles=220, zone=0.9e-9, chain=2.2e-9):
+def dead_loop(tmp_path, offset_per_cycle, blind=None, cycles=220, zone=0.9e-9, chain=2.2e-9, stuck=False):
     # a reference at 20 ns and fb walking by offset_per_cycle a cycle; the window opens at the earlier edge,
     # closes a chain later, and wide follows |offset| > zone there unless the offset lies in blind
     t = np.arange(0, cycles * T_REF, 20 * PS)
@@ -661,6 +661,8 @@ def dead_loop(tmp_path, offset_per_cycle, blind=None, cycles=220, zone=0.9e-9, c
     levels = np.abs(offsets) > zone
     if blind is not None:
         levels &= ~((offsets > blind[0]) & (offsets < blind[1]))
+    if stuck:
+        levels[:] = True
     wide = np.zeros_like(t)
     for k, close in enumerate(closes):
         wide[t >= close + 0.1e-9] = 1.8 if levels[k] else 0.0
@@ -677,6 +679,7 @@ def test_phase_check_of_a_walking_dead_loop(tmp_path, capsys, walk):
     assert measure.main(dead_loop(tmp_path, walk)) == 0
     found = figures(capsys.readouterr().out)
     assert found["misses_beyond"] == 0 and found["undecided"] == 0
+    assert found["samples_inside"] >= 5 and found["misses_inside"] == 0
     assert found["samples"] > 200 and found["samples_beyond"] > 150
     assert found["lag_max_ns"] > 9.5 and found["lead_max_ns"] > 9.5
     assert found["longest_clean_run"] <= 10
@@ -694,3 +697,11 @@ def test_phase_check_finds_a_blind_stretch(tmp_path, capsys):
 def test_phase_check_without_windows_fails(tmp_path, capsys):
     arguments = dead_loop(tmp_path, 0.2e-9, cycles=3)
     assert measure.main(arguments[:-4] + ["--lag-zone", "0.9e-9", "--lead-zone", "0.9e-9", "--from", "1"]) == 1
+
+
+def test_phase_check_finds_a_false_alarm(tmp_path, capsys):
+    # wide stuck set: every sample well inside the zone reads wide
+    assert measure.main(dead_loop(tmp_path, 0.2e-9, stuck=True)) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["misses_beyond"] == 0
+    assert found["misses_inside"] == found["samples_inside"] >= 5

@@ -541,6 +541,7 @@ def _phase_check(args):
     check = phase_check(t[span], data[args.wide][span], args.vdd, rises(args.ref), rises(args.fb),
                         rises(args.opens), rises(args.closes))
     beyond = (check.offsets > args.lag_zone + args.margin) | (-check.offsets > args.lead_zone + args.margin)
+    inside = (check.offsets < args.lag_zone - args.margin) & (-check.offsets < args.lead_zone - args.margin)
     wide = check.levels >= 0.5
     undecided = int(np.count_nonzero((check.levels > 0.2) & (check.levels < 0.8)))
     clean_run = longest = 0
@@ -550,15 +551,17 @@ def _phase_check(args):
     print(f"samples = {len(check.samples)}")
     print(f"samples_beyond = {int(np.count_nonzero(beyond))}")
     print(f"misses_beyond = {int(np.count_nonzero(beyond & ~wide))}")
+    print(f"samples_inside = {int(np.count_nonzero(inside))}")
+    print(f"misses_inside = {int(np.count_nonzero(inside & wide))}")
     print(f"undecided = {undecided}")
     print(f"clean_samples = {int(np.count_nonzero(~wide))}")
     print(f"longest_clean_run = {longest}")
     print(f"lag_max_ns = {max(0.0, float(check.offsets.max())) * 1e9:.4g}")
     print(f"lead_max_ns = {max(0.0, float(-check.offsets.min())) * 1e9:.4g}")
-    inside = ~wide
-    if inside.any():
-        print(f"clean_lag_max_ns = {max(0.0, float(check.offsets[inside].max())) * 1e9:.4g}")
-        print(f"clean_lead_max_ns = {max(0.0, float(-check.offsets[inside].min())) * 1e9:.4g}")
+    clean = ~wide
+    if clean.any():
+        print(f"clean_lag_max_ns = {max(0.0, float(check.offsets[clean].max())) * 1e9:.4g}")
+        print(f"clean_lead_max_ns = {max(0.0, float(-check.offsets[clean].min())) * 1e9:.4g}")
     if args.table:
         with open(args.table, "w") as table:
             table.write("sample_s offset_s wide\n")
@@ -652,7 +655,7 @@ def main(argv=None):
     check.add_argument("--to", dest="t_to", type=float, required=True)
     check.add_argument("--lag-zone", type=float, required=True, help="clean zone with fb late, s")
     check.add_argument("--lead-zone", type=float, required=True, help="clean zone with fb early, s")
-    check.add_argument("--margin", type=float, default=0.3e-9, help="beyond the zone by this, wide must read set, s")
+    check.add_argument("--margin", type=float, default=0.3e-9, help="beyond the zone by this, wide must read set; inside it by this, clean, s")
     check.add_argument("--table", help="file for each sample's time, offset and level")
     check.set_defaults(run=_phase_check)
     args = parser.parse_args(argv)
