@@ -430,9 +430,12 @@ follows this one, and their rows say so.
 Minor items of that review, mended here: the datasheet now gives clk_out's duty at every crossing (54.5 % at
 ss, -40 °C in clkgate's crossing deck on commit f46e0c4), the gate's insertion delay and clk_out's edges at the
 bench's load, and that gate's rise is a recovery event of clkgate's first flip-flop; the logic bench's zones
-are by corner. Not mended: the loop bench still opens clk_out's gate at a fixed time (halfway from release to
-the settled window) and judges wide only in the settled window, because a gate opened by lockdet's clean run,
-as the logic opens it, needs 131 clean cycles (2.6 µs) where the loop run at tt ends about 1.7 µs after
-release; the proportional charge gain is still measured at code 16; the drift model still takes the nearest
+are by corner; the loop bench judges wide at each of the logic's samples from release to the end of its run,
+not only in the settled window: every sample whose pair lay beyond lockdet's zone plus 0.3 ns must read wide and
+every one inside the zone by 0.3 ns clean (``signoff sim`` of the loop bench on commit 45fd4db, beside other
+runs: tt 107 samples, 2 beyond and 101 inside, none missed, 1476 CPU-s; ss 244, 4 and 234, none missed, 2850
+CPU-s; ff 102, 4 and 93, none missed, 1441 CPU-s). Not mended: the loop bench still opens clk_out's gate at a fixed time (halfway from
+release to the settled window), because a gate opened by lockdet's clean run, as the logic opens it, needs 131
+clean cycles (2.6 µs) where the loop run at tt ends about 1.7 µs after release; the proportional charge gain is still measured at code 16; the drift model still takes the nearest
 band with no count error; the extraction's coupling of ictl and vdd to tail_gate and the bit-4 band step are
 for the ring's redraw.

@@ -68,7 +68,11 @@ N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MH
 opening at 1.02, 3.82 and 1.04 µs after release. In the same loop runs clk_out gave no edge while its gate was
 closed (the gate opens halfway from release to the settled window; at ff one edge in the deck's first 20 ns,
 where it starts with en high and clkgate's second flip-flop at either state), 521 to 522 edges in the settled
-window, and lockdet's wide rose once while the loop acquired and never in the settled window.
+window, and lockdet's wide rose once while the loop acquired and never in the settled window. The loop bench
+reads wide at each of the logic's samples from release to the end of its run: a sample whose detector pair lay
+beyond lockdet's clean zone plus 0.3 ns must read wide, one inside it by 0.3 ns clean (`signoff sim` of the loop
+bench on commit 45fd4db, beside other runs: 2, 4 and 4 samples beyond the zone at tt, ss and ff, 101, 234 and 93
+inside, none misread).
 
 The jitter row is missed at every corner. It is an estimate from simulated impulse sensitivity functions and
 device noise, never the jitter of a noiseless transient. By line at tt (same run, N = 16, band 10): the ring's
