@@ -228,7 +228,10 @@ proc ring_noise {band levels vmid probe load_gate} {
         append deck "noise v(sense_p0) iin_ictl $::noise_sweep 1\n"
         append deck "setplot previous\nwrite ring_p0_$phase.raw\n"
     }
-    foreach {name input output} [list tail iin_ictl v(probe_tail) load iin_load v(probe_load) line iin_load v($load_gate)] {
+    # follow: the replica's answer on the load line to a current into ictl; both: the two probes as one output,
+    # whose device noise keeps the phase between a device's paths into the tail and load lines
+    foreach {name input output} [list tail iin_ictl v(probe_tail) load iin_load v(probe_load) line iin_load v($load_gate) \
+            follow iin_ictl v(probe_load) both iin_ictl v(probe_load,probe_tail)] {
         foreach node {p0 p1 p2 p3 q0 q1 q2 q3} {
             set level [need_key $levels level_[string map {q n} $node]_0 levels]
             append deck "alter vhold_$node dc = $level\n"
@@ -451,6 +454,7 @@ proc jitter_bench {} {
     set ring [noise_tool sources --ring [file join $::dir ring_p0_{phase}.raw] --phases $::phase_points \
         --tail [file join $::dir ring_tail.raw] --load [file join $::dir ring_load.raw] --netlist $::netlist \
         --isf [file join $::dir isf.txt] --line [file join $::dir ring_line.raw] --tail-hz-per-a=$hz_per_a_ictl --load-hz-per-v=$hz_per_v_load \
+        --follow [file join $::dir ring_follow.raw] --both [file join $::dir ring_both.raw] \
         --out [file join $::dir sources_ring.json]]
 
     if {[info procs pump_figures] eq ""} {
@@ -570,6 +574,7 @@ proc jitter_bench {} {
     figure hz_per_a_tail [need_key $ring tail_hz_per_a ring]
     figure hz_per_a_load [need_key $ring load_hz_per_a ring]
     figure hz_per_v_load_line $hz_per_v_load
+    figure load_follow_a_per_a [need_key $ring follow_gain ring]
     figure settle_ns [expr {$settle * 1e9}]
     figure ictl_step_settle_ns [expr {$ictl_lag * 1e9}]
     figure isf_fit_residual_ps [need_key $shape fit_residual_ps isf]

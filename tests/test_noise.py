@@ -1,5 +1,7 @@
 import json
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -367,3 +369,68 @@ def test_levels_mean_is_over_time(tmp_path, capsys):
     assert noise.main(["levels", str(path), "--from", str(4 * PERIOD), "--to", str(16 * PERIOD),
                        "--mean", "i(vnone)"]) == 1
     assert "no column i(vnone)" in capsys.readouterr().err
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def _shared_lines_transfers(frequency):
+    """The shared-lines deck's tail and load currents for 1 A into vsw, by nodal analysis of its elements."""
+    out = []
+    for f in frequency:
+        s = 2j * np.pi * f
+        g_l = 1 / 10e3 + s * 1.59e-12
+        y = np.array([[1 / 1e3 + 1 / 1e3 + g_l, -1 / 1e3, -g_l],
+                      [-1 / 1e3, 1 / 1e3 + s * 159e-12, 0],
+                      [-g_l, 0, g_l + 1 / 1e3]])
+        _, v_tg, v_lg = np.linalg.solve(y, np.array([1, 0, 0], complex))
+        out.append((1e-3 * v_tg, -2e-3 * v_lg))
+    return np.array(out).T
+
+
+def test_a_device_on_two_lines_is_booked_through_both(tmp_path):
+    """One resistor reaches the tail line (larger at 10 kHz) and the load line (larger above a few MHz).
+
+    The deck runs as the jitter bench's ring_noise. The ring's frequency is df = a_t dI_tail + a_l dI_load with
+    a_t = a_l = 1e12 Hz/A; the ictl step the bench measures includes the load line's following. The booking must
+    give the device's frequency noise |a_t H_tail + a_l H_load|^2 S at every point, and book most of it to the
+    line with the larger weighted transfer there, not to the line that is larger at 10 kHz.
+    """
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    done = subprocess.run(["ngspice", "-b", str(CASES / "shared_lines.cir")], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    plots = {name: str(tmp_path / f"ring_{name}.raw") for name in ("tail", "load", "line", "follow", "both")}
+    frequency = noise.read_raw(plots["tail"])["frequency"]
+    i_tail, i_load = _shared_lines_transfers(frequency)
+    a_tail = a_load = 1e12
+    # what the bench's transients would read: the ictl step (the load line following) and the load line's slope
+    tail_hz_per_a = a_tail * abs(i_tail[0]) - a_load * abs(i_load[0])
+    load_hz_per_v = a_load * -2e-3
+    ring = tmp_path / "ring.spice"
+    _ring_netlist(ring, False)
+    stage = np.full(len(frequency), 1e-12)
+    phase_files = []
+    for j in range(8):
+        path = tmp_path / f"ring_p0_{j}.raw"
+        write_raw(path, frequency, {"inoise_spectrum": stage, "onoise_spectrum": stage,
+                                    "onoise.m.xring.x0a.msky130_fd_pr__nfet_01v8": stage})
+        phase_files.append(str(path))
+    sources, figures = noise.ring_sources(
+        phase_files, tail_file=plots["tail"], load_file=plots["load"], line_file=plots["line"],
+        follow_file=plots["follow"], both_file=plots["both"], netlist=str(ring), isf_phases=np.arange(24) / 24,
+        tail_hz_per_a=tail_hz_per_a, load_hz_per_v=load_hz_per_v)
+    assert figures["tail_hz_per_a"] == pytest.approx(a_tail, rel=1e-6)
+    assert figures["load_hz_per_a"] == pytest.approx(a_load, rel=1e-6)
+    assert figures["follow_gain"] == pytest.approx(-abs(i_load[0]), rel=1e-6)
+    lines = {s["line"]: s for s in sources if s["kind"] == "tail_current"}
+    assert set(lines) == {"tail", "load"} and all(s["block"] == "bias" for s in lines.values())
+    booked = {line: s["hz_per_a"] ** 2 * np.array(s["psd"]) for line, s in lines.items()}
+    # the device's own PSD, from the tail probe's plot over its transfer there
+    device = noise.device_noise(noise.read_raw(plots["tail"]))["xbias.xr1"][0] / np.abs(i_tail) ** 2
+    expected = np.abs(a_tail * i_tail + a_load * i_load) ** 2 * device
+    assert booked["tail"] + booked["load"] == pytest.approx(expected, rel=1e-6)
+    tail_larger = np.abs(a_tail * i_tail) > np.abs(a_load * i_load)
+    assert tail_larger[0] and not tail_larger[-1]
+    assert np.array_equal(booked["tail"] > booked["load"], tail_larger)

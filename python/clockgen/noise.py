@@ -524,7 +524,58 @@ def cyclo_weights(spectra, isf_phases):
     return mean, np.sqrt(square)
 
 
-def ring_sources(phase_files, tail_file, load_file, line_file, netlist, isf_phases, tail_hz_per_a, load_hz_per_v):
+def line_weights(tail_file, load_file, line_file, follow_file, both_file, tail_hz_per_a, load_hz_per_v):
+    """Frequency per amp of each line at the ring, and the noise plots of the three probe outputs.
+
+    The ring's frequency moves with a stage's tail current and its load current: df = a_t dI_tail + a_l dI_load.
+    load_hz_per_v is the slope against the load line's voltage with the tails fixed, so a_l is that over the
+    probe load's transconductance (a pfet's current falls as its gate rises). tail_hz_per_a is the step of a
+    current into ictl, which the replica follows on the load line, so a_t is what is left of it with the
+    following taken off: a_t = (tail_hz_per_a - a_l g_follow) / g_tail. The gains are read at the first
+    frequency point, where the lines are settled and their transfers real; the follow's sign is the one that
+    matches the combined probe's gain.
+    """
+    tail, load, line, follow, both = (read_raw(path) for path in (tail_file, load_file, line_file, follow_file,
+                                                                  both_file))
+    frequency = tail["frequency"]
+    for path, vectors in ((load_file, load), (line_file, line), (follow_file, follow), (both_file, both)):
+        if len(vectors["frequency"]) != len(frequency) or not np.allclose(vectors["frequency"], frequency):
+            raise NoiseError(f"{path}: not on the frequency points of {tail_file}")
+    tail_gain, load_gain, line_impedance = gain_of(tail)[0], gain_of(load)[0], gain_of(line)[0]
+    follow_size, both_gain = gain_of(follow)[0], gain_of(both)[0]
+    load_gm = load_gain / line_impedance
+    k_load = -load_hz_per_v / load_gm
+    # the combined output is v(probe_load) - v(probe_tail), and the tail probe reads minus the tail current
+    candidates = {sign: abs(tail_gain + sign * follow_size) for sign in (1, -1)}
+    sign = min(candidates, key=lambda s: abs(candidates[s] - both_gain))
+    mismatch = abs(candidates[sign] - both_gain) / (tail_gain + follow_size)
+    if mismatch > 0.05:
+        raise NoiseError(f"{both_file}: the combined probe's gain {both_gain:.4g} matches neither "
+                         f"{candidates[1]:.4g} nor {candidates[-1]:.4g}; the lines' transfers are not real there")
+    follow_gain = sign * follow_size
+    k_tail = (tail_hz_per_a - k_load * follow_gain) / tail_gain
+    figures = {"tail_gain": tail_gain, "load_gm": load_gm, "follow_gain": follow_gain,
+               "follow_mismatch": mismatch, "tail_hz_per_a": k_tail, "load_hz_per_a": k_load}
+    return frequency, (tail, load, both), (k_tail, k_load), figures
+
+
+def shared_booking(on_tail, on_load, on_both, k_tail, k_load):
+    """One device's noise at the ring as a tail and a load current PSD, A^2/Hz at each frequency point.
+
+    The device reaches both lines from one source, so its frequency noise is |a_l H_load - a_t H_tail|^2 S
+    (the tail probe reads minus the tail current). The noise plots give |H_tail|^2 S, |H_load|^2 S and, from
+    the probe pair, |H_load - H_tail|^2 S, whose difference from the first two is the cross term. The total is
+    shared between the lines in proportion to each path's own part, so a device on one line stays there and
+    a device on both is booked mostly to the line with the larger weighted transfer at that point.
+    """
+    tail_part, load_part = k_tail ** 2 * on_tail, k_load ** 2 * on_load
+    total = np.maximum(tail_part + load_part + k_tail * k_load * (on_both - on_tail - on_load), 0)
+    scale = np.divide(total, tail_part + load_part, out=np.zeros_like(total), where=tail_part + load_part > 0)
+    return scale * on_tail, scale * on_load
+
+
+def ring_sources(phase_files, tail_file, load_file, line_file, follow_file, both_file, netlist, isf_phases,
+                 tail_hz_per_a, load_hz_per_v):
     """Sources of the frozen ring: each node's own stage, and the shared bias as tail or load current.
 
     phase_files lists one noise plot a phase for p0 (output: the current into p0, held at its level, with every
@@ -534,6 +585,9 @@ def ring_sources(phase_files, tail_file, load_file, line_file, netlist, isf_phas
     sensitivity tail_hz_per_a (Hz/A) the transient measured. load_file: output the current of a probe copy of
     a load, input a current into the load line (vbp); line_file: the same input, output the line's voltage.
     The transient gave the frequency's slope against the line's voltage, load_hz_per_v, with the tails fixed.
+    follow_file: input into ictl, output the probe load's current (the replica's following); both_file: input
+    into ictl, output v(probe_load) - v(probe_tail), whose device noise holds each device's two paths together.
+    A device on the shared lines is booked through both lines (shared_booking).
     """
     _, stages = ring_stages(netlist)
     own = {f"xring.{name}" for name in stages[0]["own"]}
@@ -559,30 +613,26 @@ def ring_sources(phase_files, tail_file, load_file, line_file, netlist, isf_phas
                                 "kind": "ring_node_current", "node": node, "freq_hz": list(frequency),
                                 "psd": list(mean), "cyclo": list(cyclo)})
     stage_devices = {f"xring.{name}" for stage in stages.values() for name in stage["own"]}
-    tail_vectors, load_vectors = read_raw(tail_file), read_raw(load_file)
-    tail_gain, load_gain = gain_of(tail_vectors)[0], gain_of(load_vectors)[0]
-    line_impedance = gain_of(read_raw(line_file))[0]
-    # the probe load's transconductance: its current over the line's voltage for the same injection
-    load_gm = load_gain / line_impedance
-    k_tail, k_load = tail_hz_per_a / tail_gain, abs(load_hz_per_v) / load_gm
-    tail_devices, load_devices = device_noise(tail_vectors), device_noise(load_vectors)
+    frequency, plots, (k_tail, k_load), figures = line_weights(tail_file, load_file, line_file, follow_file,
+                                                               both_file, tail_hz_per_a, load_hz_per_v)
+    on_tail, on_load, on_both = (device_noise(vectors) for vectors in plots)
+    zero = np.zeros_like(frequency)
     grouped = {}
-    for device in set(tail_devices) | set(load_devices):
+    for device in set(on_tail) | set(on_load) | set(on_both):
         block = block_of(device)
         if block is None or block == "outbuf" or device in stage_devices:
             continue
-        on_tail = tail_devices.get(device, (np.zeros_like(tail_vectors["frequency"]),))[0]
-        on_load = load_devices.get(device, (np.zeros_like(load_vectors["frequency"]),))[0]
-        # a device that reaches the tail lines acts through them; the load line then only follows
-        mode = "tail" if k_tail ** 2 * on_tail[0] >= 0.01 * k_load ** 2 * on_load[0] else "load"
-        key = (block, mode)
-        grouped[key] = grouped.get(key, 0) + (on_tail if mode == "tail" else on_load)
+        booked = shared_booking(*(plot.get(device, (zero,))[0] for plot in (on_tail, on_load, on_both)),
+                                k_tail, k_load)
+        for mode, psd in zip(("tail", "load"), booked):
+            grouped[(block, mode)] = grouped.get((block, mode), 0) + psd
     for (block, mode), psd in sorted(grouped.items()):
+        if not np.any(psd > 0):
+            continue
         words = "into a stage's tail current" if mode == "tail" else "into a stage's load bias (replica)"
         sources.append({"name": f"{block} {words}", "block": block, "kind": "tail_current", "line": mode,
-                        "freq_hz": list(tail_vectors["frequency"]), "psd": list(psd),
+                        "freq_hz": list(frequency), "psd": list(psd),
                         "hz_per_a": k_tail if mode == "tail" else k_load})
-    figures = {"tail_gain": tail_gain, "load_gm": load_gm, "tail_hz_per_a": k_tail, "load_hz_per_a": k_load}
     return sources, figures
 
 
@@ -612,8 +662,9 @@ def _sources(arguments):
     if arguments.ring:
         phases = isf.read_isf(arguments.isf).phase
         files = [arguments.ring.format(phase=j) for j in range(arguments.phases)]
-        sources, figures = ring_sources(files, arguments.tail, arguments.load, arguments.line, arguments.netlist,
-                                        phases, arguments.tail_hz_per_a, arguments.load_hz_per_v)
+        sources, figures = ring_sources(files, arguments.tail, arguments.load, arguments.line, arguments.follow,
+                                        arguments.both, arguments.netlist, phases, arguments.tail_hz_per_a,
+                                        arguments.load_hz_per_v)
         for name, x in figures.items():
             print(f"{name} = {x:.6g}")
     else:
@@ -718,6 +769,8 @@ def main(argv=None):
     sources.add_argument("--tail-hz-per-a", type=float)
     sources.add_argument("--line")
     sources.add_argument("--load-hz-per-v", type=float)
+    sources.add_argument("--follow", help="plot of the probe load's current for a current into ictl")
+    sources.add_argument("--both", help="plot of v(probe_load) - v(probe_tail) for a current into ictl")
     sources.set_defaults(run=_sources)
     params = commands.add_parser("params", help="params.json with the noise section")
     params.add_argument("--out", required=True)
@@ -727,7 +780,7 @@ def main(argv=None):
     params.set_defaults(run=_params)
     arguments = parser.parse_args(argv)
     if arguments.command == "sources":
-        needed = ["tail", "load", "line", "netlist", "isf", "tail_hz_per_a", "load_hz_per_v"] if arguments.ring \
+        needed = ["tail", "load", "line", "follow", "both", "netlist", "isf", "tail_hz_per_a", "load_hz_per_v"] if arguments.ring \
             else ["file", "kind"]
         missing = [name for name in needed if getattr(arguments, name) is None]
         if missing:
