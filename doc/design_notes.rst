@@ -1449,3 +1449,75 @@ or if the longest clean run reaches the 128 cycles of the lock run. Run of 24 De
 +9.73 ns; 175 beyond the zone plus 0.3 ns, every one wide; 19 clean, all between −0.90 and +0.94 ns; no level
 undecided; longest clean run 12 samples; 2220 CPU-s. The same deck on the old lockdet was not run; the old
 block's blind stretch was shown by lockdet's crossing deck.
+
+Jitter: a shared device through both lines
+------------------------------------------
+
+The jitter bench booked each device on the ring's shared lines to one line, chosen at the first point of the
+noise sweep (10 kHz), and gave that line the device's whole PSD (design review, finding 41). The bias ladder's
+pieces about vsw went to the tail line, while above 1 MHz their path through vsw, the replica amplifier and vbp
+into the loads is the larger by far.
+
+- A device reaches the ring through both lines from one source, so their parts add with their phase. The ring
+  follows df = a_t dI_tail + a_l dI_load. a_l is the load line's slope over the probe load's transconductance,
+  with the tails fixed, as before. The ictl step gives a_t g_tail + a_l g_follow, where g_follow is the
+  replica's answer on the load current; the bench used to take all of it as a_t, which is right only for a
+  device booked to one line. a_t is now that step less the following, 1.9·10¹¹ Hz/A at tt against 9.8·10¹¹
+  before: most of the tail line's tuning goes through the replica and the loads (design review, finding 42).
+- Two noise analyses join the frozen ring's deck: v(probe_load) and v(probe_load) − v(probe_tail), both from a
+  current into ictl. The first gives g_follow (1.89 at tt, 1.86 at ss, 1.92 at ff); the second gives each
+  device's |H_load − H_tail|², whose difference from |H_tail|² and |H_load|² is the two paths' cross term, so
+  the booking gives each device |a_t H_tail + a_l H_load|² S at every point, with nothing left out. The deck
+  then runs 13 noise analyses in place of 11 (about 1.2 CPU-s more of the deck's 8.0 at tt).
+- That total is shared between the lines in proportion to each path's own part, so a device on one line stays
+  there and a device on both goes mostly to the larger path at each point. The sources keep their form (a
+  current on the tail or load line with its Hz/A); the model reads them as before.
+- The gains are read at 10 kHz, where the lines' transfers are real: the combined probe's gain matches
+  g_tail + g_follow to 3·10⁻⁸ or better at every corner, and the bench fails above 5 %.
+- A test gives the booking a deck of six elements with one noisy resistor, on a tail line (a 1 MHz low pass,
+  larger at 10 kHz) and a load line (a divider lifted above 10 MHz, larger at 100 MHz). The bench's old booking
+  put all of it on the tail line and gave 4·10⁻⁵ of its frequency noise at 100 MHz.
+
+Estimate of today's design (``signoff sim signoff/clockgen.toml jitter --corner X``, code of commit 8e9f2ae, run on
+its tree before the commit, extracted ring, other blocks schematic, loop at its present bandwidth; N = 16). "Before" is the old
+booking applied to the same runs' plots through the model; at tt it gives the 19.13 ps of a run of 75417c7
+itself (293 CPU-s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - jitter before, ps
+     - jitter, ps
+     - bias block, ps
+     - ring tail line, ps
+     - ring load line, ps
+     - CPU-s
+   * - tt
+     - 19.13
+     - 19.31
+     - 6.02 → 6.65
+     - 11.40 → 2.69
+     - 11.38 → 15.87
+     - 265
+   * - ss
+     - 21.22
+     - 21.36
+     - 7.80 → 8.49
+     - 11.75 → 4.03
+     - 11.78 → 16.05
+     - 248
+   * - ff
+     - 18.48
+     - 18.67
+     - 4.76 → 5.39
+     - 11.50 → 1.52
+     - 11.82 → 16.44
+     - 278
+
+By device (each run's plots through the model, both bookings), what moves is the bias ladder about vsw: at tt
+its high_po pieces XRH7 to XRH12 rise from 0.03 to 0.04 ps to 1.13 to 1.15 ps each (about 1.4 ps at ss), its
+xhigh_po pieces XRX7 to XRX12 from under 0.005 to 0.11 ps, and its enable switch XM3 from 0.005 to 0.17 ps. Every
+other device moves by 0.1 ps or less at tt and ss. The ring's own shared
+devices now stand mostly on the load line, where the replica carries them; their sum over both lines moves by
+under 0.1 ps. The review's own recomputation read +0.27 ps at tt and +0.35 ps at ss; it was not repeated here.

@@ -363,8 +363,8 @@ the bring-up decks) in two passes and ran short decks of its own: the detector a
 with a divided clock of its real duty, the bias and ring through the bypass release at ss, 125 °C on the
 extracted ring, and outbuf with clkgate at ss, -40 °C. A second worker ran the jitter bench at tt and ss and
 recomputed the estimate from its outputs with its own script and its own continuous-time loop (19.33 and
-21.29 ps against the bench's 19.13 and 21.22 ps). Findings 39, 41 and 42 belong to the jitter release that
-follows this one, and their rows say so.
+21.29 ps against the bench's 19.13 and 21.22 ps). Findings 39 and 42 belong to the jitter release that
+follows this one, and their rows say so; finding 41 is mended.
 
 .. list-table::
    :header-rows: 1
@@ -416,8 +416,11 @@ follows this one, and their rows say so.
        +0.35 ps at ss).
      - minor
      - A shared device through every line it reaches, or the line with the larger transfer over the whole
-       band. Part of the jitter release; not built in this one.
-     - To be covered by the jitter row and a test of the booking on a small netlist (jitter release).
+       band. Built: each shared device is booked through both lines with the phase between its paths, from
+       two more noise analyses of the frozen ring; 19.31 / 21.36 / 18.67 ps at tt / ss / ff (design notes,
+       "Jitter: a shared device through both lines").
+     - The test of the booking on a six-element deck with one resistor on two lines
+       (``test_a_device_on_two_lines_is_booked_through_both``) and the jitter row at every corner.
    * - 42
      - The load line, not the tail current, carries 70 to 80 % of the ring's tuning, and with it every shared
        line's noise: the lines cost 12.4 dB of figure of merit at tt.
