@@ -1459,16 +1459,17 @@ pieces about vsw went to the tail line, while above 1 MHz their path through vsw
 into the loads is the larger by far.
 
 - A device reaches the ring through both lines from one source, so their parts add with their phase. The ring
-  follows df = a_t dI_tail + a_l dI_load. a_l is the load line's slope over the probe load's transconductance,
-  with the tails fixed, as before. The ictl step gives a_t g_tail + a_l g_follow, where g_follow is the
+  follows ``df = a_t dI_tail + a_l dI_load``. a_l is the load line's slope over the probe load's
+  transconductance, with the tails fixed, as before. The ictl step gives a_t g_tail + a_l g_follow, where g_follow is the
   replica's answer on the load current; the bench used to take all of it as a_t, which is right only for a
   device booked to one line. a_t is now that step less the following, 1.9·10¹¹ Hz/A at tt against 9.8·10¹¹
   before: most of the tail line's tuning goes through the replica and the loads (design review, finding 42).
 - Two noise analyses join the frozen ring's deck: v(probe_load) and v(probe_load) − v(probe_tail), both from a
   current into ictl. The first gives g_follow (1.89 at tt, 1.86 at ss, 1.92 at ff); the second gives each
-  device's |H_load − H_tail|², whose difference from |H_tail|² and |H_load|² is the two paths' cross term, so
-  the booking gives each device |a_t H_tail + a_l H_load|² S at every point, with nothing left out. The deck
-  then runs 13 noise analyses in place of 11 (about 1.2 CPU-s more of the deck's 8.0 at tt).
+  device's ``|H_load - H_tail|^2``, whose difference from ``|H_tail|^2`` and ``|H_load|^2`` is the two paths'
+  cross term. So each device is booked as ``|a_t H_tail + a_l H_load|^2 S`` at every point, exact within the
+  two-line model, with no bound between the larger path and the sum of magnitudes left open. The deck then runs
+  13 noise analyses in place of 11 (about 1.2 CPU-s more of the deck's 8.0 at tt).
 - That total is shared between the lines in proportion to each path's own part, so a device on one line stays
   there and a device on both goes mostly to the larger path at each point. The sources keep their form (a
   current on the tail or load line with its Hz/A); the model reads them as before.
