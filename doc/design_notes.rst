@@ -1460,9 +1460,9 @@ into the loads is the larger by far.
 
 - A device reaches the ring through both lines from one source, so their parts add with their phase. The ring
   follows ``df = a_t dI_tail + a_l dI_load``. a_l is the load line's slope over the probe load's
-  transconductance, with the tails fixed, as before. The ictl step gives a_t g_tail + a_l g_follow, where g_follow is the
-  replica's answer on the load current; the bench used to take all of it as a_t, which is right only for a
-  device booked to one line. a_t is now that step less the following, 1.9·10¹¹ Hz/A at tt against 9.8·10¹¹
+  transconductance, with the tails fixed, as before. The ictl step gives a_t g_tail + a_l g_follow, where
+  g_follow is the replica's answer on the load current; the bench used to take all of it as a_t, which is
+  right only for a device booked to one line. a_t is now that step less the following, 1.9·10¹¹ Hz/A at tt against 9.8·10¹¹
   before: most of the tail line's tuning goes through the replica and the loads (design review, finding 42).
 - Two noise analyses join the frozen ring's deck: v(probe_load) and v(probe_load) − v(probe_tail), both from a
   current into ictl. The first gives g_follow (1.89 at tt, 1.86 at ss, 1.92 at ff); the second gives each
@@ -1475,14 +1475,14 @@ into the loads is the larger by far.
   current on the tail or load line with its Hz/A); the model reads them as before.
 - The gains are read at 10 kHz, where the lines' transfers are real: the combined probe's gain matches
   g_tail + g_follow to 3·10⁻⁸ or better at every corner, and the bench fails above 5 %.
-- A test gives the booking a deck of six elements with one noisy resistor, on a tail line (a 1 MHz low pass,
-  larger at 10 kHz) and a load line (a divider lifted above 10 MHz, larger at 100 MHz). The bench's old booking
-  put all of it on the tail line and gave 4·10⁻⁵ of its frequency noise at 100 MHz.
+- A test gives the booking a deck of six passive elements and the probes, with one noisy resistor on a tail
+  line (a 1 MHz low pass, larger at 10 kHz) and a load line (a divider lifted above 10 MHz, larger at 100 MHz).
+  The bench's old booking put all of it on the tail line and gave 4·10⁻⁵ of its frequency noise at 100 MHz.
 
-Estimate of today's design (``signoff sim signoff/clockgen.toml jitter --corner X``, code of commit 8e9f2ae, run on
-its tree before the commit, extracted ring, other blocks schematic, loop at its present bandwidth; N = 16). "Before" is the old
-booking applied to the same runs' plots through the model; at tt it gives the 19.13 ps of a run of 75417c7
-itself (293 CPU-s).
+Estimate of today's design (``signoff sim signoff/clockgen.toml jitter --corner X``, the code of commit
+8e9f2ae, run on its tree before the commit; extracted ring, other blocks schematic, loop at its present
+bandwidth, N = 16). "Before" is the old booking applied to the same runs' plots through the model; at tt it
+gives the 19.13 ps of a run of 75417c7 itself (293 CPU-s).
 
 .. list-table::
    :header-rows: 1
