@@ -1462,8 +1462,9 @@ into the loads is the larger by far.
   follows ``df = a_t dI_tail + a_l dI_load``. a_l is the load line's slope over the probe load's
   transconductance, with the tails fixed, as before. The ictl step gives a_t g_tail + a_l g_follow, where
   g_follow is the replica's answer on the load current; the bench used to take all of it as a_t, which is
-  right only for a device booked to one line. a_t is now that step less the following, 1.9·10¹¹ Hz/A at tt against 9.8·10¹¹
-  before: most of the tail line's tuning goes through the replica and the loads (design review, finding 42).
+  right only for a device booked to one line. a_t is now that step less the following, 1.9·10¹¹ Hz/A at tt
+  against 9.8·10¹¹ before: most of the tail line's tuning goes through the replica and the loads (design
+  review, finding 42).
 - Two noise analyses join the frozen ring's deck: v(probe_load) and v(probe_load) − v(probe_tail), both from a
   current into ictl. The first gives g_follow (1.89 at tt, 1.86 at ss, 1.92 at ff); the second gives each
   device's ``|H_load - H_tail|^2``, whose difference from ``|H_tail|^2`` and ``|H_load|^2`` is the two paths'
