@@ -307,3 +307,27 @@ flow:
 	mv build/flow/figures.part build/flow/figures.txt
 	cat build/flow/figures.txt
 # flow (end)
+
+# design point (begin)
+# The load filter's corner and the pumps' scale swept by the model at tt, ss and ff (finding 42), outside CI. It
+# reads each corner's params of the model and jitter benches, and runs a bench only where its params are missing
+# (delete them to run it again); the table goes to build/design_point/table.rst for the design notes.
+DESIGN_POINT := build/design_point
+MODEL_PARAMS = $(SIM_OUT)/clockgen.sim.model/spec/model/$(1)/params.json
+JITTER_PARAMS = $(SIM_OUT)/clockgen.sim.jitter/spec/jitter/$(1)/params.json
+DESIGN_CORNERS := tt ss ff
+
+.PHONY: design-point
+
+$(SIM_OUT)/clockgen.sim.model/spec/model/%/params.json: | netlists layout
+	signoff sim signoff/clockgen.toml model --corner $*
+
+$(SIM_OUT)/clockgen.sim.jitter/spec/jitter/%/params.json: | netlists layout
+	signoff sim signoff/clockgen.toml jitter --corner $*
+
+design-point: $(foreach c,$(DESIGN_CORNERS),$(call MODEL_PARAMS,$(c)) $(call JITTER_PARAMS,$(c))) python/clockgen/design_point.py python/clockgen/model.py
+	@mkdir -p $(DESIGN_POINT)
+	PYTHONPATH=python python3 -m clockgen.design_point $(foreach c,$(DESIGN_CORNERS),--model $(c)=$(call MODEL_PARAMS,$(c)) \
+	    --jitter $(c)=$(call JITTER_PARAMS,$(c))) --out $(DESIGN_POINT)/table.rst 2> $(DESIGN_POINT)/rows.txt \
+	    || { cat $(DESIGN_POINT)/rows.txt; exit 1; }
+# design point (end)

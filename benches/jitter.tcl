@@ -436,6 +436,25 @@ proc jitter_bench {} {
     set line [noise_tool sensitivity $tuning_data --node v(clk_out) --against v($load_gate) \
         --from [expr {$at - 3e-9}] --to [expr {$at + [dict get $::step_time load] - 1e-9}]]
     set hz_per_v_load [need_key $line hz_per_v sensitivity]
+    # each step's load share: the load line's change over the step, read over the windows that the frequency's
+    # change is read over (the last four cycles before the step, the last third of its hold), at the line's slope
+    set shares [dict create]
+    foreach {kind index} {ictl 0 vint 1 vprop 2} {
+        set at [dict get $steps $kind]
+        set to [expr {$at + [dict get $::step_time $kind] - 1e-9}]
+        set before [noise_tool levels $tuning_data --from [expr {$at - 4 * $period}] --to $at --points 1 \
+            --mean v($load_gate)]
+        set after [noise_tool levels $tuning_data --from [expr {$to - ($to - $at) / 3}] --to $to --points 1 \
+            --mean v($load_gate)]
+        set name mean_[string trim [regsub -all {[^a-z0-9]+} [string tolower v($load_gate)] _] _]
+        set change [expr {[need_key $after $name levels] - [need_key $before $name levels]}]
+        set share [expr {$hz_per_v_load * $change / [need_key $tuning step${index}_change_hz tuning]}]
+        if {!($share >= 0 && $share <= 1)} {
+            puts stderr "bench: the $kind step's load share is [format %.3g $share], outside 0 to 1"
+            exit 1
+        }
+        dict set shares $kind $share
+    }
 
     # ISF
     lassign [divider_nodes] divider_hold divider_node
@@ -513,7 +532,10 @@ proc jitter_bench {} {
     set settings [list corner=$::corner vdd_v=$::vdd temp_c=$::env(SIGNOFF_TEMP) f_ref_hz=$::f_ref \
         ring.settle_s=$settle ring.power_w=$ring_power "ring.bands=\[[join $bands {, }]\]" \
         [format {ring.gains=[{"band": %d, "f_hz": %.6g, "kv_hi_hz_per_v": %.6g, "kv_lo_hz_per_v": %.6g}]} $band $f0 $kv_hi $kv_lo] \
-        {codes={"prop_per_n": 1, "int_per_n": 1}}]
+        ring.hz_per_v_load=$hz_per_v_load {codes={"prop_per_n": 1, "int_per_n": 1}}]
+    foreach kind {ictl vint vprop} {
+        lappend settings ring.load_share_$kind=[dict get $shares $kind]
+    }
     foreach key {ip_unit_a ii_unit_a prop_charge_gain int_charge_gain up_down_mismatch reset_delay_s} {
         lappend settings pumps.$key=[dict get $pumps $key]
     }
@@ -570,6 +592,10 @@ proc jitter_bench {} {
     figure hz_per_a_tail [need_key $ring tail_hz_per_a ring]
     figure hz_per_a_load [need_key $ring load_hz_per_a ring]
     figure hz_per_v_load_line $hz_per_v_load
+    # the share of each control step's frequency change that came through the load line
+    foreach kind {ictl vint vprop} {
+        figure load_share_$kind [dict get $shares $kind]
+    }
     figure settle_ns [expr {$settle * 1e9}]
     figure ictl_step_settle_ns [expr {$ictl_lag * 1e9}]
     figure isf_fit_residual_ps [need_key $shape fit_residual_ps isf]

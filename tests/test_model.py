@@ -608,3 +608,119 @@ def test_ring_noise_is_high_passed_and_reference_noise_low_passed():
     assert model.output_psd(loop, ring, high) == approx(model.oscillator_delay_psd(loop, ring, high), rel=0.05)
     assert model.output_psd(loop, reference, low) == approx(0.5e-30, rel=1e-3)
     assert model.output_psd(loop, reference, high) < 1e-3 * 0.5e-30
+
+
+# the ring's loads behind a low-pass (the load filter's pole-zero pair)
+
+SHARES = {"load_share_ictl": 0.8, "load_share_vint": 0.78, "load_share_vprop": 0.75, "hz_per_v_load": -1.2e9}
+
+
+def filtered(corner_hz, scale=1.0, c_f=20e-12, tree=None):
+    tree = copy.deepcopy(params() if tree is None else tree)
+    tree["ring"].update(SHARES)
+    tree["load_filter"] = {"corner_hz": corner_hz, "c_f": c_f}
+    tree["pumps"]["scale"] = scale
+    return tree
+
+
+def crossover(loop):
+    # the open loop's first unity-gain crossing
+    f = model.dynamics_grid(loop)
+    level = np.log(np.abs(model.open_loop(loop, f)))
+    k = np.flatnonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+    return model.log_crossing(f, level, k)
+
+
+def test_no_filter_section_is_todays_loop():
+    loop = loop_16()
+    assert not loop.filtered and loop.pump_scale == 1.0 and len(model.state_space(loop)[0]) == 4
+    unit = copy.deepcopy(params())
+    unit["pumps"]["scale"] = 1.0
+    assert model.loop_at(unit, 16, BAND_16) == loop
+
+
+def test_filter_far_above_the_loop_gives_todays_figures(tmp_path):
+    # a 10 GHz corner and a capacitor so large that the resistor is silent
+    far = filtered(10e9, c_f=1.0)
+    assert len(model.state_space(model.loop_at(far, 16, BAND_16))[0]) == 5
+    today, moved = model.dynamics(params()), model.dynamics(far)
+    for key in ("bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg"):
+        assert moved[key] == approx(today[key], rel=1e-3)
+    assert model.lock_time(far)["lock_time_us"] == approx(model.lock_time(params())["lock_time_us"], rel=1e-3)
+    code, stdout, stderr = run("jitter", PARAMS, "--band", BAND_16)
+    assert code == 0, stderr
+    code, moved_out, stderr = run("jitter", write_params(tmp_path, far), "--band", BAND_16)
+    assert code == 0, stderr
+    before, after = figures(stdout), figures(moved_out)
+    for key in ("rms_ps", "contribution_ring_ps", "line_tail_ps", "line_load_ps", "line_gm_ps"):
+        assert after[key] == approx(before[key], rel=1e-3)
+    assert after["load_filter_resistor_ps"] < 1e-6
+
+
+def test_low_corner_leaves_the_tails_share_and_the_pumps_restore_it():
+    base = loop_16()
+    low = model.loop_at(filtered(30e3), 16, BAND_16)
+    tails = 1 - SHARES["load_share_vprop"]
+    # above the corner the loop acts through the tails alone; the integral path, steeper, holds the crossover
+    # a little higher than the share alone would
+    assert tails < crossover(low) / crossover(base) < 1.3 * tails
+    restored = model.loop_at(filtered(30e3, scale=1 / tails), 16, BAND_16)
+    assert crossover(restored) / crossover(base) == approx(1, rel=0.1)
+    assert model.stable(restored) and model.phase_margin(restored) > 45
+
+
+def test_filter_in_the_discrete_model_against_its_continuous_form():
+    base = loop_16()
+    loop = replace(model.loop_at(filtered(30e3), 16, BAND_16), n=1, f_band=base.f_ref,
+                   kv_lo=base.kv_lo / base.n, kv_hi=base.kv_hi / base.n)
+    for _ in range(6):
+        loop = replace(loop, kv_lo=loop.kv_lo * loop.f_ref / 50 / model.bandwidth(loop),
+                       kv_hi=loop.kv_hi * loop.f_ref / 50 / model.bandwidth(loop))
+    f = np.geomspace(loop.f_ref * 1e-4, 1.25 * loop.f_ref / 50, 200)
+    discrete = np.abs(model.reference_transfer(loop, f))
+    continuous = np.abs(model.closed_loop_continuous(loop, f))
+    assert np.max(np.abs(discrete / continuous - 1)) < 0.02
+
+
+def test_filter_in_the_step_and_the_acquisition():
+    loop = replace(model.loop_at(filtered(30e3, scale=4), 16, BAND_16), f_band=800e6)
+    assert np.allclose(model.step_response(loop, 1e-9, 300), model.step_by_recursion(loop, 1e-9, 300), atol=1e-15)
+    initial = 0.4e-9
+    _, errors, _ = model.acquisition([loop], [initial / loop.t_ref], 2.6e-10, 0.0, confirm_cycles=100)
+    assert np.max(np.abs(errors[0, :60] - model.step_response(loop, initial, 60))) < 0.02 * initial
+    # the pair's slow tail: within 0.1 % of a phase step later than the loop without the filter
+    assert model.step_settling(loop, 0.001) > 1.5 * model.step_settling(loop_16(), 0.001)
+    assert model.step_settling_times(loop, (0.01, 0.001)) == [model.step_settling(loop), model.step_settling(loop, 0.001)]
+
+
+def test_load_line_sources_through_the_filter_and_tail_line_through_the_pair():
+    loop = model.loop_at(filtered(30e3), 16, BAND_16)
+    base = {"kind": "tail_current", "hz_per_a": 5e11, "freq": np.array([1.0, 1e12]), "psd": np.array([4e-24, 4e-24])}
+    f = np.array([3e6])
+    free = model.oscillator_delay_psd(loop_16(), base, f)
+    load = model.oscillator_delay_psd(loop, dict(base, line="load"), f)
+    tail = model.oscillator_delay_psd(loop, dict(base, line="tail"), f)
+    assert load == approx(free / (1 + (3e6 / 30e3) ** 2), rel=1e-3)
+    assert tail == approx(free * abs(1 - 0.8 + 0.8 / (1 + 1j * 3e6 / 30e3)) ** 2, rel=1e-3)
+    assert model.oscillator_delay_psd(loop, dict(base, line="tail", load_share=0.0), f) == approx(free, rel=1e-9)
+
+
+def test_filter_resistor_and_pump_noise_at_scale():
+    tree = filtered(30e3, scale=3)
+    loop = model.loop_at(tree, 16, BAND_16)
+    assert loop.ip == approx(3 * loop_16().ip) and loop.ii == approx(3 * loop_16().ii)
+    (resistor,) = model.filter_resistor(tree, loop)
+    r = 1 / (2 * math.pi * 30e3 * 20e-12)
+    assert resistor["psd"][0] == approx(4 * model.BOLTZMANN * (tree["temp_c"] + 273.15) * r)
+    assert resistor["hz_per_a"] == approx(1.2e9)
+    pump = {"kind": "pump_current", "pump": "int", "on_time": 2.6e-10, "freq": np.array([1.0, 1e12]),
+            "psd": np.array([1e-22, 1e-22])}
+    f = np.array([1e5])
+    once = replace(loop, pump_scale=1.0)
+    assert model.output_psd(loop, pump, f)[0] == approx(3 * model.output_psd(once, pump, f)[0], rel=1e-9)
+
+
+def test_filter_needs_the_shares(tmp_path):
+    tree = without(filtered(30e3), "ring.load_share_vprop")
+    code, stdout, stderr = run("dynamics", write_params(tmp_path, tree))
+    assert code != 0 and "load_share_vprop" in stderr

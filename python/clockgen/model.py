@@ -20,6 +20,7 @@ JITTER_BAND_HZ = (10e3, 100e6)
 FREE_OFFSET_HZ = 1e6
 # lines of the estimate: the ring's stage devices, its own devices on the tail and load lines, gm and the bias block
 LINES = ("stage", "tail", "load", "gm", "bias")
+BOLTZMANN = 1.380649e-23
 
 
 class ModelError(ValueError):
@@ -145,6 +146,18 @@ class Loop:
     kv_hi: float  # Hz/V of vint, gm included
     settle: float  # ring frequency lag, s
     f_band: float  # free-running at vmid and vcm
+    # The ring's loads behind a low-pass from the replica's vbp (the plan's load filter): a control's frequency
+    # change comes through the tails at once and through the loads, the share load_lo of Kv_lo and load_hi of
+    # Kv_hi, over the filter's pole at load_corner Hz. An infinite corner is no filter, as today's ring has.
+    load_corner: float = math.inf
+    load_lo: float = 0.0
+    load_hi: float = 0.0
+    load_ictl: float = 0.0  # the loads' share of a change on the tail (ictl) line, for that line's sources
+    pump_scale: float = 1.0  # both pumps' current over their coded current; their noise power scales with it
+
+    @property
+    def filtered(self):
+        return math.isfinite(self.load_corner)
 
     @property
     def t_ref(self):
@@ -155,21 +168,61 @@ class Loop:
         return self.t_ref / self.n
 
 
+def load_share(params, control):
+    x = number(params, f"ring.load_share_{control}")
+    if not 0 <= x <= 1:
+        raise ModelError(f"params: ring.load_share_{control} is {x:g}, outside 0 to 1")
+    return x
+
+
+def load_filter(params):
+    # the section load_filter (corner_hz, c_f) puts the loads behind the low-pass; without it there is no filter
+    # A source on the tail line moves ictl, and the replica turns a change of ictl into a change of vbp, so it
+    # reaches the ring as the ictl step did: the measured ictl share through the loads. load_filter.tail_share
+    # overrides that share (0: the tail line's sources unfiltered).
+    if "load_filter" not in params:
+        return {"corner": math.inf, "lo": 0.0, "hi": 0.0, "ictl": 0.0}
+    tail = number(params, "load_filter.tail_share") if "tail_share" in value(params, "load_filter") \
+        else load_share(params, "ictl")
+    if not 0 <= tail <= 1:
+        raise ModelError(f"params: load_filter.tail_share is {tail:g}, outside 0 to 1")
+    positive(params, "load_filter.c_f")
+    return {"corner": positive(params, "load_filter.corner_hz"), "lo": load_share(params, "vprop"),
+            "hi": load_share(params, "vint"), "ictl": tail}
+
+
+def pump_scale(params):
+    return positive(params, "pumps.scale") if "scale" in value(params, "pumps") else 1.0
+
+
 def loop_at(params, n, band):
     bands = band_table(params)
     if band not in bands:
         raise ModelError(f"params: no band {band} in ring.bands")
     f_band = bands[band]
     hi_per_hz, lo_per_hz = gains_per_hz(params, f_band)
+    pair, scale = load_filter(params), pump_scale(params)
     return Loop(
         f_ref=positive(params, "f_ref_hz"), n=n,
-        ip=pump_code(params, "prop_per_n", n) * positive(params, "pumps.ip_unit_a"),
-        ii=pump_code(params, "int_per_n", n) * positive(params, "pumps.ii_unit_a"),
+        ip=pump_code(params, "prop_per_n", n) * positive(params, "pumps.ip_unit_a") * scale,
+        ii=pump_code(params, "int_per_n", n) * positive(params, "pumps.ii_unit_a") * scale,
         prop_gain=positive(params, "pumps.prop_charge_gain"), int_gain=positive(params, "pumps.int_charge_gain"),
         rp=positive(params, "filter.rp_ohm"), cp=positive(params, "filter.cp_f"),
         cint=positive(params, "filter.cint_f"),
         kv_lo=lo_per_hz * f_band, kv_hi=hi_per_hz * f_band,
-        settle=positive(params, "ring.settle_s"), f_band=f_band)
+        settle=positive(params, "ring.settle_s"), f_band=f_band,
+        load_corner=pair["corner"], load_lo=pair["lo"], load_hi=pair["hi"], load_ictl=pair["ictl"], pump_scale=scale)
+
+
+def load_line(loop, f):
+    # the loads' low-pass, from the replica's vbp to the loads' gates
+    return 1 / (1 + 1j * np.asarray(f, float) / loop.load_corner)
+
+
+def pair(loop, share, f):
+    # a control's frequency change at f over its static change: the tails' share at once and the loads' through
+    # the low-pass, a pole at the corner and a zero at corner / (1 - share)
+    return 1 - share + share * load_line(loop, f)
 
 
 # filter and oscillator
@@ -178,15 +231,32 @@ def state_space(loop):
     # x = (vprop - vcm, vint - vmid, ring frequency offset / f_ref, ring phase offset in cycles)
     # u = (current into Rp || Cp, current into Cint)
     # The frequency is in units of f_ref so that every rate in A is near 1/t_ref, which keeps the
-    # matrix exponential well scaled.
+    # matrix exponential well scaled. With the load filter a state joins ahead of the frequency (the
+    # phase stays last, the frequency next to last), so that A stays lower triangular.
     tau_p = loop.rp * loop.cp
+    if not loop.filtered:
+        a = np.array([
+            [-1 / tau_p, 0, 0, 0],  # Cp dvp/dt = ip - vp / Rp
+            [0, 0, 0, 0],  # Cint dvi/dt = ii
+            [loop.kv_lo / (loop.f_ref * loop.settle), loop.kv_hi / (loop.f_ref * loop.settle), -1 / loop.settle, 0],
+            [0, 0, loop.f_ref, 0],  # dphi/dt = f_ref nu
+        ])  # settle dnu/dt = (Kv_lo vp + Kv_hi vi) / f_ref - nu
+        b = np.array([[1 / loop.cp, 0], [0, 1 / loop.cint], [0, 0], [0, 0]])
+        return a, b
+    # x = (vprop - vcm, vint - vmid, the loads' share of the frequency / f_ref, frequency / f_ref, phase)
+    tau_f = 1 / (2 * math.pi * loop.load_corner)
+    lo, hi = loop.kv_lo / loop.f_ref, loop.kv_hi / loop.f_ref
     a = np.array([
-        [-1 / tau_p, 0, 0, 0],  # Cp dvp/dt = ip - vp / Rp
-        [0, 0, 0, 0],  # Cint dvi/dt = ii
-        [loop.kv_lo / (loop.f_ref * loop.settle), loop.kv_hi / (loop.f_ref * loop.settle), -1 / loop.settle, 0],
-        [0, 0, loop.f_ref, 0],  # dphi/dt = f_ref nu
-    ])  # settle dnu/dt = (Kv_lo vp + Kv_hi vi) / f_ref - nu
-    b = np.array([[1 / loop.cp, 0], [0, 1 / loop.cint], [0, 0], [0, 0]])
+        [-1 / tau_p, 0, 0, 0, 0],
+        [0, 0, 0, 0, 0],
+        # tau_f dw/dt = (load_lo Kv_lo vp + load_hi Kv_hi vi) / f_ref - w
+        [loop.load_lo * lo / tau_f, loop.load_hi * hi / tau_f, -1 / tau_f, 0, 0],
+        # settle dnu/dt = ((1 - load_lo) Kv_lo vp + (1 - load_hi) Kv_hi vi) / f_ref + w - nu
+        [(1 - loop.load_lo) * lo / loop.settle, (1 - loop.load_hi) * hi / loop.settle, 1 / loop.settle,
+         -1 / loop.settle, 0],
+        [0, 0, 0, loop.f_ref, 0],
+    ])
+    b = np.array([[1 / loop.cp, 0], [0, 1 / loop.cint], [0, 0], [0, 0], [0, 0]])
     return a, b
 
 
@@ -198,7 +268,9 @@ def error_input(loop):
 
 def delay_output(loop):
     # an edge led by phi cycles comes phi t_out early
-    return np.array([0, 0, 0, -loop.t_out])
+    c = np.zeros(5 if loop.filtered else 4)
+    c[-1] = -loop.t_out
+    return c
 
 
 def expm(m):
@@ -300,9 +372,12 @@ def closed_loop_matrix(loop):
 def open_loop_continuous(loop, f):
     # continuous-time LTI form (tests):
     # L(s) = (Kv_lo Ip Rp / (1 + s Rp Cp) + Kv_hi Ii / (s Cint)) / (N s (1 + s settle))
+    # each path through the load filter's pair when there is one
     s = 2j * np.pi * np.asarray(f, float)
     proportional = loop.kv_lo * loop.prop_gain * loop.ip * loop.rp / (1 + s * loop.rp * loop.cp)
     integral = loop.kv_hi * loop.int_gain * loop.ii / (s * loop.cint)
+    if loop.filtered:
+        proportional, integral = proportional * pair(loop, loop.load_lo, f), integral * pair(loop, loop.load_hi, f)
     return (proportional + integral) / (loop.n * s * (1 + s * loop.settle))
 
 
@@ -381,6 +456,23 @@ def step_response(loop, step, cycles, points=16384):
     error = np.zeros(points, complex)
     error[1:] = step * z / (z - 1) / (1 + open_loop(loop, f))
     return np.real(np.fft.ifft(error))[:cycles]
+
+
+def step_settling_times(loop, shares, cycles=16384):
+    # times from a reference phase step after which |t_ref - t_fb| stays within each share of the step: with the
+    # load filter, the slow tail of its pole-zero pair
+    response = np.abs(step_response(loop, 1.0, cycles, points=4 * cycles))
+    times = []
+    for share in shares:
+        outside = np.flatnonzero(response > share)
+        if len(outside) and outside[-1] >= cycles - 64:
+            raise ModelError(f"N = {loop.n}: a phase step is not within {share:g} of itself after {cycles} cycles")
+        times.append(((outside[-1] + 1) if len(outside) else 0) * loop.t_ref)
+    return times
+
+
+def step_settling(loop, share=0.01, cycles=16384):
+    return step_settling_times(loop, (share,), cycles)[0]
 
 
 def step_by_recursion(loop, step, cycles):
@@ -478,9 +570,9 @@ def acquisition(loops, phases, reset_delay, mismatch, compliance=(-np.inf, np.in
 
     def divider_phase(t, states):
         # in reference cycles; a feedback edge at each integer
-        return phase0 + (f_free * t + states[:, 3]) / n
+        return phase0 + (f_free * t + states[:, -1]) / n
 
-    x = np.zeros((runs, 4))
+    x = np.zeros((runs, len(transition[0])))
     up_since, down_since, reset_at = np.full(runs, np.nan), np.full(runs, np.nan), np.full(runs, np.inf)
     theta = phase0.copy()
     feedback = [[] for _ in range(runs)]
@@ -526,7 +618,7 @@ def acquisition(loops, phases, reset_delay, mismatch, compliance=(-np.inf, np.in
     raise ModelError(f"the loop did not settle within {largest_cycles} reference cycles from release")
 
 
-def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12):
+def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12, largest_cycles=3000):
     t_ref = 1 / positive(params, "f_ref_hz")
     logic = {key: number(params, f"logic.{key}") for key in
              ("bias_cycles", "search_steps", "count_cycles", "neighbour_cycles", "lock_cycles", "phase_latency",
@@ -557,7 +649,7 @@ def lock_time(params, ratios=DIVIDE_RATIOS, phase_count=12):
     if compliance[0] >= 0:
         raise ModelError(f"params: pumps.prop_compliance_low_v is {compliance[0]:g} V, not below vcm")
     settle, _, peak = acquisition(loops, phases, positive(params, "pumps.reset_delay_s"),
-                                  number(params, "pumps.up_down_mismatch"), compliance)
+                                  number(params, "pumps.up_down_mismatch"), compliance, largest_cycles=largest_cycles)
     worst = int(np.argmax(settle))
     return {
         "lock_time_us": (bias + search + settle[worst] + detect) * 1e6,
@@ -657,10 +749,15 @@ def read_sources(params, isf_table):
             source["weights"] = isf_table.on_cycle(column * cyclo)
         elif kind == "tail_current":
             source["hz_per_a"] = number(entry, "hz_per_a", where)
-            if block == "ring":
+            if block == "ring" or "line" in entry:
                 source["line"] = value(entry, "line", where)
                 if source["line"] not in ("tail", "load"):
                     raise ModelError(f"{where}: line must be tail or load")
+            if "load_share" in entry:
+                # a tail-line source that also moves the loads through the replica, by this share
+                source["load_share"] = number(entry, "load_share", where)
+                if not 0 <= source["load_share"] <= 1:
+                    raise ModelError(f"{where}: load_share must lie in 0 to 1")
         elif kind == "pump_current":
             source["pump"] = value(entry, "pump", where)
             if source["pump"] not in ("prop", "int"):
@@ -671,6 +768,30 @@ def read_sources(params, isf_table):
     if missing:
         raise ModelError(f"params: no noise source in block {', '.join(missing)}")
     return sources
+
+
+def line_gain(loop, source, f):
+    # a shared line's source at the ring: a load-line source through the loads' low-pass, a tail-line source
+    # through the pair at the ictl share (or the share it carries); a source on neither line at once
+    if not loop.filtered:
+        return np.ones(np.shape(f))
+    if source.get("line") == "load":
+        return load_line(loop, f)
+    if source.get("line") == "tail":
+        return pair(loop, source.get("load_share", loop.load_ictl), f)
+    return np.ones(np.shape(f))
+
+
+def filter_resistor(params, loop):
+    # the load filter's resistor, R = 1 / (2 pi corner C): its thermal noise on the loads' gates through the
+    # same low-pass, at the ring's slope against the load line
+    if not loop.filtered:
+        return []
+    r = 1 / (2 * math.pi * loop.load_corner * positive(params, "load_filter.c_f"))
+    density = 4 * BOLTZMANN * (number(params, "temp_c") + 273.15) * r
+    return [{"name": "load filter resistor, thermal", "block": "ring", "kind": "tail_current", "line": "load",
+             "freq": np.array([1.0, 1e10]), "psd": np.array([density, density]),
+             "hz_per_a": abs(number(params, "ring.hz_per_v_load")), "where": "load_filter.c_f", "resistor": True}]
 
 
 def oscillator_delay_psd(loop, source, f):
@@ -684,12 +805,15 @@ def oscillator_delay_psd(loop, source, f):
         weights = np.full(isf.CYCLE_POINTS, loop.t_out)
         if kind == "tail_current":
             def source_psd(g):
-                return source["hz_per_a"] ** 2 * psd(g)
+                return source["hz_per_a"] ** 2 * np.abs(line_gain(loop, source, g)) ** 2 * psd(g)
         else:
-            kv = loop.kv_lo if kind == "vprop_voltage" else loop.kv_hi
+            kv, share = (loop.kv_lo, loop.load_lo) if kind == "vprop_voltage" else (loop.kv_hi, loop.load_hi)
 
             def source_psd(g):
-                return np.abs(kv / (1 + 2j * np.pi * g * loop.settle)) ** 2 * psd(g)
+                gain = kv / (1 + 2j * np.pi * g * loop.settle)
+                if loop.filtered:
+                    gain = gain * pair(loop, share, g)
+                return np.abs(gain) ** 2 * psd(g)
     cycle = isf.cycle_noise_psd(weights, loop.t_out, source_psd, f)
     return cycle / np.abs(1 - np.exp(-2j * np.pi * f * loop.t_out)) ** 2
 
@@ -709,7 +833,8 @@ def output_psd(loop, source, f):
         return np.abs(reference_transfer(loop, f)) ** 2 * sampled
     _, b = state_space(loop)
     column, gain = (0, loop.prop_gain) if source["pump"] == "prop" else (1, loop.int_gain)
-    charge = isf.pulse_charge_psd(source["on_time"], loop.t_ref, psd, f, source["psd"][-1] / 2)
+    # a pump made stronger by more units in parallel: its noise power grows with its current
+    charge = loop.pump_scale * isf.pulse_charge_psd(source["on_time"], loop.t_ref, psd, f, source["psd"][-1] / 2)
     return np.abs(injection_transfer(loop, b[:, column] * gain, f)) ** 2 * charge
 
 
@@ -756,9 +881,11 @@ def jitter(params, band, n=16, folder="."):
     sources = read_sources(params, isf_table)
     power = positive(params, "ring.power_w")
     loop = loop_at(params, n, band)
+    sources = sources + filter_resistor(params, loop)
     f = jitter_grid(loop.f_ref)
     by_block = {block: np.zeros(len(f)) for block in BLOCKS}
     by_line = {line: np.zeros(len(f)) for line in LINES}
+    resistor = np.zeros(len(f))
     for source in sources:
         density = output_psd(loop, source, f)
         if not np.all(np.isfinite(density)):
@@ -766,6 +893,8 @@ def jitter(params, band, n=16, folder="."):
         by_block[source["block"]] += density
         if line_of(source) in by_line:
             by_line[line_of(source)] += density
+        if source.get("resistor"):
+            resistor += density
     missing = [line for line in LINES if not any(line_of(source) == line for source in sources)]
     if missing:
         raise ModelError(f"params: no noise source on line {', '.join(missing)}")
@@ -775,6 +904,8 @@ def jitter(params, band, n=16, folder="."):
         figures[f"contribution_{block}_ps"] = integrated_rms(f, by_block[block]) * 1e12
     for line in LINES:
         figures[f"line_{line}_ps"] = integrated_rms(f, by_line[line]) * 1e12
+    if loop.filtered:
+        figures["load_filter_resistor_ps"] = integrated_rms(f, resistor) * 1e12
     figures["ring_power_mw"] = power * 1e3
     figures.update(free_running(loop, sources, power))
     curves = {block: single_sideband_dbc(n * loop.f_ref, density) for block, density in by_block.items()}
