@@ -309,25 +309,27 @@ flow:
 # flow (end)
 
 # design point (begin)
-# The load filter's corner and the pumps' scale swept by the model at tt, ss and ff (finding 42), outside CI. It
-# reads each corner's params of the model and jitter benches, and runs a bench only where its params are missing
-# (delete them to run it again); the table goes to build/design_point/table.rst for the design notes.
+# The load filter's corner and the pumps' scale swept by the model at tt, ss and ff (finding 42), outside CI. A
+# signoff run clears its bench's other corners, so each corner's params of the model and jitter benches (and the
+# jitter bench's ISF) are kept under build/design_point/BENCH_CORNER; a bench runs only where they are missing
+# (delete them to run it again). Its exit status is not read, since the jitter bench exits 1 on the missed jitter
+# row; a run without params fails the copy. The table goes to build/design_point/table.rst.
 DESIGN_POINT := build/design_point
-MODEL_PARAMS = $(SIM_OUT)/clockgen.sim.model/spec/model/$(1)/params.json
-JITTER_PARAMS = $(SIM_OUT)/clockgen.sim.jitter/spec/jitter/$(1)/params.json
 DESIGN_CORNERS := tt ss ff
 
 .PHONY: design-point
 
-$(SIM_OUT)/clockgen.sim.model/spec/model/%/params.json: | netlists layout
-	signoff sim signoff/clockgen.toml model --corner $*
+$(DESIGN_POINT)/%/params.json: | netlists layout
+	@mkdir -p $(@D)
+	-signoff sim signoff/clockgen.toml $(firstword $(subst _, ,$*)) --corner $(lastword $(subst _, ,$*))
+	cp $(SIM_OUT)/clockgen.sim.$(firstword $(subst _, ,$*))/spec/$(firstword $(subst _, ,$*))/$(lastword $(subst _, ,$*))/command.log $(@D)/
+	if [ $(firstword $(subst _, ,$*)) = jitter ]; then \
+	    cp $(SIM_OUT)/clockgen.sim.jitter/spec/jitter/$(lastword $(subst _, ,$*))/isf.txt $(@D)/; fi
+	cp $(SIM_OUT)/clockgen.sim.$(firstword $(subst _, ,$*))/spec/$(firstword $(subst _, ,$*))/$(lastword $(subst _, ,$*))/params.json $@
 
-$(SIM_OUT)/clockgen.sim.jitter/spec/jitter/%/params.json: | netlists layout
-	signoff sim signoff/clockgen.toml jitter --corner $*
-
-design-point: $(foreach c,$(DESIGN_CORNERS),$(call MODEL_PARAMS,$(c)) $(call JITTER_PARAMS,$(c))) python/clockgen/design_point.py python/clockgen/model.py
-	@mkdir -p $(DESIGN_POINT)
-	PYTHONPATH=python python3 -m clockgen.design_point $(foreach c,$(DESIGN_CORNERS),--model $(c)=$(call MODEL_PARAMS,$(c)) \
-	    --jitter $(c)=$(call JITTER_PARAMS,$(c))) --out $(DESIGN_POINT)/table.rst 2> $(DESIGN_POINT)/rows.txt \
-	    || { cat $(DESIGN_POINT)/rows.txt; exit 1; }
+design-point: $(foreach c,$(DESIGN_CORNERS),$(DESIGN_POINT)/model_$(c)/params.json $(DESIGN_POINT)/jitter_$(c)/params.json) \
+        python/clockgen/design_point.py python/clockgen/model.py
+	PYTHONPATH=python python3 -m clockgen.design_point \
+	    $(foreach c,$(DESIGN_CORNERS),--model $(c)=$(DESIGN_POINT)/model_$(c)/params.json --jitter $(c)=$(DESIGN_POINT)/jitter_$(c)/params.json) \
+	    --out $(DESIGN_POINT)/table.rst 2> $(DESIGN_POINT)/rows.txt || { cat $(DESIGN_POINT)/rows.txt; exit 1; }
 # design point (end)
