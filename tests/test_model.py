@@ -724,3 +724,23 @@ def test_filter_needs_the_shares(tmp_path):
     tree = without(filtered(30e3), "ring.load_share_vprop")
     code, stdout, stderr = run("dynamics", write_params(tmp_path, tree))
     assert code != 0 and "load_share_vprop" in stderr
+
+
+def test_lead_lag_is_a_low_pass_of_the_slow_share():
+    # a lead-lag keeping fast_share above the corner acts on the loop as a low-pass of the share s (1 - k)
+    k = 0.3
+    lead_lag = filtered(30e3, scale=2)
+    lead_lag["load_filter"]["fast_share"] = k
+    slow = filtered(30e3, scale=2)
+    for key in ("load_share_vint", "load_share_vprop"):
+        slow["ring"][key] = SHARES[key] * (1 - k)
+    f = np.geomspace(1e3, 20e6, 50)
+    first, second = model.loop_at(lead_lag, 16, BAND_16), model.loop_at(slow, 16, BAND_16)
+    assert np.allclose(model.open_loop(first, f), model.open_loop(second, f), rtol=1e-9, atol=0)
+    # far above the corner the two resistors give 4kT R k (1 - k) on the gates, far below R1's alone
+    sources = model.filter_resistor(lead_lag, first)
+    r = 1 / (2 * math.pi * 30e3 * 20e-12)
+    kt4 = 4 * model.BOLTZMANN * (lead_lag["temp_c"] + 273.15)
+    for at, known in ((1e9, kt4 * r * k * (1 - k)), (10.0, kt4 * r * (1 - k))):
+        gates = sum(abs(model.line_gain(first, s, np.array([at]))[0]) ** 2 * s["psd"][0] for s in sources)
+        assert gates == approx(known, rel=1e-3)

@@ -153,6 +153,7 @@ class Loop:
     load_lo: float = 0.0
     load_hi: float = 0.0
     load_ictl: float = 0.0  # the loads' share of a change on the tail (ictl) line, for that line's sources
+    load_fast: float = 0.0  # the filter's gain above its corner: R2 / (R1 + R2) of a lead-lag, 0 for a low-pass
     pump_scale: float = 1.0  # both pumps' current over their coded current; their noise power scales with it
 
     @property
@@ -181,14 +182,18 @@ def load_filter(params):
     # reaches the ring as the ictl step did: the measured ictl share through the loads. load_filter.tail_share
     # overrides that share (0: the tail line's sources unfiltered).
     if "load_filter" not in params:
-        return {"corner": math.inf, "lo": 0.0, "hi": 0.0, "ictl": 0.0}
+        return {"corner": math.inf, "lo": 0.0, "hi": 0.0, "ictl": 0.0, "fast": 0.0}
     tail = number(params, "load_filter.tail_share") if "tail_share" in value(params, "load_filter") \
         else load_share(params, "ictl")
     if not 0 <= tail <= 1:
         raise ModelError(f"params: load_filter.tail_share is {tail:g}, outside 0 to 1")
     positive(params, "load_filter.c_f")
+    # a resistor in series with the capacitor (a lead-lag) keeps the share fast_share of the line above the corner
+    fast = number(params, "load_filter.fast_share") if "fast_share" in value(params, "load_filter") else 0.0
+    if not 0 <= fast < 1:
+        raise ModelError(f"params: load_filter.fast_share is {fast:g}, outside 0 to 1")
     return {"corner": positive(params, "load_filter.corner_hz"), "lo": load_share(params, "vprop"),
-            "hi": load_share(params, "vint"), "ictl": tail}
+            "hi": load_share(params, "vint"), "ictl": tail, "fast": fast}
 
 
 def pump_scale(params):
@@ -211,12 +216,13 @@ def loop_at(params, n, band):
         cint=positive(params, "filter.cint_f"),
         kv_lo=lo_per_hz * f_band, kv_hi=hi_per_hz * f_band,
         settle=positive(params, "ring.settle_s"), f_band=f_band,
-        load_corner=pair["corner"], load_lo=pair["lo"], load_hi=pair["hi"], load_ictl=pair["ictl"], pump_scale=scale)
+        load_corner=pair["corner"], load_lo=pair["lo"], load_hi=pair["hi"], load_ictl=pair["ictl"], load_fast=pair["fast"],
+        pump_scale=scale)
 
 
 def load_line(loop, f):
-    # the loads' low-pass, from the replica's vbp to the loads' gates
-    return 1 / (1 + 1j * np.asarray(f, float) / loop.load_corner)
+    # the loads' filter, from the replica's vbp to the loads' gates: a low-pass, or a lead-lag that keeps load_fast
+    return loop.load_fast + (1 - loop.load_fast) / (1 + 1j * np.asarray(f, float) / loop.load_corner)
 
 
 def pair(loop, share, f):
@@ -244,16 +250,17 @@ def state_space(loop):
         b = np.array([[1 / loop.cp, 0], [0, 1 / loop.cint], [0, 0], [0, 0]])
         return a, b
     # x = (vprop - vcm, vint - vmid, the loads' share of the frequency / f_ref, frequency / f_ref, phase)
+    # the slow shares s_lo, s_hi: the loads' shares less the part a lead-lag keeps fast
     tau_f = 1 / (2 * math.pi * loop.load_corner)
     lo, hi = loop.kv_lo / loop.f_ref, loop.kv_hi / loop.f_ref
+    s_lo, s_hi = loop.load_lo * (1 - loop.load_fast), loop.load_hi * (1 - loop.load_fast)
     a = np.array([
         [-1 / tau_p, 0, 0, 0, 0],
         [0, 0, 0, 0, 0],
-        # tau_f dw/dt = (load_lo Kv_lo vp + load_hi Kv_hi vi) / f_ref - w
-        [loop.load_lo * lo / tau_f, loop.load_hi * hi / tau_f, -1 / tau_f, 0, 0],
-        # settle dnu/dt = ((1 - load_lo) Kv_lo vp + (1 - load_hi) Kv_hi vi) / f_ref + w - nu
-        [(1 - loop.load_lo) * lo / loop.settle, (1 - loop.load_hi) * hi / loop.settle, 1 / loop.settle,
-         -1 / loop.settle, 0],
+        # tau_f dw/dt = (s_lo Kv_lo vp + s_hi Kv_hi vi) / f_ref - w
+        [s_lo * lo / tau_f, s_hi * hi / tau_f, -1 / tau_f, 0, 0],
+        # settle dnu/dt = ((1 - s_lo) Kv_lo vp + (1 - s_hi) Kv_hi vi) / f_ref + w - nu
+        [(1 - s_lo) * lo / loop.settle, (1 - s_hi) * hi / loop.settle, 1 / loop.settle, -1 / loop.settle, 0],
         [0, 0, 0, loop.f_ref, 0],
     ])
     b = np.array([[1 / loop.cp, 0], [0, 1 / loop.cint], [0, 0], [0, 0], [0, 0]])
@@ -775,6 +782,10 @@ def line_gain(loop, source, f):
     # through the pair at the ictl share (or the share it carries); a source on neither line at once
     if not loop.filtered:
         return np.ones(np.shape(f))
+    if source.get("shunt"):
+        # a lead-lag's series resistor R2 to the gates: R1 / (R1 + R2 + 1 / sC) of its noise
+        x = 1j * np.asarray(f, float) / loop.load_corner
+        return (1 - loop.load_fast) * x / (1 + x)
     if source.get("line") == "load":
         return load_line(loop, f)
     if source.get("line") == "tail":
@@ -783,15 +794,20 @@ def line_gain(loop, source, f):
 
 
 def filter_resistor(params, loop):
-    # the load filter's resistor, R = 1 / (2 pi corner C): its thermal noise on the loads' gates through the
-    # same low-pass, at the ring's slope against the load line
+    # the load filter's resistors, R1 + R2 = 1 / (2 pi corner C) and R2 = load_fast (R1 + R2): their thermal
+    # noise on the loads' gates, R1's through the filter's own transfer, at the ring's slope against the load line
     if not loop.filtered:
         return []
     r = 1 / (2 * math.pi * loop.load_corner * positive(params, "load_filter.c_f"))
-    density = 4 * BOLTZMANN * (number(params, "temp_c") + 273.15) * r
-    return [{"name": "load filter resistor, thermal", "block": "ring", "kind": "tail_current", "line": "load",
-             "freq": np.array([1.0, 1e10]), "psd": np.array([density, density]),
-             "hz_per_a": abs(number(params, "ring.hz_per_v_load")), "where": "load_filter.c_f", "resistor": True}]
+    kt4 = 4 * BOLTZMANN * (number(params, "temp_c") + 273.15)
+    sources = []
+    for name, part, shunt in (("series", 1 - loop.load_fast, False), ("shunt", loop.load_fast, True)):
+        if part > 0:
+            sources.append({"name": f"load filter {name} resistor, thermal", "block": "ring", "kind": "tail_current",
+                            "line": "load", "freq": np.array([1.0, 1e10]), "psd": np.array([kt4 * part * r] * 2),
+                            "hz_per_a": abs(number(params, "ring.hz_per_v_load")), "where": "load_filter.c_f",
+                            "resistor": True, "shunt": shunt})
+    return sources
 
 
 def oscillator_delay_psd(loop, source, f):
