@@ -630,9 +630,13 @@ def ring_sources(phase_files, tail_file, load_file, line_file, follow_file, both
         if not np.any(psd > 0):
             continue
         words = "into a stage's tail current" if mode == "tail" else "into a stage's load bias (replica)"
-        sources.append({"name": f"{block} {words}", "block": block, "kind": "tail_current", "line": mode,
-                        "freq_hz": list(frequency), "psd": list(psd),
-                        "hz_per_a": k_tail if mode == "tail" else k_load})
+        source = {"name": f"{block} {words}", "block": block, "kind": "tail_current", "line": mode,
+                  "freq_hz": list(frequency), "psd": list(psd), "hz_per_a": k_tail if mode == "tail" else k_load}
+        if mode == "tail":
+            # the tails' own path: the replica's following of the tail line is booked on the load line, so a
+            # filter on the loads does not reach this share (the model's load_share)
+            source["load_share"] = 0.0
+        sources.append(source)
     return sources, figures
 
 
