@@ -1783,3 +1783,12 @@ but only 51° at ff and 3.43 MHz at ss, and C 50 pF is the same point 0.4 to 0.7
 capacitor. The plan's low-pass (fast share 0) has no point at every corner.
 These are the model's figures: the ring's change, its supply path through the capacitor returned to vdd, and
 the bench runs that would confirm them are not done.
+
+With the two-line booking (section "Jitter: a shared device through both lines") the jitter bench's tail-line
+sources hold only the tails' own path, the replica's following of the tail line being booked on the load line,
+so they carry a load share of 0 and pass no filter; the tail line's figures above, which put the whole ictl
+step's share through the pair, are the older booking's. The chosen point run again on the merged tree (commit
+4058f86: ``signoff sim signoff/clockgen.toml jitter`` at tt, ss and ff, 19.31, 21.36 and 18.67 ps today, with
+the model bench's params above; ``python3 -m clockgen.design_point --filters 30e3 --scales 2 --fast 0.3 --cap
+20e-12``, 60 CPU-s) gives 9.8, 10.9 and 10.1 ps at tt, ss and ff, the resistors 4.5, 3.9 and 5.2 ps, bandwidth
+1.22 to 3.15 MHz, least margin 54.9° (ff) and lock time 24.0 to 24.8 µs: the same point, 0.4 to 0.5 ps lower.

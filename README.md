@@ -469,5 +469,6 @@ means that everything that failed is on the pending list.
 | `make bringup-behav` | the same code and logic in d_cosim, in the behavioural loop at tt |
 | `make bringup-transistor` | the lock plan of the same code and logic around the transistor loop at tt, from power-up |
 | `make dead-loop` | the transistor loop at tt with both pump codes at 0 and the phase walked through the cycle, read at the logic's sample |
+| `make design-point` | the ring's load filter (corner, pump scale; a lead-lag with `--fast`) swept by the model at tt, ss and ff from the model and jitter benches' params, kept under `build/design_point` |
 
 `.ci/run` installs what these need and runs `make check`, then prints the pending list.
