@@ -426,7 +426,11 @@ follows this one, and their rows say so; finding 41 is mended.
        line's noise: the lines cost 12.4 dB of figure of merit at tt.
      - serious
      - The ring's eight loads on a low-pass of vbp, the pumps three to four times stronger, the model carrying
-       the pole-zero pair. Part of the jitter release; not built in this one (jitter stays pending).
+       the pole-zero pair. The model's part is built: the jitter bench measures each control step's load share
+       (0.80 at tt, 0.71 to 0.74 at ss, 0.86 to 0.91 at ff) and the model carries the pair; by the model the
+       plain low-pass meets no point at ff, and a lead-lag (30 kHz, fast share 0.3, 20 pF, pumps ×2) gives 9.8,
+       10.9 and 10.1 ps (design notes, "Load filter: the model's design point"). The circuit is not built
+       (jitter stays pending).
      - To be covered by the jitter row at every corner, the model's dynamics with the pair, and the loop
        bench's settled window (jitter release).
 
