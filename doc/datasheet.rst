@@ -682,7 +682,8 @@ Plots
 -----
 
 All plots are at tt: the lock transient from the same CI run, the tuning curves from the CI run of dc0f02f (the
-ring is unchanged since), the phase noise from the jitter bench alone on the tree of 0189408 (the same 19.13 ps),
+ring is unchanged since), the phase noise from the jitter bench alone on commit 4058f86 (19.31 ps, each shared
+device booked through both lines),
 and the layout, which ``make plots/layout_ring.png`` renders from the ring's GDS. Each
 title names the netlist that the plot came from.
 
@@ -713,9 +714,10 @@ Jitter budget
 
 The jitter row is an estimate from the ring's simulated impulse sensitivity functions and the blocks' device
 noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz, never the jitter of a noiseless transient
-(CI runs of dc0f02f and 8a411ed, the same to the printed digit, jitter bench, tt, N = 16, band 10). The contributions add as a root sum of squares. The
-ring's devices are booked by line: a stage's own devices as independent noise at its nodes through the ISF,
-and every device on a shared line through that line's measured sensitivity.
+(``signoff sim`` of the jitter bench at tt on commit 4058f86, N = 16, band 10). The contributions add as a root
+sum of squares. The ring's devices are booked by line: a stage's own devices as independent noise at its nodes
+through the ISF, and every device on the shared lines through both the tail and the load line, with the phase
+between its two paths; the replica's following of the tail line counts on the load line.
 
 .. list-table::
    :header-rows: 1
@@ -726,12 +728,12 @@ and every device on a shared line through that line's measured sensitivity.
    * - ring stages' own devices
      - 5
      - 4.6
-   * - ring's tail line (ictl diode, tail filter's line, low-gain mirror) and the bias block
+   * - ring's tail line (ictl diode, tail filter's line, low-gain mirror), the tails' own path, and the bias block
      - 6
-     - 11.4 and 6.0
-   * - ring's load line (replica tails and amplifier)
+     - 2.7 and 6.6
+   * - ring's load line (replica tails and amplifier, and the tail line through the replica)
      - (with the bias lines)
-     - 11.4
+     - 15.9
    * - gm
      - 4
      - 6.9
@@ -743,12 +745,15 @@ and every device on a shared line through that line's measured sensitivity.
      - 0.6
    * - total
      - 10 (limit 15, stretch 12)
-     - 19.1, missed
+     - 19.3, missed
 
 The loop is about 3 MHz wide at N = 16 (the model bench's greatest bandwidth at N = 16 is 3.12 MHz at tt, same
 CI run), as the plan asks, but the shared bias lines are not yet the plan's 6 dB quieter. The free-running
-ring's L(1 MHz) (jitter bench, same CI run, extracted ring) is −82.4 dBc/Hz at 827 MHz with 6.85 mW in the ring, a figure of merit of −132.3 dB, where a
-ring reaches −150 dB or better. The totals at ss and ff are in the electrical characteristics above.
+ring's L(1 MHz) (jitter bench, same run, extracted ring) is −82.4 dBc/Hz at 827 MHz with 6.85 mW in the ring,
+a figure of merit of −132.3 dB, where a ring reaches −150 dB or better. By the model, a lead-lag from the
+replica's vbp to the ring's eight loads (30 kHz, fast share 0.3, 20 pF) with both pumps twice as strong would
+give 9.8, 10.9 and 10.1 ps at tt, ss and ff; it is not built (design notes, "Load filter: the model's design
+point"). The totals at ss and ff are in the electrical characteristics above.
 
 Power budget
 ------------
@@ -929,10 +934,12 @@ Each item below stands in the project's pending list, and no release is cut whil
    * - Item
      - Status
    * - jitter
-     - Missed at every corner: 19.1 ps at tt, 21.2 ps at ss and 18.5 ps at ff against 15 ps (CI runs of dc0f02f and 8a411ed). The ring's own shared lines
-       set it, the ictl diode into the stage tails and the replica's tails into the loads, with gm. Three
-       attempts of this release are recorded in the design notes ("Jitter: this release's three attempts"):
-       the 3 MHz loop (kept), six layouts of the ring's lines and gm's gate filters (neither kept).
+     - Missed at every corner: 19.3 ps at tt, 21.4 ps at ss and 18.7 ps at ff against 15 ps, with each shared
+       device booked through both lines (``signoff sim`` of the jitter bench on commit 4058f86; 19.1, 21.2 and
+       18.5 ps by the older booking). The ring's shared lines set it, mostly through the replica into the loads,
+       with gm and the bias block. Three attempts of this release are recorded in the design notes ("Jitter:
+       this release's three attempts"): the 3 MHz loop (kept), six layouts of the ring's lines and gm's gate
+       filters (neither kept). The model's design point for the ring's load filter is chosen, not built.
    * - bringup_behav
      - The d_cosim runs of the bring-up code, around the behavioural loop at tt (``make bringup-behav``, both
        plans) and around the transistor loop from power-up (``make bringup-transistor``), start from a steered

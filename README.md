@@ -165,8 +165,8 @@ Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuni
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
 (`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning plots were copied
 from the CI run's folders of dc0f02f and the lock plot from those of 6698448, as `make plots` copies them from its
-own runs; the phase-noise plot from `signoff sim` of the jitter bench at tt on the tree of 0189408 (19.13 ps, as
-in both CI runs). Each
+own runs; the phase-noise plot from `signoff sim` of the jitter bench at tt on commit 4058f86 (19.31 ps, each
+shared device booked through both lines). Each
 plot's title names the netlist it came from (extracted ring, other blocks schematic). `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with
 the fit of 22 December, on the loop before it was widened.
 
