@@ -175,7 +175,10 @@ proc bringup_deck {name view plan fit osdi stop} {
     # (vprop 2.69 V, vcm -0.88 V, Rp's midpoint -46.7 V), which preset never broke. Steered as the loop deck is:
     # gmin stepping in steps of 2 with 1 Tohm from every node, gm's nodeset, vmid and vint from mid-supply, and
     # vprop, vcm and Rp's midpoint set there.
-    append deck ".option rshunt=1e12 noopiter gminfactor=2\n[gm_nodeset xdut.]\n"
+    # KLU on the transistor view, as the loop decks take it: the analog solve is 93 % of the start-up run's time
+    # (perf, 24 December), and the behavioural view keeps Sparse 1.3, on which its recorded runs were made
+    set solver [expr {$view eq "transistor" ? " klu" : ""}]
+    append deck ".option rshunt=1e12 noopiter gminfactor=2$solver\n[gm_nodeset xdut.]\n"
     append deck ".nodeset v(xdut.vmid)={vdd/2} v(xdut.vint)={vdd/2}\n"
     append deck ".ic v(xdut.vprop)={vdd/2} v(xdut.vcm)={vdd/2} v(xdut.xfilter.rpm)={vdd/2}\n"
     if {$view eq "transistor"} {

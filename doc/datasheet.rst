@@ -454,7 +454,7 @@ drift is still corrected.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 6698448 on 24 December (``signoff run`` on
+Every figure below comes from the clean-clone CI run of commit 9bb13f1 on 25 December (``signoff run`` on
 both configurations in ``signoff/``), whose figures the project overview records under "Results". Rows with two figures give −40 / 125 °C at that
 corner. The source column names the view behind each figure.
 
@@ -491,189 +491,189 @@ corner. The source column names the view behind each figure.
      - 185.4 / 179.7
      - 338.6 / 325.1
      - extracted, ring bench
-     - CI 6698448
+     - CI 9bb13f1
    * - range_high
      - ≥ 800 MHz
      - 1301 / 1144
      - 1112 / 977
      - 1545 / 1371
      - extracted, ring bench
-     - CI 6698448
+     - CI 9bb13f1
    * - band_overlap
      - ≥ 0 MHz
      - 13.5 / 14.8
      - 8.2 / 9.7
      - 19.9 / 21.6
      - extracted, ring bench
-     - CI 6698448
+     - CI 9bb13f1
    * - ring_alone_high
      - ≥ 800 MHz
      - 1242 / 1093
      - 1061 / 934
      - 1475 / 1309
      - extracted ring alone, ring configuration
-     - CI 6698448
+     - CI 9bb13f1
    * - drift_margin
      - ≥ 0 mV
      - 141.5
      - 121.6
      - 144.4
      - model, drift bench
-     - CI 6698448
+     - CI 9bb13f1
    * - drift_lock
      - held
      - held
      - held
      - held
      - model, drift bench
-     - CI 6698448
+     - CI 9bb13f1
    * - bandwidth_low
      - ≥ 0.6 MHz
      - 1.496
      - 1.631
      - 1.495
      - model, model bench
-     - CI 6698448
+     - CI 9bb13f1
    * - bandwidth_high
      - ≤ 4 MHz
      - 3.116
      - 3.113
      - 2.923
      - model, model bench
-     - CI 6698448
+     - CI 9bb13f1
    * - phase_margin
      - ≥ 50°
      - 69.5
      - 69.4
      - 64.9
      - model, model bench
-     - CI 6698448
+     - CI 9bb13f1
    * - lock_time
      - ≤ 30 µs
      - 21.22
      - 21.70
      - 21.48
      - model, model bench
-     - CI 6698448
+     - CI 9bb13f1
    * - jitter
      - ≤ 15 ps
-     - 19.1, missed
-     - 21.2, missed
-     - 18.5, missed
+     - 19.3, missed
+     - 21.4, missed
+     - 18.7, missed
      - estimate, jitter bench
-     - CI 6698448
+     - CI 9bb13f1
    * - jitter_stretch
      - ≤ 12 ps, stretch
-     - 19.1
-     - 21.2
-     - 18.5
+     - 19.3
+     - 21.4
+     - 18.7
      - estimate, jitter bench
-     - CI 6698448
+     - CI 9bb13f1
    * - lock_tt
      - locked
      - locked, no slip
      - tt only
      - tt only
      - extracted, loop bench
-     - CI 6698448
+     - CI 9bb13f1
    * - lock
      - locked
      - locked, no slip
      - locked, no slip
      - locked, no slip
      - extracted, loop bench
-     - CI 6698448
+     - CI 9bb13f1
    * - ref_spur
      - ≤ −32 dBc
-     - −54.3
-     - −63.4
-     - −56.0
+     - −53.3
+     - −62.9
+     - −53.0
      - extracted, loop bench
-     - CI 6698448
+     - CI 9bb13f1
    * - static_phase_error
      - ≤ 150 ps
-     - 48.6
-     - 31.7
-     - 31.0
+     - 48.5
+     - 32.0
+     - 30.6
      - extracted, loop bench
-     - CI 6698448
+     - CI 9bb13f1
    * - static_phase_error_mismatch
      - ≤ 150 ps
-     - 111.2, worst of 5 samples (46.3, 49.8, 81.7, 44.9, 111.2)
+     - 111.1, worst of 5 samples (46.2, 49.9, 83.3, 46.6, 111.1)
      - tt only
      - tt only
      - extracted, lock_mismatch bench
-     - CI 6698448
+     - CI 9bb13f1
    * - power
      - ≤ 16 mW at tt
      - 9.47
      - 7.22, not bound
      - 12.41, not bound
      - extracted, loop bench
-     - CI 6698448
+     - CI 9bb13f1
    * - model_agreement
      - ≤ 20 %
-     - 9.63
-     - 10.14
-     - 13.42
+     - 10.49
+     - 10.29
+     - 11.26
      - model against extracted, loop bench
-     - CI 6698448
+     - CI 9bb13f1
    * - logic_failures
      - 0
-     - 0 of 18 cases
+     - 0 of 20 cases
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 6698448
+     - CI 9bb13f1
    * - logic_cases
      - ≥ 5
-     - 18
+     - 20
      - tt only
      - tt only
      - RTL, logic bench
-     - CI 6698448
+     - CI 9bb13f1
    * - logic_reset_unknowns
      - 0
      - 0
      - tt only
      - tt only
      - RTL in Icarus, logic bench
-     - CI 6698448
+     - CI 9bb13f1
    * - flow_setup_slack
      - ≥ 0 ns
-     - 1.484 (worst of slow and fast)
+     - 1.126 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 6698448
+     - CI 9bb13f1
    * - flow_hold_slack
      - ≥ 0 ns
-     - 0.091 (worst of slow and fast)
+     - 0.084 (worst of slow and fast)
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 6698448
+     - CI 9bb13f1
    * - flow_violations
      - 0
      - 0
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 6698448
+     - CI 9bb13f1
    * - flow_derate
      - ≥ 5 %
      - 5
      - tt only
      - tt only
      - OpenROAD flow, bench flow
-     - CI 6698448
+     - CI 9bb13f1
 
 The lock, spur, static phase error and power rows come from the whole transistor loop at N = 16 (800 MHz),
 started from the searched band with preset released at a placed phase error and judged cycle by cycle at the
 detector over at least 32 reference cycles once settled. The mismatch row starts the loop in lock for each of
 five fixed seeds at tt. The loop crosses over at about 3 MHz at N = 16 (the model bench's greatest bandwidth,
 at N = 16, is 3.12 MHz at tt). The thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold
-slack (0.091 ns); the lock test's phase drift reads 5.2, 6.2 and 1.1 ps at tt, ss and ff against 20 ps.
+slack (0.084 ns); the lock test's phase drift reads 2.1, 7.7 and 3.8 ps at tt, ss and ff against 20 ps.
 
 The ring's drawn layout passes DRC in Magic's full rules and the kit's KLayout deck, and LVS matches 184
 devices and 23 ports (same CI run).
@@ -681,7 +681,7 @@ devices and 23 ports (same CI run).
 Plots
 -----
 
-All plots are at tt: the lock transient from the same CI run, the tuning curves from the CI run of dc0f02f (the
+All plots are at tt: the lock transient from the same CI run (9bb13f1), the tuning curves from the CI run of dc0f02f (the
 ring is unchanged since), the phase noise from the jitter bench alone on commit 4058f86 (19.31 ps, each shared
 device booked through both lines),
 and the layout, which ``make plots/layout_ring.png`` renders from the ring's GDS. Each
@@ -958,12 +958,12 @@ Each item below stands in the project's pending list, and no release is cut whil
      - The jitter estimate ends at the feedback path. The timing noise that clkgate adds to clk_out, outside
        the loop, is not estimated.
    * - ci_cpu_budget
-     - The whole sign-off run printed 219 CPU-minutes against 180 (CI run of 6698448; 292 in that of
-       8a411ed), 100 of them the transistor loop bench (1541, 2770 and 1691 CPU-s at tt, ss and ff). tt and ff
-       keep within the 30 minutes a corner; ss, whose preset error wants a 9.7 ns lag against the 2 ns limit,
-       does not. The specification's two-run form missed the drift test at ff and is not in this release.
-       The CI run of 9382568, beside three other runs, printed 228 (loop 1583, 2830 and 1660 CPU-s). A release
-       lag past the pump's compliance at ss (9.65 ns, and 4 ns) did not remove the slow mode (design notes).
+     - The whole sign-off run printed 206 CPU-minutes against 180 (CI run of 9bb13f1: 182 for the benches, 24
+       for the faults' benches; 72 minutes of wall time), 91 of them the transistor loop bench (1460, 2433 and
+       1576 CPU-s at tt, ss and ff). tt and ff keep within the 30 minutes a corner; ss, whose preset error
+       wants a 9.7 ns lag against the 2 ns limit, does not. Three attempts at the ss loop are recorded in the
+       design notes (the lag unclamped, a 4 ns lag, the specification's two-run form with a phase-driven
+       divider); none is kept.
 
 ngspice does not apply the model card's first-order temperature coefficient (tc1) to the body of
 res_xhigh_po, which the kit writes as a voltage-dependent expression, so the simulated res_xhigh_po is nearly

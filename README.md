@@ -26,10 +26,9 @@ every item left open, with its reason.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 6698448 on 24 December (`signoff run`, four
-benches at once on eight cores, beside the two bring-up runs of `make bringup-behav` and `make bringup-transistor`).
-The clean-clone `.ci/run` of commit 9382568 (24 December, beside the transistor bring-up and two loop runs at ss)
-printed every row below again to the printed digit and ended SIGNOFF OPEN, jitter the one miss. The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
+Every figure below comes from the clean-clone `.ci/run` of commit 9bb13f1 on 25 December (`signoff run`, four
+benches at once on eight cores, beside one single-threaded transistor bring-up run), which ended SIGNOFF OPEN
+(exit 0), jitter the one miss, with every planted fault caught. The ring is its extracted layout (Magic, merged by `layout/merge_devices.tcl`);
 every other block is its schematic with junction areas and estimated wire loads. Model figures come from the loop
 model with parameters that the same bench characterised at that corner on those netlists. Corners: tt (1.8 V,
 27 °C), ss (1.71 V, 125 °C, high R and C), ff (1.89 V, −40 °C, low R and C).
@@ -45,48 +44,53 @@ model with parameters that the same bench characterised at that corner on those 
 | lock_time | ≤ 30 µs | 21.22 | 21.70 | 21.48 | model, `model`, with the phase check's 3 cycles |
 | drift_margin | ≥ 0 mV | 141.5 | 121.6 | 144.4 | model, `drift` |
 | drift_lock | held | held | held | held | model, `drift` |
-| jitter | ≤ 15 ps | 19.1, missed | 21.2, missed | 18.5, missed | estimate, `jitter` |
-| jitter_stretch | ≤ 12 ps | 19.1 | 21.2 | 18.5 | stretch, gates nothing |
+| jitter | ≤ 15 ps | 19.3, missed | 21.4, missed | 18.7, missed | estimate, `jitter` |
+| jitter_stretch | ≤ 12 ps | 19.3 | 21.4 | 18.7 | stretch, gates nothing |
 | lock | locked | locked, no slip | locked, no slip | locked, no slip | extracted ring, `loop` |
-| ref_spur | ≤ −32 dBc | −54.3 | −63.4 | −56.0 | extracted ring, `loop` |
-| static_phase_error | ≤ 150 ps | 48.6 | 31.7 | 31.0 | extracted ring, `loop` |
+| ref_spur | ≤ −32 dBc | −53.3 | −62.9 | −53.0 | extracted ring, `loop` |
+| static_phase_error | ≤ 150 ps | 48.5 | 32.0 | 30.6 | extracted ring, `loop` |
 | power | ≤ 16 mW | 9.47 | (7.22) | (12.41) | extracted ring, `loop`, bound at tt |
-| model_agreement | ≤ 20 % | 9.63 | 10.14 | 13.42 | model against the transistor loop, `loop` |
-| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 111.2 ps (seeds 1 to 5: 46.3, 49.8, 81.7, 44.9, 111.2; no deck met a false root) | | | extracted ring, `lock_mismatch` |
-| logic_failures | 0 | 0 of 18 cases | | | RTL, `logic` |
-| logic_cases | ≥ 5 | 18 | | | RTL, `logic` |
+| model_agreement | ≤ 20 % | 10.49 | 10.29 | 11.26 | model against the transistor loop, `loop` |
+| static_phase_error_mismatch | ≤ 150 ps | worst of 5 samples 111.1 ps (seeds 1 to 5: 46.2, 49.9, 83.3, 46.6, 111.1) | | | extracted ring, `lock_mismatch` |
+| logic_failures | 0 | 0 of 20 cases | | | RTL, `logic` |
+| logic_cases | ≥ 5 | 20 | | | RTL, `logic` |
 | logic_reset_unknowns | 0 | 0 | | | RTL in Icarus, `logic` |
-| flow_setup_slack | ≥ 0 ns | 1.484 (worst of slow and fast) | | | routed logic, `flow` |
-| flow_hold_slack | ≥ 0 ns | 0.091 (worst of slow and fast) | | | routed logic, `flow` |
+| flow_setup_slack | ≥ 0 ns | 1.126 (worst of slow and fast) | | | routed logic, `flow` |
+| flow_hold_slack | ≥ 0 ns | 0.084 (worst of slow and fast) | | | routed logic, `flow` |
 | flow_violations | 0 | 0 | | | routed logic, `flow` |
 | flow_derate | ≥ 5 % | 5 | | | the flow's timing, `flow` |
 
 The model rows cover N = 8 to 16 at every corner. The loop crosses over at about 3 MHz at N = 16: the model
 bench's greatest bandwidth, always at N = 16, is 3.12 MHz at tt, 3.11 at ss and 2.92 at ff, and the least, at
 N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold slack
-(0.091 ns); the lock test's phase drift is 2.3, 6.3 and 1.2 ps at tt, ss and ff against 20 ps, its windows
-opening at 1.02, 3.82 and 1.04 µs after release. In the same loop runs clk_out gave no edge while its gate was
+(0.084 ns); the lock test's phase drift is 2.1, 7.7 and 3.8 ps at tt, ss and ff against 20 ps, its windows
+opening at 1.12, 3.82 and 1.04 µs after release. In the same loop runs clk_out gave no edge while its gate was
 closed (the gate opens halfway from release to the settled window; at ff one edge in the deck's first 20 ns,
 where it starts with en high and clkgate's second flip-flop at either state), 521 to 522 edges in the settled
 window, and lockdet's wide rose once while the loop acquired and never in the settled window. The loop bench
 reads wide at each of the logic's samples from release to the end of its run: a sample whose detector pair lay
-beyond lockdet's clean zone plus 0.3 ns must read wide, one inside it by 0.3 ns clean (`signoff sim` of the loop
-bench on commit 45fd4db, beside other runs: 2, 4 and 4 samples beyond the zone at tt, ss and ff, 101, 234 and 93
-inside, none misread).
+beyond lockdet's clean zone plus 0.3 ns must read wide, one inside it by 0.3 ns clean (same CI run: 2, 4 and 4
+samples beyond the zone at tt, ss and ff, 101, 234 and 93 inside, none misread; the zones are those of
+`tb/lockdet_zones.svh`).
 
 The jitter row is missed at every corner. It is an estimate from simulated impulse sensitivity functions and
-device noise, never the jitter of a noiseless transient. By line at tt (same run, N = 16, band 10): the ring's
-tail line (the ictl diode, the tail filter's line and the low-gain mirror) 11.4 ps, its load line (the
-replica's tails and amplifier) 11.4, gm 6.9, the bias block 6.0, the stage devices' own noise 4.6, and under
-0.5 ps each from cp_prop, cp_int, filter (Rp), pfd, div and outbuf, against the plan's budget of ring stages 5,
-bias and ictl lines 6, gm 4, pumps and Rp 3, reference path and divider 3 ps. The free-running ring's L(1 MHz) is
-−82.4 dBc/Hz with 6.85 mW in the ring, a figure of merit of −132.3 dB at tt (−134.2 at ss, −130.9 at ff).
-The first figure of this release, 33.4 ps at tt (`signoff sim` of the jitter bench on commit 408b89b, extracted
-ring, other blocks schematic), came after the bench's stage search stopped walking through the extraction's wire
-capacitors, which had booked shared devices as stage noise (26.8 ps in the CI run of 3dd5e11). The wider loop
-took it to 19.9 ps (the same bench on commit 2eea114), and the bench's corrected kick charge and step order to
-19.1 ps (this CI run). Three recorded
-attempts of this release have not closed it (design notes, "Jitter: this release's three attempts").
+device noise, never the jitter of a noiseless transient. Each device on the ring's shared lines is booked through
+both the tail and the load line with the phase between its two paths (design notes, "Jitter: a shared device
+through both lines"). By line at tt (same run, N = 16, band 10): the ring's load line (the replica's tails and
+amplifier, and the tail line's devices through the replica) 15.9 ps, gm 6.9, the bias block 6.6, the stage
+devices' own noise 4.6, the tails' own path from the tail line 2.7, and under 0.5 ps each from cp_prop, cp_int,
+filter (Rp), pfd, div and outbuf, against the plan's budget of ring stages 5, bias and ictl lines 6, gm 4, pumps
+and Rp 3, reference path and divider 3 ps. The load line takes 80 % of each control step at tt (0.71 to 0.74 at
+ss, 0.86 to 0.91 at ff; the bench's load_share figures). The free-running ring's L(1 MHz) is −82.4 dBc/Hz with
+6.85 mW in the ring, a figure of merit of −132.3 dB at tt (−134.2 at ss, −130.9 at ff). The first figure of this
+release, 33.4 ps at tt (`signoff sim` of the jitter bench on commit 408b89b), came after the bench's stage search
+stopped walking through the extraction's wire capacitors; the wider loop took it to 19.9 ps (commit 2eea114), the
+bench's corrected kick charge and step order to 19.1 ps (CI run of 8a411ed), and the two-line booking to 19.3 ps
+(this CI run). Three recorded attempts of this release have not closed it (design notes, "Jitter: this release's
+three attempts"). By the model, a lead-lag from the replica's vbp to the ring's eight loads (30 kHz, fast share
+0.3, 20 pF) with both pumps twice as strong gives 9.8, 10.9 and 10.1 ps at tt, ss and ff, bandwidth 1.22 to
+3.15 MHz over every N and band, least phase margin 54.9° and lock time 24.8 µs at most (design notes, "Load
+filter: the model's design point", `make design-point`); the circuit is not built.
 
 `make power-budget` measures each block's supply in the transistor loop at tt, started in lock: ring 6.83 mW,
 gm 0.56, bias 0.42, the two outbufs 0.38 and 0.35, cp_prop 0.23, cp_int 0.10, div 0.09, window 0.07, pfd 0.04,
@@ -159,12 +163,13 @@ a single wide cycle) each fail logic_failures; `pump_reference_fingers` (cp_prop
 fifteen fingers where five are due, so every proportional unit carries about a third of its current) fails
 phase_margin; `window_upper_tap` (the upper comparator's reference tied to vth_lo) fails drift_margin;
 `ring_track_via` (in `signoff/ring.toml`: the via joining stage 1's p half to its ring track left out) fails lvs.
-CI_FAULTS_LINE
+All six were caught in the clean-clone CI run of 9bb13f1 (25 December): the five of `signoff/clockgen.toml` in
+802 s of wall time, `ring_track_via` in 8 s.
 
 Plots, made by `make` at tt: tuning curves at both temperature ends (`plots/tuning_tt_cold.png`,
 `plots/tuning_tt_hot.png`), the transistor loop's lock transient (`plots/lock_tt.png`), phase noise by block
 (`plots/phase_noise_tt.png`) and the ring's layout (`plots/layout_ring.png`). The tuning plots were copied
-from the CI run's folders of dc0f02f and the lock plot from those of 6698448, as `make plots` copies them from its
+from the CI run's folders of dc0f02f and the lock plot from those of 9bb13f1, as `make plots` copies them from its
 own runs; the phase-noise plot from `signoff sim` of the jitter bench at tt on commit 4058f86 (19.31 ps, each
 shared device booked through both lines). Each
 plot's title names the netlist it came from (extracted ring, other blocks schematic). `plots/lock_behavioural_tt.png` is from `make behav-loop CORNER=tt` with
@@ -275,48 +280,43 @@ started together at 13:09 beside other work:
 |---|---|
 | behavioural, unreachable plan (fit scaled so that band 0 gives 560 MHz at vmid) | pass: operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; the six trials (32, 16, 8, 4, 2, 1, then band 0) each the fit's, their frequencies within 0.04 MHz of the fit's; cal_fail at band 0, 844 reference cycles (16.88 µs) after the start; at the search's end vprop − vcm 0.0002 mV and vint − vmid 0.00003 mV; no clk_out edge, wide never set; 17.34 µs of loop time, 6314 CPU-s (0.36 a ns) |
 | behavioural, lock plan (run of 24 December on the tree of 883bcb5, `make bringup-behav BRINGUP_PLANS=lock`, beside the CI run of 6698448 and other runs) | pass: operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; trials 32, 16, 8, 12, 10, 11 each the fit's band, within 0.04 MHz of the fit's frequency, then the neighbour check (12, 11) keeps band 11; at the search's end (17.10 µs) vprop − vcm −6.6 mV and vint − vmid 0.6 mV; ok at band 11, STATUS 0x09, locked 1123 reference cycles (22.46 µs) after the start; illegal N 7, 20 and 40 each bad_n, N read back 16; no clk_out edge before the gate opened at 19.84 µs, 2862 edges after; wide rose once; stopped at 23.42 µs, 12956 CPU-s (0.55 a ns) |
-| transistor, lock plan from power-up | not finished: the run on the tree of 409f943 (24 December, started at 12:26, beside the CI run of 9382568 and two loop runs) had used 3 h 35 min of CPU at 16:05 without a verdict |
+| transistor, lock plan from power-up | not finished: the run on the tree of 75417c7 (25 December, started at 23:09 on 24 December, beside the helpers' bench runs and the CI run of 9bb13f1) had reached 7.05 µs of loop time after 110 CPU-minutes and was stopped, as it could not end within the session |
 
-The transistor start-up stays open (bringup_behav in `signoff/pending`) until its run is recorded here. Three runs
-have been started and none has finished within the session that started it: one of 23 December on commit
-aac44ce (3 h 10 min of CPU when read), one of 24 December on the tree of 883bcb5 (over 4 h) and the one above.
-ngspice prints nothing of a transient's progress in batch mode, so how far each had come is not known. The run
-needs a session of its own, started first and alone.
+The transistor start-up stays open (bringup_behav in `signoff/pending`) until its run is recorded here. Four runs
+have been started and none has finished within the session that started it. ngspice prints nothing of a
+transient's progress in batch mode; the last run's progress was read from the running process's time vector
+(its memory scanned for the saved time points): 6.04 µs after 97 CPU-minutes, 7.05 µs after 110, about 1 CPU-s
+a simulated ns against 0.45 for the loop bench's transistor loop at its 35 ps step. A profile of the run
+(`perf`, 20 s) put 93 % of the samples in ngspice itself, so the logic, the bus master and the C driver cost
+little. At that rate the lock plan's 23.4 µs (the behavioural run's length) need about 6.5 CPU-hours, more than a
+session here lasts. The deck now takes KLU on the transistor view, as the loop decks do.
 
 ### CPU time of the benches
 
-Seconds printed by each bench in the clean-clone CI run of 6698448 (24 December; ngspice's analysis time, four
-benches at once on eight cores, beside two single-threaded bring-up runs).
+Seconds printed by each bench in the clean-clone CI run of 9bb13f1 (25 December; ngspice's analysis time, four
+benches at once on eight cores, beside one single-threaded transistor bring-up run).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring (−40 / 125 °C) | 179 / 166 | 176 / 167 | 175 / 149 |
-| model | 198 | 170 | 383 |
-| drift | 187 | 178 | 264 |
-| jitter | 268 | 249 | 284 |
-| loop | 1541 | 2770 | 1691 |
-| lock_mismatch (5 samples at tt) | 279, 334, 334, 305, 355 | | |
-| flow (no corner, one core) | 537 | | |
+| ring (−40 / 125 °C) | 212 / 187 | 211 / 193 | 220 / 199 |
+| model | 186 | 162 | 358 |
+| drift | 228 | 211 | 256 |
+| jitter | 265 | 236 | 274 |
+| loop | 1460 | 2433 | 1576 |
+| lock_mismatch (5 samples at tt) | 276, 334, 372, 365, 314 | | |
+| flow (no corner, one core) | 381 | | |
+| faults: model at tt, ss, ff (`pump_reference_fingers`) | 182 | 159 | 398 |
+| faults: drift at tt, ss, ff (`window_upper_tap`) | 233 | 201 | 281 |
 
-The benches printed 189 minutes in all, and the four faults (all caught) 30 more: 219 against the 180
-CPU-minutes of the budget (listed as ci_cpu_budget), down from 292 in the CI run of 8a411ed. The whole
-`.ci/run` took 81 minutes of wall time here and ended SIGNOFF OPEN (exit 0), jitter the one row missed, as
-listed; the ring's configuration SIGNOFF PASS. The loop bench is 100 of those minutes; tt and ff now keep within
-the specification's 30 minutes a corner, ss does not (46 minutes). What changed (design notes, "CPU of the loop
-decks"): the release lag's limit rose from 1.5 to 2 ns, so tt and ff no longer excite the slow mode and their
-windows open at about 1.0 µs, not 1.82 and 1.38; the transistor loop decks use KLU; and the model bench's pump
-compliance is a slow ramp (2 s at ff, where the DC sweep took 238 to 277 s). Figures printed by the same bench on
-unchanged decks move with the machine's load: ring, drift and jitter read 12 to 32 % below the CI run of 8a411ed,
-the faults' model and drift reruns 14 to 49 % above this run's own. The ss loop, whose preset error (1.66 %)
-wants a 9.7 ns lag, and the model bench's power-up run at ff (bias_settle, 183 s against 46 s at tt) are the largest items left.
-
-The clean-clone CI run of 9382568 (24 December, 80 minutes of wall time, beside three single-threaded runs: the
-transistor bring-up and two loop runs at ss) printed 205 CPU-minutes for the benches and 23 for the faults' benches,
-228 in all. The loop bench printed 1583, 2830 and 1660 s, within 3 % of the run of 6698448; the ring's six runs, 199 to
-275 s, read 19 to 57 % above that run's on decks that did not change, and lock_mismatch 317 to 435 s a sample
-(0 to 56 % above), so the heavier load beside this run, not the tree, made most of the rise. Two
-attempts at the ss loop's slow mode are recorded in the design notes ("ss loop with the lag unclamped", "ss loop
-with a 4 ns lag"); neither is kept.
+The benches printed 182 minutes in all, and the faults' benches 24 more (the three logic faults rerun the logic
+bench, a few seconds each): 206 against the 180 CPU-minutes of the budget (listed as ci_cpu_budget). The whole
+`.ci/run` took 72 minutes of wall time and ended SIGNOFF OPEN (exit 0), jitter the one row missed, as listed; the
+ring's configuration SIGNOFF PASS. The loop bench is 91 of those minutes; tt and ff keep within the
+specification's 30 minutes a corner, ss does not (41 minutes): its preset error (1.66 %) wants a 9.7 ns release
+lag against the 2 ns limit, and the slow mode left keeps its settled window from 3.82 µs. Earlier runs, each
+beside more work: 219 CPU-minutes in the CI run of 6698448 (81 minutes of wall time), 228 in that of 9382568 (80
+minutes). Three attempts at the ss loop are recorded in the design notes ("ss loop with the lag unclamped", "ss
+loop with a 4 ns lag", "ss loop in the two-run form with a phase-driven divider"); none is kept.
 
 ### Release check
 
