@@ -1450,6 +1450,36 @@ or if the longest clean run reaches the 128 cycles of the lock run. Run of 24 De
 undecided; longest clean run 12 samples; 2220 CPU-s. The same deck on the old lockdet was not run; the old
 block's blind stretch was shown by lockdet's crossing deck.
 
+Transistor start-up past a session
+----------------------------------
+
+``make bringup-transistor`` (the lock plan of the C driver and ``clockgen_ctrl`` in d_cosim around the transistor
+loop at tt, from power-up) has been started in four sessions and has never ended in one. ngspice prints nothing
+of a transient's progress in batch mode, so until now how far a run had come was not known.
+
+- Progress read from the running process: its memory scanned for the saved time vector (a run of increasing
+  doubles), on the run of 25 December on the tree of 75417c7 (Sparse 1.3, beside the helpers' bench runs and
+  then the CI run of 9bb13f1): 6.04 µs of loop time after 97 CPU-minutes, 6.44 µs after 101, 7.05 µs after
+  110, with 36 to 38 saved time points a simulated ns. That is about 1 CPU-s a simulated ns, against 0.56 for
+  the loop bench's own loop deck at tt (1281 s for its 2.28 µs in the same CI run, 35 ps steps, KLU).
+- A profile (``perf record`` on the running process for 20 s) put 93 % of the samples in ngspice itself and the
+  rest in libm; the Verilator model, the bus master and the C driver cost little. ngspice carries no symbols
+  here, so the share of the device models, the solver and the event-driven bridges is not known.
+- At that rate the lock plan's 23.4 µs (the behavioural run's length, locked at 22.46 µs) need about 6.5
+  CPU-hours, and a session lasts five. ngspice cannot carry a transient from one session to the next, and each
+  ngspice run here takes one thread. The run was stopped at 7.05 µs.
+- Change: the start-up deck's transistor view takes KLU, as the loop decks do (the behavioural view keeps
+  Sparse 1.3, on which its recorded runs were made). A short run with it (``make bringup-transistor
+  BRINGUP_STOP_US=7.1`` on the tree of 75417c7 with this deck, 25 December, beside the CI run of 9bb13f1 for
+  its first 48 minutes and alone after) passed every check of its start: operating point vprop − vcm 0 mV,
+  vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; trials 32, 16 and 8 on transistors
+  at 428.6, 653.9 and 876.5 MHz against the fit's 428.0, 657.5 and 883.0; no clk_out edge, wide never set. It
+  took 5221 CPU-s for 7.1 µs (0.74 a ns; 5.98 µs after 75 CPU-minutes against 97 for 6.04 µs without KLU), and
+  about 0.61 a ns alone, so the whole plan would take about 4 to 4.8 CPU-hours: within a session only if it is
+  started first and little else runs beside it.
+- Not done: a cheaper start-up. What would make it fit is a cut of about a third in the cost a simulated ns
+  with the checks kept, or a form of the run that the issue allows in two parts.
+
 Jitter: a shared device through both lines
 ------------------------------------------
 

@@ -289,7 +289,12 @@ transient's progress in batch mode; the last run's progress was read from the ru
 a simulated ns against 0.45 for the loop bench's transistor loop at its 35 ps step. A profile of the run
 (`perf`, 20 s) put 93 % of the samples in ngspice itself, so the logic, the bus master and the C driver cost
 little. At that rate the lock plan's 23.4 µs (the behavioural run's length) need about 6.5 CPU-hours, more than a
-session here lasts. The deck now takes KLU on the transistor view, as the loop decks do.
+session here lasts. The deck now takes KLU on the transistor view, as the loop decks do. A short run with it
+(`make bringup-transistor BRINGUP_STOP_US=7.1`, 25 December, beside the CI run for its first 48 minutes) passed
+every check of its start (operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; trials 32,
+16 and 8 at 428.6, 653.9 and 876.5 MHz against the fit's 428.0, 657.5 and 883.0; no clk_out edge) in 5221 CPU-s,
+about 0.61 CPU-s a ns once alone: the whole plan needs about 4 to 4.8 CPU-hours, and so a session in which it is
+started first with little beside it.
 
 ### CPU time of the benches
 
