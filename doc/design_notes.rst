@@ -1477,8 +1477,8 @@ of a transient's progress in batch mode, so until now how far a run had come was
   took 5221 CPU-s for 7.1 µs (0.74 a ns; 5.98 µs after 75 CPU-minutes against 97 for 6.04 µs without KLU), and
   about 0.61 a ns alone, so the whole plan would take about 4 to 4.8 CPU-hours: within a session only if it is
   started first and little else runs beside it.
-- Not done: a cheaper start-up. What would make it fit is a cut of about a third in the cost a simulated ns
-  with the checks kept, or a form of the run that the issue allows in two parts.
+- Not done: the whole run with KLU. It was not started here because the session had about an hour and a half
+  left when the short run ended.
 
 Jitter: a shared device through both lines
 ------------------------------------------
