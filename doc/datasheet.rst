@@ -714,7 +714,8 @@ Jitter budget
 
 The jitter row is an estimate from the ring's simulated impulse sensitivity functions and the blocks' device
 noise, combined by the loop model over 10 kHz to 100 MHz at 800 MHz, never the jitter of a noiseless transient
-(``signoff sim`` of the jitter bench at tt on commit 4058f86, N = 16, band 10). The contributions add as a root
+(``signoff sim`` of the jitter bench at tt on commit 4058f86, extracted ring and other blocks schematic, N = 16,
+band 10; the CI run of 9bb13f1 printed the same figures). The contributions add as a root
 sum of squares. The ring's devices are booked by line: a stage's own devices as independent noise at its nodes
 through the ISF, and every device on the shared lines through both the tail and the load line, with the phase
 between its two paths; the replica's following of the tail line counts on the load line.

@@ -1458,7 +1458,7 @@ loop at tt, from power-up) has been started in four sessions and has never ended
 of a transient's progress in batch mode, so until now how far a run had come was not known.
 
 - Progress read from the running process: its memory scanned for the saved time vector (a run of increasing
-  doubles), on the run of 25 December on the tree of 75417c7 (Sparse 1.3, beside the helpers' bench runs and
+  doubles), on the run of 25 December on the tree of 75417c7 (extracted ring, other blocks schematic, Sparse 1.3, beside the helpers' bench runs and
   then the CI run of 9bb13f1): 6.04 µs of loop time after 97 CPU-minutes, 6.44 µs after 101, 7.05 µs after
   110, with 36 to 38 saved time points a simulated ns. That is about 1 CPU-s a simulated ns, against 0.56 for
   the loop bench's own loop deck at tt (1281 s for its 2.28 µs in the same CI run, 35 ps steps, KLU).

@@ -439,7 +439,7 @@ ss, -40 °C in clkgate's crossing deck on commit f46e0c4), the gate's insertion 
 bench's load, and that gate's rise is a recovery event of clkgate's first flip-flop; the logic bench's zones
 are by corner; the loop bench judges wide at each of the logic's samples from release to the end of its run,
 not only in the settled window: every sample whose pair lay beyond lockdet's zone plus 0.3 ns must read wide and
-every one inside the zone by 0.3 ns clean (``signoff sim`` of the loop bench on commit 45fd4db, beside other
+every one inside the zone by 0.3 ns clean (``signoff sim`` of the loop bench on commit 45fd4db, extracted ring and other blocks schematic, beside other
 runs: tt 107 samples, 2 beyond and 101 inside, none missed, 1476 CPU-s; ss 244, 4 and 234, none missed, 2850
 CPU-s; ff 102, 4 and 93, none missed, 1441 CPU-s). Not mended: the loop bench still opens clk_out's gate at a fixed time (halfway from
 release to the settled window), because a gate opened by lockdet's clean run, as the logic opens it, needs 131

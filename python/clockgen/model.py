@@ -178,9 +178,10 @@ def load_share(params, control):
 
 def load_filter(params):
     # the section load_filter (corner_hz, c_f) puts the loads behind the low-pass; without it there is no filter
-    # A source on the tail line moves ictl, and the replica turns a change of ictl into a change of vbp, so it
-    # reaches the ring as the ictl step did: the measured ictl share through the loads. load_filter.tail_share
-    # overrides that share (0: the tail line's sources unfiltered).
+    # A source on the tail line moves ictl, and the replica turns a change of ictl into a change of vbp. The
+    # jitter bench's two-line booking puts that following on the load line and marks its tail-line sources with
+    # load_share 0, which line_gain takes first; the measured ictl share below serves only sources without it
+    # (params written before that booking). load_filter.tail_share overrides it.
     if "load_filter" not in params:
         return {"corner": math.inf, "lo": 0.0, "hi": 0.0, "ictl": 0.0, "fast": 0.0}
     tail = number(params, "load_filter.tail_share") if "tail_share" in value(params, "load_filter") \

@@ -280,7 +280,7 @@ started together at 13:09 beside other work:
 |---|---|
 | behavioural, unreachable plan (fit scaled so that band 0 gives 560 MHz at vmid) | pass: operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; the six trials (32, 16, 8, 4, 2, 1, then band 0) each the fit's, their frequencies within 0.04 MHz of the fit's; cal_fail at band 0, 844 reference cycles (16.88 µs) after the start; at the search's end vprop − vcm 0.0002 mV and vint − vmid 0.00003 mV; no clk_out edge, wide never set; 17.34 µs of loop time, 6314 CPU-s (0.36 a ns) |
 | behavioural, lock plan (run of 24 December on the tree of 883bcb5, `make bringup-behav BRINGUP_PLANS=lock`, beside the CI run of 6698448 and other runs) | pass: operating point vprop − vcm 0 mV, vint − vmid 1.5 mV, Rp's midpoint 0.90 V; en at 0.66 µs, bias to 3.66 µs; trials 32, 16, 8, 12, 10, 11 each the fit's band, within 0.04 MHz of the fit's frequency, then the neighbour check (12, 11) keeps band 11; at the search's end (17.10 µs) vprop − vcm −6.6 mV and vint − vmid 0.6 mV; ok at band 11, STATUS 0x09, locked 1123 reference cycles (22.46 µs) after the start; illegal N 7, 20 and 40 each bad_n, N read back 16; no clk_out edge before the gate opened at 19.84 µs, 2862 edges after; wide rose once; stopped at 23.42 µs, 12956 CPU-s (0.55 a ns) |
-| transistor, lock plan from power-up | not finished: the run on the tree of 75417c7 (25 December, started at 23:09 on 24 December, beside the helpers' bench runs and the CI run of 9bb13f1) had reached 7.05 µs of loop time after 110 CPU-minutes and was stopped, as it could not end within the session |
+| transistor, lock plan from power-up | not finished: the run on the tree of 75417c7 (extracted ring, other blocks schematic; 25 December, started at 23:09 on 24 December, beside the helpers' bench runs and the CI run of 9bb13f1) had reached 7.05 µs of loop time after 110 CPU-minutes and was stopped, as it could not end within the session |
 
 The transistor start-up stays open (bringup_behav in `signoff/pending`) until its run is recorded here. Four runs
 have been started and none has finished within the session that started it. ngspice prints nothing of a
