@@ -131,13 +131,16 @@ at N = 16 with the parameters characterised in the same run. Steps of 25 ps, 50 
 CPU-s a simulated ns, and a corner would then pass the 30 CPU-minutes that one run may take, so the bench steps
 35 ps (listed in `signoff/pending`, loop_step_25ps).
 
-Evidence of the settled window (same run, extracted ring, other blocks schematic): at tt from 1.02 µs, worst cycle
-32.8 ps, phase drift 2.3 ps, charge slope 1.049, charge-balance correction −17.4 ps, balance drift 0.5 ps (preset
-error 0.47 %, lag −1957 ps, 1541 CPU-s); at ss from 3.82 µs, worst cycle 14.5 ps, phase drift 6.3 ps, charge
-slope 1.022, correction −20.1 ps, balance drift 0.2 ps (preset error 1.66 %, lag −2000 ps, 2770 CPU-s); at ff
-from 1.04 µs, worst cycle 9.8 ps, phase drift 1.2 ps, charge slope 1.019, correction −21.7 ps, balance drift
-−5.0 ps (preset error 0.70 %, lag −1816 ps, 1691 CPU-s). The reference's period spread at the detector's pin reads under 0.0001 ps rms at
-every corner. The step comparison runs 23 to 26 cycles, six past the
+Evidence of the settled window (same run, extracted ring, other blocks schematic): at tt from 1.12 µs, worst cycle
+33.9 ps, phase drift 2.1 ps, charge slope 1.050, charge-balance correction −16.6 ps, balance drift −0.2 ps (preset
+error 0.49 %, lag −2000 ps, 1460 CPU-s); at ss from 3.82 µs, worst cycle 14.9 ps, phase drift 7.7 ps, charge
+slope 1.019, correction −20.5 ps, balance drift 0.4 ps (preset error 1.66 %, lag −2000 ps, 2433 CPU-s); at ff
+from 1.04 µs, worst cycle 15.8 ps, phase drift 3.8 ps, charge slope 1.025, correction −20.5 ps, balance drift
+−6.2 ps (preset error 0.70 %, lag −1817 ps, 1576 CPU-s). The reference's period spread at the detector's pin
+reads 1.22 ps rms at tt and under 0.001 ps at ss and ff; at tt two reference edges of the window sit 4.0 and
+2.9 ps off their neighbours' spacing and the next period gives it back (read from the run's waveform), which
+points at where the 35 ps steps fall on the detector's squared reference; it was under 0.0001 ps at every corner
+in the CI run of 6698448 and was not analysed further. The step comparison runs 23 to 26 cycles, six past the
 overshoot's peak. Against the 1.4 MHz loop the static phase error rose from 8 to 26 ps to 27 to 49 ps, and the
 step agreement from 2 to 4 % to 10 to 13 %, which was not analysed; one suspect, not checked, is that the loop
 bench gives the model no pump compliance while a 1 ns step drives the 224 µA pump into 0.31 pF.
