@@ -321,7 +321,10 @@ bench, a few seconds each): 206 against the 180 CPU-minutes of the budget (liste
 `.ci/run` took 72 minutes of wall time and ended SIGNOFF OPEN (exit 0), jitter the one row missed, as listed; the
 ring's configuration SIGNOFF PASS. The loop bench is 91 of those minutes; tt and ff keep within the
 specification's 30 minutes a corner, ss does not (41 minutes): its preset error (1.66 %) wants a 9.7 ns release
-lag against the 2 ns limit, and the slow mode left keeps its settled window from 3.82 µs. Earlier runs, each
+lag against the 2 ns limit, and the slow mode left keeps its settled window from 3.82 µs. The clean-clone `.ci/run` of cc26605 (25 December, nothing
+else on the machine) ended the same (SIGNOFF OPEN, exit 0, faults all caught, ring SIGNOFF PASS) in 68 minutes of
+wall time, past the 60 that a machine twice as slow needs: 174 CPU-minutes for the benches and 24 for the faults'
+benches, 198 in all; the loop bench 1422, 2198 and 1436 s, so ss is 37 minutes. Earlier runs, each
 beside more work: 219 CPU-minutes in the CI run of 6698448 (81 minutes of wall time), 228 in that of 9382568 (80
 minutes). Three attempts at the ss loop are recorded in the design notes ("ss loop with the lag unclamped", "ss
 loop with a 4 ns lag", "ss loop in the two-run form with a phase-driven divider"); none is kept.
