@@ -116,8 +116,8 @@ Analog macro ``clockgen``:
    * - wide
      - out
      - the detector's up or dn pulse still high at the end of a window that its own rise opened, once a cycle
-       (lag beyond 0.93 ns or lead beyond 0.87 ns at tt, 0.68 to 1.29 ns over the crossings); low while rst is
-       high
+       (lag beyond 0.93 ns or lead beyond 0.87 ns at tt, 0.68 to 1.29 ns over the crossings, with the kit cells'
+       schematic netlists, without layout parasitics, which widen the zones); low while rst is high
 
 Control logic ``clockgen_ctrl``:
 
@@ -445,11 +445,12 @@ persistent condition: a count difference of 2 (a slip, after which both counts r
 last 16 cycles, a sliding count. Either clears locked, sets lost_lock and closes clk_out's gate; locked returns
 after a new clean run. A lone wide cycle, such as a 1 ns reference phase step, leaves locked set and clk_out
 running and starts no search. A dead loop reads locked only if its phase stays within lockdet's two clean zones
-for 131 cycles, that is within about 0.07 % of its target at tt. A synchronised lo or hi sets drift only while
-locked. With auto_recal set, a lost lock, or lo or hi while locked, starts a new search through the gate-off and
-bias phases, so Cint meets vmid with the tail filter shorted (or reloads force_band when force is set). A search
-that lo or hi asked for and that returns the same band clears auto_recal; a lost-lock search does not, so later
-drift is still corrected.
+for 131 cycles. With the zones of the kit cells' schematic netlists that is within about 0.07 % of its target at
+tt; the delay cells' layout parasitics widen the zones, so on the chip a dead loop 0.1 % off may read locked. A
+synchronised lo or hi sets drift only while locked. With auto_recal set, a lost lock, or lo or hi while locked,
+starts a new search through the gate-off and bias phases, so Cint meets vmid with the tail filter shorted (or
+reloads force_band when force is set). A search that lo or hi asked for and that returns the same band clears
+auto_recal; a lost-lock search does not, so later drift is still corrected.
 
 Electrical characteristics
 --------------------------
@@ -670,10 +671,13 @@ corner. The source column names the view behind each figure.
 
 The lock, spur, static phase error and power rows come from the whole transistor loop at N = 16 (800 MHz),
 started from the searched band with preset released at a placed phase error and judged cycle by cycle at the
-detector over at least 32 reference cycles once settled. The mismatch row starts the loop in lock for each of
-five fixed seeds at tt. The loop crosses over at about 3 MHz at N = 16 (the model bench's greatest bandwidth,
-at N = 16, is 3.12 MHz at tt). The thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold
-slack (0.084 ns); the lock test's phase drift reads 2.1, 7.7 and 3.8 ps at tt, ss and ff against 20 ps.
+detector over at least 32 reference cycles once settled. Both static phase error rows are taken between the
+detector's internal reference and feedback clocks, after its input stages; at the ref_in and div_out pins it is
+larger by the reference stage's extra delay. The mismatch row starts the loop in lock for each of five fixed
+seeds at tt. Bandwidth is the closed loop's −3 dB frequency from reference to output. The loop's closed-loop
+bandwidth is about 3 MHz at N = 16 (the model bench's greatest bandwidth, at N = 16, is 3.12 MHz at tt). The
+thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold slack (0.084 ns); the lock test's
+phase drift reads 2.1, 7.7 and 3.8 ps at tt, ss and ff against 20 ps.
 
 The ring's drawn layout passes DRC in Magic's full rules and the kit's KLayout deck, and LVS matches 184
 devices and 23 ports (same CI run).
@@ -748,13 +752,13 @@ between its two paths; the replica's following of the tail line counts on the lo
      - 10 (limit 15, stretch 12)
      - 19.3, missed
 
-The loop is about 3 MHz wide at N = 16 (the model bench's greatest bandwidth at N = 16 is 3.12 MHz at tt, same
-CI run), as the plan asks, but the shared bias lines are not yet the plan's 6 dB quieter. The free-running
-ring's L(1 MHz) (jitter bench, same run, extracted ring) is −82.4 dBc/Hz at 827 MHz with 6.85 mW in the ring,
-a figure of merit of −132.3 dB, where a ring reaches −150 dB or better. By the model, a lead-lag from the
-replica's vbp to the ring's eight loads (30 kHz, fast share 0.3, 20 pF) with both pumps twice as strong would
-give 9.8, 10.9 and 10.1 ps at tt, ss and ff; it is not built (design notes, "Load filter: the model's design
-point"). The totals at ss and ff are in the electrical characteristics above.
+The loop's closed-loop bandwidth is about 3 MHz at N = 16 (the model bench's greatest bandwidth at N = 16 is
+3.12 MHz at tt, same CI run), as the plan asks, but the shared bias lines are not yet the plan's 6 dB quieter.
+The free-running ring's L(1 MHz) (jitter bench, same run, extracted ring) is −82.4 dBc/Hz at 827 MHz with
+6.85 mW in the ring, a figure of merit of −132.3 dB, where a ring reaches −150 dB or better. By the model, a lead-lag
+from the replica's vbp to the ring's eight loads (30 kHz, fast share 0.3, 20 pF) with both pumps twice as strong
+would give 9.8, 10.9 and 10.1 ps at tt, ss and ff; it is not built (design notes, "Load filter: the model's
+design point"). The totals at ss and ff are in the electrical characteristics above.
 
 Power budget
 ------------

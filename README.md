@@ -60,18 +60,20 @@ model with parameters that the same bench characterised at that corner on those 
 | flow_violations | 0 | 0 | | | routed logic, `flow` |
 | flow_derate | ≥ 5 % | 5 | | | the flow's timing, `flow` |
 
-The model rows cover N = 8 to 16 at every corner. The loop crosses over at about 3 MHz at N = 16: the model
-bench's greatest bandwidth, always at N = 16, is 3.12 MHz at tt, 3.11 at ss and 2.92 at ff, and the least, at
-N = 8, 1.50 to 1.63 MHz. The thinnest margins are the band overlap at ss (8.2 MHz) and the flow's hold slack
-(0.084 ns); the lock test's phase drift is 2.1, 7.7 and 3.8 ps at tt, ss and ff against 20 ps, its windows
-opening at 1.12, 3.82 and 1.04 µs after release. In the same loop runs clk_out gave no edge while its gate was
-closed (the gate opens halfway from release to the settled window; at ff one edge in the deck's first 20 ns,
-where it starts with en high and clkgate's second flip-flop at either state), 521 to 522 edges in the settled
-window, and lockdet's wide rose once while the loop acquired and never in the settled window. The loop bench
-reads wide at each of the logic's samples from release to the end of its run: a sample whose detector pair lay
-beyond lockdet's clean zone plus 0.3 ns must read wide, one inside it by 0.3 ns clean (same CI run: 2, 4 and 4
-samples beyond the zone at tt, ss and ff, 101, 234 and 93 inside, none misread; the zones are those of
-`tb/lockdet_zones.svh`).
+The model rows cover N = 8 to 16 at every corner. Bandwidth is the closed loop's −3 dB frequency from reference
+to output. The loop's closed-loop bandwidth is about 3 MHz at N = 16: the model bench's greatest bandwidth,
+always at N = 16, is 3.12 MHz at tt, 3.11 at ss and 2.92 at ff, and the least, at N = 8, 1.50 to 1.63 MHz. Both
+static phase error rows are taken between the detector's internal reference and feedback clocks, after its input
+stages; at the ref_in and div_out pins it is larger by the reference stage's extra delay. The thinnest margins
+are the band overlap at ss (8.2 MHz) and the flow's hold slack (0.084 ns); the lock test's phase drift is 2.1,
+7.7 and 3.8 ps at tt, ss and ff against 20 ps, its windows opening at 1.12, 3.82 and 1.04 µs after release. In
+the same loop runs clk_out gave no edge while its gate was closed (the gate opens halfway from release to the
+settled window; at ff one edge in the deck's first 20 ns, where it starts with en high and clkgate's second
+flip-flop at either state), 521 to 522 edges in the settled window, and lockdet's wide rose once while the loop
+acquired and never in the settled window. The loop bench reads wide at each of the logic's samples from release
+to the end of its run: a sample whose detector pair lay beyond lockdet's clean zone plus 0.3 ns must read wide,
+one inside it by 0.3 ns clean (same CI run: 2, 4 and 4 samples beyond the zone at tt, ss and ff, 101, 234 and 93
+inside, none misread; the zones are those of `tb/lockdet_zones.svh`).
 
 The jitter row is missed at every corner. It is an estimate from simulated impulse sensitivity functions and
 device noise, never the jitter of a noiseless transient. Each device on the ring's shared lines is booked through
@@ -157,7 +159,8 @@ reference phase step and one 0.3 ns beyond each corner's wider zone (locked and 
 persistent 2 ns phase fault (lock lost, clk_out stopped), clk_out low through an auto_recal search and before en
 falls, a DIV write while locked, and a monitor of clk_out's gate over every case. Its model reads wide once a cycle
 where the lag or the lead passes lockdet's zone at that corner (0.93 / 0.87 ns at tt, 1.18 / 1.12 at ss,
-0.72 / 0.68 at ff, from lockdet's crossing deck on the tree of 7d4f0ad), and its detector drops an edge and wraps
+0.72 / 0.68 at ff, from lockdet's crossing deck on the tree of 7d4f0ad, with the kit cells' schematic
+netlists, without layout parasitics, which widen the zones), and its detector drops an edge and wraps
 as a tristate detector does. Verilator lint is clean.
 
 Planted faults, each a patch that signoff applies to a copy: `logic_restart` (the lock counts do not restart
@@ -355,7 +358,7 @@ file marks it out of reach, which the project's copy does not, so the release ru
 | div_out | out | divided clock, to the logic |
 | lo, hi | out | vint below vth_lo, above vth_hi |
 | gate | in | clk_out runs while high; low holds clk_out low (clkgate), glitch-free |
-| wide | out | the detector's pulse outlasted lockdet's window, opened by its rise, in the last cycle (lag beyond 0.93 ns or lead beyond 0.87 ns at tt) |
+| wide | out | the detector's pulse outlasted lockdet's window, opened by its rise, in the last cycle (lag beyond 0.93 ns or lead beyond 0.87 ns at tt, with the kit cells' schematic netlists, without layout parasitics, which widen the zones) |
 
 `clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), gate (its `clk_gate`), the band and the codes,
 and reads div_out, lo, hi and wide. The analog benches
@@ -411,8 +414,9 @@ lost_lock, ends a run through a gate-off phase of 4 cycles (clk_gate low, the lo
 and then repeats the bias phase before the search; the divider takes a new N only outside run. A search that lo
 or hi asked for and that returns the same band clears auto_recal; a lost-lock search does not. A dead loop
 never reads locked while its phase crosses lockdet's two clean zones in fewer than 131 cycles: at 0.1 % off
-that needs the two zones under 2.6 ns together (1.85 ns at tt). The logic
-bench's lock at N = 16 takes 19.2 µs (960 reference cycles) from the start.
+that needs the two zones under 2.6 ns together. With the kit cells' schematic netlists they are 1.85 ns at tt,
+but the delay cells' layout parasitics widen them, so on the chip a dead loop 0.1 % off may read locked. The
+logic bench's lock at N = 16 takes 19.2 µs (960 reference cycles) from the start.
 
 ## Loop model
 
