@@ -116,8 +116,9 @@ Analog macro ``clockgen``:
    * - wide
      - out
      - the detector's up or dn pulse still high at the end of a window that its own rise opened, once a cycle
-       (lag beyond 0.93 ns or lead beyond 0.87 ns at tt, 0.68 to 1.29 ns over the crossings, with the kit cells'
-       schematic netlists, without layout parasitics, which widen the zones); low while rst is high
+       (lag beyond 0.93 ns or lead beyond 0.87 ns at tt, 0.68 to 1.29 ns over the crossings; lockdet's crossing
+       deck on the tree of 7d4f0ad, with the kit cells' schematic netlists, without layout parasitics, which widen
+       the zones); low while rst is high
 
 Control logic ``clockgen_ctrl``:
 
@@ -445,12 +446,13 @@ persistent condition: a count difference of 2 (a slip, after which both counts r
 last 16 cycles, a sliding count. Either clears locked, sets lost_lock and closes clk_out's gate; locked returns
 after a new clean run. A lone wide cycle, such as a 1 ns reference phase step, leaves locked set and clk_out
 running and starts no search. A dead loop reads locked only if its phase stays within lockdet's two clean zones
-for 131 cycles. With the zones of the kit cells' schematic netlists that is within about 0.07 % of its target at
-tt; the delay cells' layout parasitics widen the zones, so on the chip a dead loop 0.1 % off may read locked. A
-synchronised lo or hi sets drift only while locked. With auto_recal set, a lost lock, or lo or hi while locked,
-starts a new search through the gate-off and bias phases, so Cint meets vmid with the tail filter shorted (or
-reloads force_band when force is set). A search that lo or hi asked for and that returns the same band clears
-auto_recal; a lost-lock search does not, so later drift is still corrected.
+for 131 cycles. With the zones of the kit cells' schematic netlists (lockdet's crossing deck on the tree of
+7d4f0ad) that is within about 0.07 % of its target at tt; the delay cells' layout parasitics widen the zones,
+so on the chip a dead loop 0.1 % off may read locked. A synchronised lo or hi sets drift only while locked.
+With auto_recal set, a lost lock, or lo or hi while locked, starts a new search through the gate-off and bias
+phases, so Cint meets vmid with the tail filter shorted (or reloads force_band when force is set). A search
+that lo or hi asked for and that returns the same band clears auto_recal; a lost-lock search does not, so later
+drift is still corrected.
 
 Electrical characteristics
 --------------------------

@@ -358,7 +358,7 @@ file marks it out of reach, which the project's copy does not, so the release ru
 | div_out | out | divided clock, to the logic |
 | lo, hi | out | vint below vth_lo, above vth_hi |
 | gate | in | clk_out runs while high; low holds clk_out low (clkgate), glitch-free |
-| wide | out | the detector's pulse outlasted lockdet's window, opened by its rise, in the last cycle (lag beyond 0.93 ns or lead beyond 0.87 ns at tt, with the kit cells' schematic netlists, without layout parasitics, which widen the zones) |
+| wide | out | the detector's pulse outlasted lockdet's window, opened by its rise, in the last cycle (lag beyond 0.93 ns or lead beyond 0.87 ns at tt; lockdet's crossing deck on the tree of 7d4f0ad, with the kit cells' schematic netlists, without layout parasitics, which widen the zones) |
 
 `clockgen_ctrl` drives en, bypass, preset, rst (its `pd_rst`), gate (its `clk_gate`), the band and the codes,
 and reads div_out, lo, hi and wide. The analog benches
@@ -414,9 +414,10 @@ lost_lock, ends a run through a gate-off phase of 4 cycles (clk_gate low, the lo
 and then repeats the bias phase before the search; the divider takes a new N only outside run. A search that lo
 or hi asked for and that returns the same band clears auto_recal; a lost-lock search does not. A dead loop
 never reads locked while its phase crosses lockdet's two clean zones in fewer than 131 cycles: at 0.1 % off
-that needs the two zones under 2.6 ns together. With the kit cells' schematic netlists they are 1.85 ns at tt,
-but the delay cells' layout parasitics widen them, so on the chip a dead loop 0.1 % off may read locked. The
-logic bench's lock at N = 16 takes 19.2 µs (960 reference cycles) from the start.
+that needs the two zones under 2.6 ns together. With the kit cells' schematic netlists they are 1.85 ns at tt
+(lockdet's crossing deck on the tree of 7d4f0ad), but the delay cells' layout parasitics widen them, so on the
+chip a dead loop 0.1 % off may read locked. The logic bench's lock at N = 16 takes 19.2 µs (960 reference
+cycles) from the start.
 
 ## Loop model
 
